@@ -1,0 +1,3 @@
+"""Full-custom slices for IHP SG13G2."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,154 @@
+from dataclasses import dataclass, field
+
+from . import constraints as rule
+from .geometry import Rect, centred
+from .schematic import SUPPLIES
+
+
+@dataclass
+class Strip:
+    """A contacted diffusion: its contacts and the Metal1 over them."""
+
+    net: str
+    kind: str
+    x: int
+    rows: list
+    contacts: list
+    metal: Rect
+    index: int = 0
+
+
+@dataclass
+class Frame:
+    """Everything that placement fixes before routing."""
+
+    cell: str
+    width: int
+    height: int
+    gate_length: int
+    activ: list = field(default_factory=list)          # (finger name or None, Rect)
+    gates: list = field(default_factory=list)          # (finger, Rect)
+    strips: list = field(default_factory=list)
+    ties: list = field(default_factory=list)           # Activ of the ties
+    tie_contacts: list = field(default_factory=list)
+    rails: dict = field(default_factory=dict)          # net -> Rect
+    wells: list = field(default_factory=list)          # (layer, Rect)
+    columns: list = field(default_factory=list)        # x of every routing column
+    gate_columns: dict = field(default_factory=dict)   # finger name -> column index
+
+
+def finger_span(finger, template):
+    if finger.kind == "n":
+        return template.n_bottom, template.n_bottom + finger.width
+    return template.p_top - finger.width, template.p_top
+
+
+def contact_rows_in(low, high, template, rules):
+    enclosure = rules["Cnt_c"]
+    half = rules["Cnt_a"] // 2
+    return [row for row in template.rows if row - half - enclosure >= low and row + half + enclosure <= high]
+
+
+def build_frame(placement, template, rules):
+    width, height = placement.width, template.height
+    length = placement.gate_length
+    half = length // 2
+    frame = Frame(cell=placement.cell, width=width, height=height, gate_length=length)
+    offset = rule.contact_offset(rules, length)
+    extension = rule.end_extension(rules, length)
+    step = rule.step_extension(rules)
+    contact_half = rules["Cnt_a"] // 2
+    endcap = rule.metal_endcap(rules)
+    metal_half = rule.width(rules, "Metal1") // 2
+
+    # GATES AND DIFFUSION
+    for kind in "np":
+        for column, slot in enumerate(placement.columns):
+            finger = slot[kind]
+            if finger is None:
+                continue
+            x = placement.xs[column]
+            low, high = finger_span(finger, template)
+            frame.activ.append((finger.name, Rect(x - half, low, x + half, high)))
+            frame.gates.append((finger, Rect(x - half, low - rule.poly_endcap(rules), x + half, high + rule.poly_endcap(rules))))
+            frame.gate_columns[finger.name] = column
+            left_net, right_net = placement.flips[finger.name]
+            for side, net in ((-1, left_net), (1, right_net)):
+                neighbour_column = column + side
+                gap_key = (kind, min(column, neighbour_column))
+                shared = 0 <= neighbour_column < len(placement.columns) and placement.gaps.get(gap_key) == "shared"
+                if shared:
+                    neighbour = placement.columns[neighbour_column][kind]
+                    other_x = placement.xs[neighbour_column]
+                    reach = abs(other_x - x) - length if neighbour.width >= finger.width else step
+                    far = x + side * (half + reach)
+                else:
+                    far = x + side * extension
+                near = x + side * half
+                frame.activ.append((finger.name, Rect(min(near, far), low, max(near, far), high)))
+
+    # CONTACTED DIFFUSION
+    for kind in "np":
+        for column, slot in enumerate(placement.columns):
+            finger = slot[kind]
+            if finger is None:
+                continue
+            x = placement.xs[column]
+            low, high = finger_span(finger, template)
+            left_net, right_net = placement.flips[finger.name]
+            for side, net in ((-1, left_net), (1, right_net)):
+                neighbour_column = column + side
+                gap_key = (kind, min(column, neighbour_column))
+                shared = 0 <= neighbour_column < len(placement.columns) and placement.gaps.get(gap_key) == "shared"
+                if shared:
+                    if side < 0 or not placement.contacted[gap_key]:
+                        continue
+                    neighbour = placement.columns[neighbour_column][kind]
+                    other_low, other_high = finger_span(neighbour, template)
+                    span_low, span_high = max(low, other_low), min(high, other_high)
+                    contact_x = (x + placement.xs[neighbour_column]) // 2 // 5 * 5
+                else:
+                    span_low, span_high = low, high
+                    contact_x = x + side * offset
+                rows = contact_rows_in(span_low, span_high, template, rules)
+                if not rows:
+                    raise ValueError(f"{placement.cell}: no contact fits the diffusion of {finger.name}")
+                contacts = [centred(contact_x, row, contact_half, contact_half) for row in rows]
+                bottom = rows[0] - contact_half - endcap
+                top = rows[-1] + contact_half + endcap
+                if net == "VSS":
+                    bottom = 0
+                if net == "VDD":
+                    top = height
+                metal = Rect(contact_x - metal_half, bottom, contact_x + metal_half, top)
+                frame.strips.append(Strip(net=net, kind=kind, x=contact_x, rows=rows, contacts=contacts, metal=metal,
+                                          index=len(frame.strips)))
+
+    # RAILS, TIES AND WELLS
+    rail_half = template.rail_height // 2
+    frame.rails = {"VSS": Rect(0, -rail_half, width, rail_half), "VDD": Rect(0, height - rail_half, width, height + rail_half)}
+    tie_half = template.tie_height // 2
+    frame.ties = [Rect(0, -tie_half, width, tie_half), Rect(0, height - tie_half, width, height + tie_half)]
+    pitch = template.tie_contact_pitch
+    for x in range(pitch // 2, width, pitch):
+        for y in (0, height):
+            frame.tie_contacts.append(centred(x, y, contact_half, contact_half))
+    frame.wells = [
+        ("NWell.drawing", Rect(-template.nwell_side, template.nwell_bottom, width + template.nwell_side, template.nwell_top)),
+        ("pSD.drawing", Rect(-template.psd_tie_side, -template.psd_tie_top, width + template.psd_tie_side, template.psd_tie_top)),
+        ("pSD.drawing", Rect(-template.psd_tie_side, template.psd_bottom, width + template.psd_tie_side, template.psd_top)),
+    ]
+
+    # ROUTING COLUMNS
+    xs = set(placement.xs) | {strip.x for strip in frame.strips}
+    ordered = sorted(xs)
+    spare = rule.contacted_pitch(rules, length)
+    for left, right in zip(ordered, ordered[1:]):
+        if right - left >= spare:
+            xs.add((left + right) // 2 // 5 * 5)
+    frame.columns = sorted(xs)
+    return frame
+
+
+def is_supply(net):
+    return net in SUPPLIES

@@ -1,0 +1,106 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .geometry import Rect
+
+
+@dataclass
+class Shape:
+    layer: str
+    net: str
+    rect: Rect = None
+    path: tuple = None               # (width, begin extension, end extension, points)
+
+    def region(self):
+        if self.rect is not None:
+            return db.Region(db.Box(self.rect.x1, self.rect.y1, self.rect.x2, self.rect.y2))
+        width, begin, end, points = self.path
+        return db.Region(db.Path([db.Point(x, y) for x, y in points], width, begin, end))
+
+
+@dataclass
+class CellLayout:
+    name: str
+    width: int
+    height: int
+    ports: tuple
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)       # (net, x, y)
+    pins: dict = field(default_factory=dict)         # net -> Rect
+
+    def add(self, layer, net, rect=None, path=None):
+        self.shapes.append(Shape(layer, net, rect, path))
+
+    def region(self, layer, net=None):
+        region = db.Region()
+        for shape in self.shapes:
+            if shape.layer == layer and (net is None or shape.net == net):
+                region += shape.region()
+        return region.merged()
+
+
+def assemble(schematic, frame, routing):
+    cell = CellLayout(name=frame.cell, width=frame.width, height=frame.height, ports=schematic.ports)
+
+    # DEVICES
+    for _, rect in frame.activ:
+        cell.add("Activ.drawing", None, rect)
+    for rect in frame.ties:
+        cell.add("Activ.drawing", None, rect)
+    for finger, rect in frame.gates:
+        cell.add("GatPoly.drawing", finger.gate, rect)
+    for layer, rect in frame.wells:
+        cell.add(layer, None, rect)
+    for strip in frame.strips:
+        for contact in strip.contacts:
+            cell.add("Cont.drawing", strip.net, contact)
+        cell.add("Metal1.drawing", strip.net, strip.metal)
+    for contact in frame.tie_contacts:
+        cell.add("Cont.drawing", "VSS" if contact.y1 < frame.height // 2 else "VDD", contact)
+    for net, rect in frame.rails.items():
+        cell.add("Metal1.drawing", net, rect)
+        cell.add("Metal1.pin", net, rect)
+        cell.labels.append((net, rect.x1 + rect.width // 2, (rect.y1 + rect.y2) // 2))
+    cell.add("prBoundary.boundary", None, Rect(0, 0, frame.width, frame.height))
+
+    # ROUTING
+    for key in sorted(routing.used, key=repr):
+        net = routing.used[key]
+        element = next(e for e in routing.elements if e.key == key)
+        for layer, rect in sorted(element.shapes.items()):
+            drawn = f"{layer}.drawing"
+            if element.path is not None and element.path[0] == layer:
+                _, width, begin, end, points = element.path
+                cell.add(drawn, net, path=(width, begin, end, points))
+            else:
+                cell.add(drawn, net, rect)
+        if element.kind == "pin":
+            rect = element.shapes["Metal1"]
+            cell.add("Metal1.pin", net, rect)
+            cell.pins[net] = rect
+            cell.labels.append((net, (rect.x1 + rect.x2) // 2 // 5 * 5, (rect.y1 + rect.y2) // 2 // 5 * 5))
+    return cell
+
+
+def write_gds(cell, rules, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell.name)
+    indexes = {}
+    for name, (number, datatype) in rules.layers.items():
+        indexes[name] = layout.layer(number, datatype)
+    for shape in cell.shapes:
+        target = top.shapes(indexes[shape.layer])
+        if shape.rect is not None:
+            target.insert(db.Box(shape.rect.x1, shape.rect.y1, shape.rect.x2, shape.rect.y2))
+        else:
+            width, begin, end, points = shape.path
+            target.insert(db.Path([db.Point(x, y) for x, y in points], width, begin, end))
+    for net, x, y in cell.labels:
+        top.shapes(indexes["Metal1.text"]).insert(db.Text(net, db.Trans(db.Point(x, y))))
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    options.gds2_libname = "elvane"
+    layout.write(str(path), options)

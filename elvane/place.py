@@ -1,0 +1,324 @@
+from dataclasses import dataclass, field
+
+from ortools.sat.python import cp_model
+
+from . import constraints as rule
+from .schematic import SUPPLIES
+
+SWITCHING_WEIGHT = 10
+
+
+class PlacementError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    device: str
+    kind: str
+    gate: str
+    source: str
+    drain: str
+    width: int
+
+
+@dataclass
+class Placement:
+    cell: str
+    width: int
+    gate_length: int
+    columns: list                 # for each column, {"n": finger or None, "p": finger or None}
+    xs: list                      # gate centre of each column
+    flips: dict                   # finger name -> (left net, right net)
+    gaps: dict                    # (kind, column) -> "shared", "open" or "break", between column and column + 1
+    contacted: dict               # (kind, column) -> bool, for shared gaps
+    status: dict = field(default_factory=dict)
+    candidate: int = 0
+
+
+def fingers_of(schematic, template):
+    lengths = {device.length for device in schematic.devices}
+    if len(lengths) != 1:
+        raise PlacementError(f"{schematic.name}: devices of more than one length ({sorted(lengths)})")
+    fingers = []
+    for device in schematic.devices:
+        room = template.finger_max(device.kind)
+        count = device.fingers
+        while device.width // count > room:
+            count += 1
+        if device.width % count or (device.width // count) % 5:
+            raise PlacementError(f"{schematic.name}: {device.name} of {device.width} nm cannot be cut into {count} fingers on the 5 nm grid")
+        for index in range(count):
+            suffix = f".{index}" if count > 1 else ""
+            fingers.append(Finger(name=device.name + suffix, device=device.name, kind=device.kind,
+                                  gate=device.gate, source=device.source, drain=device.drain,
+                                  width=device.width // count))
+    return fingers, lengths.pop()
+
+
+def needs_contact(net, fingers, schematic):
+    """A shared diffusion can go without contacts only on an internal two-terminal net."""
+    if net in schematic.ports or net in SUPPLIES:
+        return True
+    if any(finger.gate == net for finger in fingers):
+        return True
+    ends = sum((finger.source == net) + (finger.drain == net) for finger in fingers)
+    return ends != 2
+
+
+class PlacementModel:
+    """CP-SAT model of two device rows with shared diffusion."""
+
+    def __init__(self, schematic, template, rules, extra_columns=0):
+        self.schematic = schematic
+        self.template = template
+        self.rules = rules
+        self.fingers, self.length = fingers_of(schematic, template)
+        self.rows = {kind: [f for f in self.fingers if f.kind == kind] for kind in "np"}
+        self.count = max(len(self.rows["n"]), len(self.rows["p"])) + extra_columns
+        self.switching = switching_nets(schematic)
+        self.excluded = []
+
+    # MODEL
+    def build(self):
+        model = cp_model.CpModel()
+        rules, length, count = self.rules, self.length, self.count
+        self.model = model
+        self.at = {}
+        self.flip = {}
+        for finger in self.fingers:
+            self.flip[finger.name] = model.NewBoolVar(f"flip_{finger.name}")
+            for column in range(count):
+                self.at[finger.name, column] = model.NewBoolVar(f"at_{finger.name}_{column}")
+            model.AddExactlyOne(self.at[finger.name, column] for column in range(count))
+        self.occupied = {}
+        for kind, fingers in self.rows.items():
+            for column in range(count):
+                occupied = model.NewBoolVar(f"occupied_{kind}_{column}")
+                model.Add(sum(self.at[f.name, column] for f in fingers) == occupied)
+                self.occupied[kind, column] = occupied
+
+        # finger orientation at a column: which net faces left
+        self.facing = {}
+        for finger in self.fingers:
+            for column in range(count):
+                for flipped in (0, 1):
+                    literal = model.NewBoolVar(f"face_{finger.name}_{column}_{flipped}")
+                    flip = self.flip[finger.name] if flipped else self.flip[finger.name].Not()
+                    model.AddBoolAnd([self.at[finger.name, column], flip]).OnlyEnforceIf(literal)
+                    model.AddBoolOr([self.at[finger.name, column].Not(), flip.Not()]).OnlyEnforceIf(literal.Not())
+                    self.facing[finger.name, column, flipped] = literal
+
+        # DIFFUSION SHARING
+        big = rule.break_pitch(rules, length) * (count + 2)
+        self.x = [model.NewIntVar(0, big, f"x_{column}") for column in range(count)]
+        self.shared = {}
+        self.shared_contacted = {}
+        for kind, fingers in self.rows.items():
+            for column in range(count - 1):
+                pairs_contacted = []
+                pairs_open = []
+                for left in fingers:
+                    for right in fingers:
+                        if left is right:
+                            continue
+                        for left_flip in (0, 1):
+                            for right_flip in (0, 1):
+                                net = right_net(left, left_flip)
+                                if net != left_net(right, right_flip):
+                                    continue
+                                pair = model.NewBoolVar("")
+                                model.AddImplication(pair, self.facing[left.name, column, left_flip])
+                                model.AddImplication(pair, self.facing[right.name, column + 1, right_flip])
+                                model.AddBoolOr([pair, self.facing[left.name, column, left_flip].Not(),
+                                                 self.facing[right.name, column + 1, right_flip].Not()])
+                                contacted = needs_contact(net, self.fingers, self.schematic) or left.width != right.width
+                                (pairs_contacted if contacted else pairs_open).append(pair)
+                shared_contacted = model.NewBoolVar(f"shared_contacted_{kind}_{column}")
+                shared_open = model.NewBoolVar(f"shared_open_{kind}_{column}")
+                model.Add(sum(pairs_contacted) == shared_contacted)
+                model.Add(sum(pairs_open) == shared_open)
+                shared = model.NewBoolVar(f"shared_{kind}_{column}")
+                model.Add(shared == shared_contacted + shared_open)
+                self.shared[kind, column] = shared
+                self.shared_contacted[kind, column] = shared_contacted
+
+                gap = self.x[column + 1] - self.x[column]
+                model.Add(gap >= rule.uncontacted_pitch(rules, length))
+                model.Add(gap >= rule.contacted_pitch(rules, length)).OnlyEnforceIf(shared_contacted)
+                model.Add(gap >= rule.break_pitch(rules, length)).OnlyEnforceIf(
+                    [self.occupied[kind, column], self.occupied[kind, column + 1], shared.Not()])
+
+            # diffusion ends across empty columns
+            for left in range(count):
+                for right in range(left + 2, count):
+                    between = [self.occupied[kind, column].Not() for column in range(left + 1, right)]
+                    model.Add(self.x[right] - self.x[left] >= rule.break_pitch(rules, length)).OnlyEnforceIf(
+                        [self.occupied[kind, left], self.occupied[kind, right]] + between)
+
+        # every column holds a finger, so that no column is wasted
+        for column in range(count):
+            model.AddBoolOr([self.occupied["n", column], self.occupied["p", column]])
+
+        # WIDTH
+        margin = rule.side_margin(rules, length)
+        site = self.template.site
+        model.Add(self.x[0] >= margin)
+        self.sites = model.NewIntVar(1, big // site + 4, "sites")
+        model.Add(self.sites * site >= self.x[count - 1] + margin)
+        for column in range(count - 1):
+            model.Add(self.x[column + 1] > self.x[column])
+
+        # WIRING ESTIMATE
+        # spans are counted in columns, which keeps the model linear and tight
+        self.span = {}
+        for net in sorted(signal_nets(self.schematic)):
+            touching = [f for f in self.fingers if net in (f.gate, f.source, f.drain)]
+            low = model.NewIntVar(0, count - 1, f"low_{net}")
+            high = model.NewIntVar(0, count - 1, f"high_{net}")
+            for finger in touching:
+                model.Add(low <= self.column_of(finger))
+                model.Add(high >= self.column_of(finger))
+            self.span[net] = high - low
+        self.wiring = sum((SWITCHING_WEIGHT if net in self.switching else 1) * span
+                          for net, span in self.span.items())
+
+        # IDENTICAL FINGERS IN ORDER
+        for kind, fingers in self.rows.items():
+            for index, finger in enumerate(fingers):
+                for other in fingers[index + 1:]:
+                    if same_finger(finger, other):
+                        model.Add(self.column_of(finger) < self.column_of(other))
+
+    def column_of(self, finger):
+        return sum(column * self.at[finger.name, column] for column in range(self.count))
+
+    # SOLVING
+    def solver(self, limit):
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = 7
+        solver.parameters.max_deterministic_time = limit
+        return solver
+
+    def minimise(self, expression, limit, label):
+        self.model.ClearHints()
+        self.model.Minimize(expression)
+        solver = self.solver(limit)
+        status = solver.Solve(self.model)
+        name = solver.StatusName(status)
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            return None, {"stage": label, "status": name, "time": solver.deterministic_time}
+        value = int(round(solver.ObjectiveValue()))
+        bound = int(round(solver.BestObjectiveBound()))
+        self.model.Add(expression <= value)
+        return solver, {"stage": label, "status": name, "objective": value, "bound": bound,
+                        "time": round(solver.deterministic_time, 4)}
+
+    def next_candidate(self, limit=20.0):
+        """The best placement not excluded yet, with its stage reports."""
+        self.build()
+        for literals in self.excluded:
+            self.model.AddBoolOr([self.literal(name, value).Not() for name, value in literals])
+        stages = []
+        steps = [(self.sites, "width"), (self.wiring, "wiring")]
+        for kind in "np":
+            fingers = self.rows[kind]
+            steps.append((sum(self.column_of(finger) * self.count ** (len(fingers) - 1 - index)
+                              for index, finger in enumerate(fingers)), f"order {kind}"))
+        steps.append((sum(self.flip[finger.name] * 2 ** index for index, finger in enumerate(self.fingers)), "flips"))
+        solver = None
+        for expression, label in steps:
+            solver, report = self.minimise(expression, limit, label)
+            stages.append(report)
+            if solver is None:
+                return None, stages
+        placement = self.read(solver)
+        self.excluded.append([(("at", finger.name, placement.column_index[finger.name]), 1) for finger in self.fingers] +
+                             [(("flip", finger.name), placement.flipped[finger.name]) for finger in self.fingers])
+        return placement, stages
+
+    def literal(self, key, value):
+        variable = self.at[key[1], key[2]] if key[0] == "at" else self.flip[key[1]]
+        return variable if value else variable.Not()
+
+    def read(self, solver):
+        rules, length = self.rules, self.length
+        columns = [{"n": None, "p": None} for _ in range(self.count)]
+        column_index = {}
+        flipped = {}
+        flips = {}
+        for finger in self.fingers:
+            column = next(c for c in range(self.count) if solver.Value(self.at[finger.name, c]))
+            columns[column][finger.kind] = finger
+            column_index[finger.name] = column
+            flipped[finger.name] = solver.Value(self.flip[finger.name])
+            flips[finger.name] = (left_net(finger, flipped[finger.name]), right_net(finger, flipped[finger.name]))
+
+        gaps = {}
+        contacted = {}
+        for kind in "np":
+            for column in range(self.count - 1):
+                left, right = columns[column][kind], columns[column + 1][kind]
+                if left is None or right is None:
+                    gaps[kind, column] = "open"
+                elif solver.Value(self.shared[kind, column]):
+                    gaps[kind, column] = "shared"
+                    contacted[kind, column] = bool(solver.Value(self.shared_contacted[kind, column]))
+                else:
+                    gaps[kind, column] = "break"
+
+        # pack tight, then centre in the sites
+        xs = [rule.side_margin(rules, length)]
+        for column in range(self.count - 1):
+            need = rule.uncontacted_pitch(rules, length)
+            for kind in "np":
+                if gaps[kind, column] == "shared" and contacted[kind, column]:
+                    need = max(need, rule.contacted_pitch(rules, length))
+                elif gaps[kind, column] == "break":
+                    need = max(need, rule.break_pitch(rules, length))
+            for kind in "np":
+                last = max((c for c in range(column + 1) if columns[c][kind]), default=None)
+                if last is not None and columns[column + 1][kind] and last < column:
+                    need = max(need, xs[last] + rule.break_pitch(rules, length) - xs[column])
+            xs.append(xs[-1] + need)
+        site = self.template.site
+        used = xs[-1] + rule.side_margin(rules, length)
+        width = -(-used // site) * site
+        shift = (width - used) // 2 // 5 * 5
+        xs = [x + shift for x in xs]
+        placement = Placement(cell=self.schematic.name, width=width, gate_length=length, columns=columns,
+                              xs=xs, flips=flips, gaps=gaps, contacted=contacted)
+        placement.column_index = column_index
+        placement.flipped = flipped
+        return placement
+
+
+def left_net(finger, flipped):
+    return finger.drain if flipped else finger.source
+
+
+def right_net(finger, flipped):
+    return finger.source if flipped else finger.drain
+
+
+def same_finger(one, other):
+    return (one.kind, one.gate, one.width) == (other.kind, other.gate, other.width) and \
+        {one.source, one.drain} == {other.source, other.drain}
+
+
+def signal_nets(schematic):
+    return {net for net in schematic.nets if net not in SUPPLIES}
+
+
+def input_nets(schematic):
+    driven = set()
+    for device in schematic.devices:
+        driven.update((device.drain, device.source))
+    return {port for port in schematic.signal_ports() if port not in driven}
+
+
+def switching_nets(schematic):
+    """The output and every internal node that toggles with an input."""
+    return signal_nets(schematic) - input_nets(schematic)

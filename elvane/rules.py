@@ -1,0 +1,153 @@
+import json
+import os
+import re
+from xml.etree import ElementTree
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+LAYER_MAP = "libs.tech/klayout/tech/sg13g2.lyp"
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+CELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+LAYERS = ["Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin",
+          "Metal1.text", "pSD.drawing", "NWell.drawing", "prBoundary.boundary"]
+
+
+class RuleError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Rules:
+    """Rule values in nanometres, GDS layers and the kit's row pitches."""
+
+    values: dict
+    layers: dict
+    site_width: int
+    row_height: int
+    metal1_pitch: int
+    metal1_width: int
+    via1_metal1_short: int
+    source: dict = field(default_factory=dict)
+
+    def __getitem__(self, name):
+        try:
+            return self.values[name]
+        except KeyError:
+            raise RuleError(f"rule {name} is not in {self.source.get('rules', 'the rule file')}") from None
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise RuleError(f"layer {name} is not in {self.source.get('layers', 'the layer map')}") from None
+
+
+def kit_root(pdk_root=None):
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise RuleError(f"{path} is not a folder")
+    return path
+
+
+def to_nm(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise RuleError(f"rule {name} is not a number: {value!r}")
+    return int(round(value * 1000))
+
+
+def read_rule_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"rule file {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise RuleError(f"rule file {path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("drc_rules"), dict):
+        raise RuleError(f"rule file {path} has no drc_rules table")
+    return data["drc_rules"]
+
+
+def read_layer_map(path):
+    # The kit's sg13g2.map names only the metal stack, so the layer table of its
+    # KLayout technology (sg13g2.lyp) is read for every layer.
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"layer map {path} is missing")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise RuleError(f"layer map {path} is not valid XML: {error}") from None
+    layers = {}
+    for entry in root.iter("properties"):
+        name = entry.findtext("name")
+        source = entry.findtext("source")
+        if not name or not source:
+            continue
+        match = re.fullmatch(r"\s*(\d+)/(\d+)\s*", source)
+        if not match:
+            raise RuleError(f"layer map {path} gives {name} the source {source!r}")
+        layers.setdefault(name, (int(match.group(1)), int(match.group(2))))
+    return layers
+
+
+def read_lef_values(tech_lef, cell_lef):
+    tech_lef, cell_lef = Path(tech_lef), Path(cell_lef)
+    for path in (tech_lef, cell_lef):
+        if not path.is_file():
+            raise RuleError(f"LEF {path} is missing")
+    tech = tech_lef.read_text()
+    cells = cell_lef.read_text()
+
+    site = re.search(r"SITE\s+CoreSite\b(.*?)END\s+CoreSite", cells, re.S)
+    size = site and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", site.group(1))
+    if not size:
+        raise RuleError(f"LEF {cell_lef} has no CoreSite size")
+
+    metal1 = re.search(r"LAYER\s+Metal1\b(.*?)END\s+Metal1", tech, re.S)
+    pitch = metal1 and re.search(r"\bPITCH\s+([\d.]+)", metal1.group(1))
+    width = metal1 and re.search(r"\bWIDTH\s+([\d.]+)", metal1.group(1))
+    if not (pitch and width):
+        raise RuleError(f"LEF {tech_lef} has no Metal1 pitch and width")
+
+    via = re.search(r"VIA\s+Via1_XY\b.*?LAYER\s+Metal1\s*;\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", tech, re.S | re.I)
+    if not via:
+        raise RuleError(f"LEF {tech_lef} has no Via1_XY Metal1 enclosure")
+    x1, y1, x2, y2 = (float(v) for v in via.groups())
+    return {
+        "site_width": to_nm(float(size.group(1)), "CoreSite width"),
+        "row_height": to_nm(float(size.group(2)), "CoreSite height"),
+        "metal1_pitch": to_nm(float(pitch.group(1)), "Metal1 pitch"),
+        "metal1_width": to_nm(float(width.group(1)), "Metal1 width"),
+        "via1_metal1_short": to_nm(min(x2 - x1, y2 - y1), "Via1 Metal1 enclosure"),
+    }
+
+
+def load(pdk_root=None, rule_file=None, layer_map=None, tech_lef=None, cell_lef=None):
+    root = None
+    if not (rule_file and layer_map and tech_lef and cell_lef):
+        root = kit_root(pdk_root)
+    rule_file = Path(rule_file or root / RULE_FILE)
+    layer_map = Path(layer_map or root / LAYER_MAP)
+    tech_lef = Path(tech_lef or root / TECH_LEF)
+    cell_lef = Path(cell_lef or root / CELL_LEF)
+
+    raw = read_rule_values(rule_file)
+    values = {}
+    for name, value in raw.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            values[name] = to_nm(value, name)
+
+    table = read_layer_map(layer_map)
+    missing = [name for name in LAYERS if name not in table]
+    if missing:
+        raise RuleError(f"layer map {layer_map} has no {', '.join(missing)}")
+    layers = {name: table[name] for name in LAYERS}
+    lef = read_lef_values(tech_lef, cell_lef)
+    return Rules(values=values, layers=layers, source={"rules": str(rule_file), "layers": str(layer_map)}, **lef)
