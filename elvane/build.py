@@ -8,9 +8,10 @@ from . import schematic as schematics
 from . import template as templates
 
 COMMAND = "make cells"
-CANDIDATES = 24
+CANDIDATES = 8
+EXTRA_SITES = 3
 PLACEMENT_LIMIT = 20.0
-ROUTING_LIMITS = {"switching wire": 20.0, "other wire": 20.0, "tie-break": 10.0}
+ROUTING_LIMITS = {"wire": 30.0, "contacts": 10.0, "tie-break": 10.0}
 
 
 class BuildError(Exception):
@@ -23,33 +24,44 @@ def cell_table(root="."):
         return tomllib.load(handle)
 
 
-def generate(name, root=".", rules=None, template=None, candidates=CANDIDATES):
+def generate(name, root=".", rules=None, template=None, candidates=CANDIDATES, trace=None):
     root = Path(root)
     rules = rules or kit_rules.load()
     template = template or templates.sg13g2_core(rules)
     schematic = schematics.parse(root / "cells" / f"{name}.spice", name)
-    model = place.PlacementModel(schematic, template, rules)
     tried = []
     seen = {}
-    for index in range(candidates):
-        placement, stages = model.next_candidate(PLACEMENT_LIMIT)
-        if placement is None:
-            break
-        signature = layout_signature(placement, schematic)
-        if signature in seen:
-            tried.append({"candidate": index, "same as": seen[signature]})
-            continue
-        seen[signature] = index
-        frame = devices.build_frame(placement, template, rules)
-        routing_model = route.RoutingModel(schematic, placement, frame, template, rules)
-        routing, routing_stages = routing_model.solve(ROUTING_LIMITS)
-        tried.append({"candidate": index, "width": placement.width, "placement": stages, "routing": routing_stages})
-        if routing is not None:
-            cell = layout.assemble(schematic, frame, routing)
-            check_areas(cell, rules)
-            report = make_report(schematic, placement, frame, routing, tried, routing_model)
-            return cell, report
-    groups = "; ".join(f"candidate {t['candidate']}: " + ", ".join(f"{s['stage']} {s['status']}" for s in t.get("routing", []))
+    least = None
+    for extra in range(EXTRA_SITES + 1):
+        sites = None if least is None else least + extra
+        model = place.PlacementModel(schematic, template, rules, sites=sites)
+        for index in range(candidates):
+            placement, stages = model.next_candidate(PLACEMENT_LIMIT)
+            if placement is None:
+                break
+            if least is None:
+                least = placement.width // template.site
+                model.fixed_sites = least
+            signature = layout_signature(placement, schematic)
+            number = len(tried)
+            if signature in seen:
+                tried.append({"candidate": number, "same as": seen[signature]})
+                continue
+            seen[signature] = number
+            frame = devices.build_frame(placement, template, rules)
+            routing_model = route.RoutingModel(schematic, placement, frame, template, rules)
+            routing, routing_stages = routing_model.solve(ROUTING_LIMITS)
+            tried.append({"candidate": number, "width": placement.width, "placement": stages, "routing": routing_stages})
+            if trace:
+                trace(f"{name} candidate {number}: {placement.width} nm, spread {placement.spread}, "
+                      f"{[[slot[k].name if slot[k] else '-' for k in 'np'] for slot in placement.columns]}, "
+                      f"routing {[(s['stage'], s['status'], s.get('objective')) for s in routing_stages]}")
+            if routing is not None:
+                cell = layout.assemble(schematic, frame, routing)
+                check_areas(cell, rules)
+                report = make_report(schematic, placement, frame, routing, tried, routing_model)
+                return cell, report
+    groups = "; ".join(f"candidate {t['candidate']} at {t['width']} nm: " + ", ".join(f"{s['stage']} {s['status']}" for s in t["routing"])
                        for t in tried if "routing" in t)
     raise BuildError(f"{name}: no placement of the {len(tried)} tried could be routed ({groups})")
 
@@ -74,7 +86,7 @@ def layout_signature(placement, schematic):
                 continue
             left, right = placement.flips[finger.name]
             signature.append((kind, finger.gate, finger.width, canonical(left), canonical(right)))
-    return tuple(signature)
+    return tuple(signature) + (placement.width, tuple(placement.spread))
 
 
 def check_areas(cell, rules):
@@ -89,8 +101,8 @@ def check_areas(cell, rules):
 
 def make_report(schematic, placement, frame, routing, tried, model):
     seeds = {}
-    for strip in frame.strips:
-        seeds.setdefault(strip.net, [strip.x, strip.rows[0]])
+    for site in frame.sites:
+        seeds.setdefault(site.net, [site.x, site.rows[0]])
     for finger, rect in frame.gates:
         seeds.setdefault(finger.gate, [(rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2])
     return {

@@ -30,6 +30,21 @@ def break_pitch(rules, gate_length):
     return 2 * end_extension(rules, gate_length) + rules["Act_b"]
 
 
+def metal_pitch(rules):
+    return rules["M1_a"] + rules["M1_b"]
+
+
+def spread_pitch(rules, gate_length, kind):
+    """Gate pitch at which Metal1 over the gates and over the contacts no longer interact."""
+    pitch = metal_pitch(rules)
+    if kind == "contacted":
+        return max(contacted_pitch(rules, gate_length), 2 * pitch)
+    if kind == "open":
+        return max(uncontacted_pitch(rules, gate_length), pitch)
+    end = pitch + rules["Cnt_a"] // 2 + rules["Cnt_c"]
+    return max(break_pitch(rules, gate_length), 2 * end + rules["Act_b"])
+
+
 def side_margin(rules, gate_length):
     """Gate centre to the cell side, for the outermost gate."""
     return end_extension(rules, gate_length) + half_up(rules["Act_b"])

@@ -6,15 +6,13 @@ from .schematic import SUPPLIES
 
 
 @dataclass
-class Strip:
-    """A contacted diffusion: its contacts and the Metal1 over them."""
+class Site:
+    """A diffusion that needs contacts: where they may go and which net they join."""
 
     net: str
     kind: str
     x: int
     rows: list
-    contacts: list
-    metal: Rect
     index: int = 0
 
 
@@ -28,7 +26,7 @@ class Frame:
     gate_length: int
     activ: list = field(default_factory=list)          # (finger name or None, Rect)
     gates: list = field(default_factory=list)          # (finger, Rect)
-    strips: list = field(default_factory=list)
+    sites: list = field(default_factory=list)
     ties: list = field(default_factory=list)           # Activ of the ties
     tie_contacts: list = field(default_factory=list)
     rails: dict = field(default_factory=dict)          # net -> Rect
@@ -58,8 +56,6 @@ def build_frame(placement, template, rules):
     extension = rule.end_extension(rules, length)
     step = rule.step_extension(rules)
     contact_half = rules["Cnt_a"] // 2
-    endcap = rule.metal_endcap(rules)
-    metal_half = rule.width(rules, "Metal1") // 2
 
     # GATES AND DIFFUSION
     for kind in "np":
@@ -113,16 +109,7 @@ def build_frame(placement, template, rules):
                 rows = contact_rows_in(span_low, span_high, template, rules)
                 if not rows:
                     raise ValueError(f"{placement.cell}: no contact fits the diffusion of {finger.name}")
-                contacts = [centred(contact_x, row, contact_half, contact_half) for row in rows]
-                bottom = rows[0] - contact_half - endcap
-                top = rows[-1] + contact_half + endcap
-                if net == "VSS":
-                    bottom = 0
-                if net == "VDD":
-                    top = height
-                metal = Rect(contact_x - metal_half, bottom, contact_x + metal_half, top)
-                frame.strips.append(Strip(net=net, kind=kind, x=contact_x, rows=rows, contacts=contacts, metal=metal,
-                                          index=len(frame.strips)))
+                frame.sites.append(Site(net=net, kind=kind, x=contact_x, rows=rows, index=len(frame.sites)))
 
     # RAILS, TIES AND WELLS
     rail_half = template.rail_height // 2
@@ -140,7 +127,7 @@ def build_frame(placement, template, rules):
     ]
 
     # ROUTING COLUMNS
-    xs = set(placement.xs) | {strip.x for strip in frame.strips}
+    xs = set(placement.xs) | {site.x for site in frame.sites}
     ordered = sorted(xs)
     spare = rule.contacted_pitch(rules, length)
     for left, right in zip(ordered, ordered[1:]):

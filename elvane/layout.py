@@ -52,10 +52,6 @@ def assemble(schematic, frame, routing):
         cell.add("GatPoly.drawing", finger.gate, rect)
     for layer, rect in frame.wells:
         cell.add(layer, None, rect)
-    for strip in frame.strips:
-        for contact in strip.contacts:
-            cell.add("Cont.drawing", strip.net, contact)
-        cell.add("Metal1.drawing", strip.net, strip.metal)
     for contact in frame.tie_contacts:
         cell.add("Cont.drawing", "VSS" if contact.y1 < frame.height // 2 else "VDD", contact)
     for net, rect in frame.rails.items():

@@ -70,7 +70,7 @@ def needs_contact(net, fingers, schematic):
 class PlacementModel:
     """CP-SAT model of two device rows with shared diffusion."""
 
-    def __init__(self, schematic, template, rules, extra_columns=0):
+    def __init__(self, schematic, template, rules, extra_columns=0, sites=None):
         self.schematic = schematic
         self.template = template
         self.rules = rules
@@ -79,6 +79,7 @@ class PlacementModel:
         self.count = max(len(self.rows["n"]), len(self.rows["p"])) + extra_columns
         self.switching = switching_nets(schematic)
         self.excluded = []
+        self.fixed_sites = sites
 
     # MODEL
     def build(self):
@@ -115,6 +116,8 @@ class PlacementModel:
         self.x = [model.NewIntVar(0, big, f"x_{column}") for column in range(count)]
         self.shared = {}
         self.shared_contacted = {}
+        # a spread gap leaves Metal1 room between the gate and contact columns
+        self.spread = [model.NewBoolVar(f"spread_{column}") for column in range(count - 1)]
         for kind, fingers in self.rows.items():
             for column in range(count - 1):
                 pairs_contacted = []
@@ -145,10 +148,15 @@ class PlacementModel:
                 self.shared_contacted[kind, column] = shared_contacted
 
                 gap = self.x[column + 1] - self.x[column]
+                spread = self.spread[column]
                 model.Add(gap >= rule.uncontacted_pitch(rules, length))
                 model.Add(gap >= rule.contacted_pitch(rules, length)).OnlyEnforceIf(shared_contacted)
                 model.Add(gap >= rule.break_pitch(rules, length)).OnlyEnforceIf(
                     [self.occupied[kind, column], self.occupied[kind, column + 1], shared.Not()])
+                model.Add(gap >= rule.spread_pitch(rules, length, "open")).OnlyEnforceIf(spread)
+                model.Add(gap >= rule.spread_pitch(rules, length, "contacted")).OnlyEnforceIf([spread, shared_contacted])
+                model.Add(gap >= rule.spread_pitch(rules, length, "break")).OnlyEnforceIf(
+                    [spread, self.occupied[kind, column], self.occupied[kind, column + 1], shared.Not()])
 
             # diffusion ends across empty columns
             for left in range(count):
@@ -167,6 +175,8 @@ class PlacementModel:
         model.Add(self.x[0] >= margin)
         self.sites = model.NewIntVar(1, big // site + 4, "sites")
         model.Add(self.sites * site >= self.x[count - 1] + margin)
+        if self.fixed_sites is not None:
+            model.Add(self.sites == self.fixed_sites)
         for column in range(count - 1):
             model.Add(self.x[column + 1] > self.x[column])
 
@@ -228,6 +238,8 @@ class PlacementModel:
             steps.append((sum(self.column_of(finger) * self.count ** (len(fingers) - 1 - index)
                               for index, finger in enumerate(fingers)), f"order {kind}"))
         steps.append((sum(self.flip[finger.name] * 2 ** index for index, finger in enumerate(self.fingers)), "flips"))
+        steps.append((-sum(self.spread), "spread"))
+        steps.append((sum(spread * 2 ** index for index, spread in enumerate(self.spread)), "spread order"))
         solver = None
         for expression, label in steps:
             solver, report = self.minimise(expression, limit, label)
@@ -235,6 +247,7 @@ class PlacementModel:
             if solver is None:
                 return None, stages
         placement = self.read(solver)
+        # the placement goes whatever its spread, since fewer spread gaps leave less room
         self.excluded.append([(("at", finger.name, placement.column_index[finger.name]), 1) for finger in self.fingers] +
                              [(("flip", finger.name), placement.flipped[finger.name]) for finger in self.fingers])
         return placement, stages
@@ -270,14 +283,16 @@ class PlacementModel:
                     gaps[kind, column] = "break"
 
         # pack tight, then centre in the sites
+        spread = [bool(solver.Value(variable)) for variable in self.spread]
         xs = [rule.side_margin(rules, length)]
         for column in range(self.count - 1):
-            need = rule.uncontacted_pitch(rules, length)
+            wide = spread[column]
+            need = rule.spread_pitch(rules, length, "open") if wide else rule.uncontacted_pitch(rules, length)
             for kind in "np":
                 if gaps[kind, column] == "shared" and contacted[kind, column]:
-                    need = max(need, rule.contacted_pitch(rules, length))
+                    need = max(need, rule.spread_pitch(rules, length, "contacted") if wide else rule.contacted_pitch(rules, length))
                 elif gaps[kind, column] == "break":
-                    need = max(need, rule.break_pitch(rules, length))
+                    need = max(need, rule.spread_pitch(rules, length, "break") if wide else rule.break_pitch(rules, length))
             for kind in "np":
                 last = max((c for c in range(column + 1) if columns[c][kind]), default=None)
                 if last is not None and columns[column + 1][kind] and last < column:
@@ -292,6 +307,7 @@ class PlacementModel:
                               xs=xs, flips=flips, gaps=gaps, contacted=contacted)
         placement.column_index = column_index
         placement.flipped = flipped
+        placement.spread = spread
         return placement
 
 

@@ -5,9 +5,14 @@ from ortools.sat.python import cp_model
 
 from . import constraints as rule
 from .geometry import Rect, centred, distance, gap_box, touching
-from .place import SWITCHING_WEIGHT, input_nets, signal_nets, switching_nets
+from .place import SWITCHING_WEIGHT, input_nets, switching_nets
+from .schematic import SUPPLIES
 
 LAYERS = ("Metal1", "GatPoly", "Cont")
+BUCKET = 400
+CONNECTORS = ("wire", "gate contact", "diffusion contact", "tap", "drop", "strip wire")
+FREE = ("diffusion contact", "strip wire")
+SINGLE_FLOW = False
 
 
 class RoutingError(Exception):
@@ -32,17 +37,32 @@ class Routing:
     cell: str
     elements: list
     used: dict                       # element key -> net
-    wire_length: dict                # net -> nm
+    wire_length: dict                # net -> nm, paths and pins
     pins: dict                       # net -> Rect
     status: list = field(default_factory=list)
 
 
-def switching_weight(net, switching):
-    return SWITCHING_WEIGHT if net in switching else 1
+class Index:
+    """Rectangles bucketed by position, to find neighbours quickly."""
+
+    def __init__(self, entries):
+        self.buckets = defaultdict(list)
+        for number, (element, rect) in enumerate(entries):
+            for bx in range(rect.x1 // BUCKET, rect.x2 // BUCKET + 1):
+                for by in range(rect.y1 // BUCKET, rect.y2 // BUCKET + 1):
+                    self.buckets[bx, by].append(number)
+        self.entries = entries
+
+    def near(self, rect, margin):
+        found = set()
+        for bx in range((rect.x1 - margin) // BUCKET, (rect.x2 + margin) // BUCKET + 1):
+            for by in range((rect.y1 - margin) // BUCKET, (rect.y2 + margin) // BUCKET + 1):
+                found.update(self.buckets.get((bx, by), ()))
+        return sorted(found)
 
 
 class RoutingModel:
-    """Poly and Metal1 routing of one placement as a CP-SAT model."""
+    """Contacts, poly and Metal1 of one placement as a CP-SAT model."""
 
     def __init__(self, schematic, placement, frame, template, rules):
         self.schematic = schematic
@@ -51,20 +71,16 @@ class RoutingModel:
         self.template = template
         self.rules = rules
         self.gate_nets = sorted({finger.gate for slot in placement.columns for finger in slot.values() if finger})
-        self.nets = sorted(signal_nets(schematic))
+        self.nets = sorted(schematic.nets)
         self.switching = switching_nets(schematic)
         self.inputs = input_nets(schematic)
         self.elements = []
-        self.by_key = {}
         self.fixed = []
         self.terminals = defaultdict(list)
         self.make_elements()
 
     # ELEMENTS
     def add(self, element):
-        if element.key in self.by_key:
-            raise RoutingError(f"element {element.key} made twice")
-        self.by_key[element.key] = element
         self.elements.append(element)
         return element
 
@@ -72,128 +88,143 @@ class RoutingModel:
         frame, template, rules = self.frame, self.template, self.rules
         columns = frame.columns
         rows = template.rows
-        gap_rows = template.gap_rows
         metal_half = rule.width(rules, "Metal1") // 2
         poly_half = rule.width(rules, "GatPoly") // 2
         pad_half = rule.poly_pad(rules) // 2
         contact_half = rules["Cnt_a"] // 2
         cap = contact_half + rule.metal_endcap(rules)
-        routing = tuple(self.nets)
-        gates = tuple(net for net in self.nets if net in self.gate_nets)
+        signals = tuple(net for net in self.nets if net not in SUPPLIES)
+        everyone = tuple(self.nets)
+        gates = tuple(net for net in signals if net in self.gate_nets)
+        landings = (("v", (metal_half, cap)), ("h", (cap, metal_half)))
 
-        # fixed shapes
+        # FIXED SHAPES
         for net, rect in frame.rails.items():
             self.fixed.append(Element(("rail", net), "rail", {"Metal1": rect}, (net,), fixed=net))
+            self.terminals[net].append(("rail", net))
         for finger, rect in frame.gates:
             self.fixed.append(Element(("gate", finger.name), "gate", {"GatPoly": rect}, (finger.gate,), fixed=finger.gate))
             self.terminals[finger.gate].append(("gate", finger.name))
-        strip_rows = {}
-        for strip in frame.strips:
-            self.fixed.append(Element(("strip", strip.index), "strip", {"Metal1": strip.metal}, (strip.net,), fixed=strip.net))
-            for contact in strip.contacts:
-                self.fixed.append(Element(("diffusion contact", strip.index, contact.y1), "contact", {"Cont": contact}, (strip.net,), fixed=strip.net))
-            if strip.net in self.nets:
-                self.terminals[strip.net].append(("strip", strip.index))
-            column = columns.index(strip.x)
-            for row in strip.rows:
-                strip_rows[column, rows.index(row)] = strip
         for contact in frame.tie_contacts:
-            self.fixed.append(Element(("tie contact", contact.x1, contact.y1), "contact", {"Cont": contact}, ()))
+            self.fixed.append(Element(("tie contact", contact.x1, contact.y1), "contact", {"Cont": contact}, ("",), fixed="tie"))
 
-        # metal nodes and wires
+        # DIFFUSION CONTACTS
+        for site in frame.sites:
+            self.terminals[site.net].append(("diffusion", site.index))
+            c = columns.index(site.x)
+            for y in site.rows:
+                r = rows.index(y)
+                for variant, (hx, hy) in landings:
+                    self.add(Element(("dc", site.index, r, variant), "diffusion contact",
+                                     {"Cont": centred(site.x, y, contact_half, contact_half),
+                                      "Metal1": centred(site.x, y, hx, hy)},
+                                     (site.net,), ends=(("diffusion", site.index), ("m", c, r))))
+
+        # wires over the contacts of one diffusion belong to the diffusion, not to the routing
+        for site in frame.sites:
+            c = columns.index(site.x)
+            for y1, y2 in zip(site.rows, site.rows[1:]):
+                r = rows.index(y1)
+                self.add(Element(("strip", site.index, r), "strip wire",
+                                 {"Metal1": Rect(site.x - metal_half, y1 - metal_half, site.x + metal_half, y2 + metal_half)},
+                                 (site.net,), ends=(("m", c, r), ("m", c, r + 1))))
+
+        # METAL NODES, WIRES AND RAIL DROPS
         for c, x in enumerate(columns):
             for r, y in enumerate(rows):
-                strip = strip_rows.get((c, r))
-                nets = (strip.net,) if strip else routing
-                self.add(Element(("m", c, r), "node", {"Metal1": centred(x, y, metal_half, metal_half)}, nets,
-                                 fixed=strip.net if strip else None))
+                self.add(Element(("m", c, r), "node", {"Metal1": centred(x, y, metal_half, metal_half)}, everyone))
         for c in range(len(columns) - 1):
             x1, x2 = columns[c], columns[c + 1]
             for r, y in enumerate(rows):
                 self.add(Element(("mh", c, r), "wire", {"Metal1": Rect(x1 - metal_half, y - metal_half, x2 + metal_half, y + metal_half)},
-                                 routing, ends=(("m", c, r), ("m", c + 1, r)), length=x2 - x1,
+                                 everyone, ends=(("m", c, r), ("m", c + 1, r)), length=x2 - x1,
                                  path=("Metal1", 2 * metal_half, metal_half, metal_half, ((x1, y), (x2, y)))))
         for c, x in enumerate(columns):
             for r in range(len(rows) - 1):
                 y1, y2 = rows[r], rows[r + 1]
-                inside = strip_rows.get((c, r)) is not None and strip_rows.get((c, r)) is strip_rows.get((c, r + 1))
-                if inside:
-                    net = strip_rows[c, r].net
-                    self.add(Element(("mv", c, r), "strip wire", {"Metal1": Rect(x - metal_half, y1 - metal_half, x + metal_half, y2 + metal_half)},
-                                     (net,), ends=(("m", c, r), ("m", c, r + 1)), fixed=net))
-                    continue
                 self.add(Element(("mv", c, r), "wire", {"Metal1": Rect(x - metal_half, y1 - metal_half, x + metal_half, y2 + metal_half)},
-                                 routing, ends=(("m", c, r), ("m", c, r + 1)), length=y2 - y1,
+                                 everyone, ends=(("m", c, r), ("m", c, r + 1)), length=y2 - y1,
                                  path=("Metal1", 2 * metal_half, metal_half, metal_half, ((x, y1), (x, y2)))))
-        for (c, r), strip in strip_rows.items():
-            if strip.net in self.nets:
-                self.add(Element(("strip tap", strip.index, c, r), "tap", {}, (strip.net,),
-                                 ends=(("strip", strip.index), ("m", c, r)), fixed=strip.net))
+            low, high = rows[0], rows[-1]
+            self.add(Element(("drop", "VSS", c), "drop", {"Metal1": Rect(x - metal_half, 0, x + metal_half, low + metal_half)},
+                             ("VSS",), ends=(("rail", "VSS"), ("m", c, 0)), length=low,
+                             path=("Metal1", 2 * metal_half, 0, metal_half, ((x, 0), (x, low)))))
+            self.add(Element(("drop", "VDD", c), "drop", {"Metal1": Rect(x - metal_half, high - metal_half, x + metal_half, frame.height)},
+                             ("VDD",), ends=(("rail", "VDD"), ("m", c, len(rows) - 1)), length=frame.height - high,
+                             path=("Metal1", 2 * metal_half, metal_half, 0, ((x, high), (x, frame.height)))))
 
-        # pins
+        # PINS
         pin_half = template.pin_width // 2
         for net in self.schematic.signal_ports():
             self.terminals[net].append(("pin", net))
             for c, x in enumerate(columns):
                 for first in range(len(rows)):
-                    for count in (template.pin_rows, template.pin_rows + 1):
+                    for count in (template.pin_rows,):
                         last = first + count - 1
                         if last >= len(rows):
                             continue
-                        rect = Rect(x - pin_half, rows[first] - metal_half, x + pin_half, rows[last] + metal_half)
-                        self.add(Element(("pin", net, c, first, last), "pin", {"Metal1": rect}, (net,),
+                        y1, y2 = rows[first], rows[last]
+                        self.add(Element(("pin", net, c, first, last), "pin",
+                                         {"Metal1": Rect(x - pin_half, y1 - metal_half, x + pin_half, y2 + metal_half)},
+                                         (net,), length=y2 - y1,
                                          covers=tuple(("m", c, r) for r in range(first, last + 1))))
 
-        # poly nodes and wires in the gap
-        gap_index = [rows.index(row) for row in gap_rows]
+        # POLY IN THE GAP AND BEYOND THE ROWS
+        poly_rows = self.poly_rows()
+        gap = [r for r, (kind, _) in poly_rows.items() if kind == "gap"]
         for c, x in enumerate(columns):
-            for r in gap_index:
-                self.add(Element(("p", c, r), "node", {"GatPoly": centred(x, rows[r], poly_half, poly_half)}, gates))
+            for r, (kind, y) in poly_rows.items():
+                self.add(Element(("p", c, r), "node", {"GatPoly": centred(x, y, poly_half, poly_half)}, gates))
         for c in range(len(columns) - 1):
             x1, x2 = columns[c], columns[c + 1]
-            for r in gap_index:
-                y = rows[r]
+            for r, (kind, y) in poly_rows.items():
                 self.add(Element(("ph", c, r), "wire", {"GatPoly": Rect(x1 - poly_half, y - poly_half, x2 + poly_half, y + poly_half)},
                                  gates, ends=(("p", c, r), ("p", c + 1, r)), length=x2 - x1,
                                  path=("GatPoly", 2 * poly_half, poly_half, poly_half, ((x1, y), (x2, y)))))
-                self.add(Element(("pH", c, r), "wire", {"GatPoly": Rect(x1 - poly_half, y - pad_half, x2 + poly_half, y + pad_half)},
-                                 gates, ends=(("p", c, r), ("p", c + 1, r)), length=x2 - x1,
-                                 path=("GatPoly", 2 * pad_half, poly_half, poly_half, ((x1, y), (x2, y)))))
+                if kind == "gap":
+                    self.add(Element(("pH", c, r), "wire", {"GatPoly": Rect(x1 - poly_half, y - pad_half, x2 + poly_half, y + pad_half)},
+                                     gates, ends=(("p", c, r), ("p", c + 1, r)), length=x2 - x1,
+                                     path=("GatPoly", 2 * pad_half, poly_half, poly_half, ((x1, y), (x2, y)))))
         for c, x in enumerate(columns):
-            for r1, r2 in zip(gap_index, gap_index[1:]):
+            for r1, r2 in zip(gap, gap[1:]):
                 y1, y2 = rows[r1], rows[r2]
                 self.add(Element(("pv", c, r1), "wire", {"GatPoly": Rect(x - poly_half, y1 - poly_half, x + poly_half, y2 + poly_half)},
                                  gates, ends=(("p", c, r1), ("p", c, r2)), length=y2 - y1,
                                  path=("GatPoly", 2 * poly_half, poly_half, poly_half, ((x, y1), (x, y2)))))
 
-        # gate stubs into the gap
+        # GATES INTO THE POLY ROWS
+        below = [r for r, (kind, _) in poly_rows.items() if kind == "below"]
+        above = [r for r, (kind, _) in poly_rows.items() if kind == "above"]
         for finger, rect in frame.gates:
-            if finger.gate not in self.nets:
+            if finger.gate not in signals:
                 continue
             c = columns.index(self.placement.xs[frame.gate_columns[finger.name]])
             x = columns[c]
-            activ = [r for name, r in frame.activ if name == finger.name and r.x1 <= x <= r.x2][0]
+            activ = [a for name, a in frame.activ if name == finger.name and a.x1 <= x <= a.x2][0]
             if finger.kind == "n":
-                r = gap_index[0]
+                r = gap[0]
                 y1, y2 = activ.y2, rows[r]
                 shape = Rect(x - poly_half, y1, x + poly_half, y2 + poly_half)
-                points = ((x, y1), (x, y2))
                 extensions = (0, poly_half)
+                outer = below
             else:
-                r = gap_index[-1]
+                r = gap[-1]
                 y1, y2 = rows[r], activ.y1
                 shape = Rect(x - poly_half, y1 - poly_half, x + poly_half, y2)
-                points = ((x, y1), (x, y2))
                 extensions = (poly_half, 0)
+                outer = above
             self.add(Element(("stub", finger.name), "wire", {"GatPoly": shape}, (finger.gate,),
                              ends=(("gate", finger.name), ("p", c, r)), length=abs(y2 - y1),
-                             path=("GatPoly", 2 * poly_half, extensions[0], extensions[1], points)))
+                             path=("GatPoly", 2 * poly_half, extensions[0], extensions[1], ((x, y1), (x, y2)))))
+            for r in outer:
+                self.add(Element(("endcap", finger.name), "tap", {}, (finger.gate,),
+                                 ends=(("gate", finger.name), ("p", c, r))))
 
-        # gate contacts
+        # GATE CONTACTS
         for c, x in enumerate(columns):
-            for r in gap_index:
+            for r in gap:
                 y = rows[r]
-                for variant, (hx, hy) in (("v", (metal_half, cap)), ("h", (cap, metal_half))):
+                for variant, (hx, hy) in landings:
                     self.add(Element(("pc", c, r, variant), "gate contact",
                                      {"GatPoly": centred(x, y, pad_half, pad_half),
                                       "Cont": centred(x, y, contact_half, contact_half),
@@ -202,18 +233,59 @@ class RoutingModel:
 
         self.prune()
 
+    def poly_rows(self):
+        """Poly routing rows: the gap rows, one below the NMOS row and one above the PMOS row."""
+        template, rules = self.template, self.rules
+        rows = {self.template.rows.index(y): ("gap", y) for y in template.gap_rows}
+        tie_half = template.tie_height // 2
+        below = (tie_half + template.n_bottom) // 2 // 5 * 5
+        above = (template.p_top + template.height - tie_half) // 2 // 5 * 5
+        rows[-1] = ("below", below)
+        rows[len(template.rows)] = ("above", above)
+        return dict(sorted(rows.items()))
+
+    def poly_y(self, r):
+        return self.poly_rows()[r][1]
+
+    def regions(self):
+        """The part of the cell that each net may use: around its terminals, and supplies in their own row."""
+        frame, template = self.frame, self.template
+        margin = 2 * rule.metal_pitch(self.rules)
+        xs = defaultdict(list)
+        for site in frame.sites:
+            xs[site.net].append(site.x)
+        for finger, rect in frame.gates:
+            xs[finger.gate].append((rect.x1 + rect.x2) // 2)
+        middle = (template.n_top + template.p_bottom) // 2
+        regions = {}
+        for net, points in xs.items():
+            low, high = -frame.height, 2 * frame.height
+            if net == "VSS":
+                high = middle
+            elif net == "VDD":
+                low = middle
+            regions[net] = (min(points) - margin, max(points) + margin, low, high)
+        return regions
+
     def prune(self):
-        """Drop candidates that break a rule against the fixed layout."""
+        """Drop candidates that break a rule against the fixed layout, and nets from places they never need."""
         frame, rules = self.frame, self.rules
+        regions = self.regions()
+        for element in self.elements:
+            rects = list(element.shapes.values())
+            if not rects:
+                continue
+            x = sum(r.x1 + r.x2 for r in rects) // (2 * len(rects))
+            y = sum(r.y1 + r.y2 for r in rects) // (2 * len(rects))
+            element.nets = tuple(net for net in element.nets
+                                 if net not in regions or (regions[net][0] <= x <= regions[net][1] and regions[net][2] <= y <= regions[net][3]))
         width = frame.width
         metal_side = rule.side_clearance(rules, "Metal1")
         poly_side = rule.side_clearance(rules, "GatPoly")
-        diffusion_contacts = [e.shapes["Cont"] for e in self.fixed if e.kind == "contact"]
+        diffusion_cuts = [e.shapes["Cont"] for e in self.elements if e.kind == "diffusion contact"]
+        fixed_cuts = [e.shapes["Cont"] for e in self.fixed if "Cont" in e.shapes]
         kept = []
         for element in self.elements:
-            if element.fixed:
-                kept.append(element)
-                continue
             metal = element.shapes.get("Metal1")
             poly = element.shapes.get("GatPoly")
             cut = element.shapes.get("Cont")
@@ -222,48 +294,79 @@ class RoutingModel:
             if poly and (poly.x1 < poly_side or poly.x2 > width - poly_side):
                 continue
             if poly:
-                own = element.key[1] if element.key[0] == "stub" else None
-                if any(distance(poly, rect) < rule.poly_to_activ(rules) for name, rect in frame.activ if name != own or own is None):
+                activ = [rect for _, rect in frame.activ] + frame.ties
+                if element.key[0] == "stub":
+                    # a stub continues its gate out of the row, so only diffusion beside it counts
+                    activ = [rect for rect in activ if rect.y2 > poly.y1 and rect.y1 < poly.y2]
+                if any(distance(poly, rect) < rule.poly_to_activ(rules) for rect in activ):
                     continue
-                if any(distance(poly, contact) < rule.contact_to_gate(rules) for contact in diffusion_contacts):
+                if any(distance(poly, cut_rect) < rule.contact_to_gate(rules) for cut_rect in diffusion_cuts):
                     continue
-            if cut:
+            if cut and element.kind == "gate contact":
                 if any(distance(cut, rect) < rule.poly_contact_to_activ(rules) for _, rect in frame.activ):
                     continue
-                if any(distance(cut, fixed.shapes["Cont"]) < rule.spacing(rules, "Cont") for fixed in self.fixed if fixed.kind == "contact"):
-                    continue
+            if cut and any(distance(cut, other) < rule.spacing(rules, "Cont") for other in fixed_cuts):
+                continue
             kept.append(element)
-        self.elements = kept
-        self.by_key = {element.key: element for element in kept}
+        kept = [element for element in kept if element.nets]
+        keys = {element.key for element in kept}
+        graph_nodes = {key for key in keys if key[0] in ("m", "p")}
+        # a connector whose grid node was dropped goes too, and carries only the nets of its nodes
+        nodes = {e.key: e for e in kept if e.key in graph_nodes}
+        self.elements = []
+        for element in kept:
+            if any(end[0] in ("m", "p") and end not in nodes for end in element.ends):
+                continue
+            for end in element.ends:
+                if end in nodes:
+                    element.nets = tuple(net for net in element.nets if net in nodes[end].nets)
+            for covered in element.covers:
+                if covered in nodes:
+                    element.nets = tuple(net for net in element.nets if net in nodes[covered].nets)
+            if element.nets and element.kind != "node":
+                self.elements.append(element)
+        # grid nodes only join connectors, whose shapes cover them
+        self.nodes = nodes
+        self.by_key = {element.key: element for element in self.elements}
 
     # MODEL
     def build(self):
         model = cp_model.CpModel()
         self.model = model
-        rules = self.rules
         self.use = {}
         for element in self.elements:
             for net in element.nets:
-                if element.fixed:
-                    self.use[element.key, net] = 1 if net == element.fixed else 0
-                else:
-                    self.use[element.key, net] = model.NewBoolVar(f"use_{element.key}_{net}")
-            if not element.fixed and len(element.nets) > 1:
+                self.use[element.key, net] = model.NewBoolVar("")
+            if len(element.nets) > 1:
                 model.AddAtMostOne(self.use[element.key, net] for net in element.nets)
 
         self.add_conflicts()
 
-        # wires need their ends, contacts their node and pad, pins their net
-        for element in self.elements:
-            if element.fixed or element.kind not in ("wire", "gate contact"):
-                continue
-            for net in element.nets:
-                for end in element.ends:
-                    if end[0] in ("m", "p") and end in self.by_key:
-                        node_use = self.use.get((end, net), 0)
-                        model.Add(self.use[element.key, net] <= node_use)
-                    elif end[0] in ("m", "p"):
-                        model.Add(self.use[element.key, net] == 0)
+        # every site and pin is made once
+        for site in self.frame.sites:
+            contacts = [e for e in self.elements if e.kind == "diffusion contact" and e.key[1] == site.index]
+            if not contacts:
+                raise RoutingError(f"{self.placement.cell}: no contact fits the {site.net} diffusion at x = {site.x} nm")
+            model.AddBoolOr([self.use[e.key, site.net] for e in contacts])
+            at = {}
+            for r in sorted({e.key[2] for e in contacts}):
+                model.AddAtMostOne(self.use[e.key, site.net] for e in contacts if e.key[2] == r)
+                at[r] = sum(self.use[e.key, site.net] for e in contacts if e.key[2] == r)
+            # the contacts of one diffusion form one run, joined by its strip
+            ordered = sorted(at)
+            for i, low in enumerate(ordered):
+                for high in ordered[i + 2:]:
+                    for middle in ordered[i + 1:ordered.index(high)]:
+                        model.Add(at[middle] >= at[low] + at[high] - 1)
+            for low, high in zip(ordered, ordered[1:]):
+                strip = self.by_key.get(("strip", site.index, low))
+                if strip is not None:
+                    joined = self.use[strip.key, site.net]
+                    model.Add(joined >= at[low] + at[high] - 1)
+                    model.Add(joined <= at[low])
+                    model.Add(joined <= at[high])
+                else:
+                    model.Add(at[low] + at[high] <= 1)
         for net in self.schematic.signal_ports():
             pins = [e for e in self.elements if e.kind == "pin" and e.key[1] == net]
             if not pins:
@@ -271,71 +374,66 @@ class RoutingModel:
             model.AddExactlyOne(self.use[e.key, net] for e in pins)
 
         self.add_flows()
-        self.length_terms()
-
-    def area_layers(self, element):
-        return [layer for layer in LAYERS if layer in element.shapes]
+        self.objectives()
 
     def add_conflicts(self):
-        model, rules = self.model, self.rules
-        candidates = [e for e in self.elements if not e.fixed]
-        everything = self.elements + self.fixed
         by_layer = defaultdict(list)
-        for element in everything:
+        for element in self.elements + self.fixed:
             for layer, rect in element.shapes.items():
                 by_layer[layer].append((element, rect))
         self.conflicts = 0
         for layer, entries in by_layer.items():
-            space = rule.spacing(rules, layer)
-            entries.sort(key=lambda pair: pair[1].x1)
+            space = rule.spacing(self.rules, layer)
+            reach = max(space, rule.wide_spacing(self.rules)[0])
+            index = Index(entries)
             for i, (a, ra) in enumerate(entries):
-                for b, rb in entries[i + 1:]:
-                    if rb.x1 > ra.x2 + space:
-                        break
-                    if a is b or (a.fixed and b.fixed):
+                for j in index.near(ra, reach):
+                    if j <= i:
                         continue
-                    self.pair(layer, a, ra, b, rb, space, entries)
+                    b, rb = entries[j]
+                    if a.fixed and b.fixed:
+                        continue
+                    self.pair(layer, a, ra, b, rb, space, index)
 
     def used(self, element):
         if element.fixed:
             return 1
         return sum(self.use[element.key, net] for net in element.nets)
 
-    def pair(self, layer, a, ra, b, rb, space, entries):
+    def forbid(self, element, nets=None):
+        for net in element.nets:
+            if nets is None or net in nets:
+                self.model.Add(self.use[element.key, net] == 0)
+
+    def pair(self, layer, a, ra, b, rb, space, index):
         model = self.model
-        wide_space, wide_width = rule.wide_spacing(self.rules)
         if layer == "Metal1" and (a.kind == "rail" or b.kind == "rail"):
-            space = max(space, wide_space)
+            space = max(space, rule.wide_spacing(self.rules)[0])
         near = touching(ra, rb)
-        gap = distance(ra, rb)
-        if not near and gap >= space:
+        if not near and distance(ra, rb) >= space:
             return
+        self.conflicts += 1
         if layer == "Cont":
             if a.fixed or b.fixed:
-                free = b if a.fixed else a
-                for net in free.nets:
-                    model.Add(self.use[free.key, net] == 0)
-            else:
+                self.forbid(b if a.fixed else a)
+            elif a.key[:3] != b.key[:3]:
                 model.Add(self.used(a) + self.used(b) <= 1)
-            self.conflicts += 1
             return
         if near:
-            # touching shapes carry one net
             if a.fixed or b.fixed:
                 fixed, free = (a, b) if a.fixed else (b, a)
-                for net in free.nets:
-                    if net != fixed.fixed and not free.fixed:
-                        model.Add(self.use[free.key, net] == 0)
+                self.forbid(free, [net for net in free.nets if net != fixed.fixed])
                 return
             for net in set(a.nets) | set(b.nets):
                 mine = self.use.get((a.key, net), 0)
-                model.Add(mine + self.used(b) - self.use.get((b.key, net), 0) <= 1)
-            self.conflicts += 1
+                theirs = self.use.get((b.key, net), 0)
+                model.Add(mine + self.used(b) - theirs <= 1)
             return
         box = gap_box(ra, rb)
         bridges = []
         if box is not None:
-            for element, rect in entries:
+            for j in index.near(box, 0):
+                element, rect = index.entries[j]
                 if element is a or element is b:
                     continue
                 if rect.contains(box) and touching(rect, ra) and touching(rect, rb):
@@ -343,92 +441,93 @@ class RoutingModel:
                         return
                     bridges.append(element)
         model.Add(self.used(a) + self.used(b) - sum(self.used(e) for e in bridges) <= 1)
-        self.conflicts += 1
 
     def add_flows(self):
         model = self.model
-        self.flow = {}
+        self.flow = []
         arcs_by_net = defaultdict(list)
         for element in self.elements:
-            if element.kind not in ("wire", "gate contact", "strip wire", "tap"):
-                continue
-            a, b = element.ends
-            for net in element.nets:
-                arcs_by_net[net].append((element, a, b))
-                arcs_by_net[net].append((element, b, a))
-        pin_arcs = defaultdict(list)
-        for element in self.elements:
-            if element.kind == "pin":
+            if element.kind in CONNECTORS:
+                a, b = element.ends
+                for net in element.nets:
+                    arcs_by_net[net] += [(element, a, b), (element, b, a)]
+            elif element.kind == "pin":
                 net = element.key[1]
                 for node in element.covers:
-                    if node in self.by_key and net in self.by_key[node].nets:
-                        pin_arcs[net].append((element, node, ("pin", net)))
-                        pin_arcs[net].append((element, ("pin", net), node))
+                    if node in self.nodes:
+                        arcs_by_net[net] += [(element, node, ("pin", net)), (element, ("pin", net), node)]
 
         self.routed = []
+        carried = defaultdict(list)
         for net in self.nets:
             terminals = self.terminals.get(net, [])
             if len(terminals) < 2:
                 continue
             self.routed.append(net)
             root, sinks = terminals[0], terminals[1:]
-            arcs = arcs_by_net[net] + pin_arcs[net]
-            carried = defaultdict(list)
-            for sink in sinks:
+            if SINGLE_FLOW:
+                count = len(sinks)
                 balance = defaultdict(list)
-                for index, (element, tail, head) in enumerate(arcs):
-                    variable = model.NewBoolVar("")
-                    use = self.use[element.key, net]
-                    if isinstance(use, int):
-                        if use == 0:
-                            model.Add(variable == 0)
-                    else:
-                        model.AddImplication(variable, use)
+                entering = defaultdict(list)
+                for element, tail, head in arcs_by_net[net]:
+                    variable = model.NewIntVar(0, count, "")
+                    model.Add(variable <= count * self.use[element.key, net])
                     balance[head].append(variable)
                     balance[tail].append(-variable)
-                    carried[element.key].append(variable)
-                    self.flow[net, sink, index] = variable
+                    entering[head].append(variable)
+                    carried[element.key, net].append(variable)
+                    self.flow.append(variable)
+                for terminal in terminals:
+                    if terminal not in balance:
+                        raise RoutingError(f"{self.placement.cell}: terminal {terminal} of {net} cannot be reached")
                 for node, terms in balance.items():
-                    demand = 1 if node == sink else -1 if node == root else 0
+                    demand = 1 if node in sinks else -count if node == root else 0
                     model.Add(sum(terms) == demand)
+                    if node in terminals:
+                        model.Add(sum(entering[node]) == (1 if node in sinks else 0))
+                continue
+            for sink in sinks:
+                balance = defaultdict(list)
+                entering = defaultdict(list)
+                both_ways = defaultdict(list)
+                for element, tail, head in arcs_by_net[net]:
+                    variable = model.NewBoolVar("")
+                    model.AddImplication(variable, self.use[element.key, net])
+                    balance[head].append(variable)
+                    balance[tail].append(-variable)
+                    entering[head].append(variable)
+                    carried[element.key, net].append(variable)
+                    both_ways[element.key, tail, head].append(variable)
+                    self.flow.append(variable)
+                # no flow runs out and back along one element
+                for (key, tail, head), forward in both_ways.items():
+                    if repr(tail) < repr(head):
+                        model.Add(sum(forward) + sum(both_ways[key, head, tail]) <= 1)
                 for terminal in (root, sink):
                     if terminal not in balance:
                         raise RoutingError(f"{self.placement.cell}: terminal {terminal} of {net} cannot be reached")
-            # every used element carries flow of some sink
-            for element in self.elements:
-                if element.fixed or net not in element.nets:
-                    continue
+                for node, terms in balance.items():
+                    demand = 1 if node == sink else -1 if node == root else 0
+                    model.Add(sum(terms) == demand)
+                    # flow never passes through a terminal, so wires join every terminal
+                    if node in terminals and node != sink:
+                        model.Add(sum(entering[node]) == 0)
+
+        # every used element carries flow, so nothing dangles
+        for element in self.elements:
+            for net in element.nets:
                 use = self.use[element.key, net]
-                if element.kind in ("wire", "gate contact", "pin"):
-                    model.Add(use <= sum(carried[element.key]))
-                elif element.kind == "node":
-                    touching_flow = [v for key in self.incident(element.key) for v in carried[key]]
-                    model.Add(use <= sum(touching_flow))
-        for net in self.nets:
-            if net not in self.routed:
-                for element in self.elements:
-                    if not element.fixed and net in element.nets:
-                        model.Add(self.use[element.key, net] == 0)
+                if net not in self.routed:
+                    model.Add(use == 0)
+                elif element.kind not in FREE:
+                    model.Add(use <= sum(carried[element.key, net]))
 
-    def incident(self, node):
-        if not hasattr(self, "incidence"):
-            self.incidence = defaultdict(list)
-            for element in self.elements:
-                for end in element.ends:
-                    self.incidence[end].append(element.key)
-                for covered in element.covers:
-                    self.incidence[covered].append(element.key)
-        return self.incidence[node]
-
-    def length_terms(self):
-        self.net_length = {}
-        for net in self.nets:
-            terms = [element.length // 5 * self.use[element.key, net] for element in self.elements
-                     if not element.fixed and element.length and net in element.nets]
-            self.net_length[net] = sum(terms)
-        self.switching_length = sum(self.net_length[net] for net in self.nets if net in self.switching)
-        self.other_length = sum(self.net_length[net] for net in self.nets if net not in self.switching)
-        order = sorted((e for e in self.elements if not e.fixed), key=lambda e: e.key)
+    def objectives(self):
+        weight = {net: SWITCHING_WEIGHT if net in self.switching else 1 for net in self.nets}
+        self.wire = sum(weight[net] * (e.length // 5) * self.use[e.key, net]
+                        for e in self.elements for net in e.nets if e.length)
+        self.contacts = -sum(self.use[e.key, net] for e in self.elements if e.kind == "diffusion contact" for net in e.nets)
+        order = sorted(self.elements, key=lambda e: repr(e.key))
         self.tie_break = sum((rank + 1) * self.used(e) for rank, e in enumerate(order))
 
     # SOLVING
@@ -436,7 +535,7 @@ class RoutingModel:
         self.build()
         stages = []
         solver = None
-        steps = [("switching wire", self.switching_length), ("other wire", self.other_length), ("tie-break", self.tie_break)]
+        steps = [("wire", self.wire), ("contacts", self.contacts), ("tie-break", self.tie_break)]
         for label, expression in steps:
             solver = cp_model.CpSolver()
             solver.parameters.num_workers = 1
@@ -453,24 +552,18 @@ class RoutingModel:
             report.update(objective=value, bound=int(round(solver.BestObjectiveBound())))
             stages.append(report)
             self.model.ClearHints()
-            for variable in self.all_variables():
+            for variable in list(self.use.values()) + self.flow:
                 self.model.AddHint(variable, solver.Value(variable))
             self.model.Add(expression <= value)
-            self.best = solver
         return self.read(solver, stages), stages
-
-    def all_variables(self):
-        return [v for v in self.use.values() if not isinstance(v, int)] + list(self.flow.values())
 
     def read(self, solver, stages):
         used = {}
         for element in self.elements:
-            if element.fixed:
-                continue
             for net in element.nets:
                 if solver.Value(self.use[element.key, net]):
                     used[element.key] = net
-        lengths = {net: 0 for net in self.nets}
+        lengths = {net: 0 for net in self.routed}
         pins = {}
         for key, net in used.items():
             element = self.by_key[key]

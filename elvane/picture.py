@@ -1,0 +1,42 @@
+import klayout.db as db
+import klayout.lay as lay
+
+COLOURS = {
+    "Activ.drawing": 0x00ff00,
+    "GatPoly.drawing": 0xff0000,
+    "Cont.drawing": 0x00ffff,
+    "Metal1.drawing": 0x3399ff,
+    "Metal1.pin": 0x0000ff,
+    "Metal1.text": 0x000000,
+    "pSD.drawing": 0xffcc00,
+    "NWell.drawing": 0x999999,
+    "prBoundary.boundary": 0x000000,
+}
+ORDER = ["NWell.drawing", "pSD.drawing", "Activ.drawing", "GatPoly.drawing", "Metal1.drawing", "Cont.drawing",
+         "Metal1.pin", "Metal1.text", "prBoundary.boundary"]
+
+
+def draw(gds, png, rules, pixels_per_um=200):
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-font", "1")
+    index = view.load_layout(str(gds), False)
+    layout = view.cellview(index).layout()
+    for name in ORDER:
+        number, datatype = rules.layers[name]
+        node = lay.LayerPropertiesNode()
+        node.source = f"{number}/{datatype}@1"
+        node.fill_color = COLOURS[name]
+        node.frame_color = COLOURS[name]
+        node.dither_pattern = 1 if name in ("NWell.drawing", "pSD.drawing") else 5
+        node.transparent = True
+        node.name = name
+        view.insert_layer(view.end_layers(), node)
+    view.max_hier()
+    top = layout.top_cell()
+    box = top.dbbox().enlarged(0.3, 0.3)
+    view.zoom_box(box)
+    width = int(box.width() * pixels_per_um)
+    height = int(box.height() * pixels_per_um)
+    view.save_image(str(png), width, height)
