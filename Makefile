@@ -1,10 +1,12 @@
 PYTHON ?= .venv/bin/python
 CELLS := $(shell sed -n 's/^\[\(elv_[a-z0-9_]*\)\]$$/\1/p' cells/cells.toml)
-GDS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(wildcard elvane/*.py)
+SOLVER := elvane/rules.py elvane/template.py elvane/schematic.py elvane/constraints.py elvane/place.py \
+          elvane/devices.py elvane/route.py elvane/geometry.py elvane/build.py
+DRAWING := elvane/layout.py elvane/lef.py
 SIGNOFF := signoff run signoff/slices.toml
 
 .PHONY: all cells lef views docs pictures signoff test unit clean
+.SECONDARY:
 
 all: cells signoff
 
@@ -13,10 +15,13 @@ all: cells signoff
 	.venv/bin/pip install --quiet -e '.[test]'
 
 # SLICES
-cells: $(GDS)
+cells: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: cells/%.spice cells/cells.toml $(SOURCES) | .venv/bin/python
-	$(PYTHON) -m elvane cells $*
+build/solution/%.json: cells/%.spice $(SOLVER) | .venv/bin/python
+	$(PYTHON) -m elvane solve $*
+
+build/gds/%.gds: build/solution/%.json $(DRAWING) | .venv/bin/python
+	$(PYTHON) -m elvane draw $*
 
 # COMMITTED VIEWS
 lef: cells

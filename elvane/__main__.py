@@ -1,8 +1,12 @@
 import argparse
 import sys
+from pathlib import Path
 
-from . import build, views
+from . import build, picture, views
+from .report import cells_page
 from . import rules as kit_rules
+from .place import PlacementError
+from .route import RoutingError
 from .rules import RuleError
 from .schematic import SchematicError
 
@@ -10,25 +14,42 @@ from .schematic import SchematicError
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="elvane")
     commands = parser.add_subparsers(dest="command", required=True)
-    making = commands.add_parser("cells", help="place, route and write the slices")
-    making.add_argument("names", nargs="*")
+    for command, text in (("cells", "place, route and draw the slices"), ("solve", "place and route the slices"),
+                          ("draw", "draw the solved slices into GDS, LEF and reports")):
+        parser_of = commands.add_parser(command, help=text)
+        parser_of.add_argument("names", nargs="*")
     commands.add_parser("views", help="write the Verilog models and the function Liberty files")
+    commands.add_parser("report", help="print doc/cells.md from the build reports")
+    drawing = commands.add_parser("pictures", help="draw each slice from its GDS into build/png")
+    drawing.add_argument("names", nargs="*")
     arguments = parser.parse_args(argv)
 
-    if arguments.command == "cells":
+    if arguments.command in ("cells", "solve", "draw"):
         try:
             rules = kit_rules.load()
-            names = arguments.names or list(build.cell_table())
-            for name in names:
-                cell, report = build.generate(name, rules=rules)
-                build.write_views(name, cell, report, rules)
-                print(f"{name}: {report['width_nm'] / 1000:.2f} um, candidate {report['candidate']}, "
-                      f"wire {report['wire_length_nm']}")
-        except (build.BuildError, RuleError, SchematicError) as error:
+            for name in arguments.names or list(build.cell_table()):
+                if arguments.command in ("cells", "solve"):
+                    solution = build.solve(name, rules=rules)
+                    build.write_solution(name, solution)
+                    report = solution["report"]
+                    print(f"{name}: {report['width_nm'] / 1000:.2f} um, candidate {report['candidate'] + 1} "
+                          f"of {report['candidates_tried']}, routing {report['routing'][0]['status']}")
+                if arguments.command in ("cells", "draw"):
+                    solution = build.read_solution(name)
+                    cell = build.draw(name, solution, rules=rules)
+                    build.write_views(name, cell, solution, rules)
+        except (build.BuildError, PlacementError, RoutingError, RuleError, SchematicError) as error:
             print(f"elvane: {error}", file=sys.stderr)
             return 1
     if arguments.command == "views":
         views.write_all(build.cell_table())
+    if arguments.command == "report":
+        sys.stdout.write(cells_page(build.cell_table()))
+    if arguments.command == "pictures":
+        rules = kit_rules.load()
+        Path("build/png").mkdir(parents=True, exist_ok=True)
+        for name in arguments.names or list(build.cell_table()):
+            picture.draw(Path("build/gds") / f"{name}.gds", Path("build/png") / f"{name}.png", rules)
     return 0
 
 

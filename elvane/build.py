@@ -3,6 +3,7 @@ import tomllib
 from pathlib import Path
 
 from . import devices, layout, lef, place, route
+from .place import PlacementError
 from . import rules as kit_rules
 from . import schematic as schematics
 from . import template as templates
@@ -11,7 +12,7 @@ COMMAND = "make cells"
 CANDIDATES = 8
 EXTRA_SITES = 3
 PLACEMENT_LIMIT = 20.0
-ROUTING_LIMITS = {"wire": 30.0, "contacts": 10.0, "tie-break": 10.0}
+ROUTING_LIMITS = {"wire": 20.0, "contacts": 4.0, "tie-break": 4.0}
 
 
 class BuildError(Exception):
@@ -24,7 +25,8 @@ def cell_table(root="."):
         return tomllib.load(handle)
 
 
-def generate(name, root=".", rules=None, template=None, candidates=CANDIDATES, trace=None):
+def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trace=None):
+    """Place and route one slice; the solution names the placement and every element used."""
     root = Path(root)
     rules = rules or kit_rules.load()
     template = template or templates.sg13g2_core(rules)
@@ -57,13 +59,39 @@ def generate(name, root=".", rules=None, template=None, candidates=CANDIDATES, t
                       f"{[[slot[k].name if slot[k] else '-' for k in 'np'] for slot in placement.columns]}, "
                       f"routing {[(s['stage'], s['status'], s.get('objective')) for s in routing_stages]}")
             if routing is not None:
-                cell = layout.assemble(schematic, frame, routing)
-                check_areas(cell, rules)
                 report = make_report(schematic, placement, frame, routing, tried, routing_model)
-                return cell, report
+                return {"placement": place.to_record(placement),
+                        "used": [[list(key), net] for key, net in sorted(routing.used.items(), key=repr)],
+                        "wire_length": routing.wire_length,
+                        "report": report}
     groups = "; ".join(f"candidate {t['candidate']} at {t['width']} nm: " + ", ".join(f"{s['stage']} {s['status']}" for s in t["routing"])
                        for t in tried if "routing" in t)
     raise BuildError(f"{name}: no placement of the {len(tried)} tried could be routed ({groups})")
+
+
+def draw(name, solution, root=".", rules=None, template=None):
+    """The layout of a solved slice."""
+    root = Path(root)
+    rules = rules or kit_rules.load()
+    template = template or templates.sg13g2_core(rules)
+    schematic = schematics.parse(root / "cells" / f"{name}.spice", name)
+    placement = place.from_record(solution["placement"], schematic, template)
+    frame = devices.build_frame(placement, template, rules)
+    model = route.RoutingModel(schematic, placement, frame, template, rules)
+    used = {tuple(key): net for key, net in solution["used"]}
+    unknown = [key for key in used if key not in model.by_key]
+    if unknown:
+        raise BuildError(f"{name}: the solution names elements that this generator does not make, such as {unknown[0]}")
+    routing = route.Routing(cell=name, elements=model.elements, used=used, wire_length=solution["wire_length"], pins={})
+    cell = layout.assemble(schematic, frame, routing)
+    check_areas(cell, rules)
+    return cell
+
+
+def generate(name, root=".", rules=None, template=None, trace=None):
+    rules = rules or kit_rules.load()
+    solution = solve(name, root, rules, template, trace=trace)
+    return draw(name, solution, root, rules, template), solution
 
 
 def layout_signature(placement, schematic):
@@ -101,10 +129,14 @@ def check_areas(cell, rules):
 
 def make_report(schematic, placement, frame, routing, tried, model):
     seeds = {}
-    for site in frame.sites:
-        seeds.setdefault(site.net, [site.x, site.rows[0]])
-    for finger, rect in frame.gates:
-        seeds.setdefault(finger.gate, [(rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2])
+    elements = {element.key: element for element in routing.elements}
+    for key in sorted(routing.used, key=repr):
+        net = routing.used[key]
+        shapes = elements[key].shapes
+        rect = shapes.get("Metal1") or shapes.get("GatPoly")
+        if rect is not None and net not in seeds:
+            seeds[net] = [(rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2]
+    last = tried[-1]
     return {
         "cell": schematic.name,
         "width_nm": placement.width,
@@ -113,20 +145,37 @@ def make_report(schematic, placement, frame, routing, tried, model):
         "fingers": sum(1 for slot in placement.columns for f in slot.values() if f),
         "columns": [[slot[k].name if slot[k] else None for k in "np"] for slot in placement.columns],
         "gate_x_nm": placement.xs,
-        "candidate": tried[-1]["candidate"],
-        "tried": tried,
+        "spread": placement.spread,
+        "candidate": last["candidate"],
+        "candidates_tried": len(tried),
+        "placement": last["placement"],
+        "routing": last["routing"],
         "switching_nets": sorted(model.switching & set(model.routed)),
         "wire_length_nm": {net: routing.wire_length[net] for net in sorted(model.routed)},
-        "seeds_nm": {net: seeds[net] for net in sorted(model.routed) if net in seeds},
-        "metal2": False,
+        "seeds_nm": seeds,
+        "layers": sorted({layer for key in routing.used for layer in elements[key].shapes}),
     }
 
 
-def write_views(name, cell, report, rules, root="."):
+def write_solution(name, solution, root="."):
+    folder = Path(root) / "build" / "solution"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.json").write_text(json.dumps(solution, indent=1, sort_keys=True) + "\n")
+
+
+def read_solution(name, root="."):
+    path = Path(root) / "build" / "solution" / f"{name}.json"
+    if not path.is_file():
+        raise BuildError(f"{path} is missing; solve the slice first")
+    return json.loads(path.read_text())
+
+
+def write_views(name, cell, solution, rules, root=".", out=None):
     root = Path(root)
+    out = Path(out) if out is not None else root / "build"
     for folder in ("gds", "lef", "report"):
-        (root / "build" / folder).mkdir(parents=True, exist_ok=True)
-    layout.write_gds(cell, rules, root / "build" / "gds" / f"{name}.gds")
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    layout.write_gds(cell, rules, out / "gds" / f"{name}.gds")
     schematic = schematics.parse(root / "cells" / f"{name}.spice", name)
-    lef.write_lef(cell, schematic, root / "build" / "lef" / f"{name}.lef", COMMAND)
-    (root / "build" / "report" / f"{name}.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
+    lef.write_lef(cell, schematic, out / "lef" / f"{name}.lef", COMMAND)
+    (out / "report" / f"{name}.json").write_text(json.dumps(solution["report"], indent=1, sort_keys=True) + "\n")

@@ -45,15 +45,16 @@ def fingers_of(schematic, template):
     for device in schematic.devices:
         room = template.finger_max(device.kind)
         count = device.fingers
-        while device.width // count > room:
-            count += 1
-        if device.width % count or (device.width // count) % 5:
-            raise PlacementError(f"{schematic.name}: {device.name} of {device.width} nm cannot be cut into {count} fingers on the 5 nm grid")
+        each = device.width // count
+        row = "NMOS" if device.kind == "n" else "PMOS"
+        if device.width % count or each % 5:
+            raise PlacementError(f"{schematic.name}: {device.name} of {device.width} nm does not split into {count} fingers on the 5 nm grid")
+        if each > room:
+            raise PlacementError(f"{schematic.name}: {device.name} has fingers of {each} nm, wider than the {room} nm {row} row; give it more fingers (ng)")
         for index in range(count):
             suffix = f".{index}" if count > 1 else ""
             fingers.append(Finger(name=device.name + suffix, device=device.name, kind=device.kind,
-                                  gate=device.gate, source=device.source, drain=device.drain,
-                                  width=device.width // count))
+                                  gate=device.gate, source=device.source, drain=device.drain, width=each))
     return fingers, lengths.pop()
 
 
@@ -338,3 +339,30 @@ def input_nets(schematic):
 def switching_nets(schematic):
     """The output and every internal node that toggles with an input."""
     return signal_nets(schematic) - input_nets(schematic)
+
+
+def to_record(placement):
+    """The placement as plain data, for the solution file."""
+    return {
+        "cell": placement.cell,
+        "width": placement.width,
+        "gate_length": placement.gate_length,
+        "columns": [[slot[kind].name if slot[kind] else None for kind in "np"] for slot in placement.columns],
+        "xs": placement.xs,
+        "flips": {name: list(nets) for name, nets in sorted(placement.flips.items())},
+        "gaps": [[kind, column, gap, placement.contacted.get((kind, column))] for (kind, column), gap in sorted(placement.gaps.items())],
+        "spread": placement.spread,
+    }
+
+
+def from_record(record, schematic, template):
+    fingers, _ = fingers_of(schematic, template)
+    by_name = {finger.name: finger for finger in fingers}
+    columns = [{"n": by_name.get(n), "p": by_name.get(p)} for n, p in record["columns"]]
+    placement = Placement(cell=record["cell"], width=record["width"], gate_length=record["gate_length"],
+                          columns=columns, xs=record["xs"],
+                          flips={name: tuple(nets) for name, nets in record["flips"].items()},
+                          gaps={(kind, column): gap for kind, column, gap, _ in record["gaps"]},
+                          contacted={(kind, column): contacted for kind, column, gap, contacted in record["gaps"] if gap == "shared"})
+    placement.spread = record["spread"]
+    return placement

@@ -13,6 +13,7 @@ BUCKET = 400
 CONNECTORS = ("wire", "gate contact", "diffusion contact", "tap", "drop", "strip wire")
 FREE = ("diffusion contact", "strip wire")
 SINGLE_FLOW = False
+LINEARIZATION = 2
 
 
 class RoutingError(Exception):
@@ -424,7 +425,7 @@ class RoutingModel:
                 fixed, free = (a, b) if a.fixed else (b, a)
                 self.forbid(free, [net for net in free.nets if net != fixed.fixed])
                 return
-            for net in set(a.nets) | set(b.nets):
+            for net in sorted(set(a.nets) | set(b.nets)):
                 mine = self.use.get((a.key, net), 0)
                 theirs = self.use.get((b.key, net), 0)
                 model.Add(mine + self.used(b) - theirs <= 1)
@@ -541,20 +542,25 @@ class RoutingModel:
             solver.parameters.num_workers = 1
             solver.parameters.random_seed = 11
             solver.parameters.max_deterministic_time = limits[label]
-            self.model.Minimize(expression)
+            solver.parameters.linearization_level = LINEARIZATION
+            if expression is None:
+                self.model.ClearObjective()
+            else:
+                self.model.Minimize(expression)
             status = solver.Solve(self.model)
             name = solver.StatusName(status)
             report = {"stage": label, "status": name, "time": round(solver.deterministic_time, 3)}
             if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
                 stages.append(report)
                 return None, stages
-            value = int(round(solver.ObjectiveValue()))
-            report.update(objective=value, bound=int(round(solver.BestObjectiveBound())))
+            if expression is not None:
+                value = int(round(solver.ObjectiveValue()))
+                report.update(objective=value, bound=int(round(solver.BestObjectiveBound())))
+                self.model.Add(expression <= value)
             stages.append(report)
             self.model.ClearHints()
             for variable in list(self.use.values()) + self.flow:
                 self.model.AddHint(variable, solver.Value(variable))
-            self.model.Add(expression <= value)
         return self.read(solver, stages), stages
 
     def read(self, solver, stages):

@@ -33,10 +33,12 @@ class Rules:
     source: dict = field(default_factory=dict)
 
     def __getitem__(self, name):
-        try:
-            return self.values[name]
-        except KeyError:
-            raise RuleError(f"rule {name} is not in {self.source.get('rules', 'the rule file')}") from None
+        value = self.values.get(name)
+        if value is None:
+            raise RuleError(f"rule {name} is not in {self.source.get('rules', 'the rule file')}")
+        if isinstance(value, str):
+            raise RuleError(f"rule {name} is not a number: {value!r}")
+        return value
 
     def layer(self, name):
         try:
@@ -45,13 +47,13 @@ class Rules:
             raise RuleError(f"layer {name} is not in {self.source.get('layers', 'the layer map')}") from None
 
 
-def kit_root(pdk_root=None):
+def kit_root(pdk_root=None, kit=KIT):
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
         raise RuleError("PDK_ROOT is not set")
-    path = Path(root) / KIT
+    path = Path(root) / kit
     if not path.is_dir():
-        raise RuleError(f"{path} is not a folder")
+        raise RuleError(f"kit {kit} is not under {root}")
     return path
 
 
@@ -139,10 +141,13 @@ def load(pdk_root=None, rule_file=None, layer_map=None, tech_lef=None, cell_lef=
     cell_lef = Path(cell_lef or root / CELL_LEF)
 
     raw = read_rule_values(rule_file)
+    # a rule with a text value fails only where it is used
     values = {}
     for name, value in raw.items():
         if isinstance(value, (int, float)) and not isinstance(value, bool):
             values[name] = to_nm(value, name)
+        else:
+            values[name] = str(value)
 
     table = read_layer_map(layer_map)
     missing = [name for name in LAYERS if name not in table]

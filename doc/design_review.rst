@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any layout was drawn, and a second time later from the plan and the
+specification alone. Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it. Where the part is not built yet, the row names its entry in
+signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Stage budgets of 55 minutes on 8 cores grow past 60 minutes on the 2 cores of CI.
+     - high
+     - Budgets in core-minutes, 100 in all; each stage is measured on two cores.
+     - doc/ci_budget.md (the run of .ci/run on two cores); the characterisation budget waits on
+       ``elvane:characteriser``.
+   * - R2
+     - A ring testbench that waits for the divided output runs about 11 minutes a ring.
+     - high
+     - Read the ring node over about ten periods and preset the divider one count before roll-over.
+     - Not built: ``elvane:rings``.
+   * - R3
+     - The chip top has no fast-corner Liberty of our cells for hold.
+     - high
+     - A fast-corner Liberty in the first release.
+     - lib/elvane_fast_1p32V_m40C.lib holds the function view and passes logic at ff; its tables
+       wait on ``slices:arcs`` and ``elvane:characteriser``.
+   * - R4
+     - Two tri-state drivers on one net stop Yosys in the flow's check.
+     - high
+     - The routed block is a structural netlist given through SYNTH_NETLIST_FILES.
+     - Not built: ``slices:routed``.
+   * - R5
+     - A contact-to-gate spacing loosened in placement alone leaves no contact site, so every slice
+       fails to build instead of failing DRC.
+     - medium
+     - One function (``elvane.constraints.contact_to_gate``) sets the gate pitch in placement and the
+       contact positions and poly clearances in routing.
+     - The ``contact_gate_spacing`` fault in signoff/slices.toml: the patched copy builds and fails drc.
+   * - R6
+     - GDS timestamps and equal-cost mirror placements change the files from machine to machine.
+     - medium
+     - No timestamps, dates or absolute paths; pinned OR-Tools and KLayout; a last objective term; one
+       worker, fixed seeds and deterministic-time limits. Sets are sorted before they reach a model.
+     - tests/test_generator.py (two processes with different hash seeds write the same GDS and LEF) and
+       the rebuilt check on lef/.
+   * - R7
+     - A tri-state ring stopped through TE_B floats near mid-rail and draws 10.7 uA.
+     - medium
+     - TE_B is tied low inside the rings, which stop only through their enable gate.
+     - Not built: ``elvane:rings``.
+   * - R8
+     - A decision-time step set from the typical switching point lands on the wrong side at ss.
+     - medium
+     - One testbench a slice finds both switching points and sets its steps with alter in the same run.
+     - Not built: ``elvane:quantizer``.
+   * - R9
+     - One contacted pitch for every gap makes elv_muxi2_1 wider than the kit's mux.
+     - medium
+     - Contacted and uncontacted gaps take their own pitches from the rules (0.51 and 0.31 um).
+     - tests/test_constraints.py; the inverting mux itself waits on ``elvane:elv_muxi2_1``.
+   * - R10
+     - The 1.41 sizing cannot match the kit inverter's rising delay at equal area.
+     - medium
+     - Delay, area and power are reported as ratios to the kit neighbour, with no pass bar.
+     - Not built: ``elvane:kit_comparison``.
+   * - R11
+     - The hand relation for the decision time is off by up to 2 at 20 mV.
+     - medium
+     - The hand check is made at 100 mV only, within 35 %.
+     - Not built: ``elvane:quantizer``.
+
+Second review
+-------------
+
+Both cases concern parts that are not built yet. Each was simulated on schematic netlists at tt with
+the decks in sim/review (results in sim/review/results.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A slave latch that closes its loop through the loaded Q loses a captured 1 when the clock falls
+       before Q crosses the threshold. At the quoted 0.9 ns clock-to-Q (246 fF) the 1 survived with a
+       0.7 ns pulse, but from 290 fF on it was lost; an internal loop held it down to a 97.5 ps pulse.
+     - high
+     - Close the slave loop on an internal inverter, drive Q from its own output inverter, and give
+       minimum clock pulse widths in the Liberty at all three corners.
+     - sim/review/flipflop_q_loop.sp and flipflop_inner_loop.sp; the flip-flop waits on
+       ``elvane:elv_dfxtp_1``.
+   * - 2
+     - A setup search that only checks the captured value reports a point where clock-to-Q has grown to
+       2.1 times its early-data value (capture down to -29.1 ps against 29.8 ps at the 10 % limit).
+     - medium
+     - A point passes only with the right value captured and clock-to-Q at most 10 % above its
+       early-data value; the passing end of the last bisection interval is reported.
+     - sim/review/setup_pushout.sp; the search waits on ``elvane:setup_hold_search``.

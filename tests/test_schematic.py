@@ -1,0 +1,57 @@
+import pytest
+
+from elvane import place
+from elvane import schematic as schematics
+from elvane import template as templates
+from elvane.place import PlacementError
+from elvane.schematic import SchematicError
+
+from .conftest import CASES, ROOT
+
+
+def test_slices_parse():
+    inverter = schematics.parse(ROOT / "cells" / "elv_inv_1.spice", "elv_inv_1")
+    assert inverter.ports == ("Y", "A", "VDD", "VSS")
+    assert [(d.kind, d.width, d.length) for d in inverter.devices] == [("n", 740, 130), ("p", 1045, 130)]
+    tristate = schematics.parse(ROOT / "cells" / "elv_einvn_1.spice", "elv_einvn_1")
+    stack = [d for d in tristate.devices if d.fingers == 2]
+    assert sorted((d.kind, d.width) for d in stack) == [("n", 1480), ("n", 1480), ("p", 2090), ("p", 2090)]
+
+
+def test_unknown_device_names_its_line():
+    with pytest.raises(SchematicError, match=r"unknown_device.spice:4: unknown device R1"):
+        schematics.parse(CASES / "unknown_device.spice")
+
+
+def test_unknown_model_names_its_line():
+    with pytest.raises(SchematicError, match=r"unknown_model.spice:3: unknown device model sg13_hv_pmos"):
+        schematics.parse(CASES / "unknown_model.spice")
+
+
+def test_port_used_by_no_device_fails():
+    with pytest.raises(SchematicError, match="port B of elv_bad_1 is used by no device"):
+        schematics.parse(CASES / "unused_port.spice")
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(SchematicError, match="is missing"):
+        schematics.parse(tmp_path / "elv_none_1.spice")
+
+
+def test_value_off_the_grid_fails():
+    with pytest.raises(SchematicError, match="off_grid.spice:2: 0.742u is not on the 5 nm grid"):
+        schematics.parse(CASES / "off_grid.spice")
+
+
+def test_finger_wider_than_the_row_names_the_cell(rules):
+    template = templates.sg13g2_core(rules)
+    wide = schematics.parse(CASES / "wide_finger.spice")
+    with pytest.raises(PlacementError, match="elv_wide_1: XMN has fingers of 745 nm, wider than the 740 nm NMOS row"):
+        place.fingers_of(wide, template)
+    folded = schematics.parse(CASES / "folded_finger.spice")
+    with pytest.raises(PlacementError, match="elv_wide_1: XMN has fingers of 745 nm"):
+        place.fingers_of(folded, template)
+    fitting = schematics.parse(ROOT / "cells" / "elv_einvn_1.spice")
+    fingers, length = place.fingers_of(fitting, template)
+    assert max(f.width for f in fingers if f.kind == "n") == 740
+    assert max(f.width for f in fingers if f.kind == "p") == 1045
