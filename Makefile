@@ -1,39 +1,43 @@
 PYTHON ?= .venv/bin/python
+CORES ?= $(shell nproc)
 CELLS := $(shell sed -n 's/^\[\(elv_[a-z0-9_]*\)\]$$/\1/p' cells/cells.toml)
 SOLVER := elvane/rules.py elvane/template.py elvane/schematic.py elvane/constraints.py elvane/place.py \
           elvane/devices.py elvane/route.py elvane/geometry.py elvane/build.py
 DRAWING := elvane/layout.py elvane/lef.py
-SIGNOFF := signoff run signoff/slices.toml
+SIGNOFF := signoff run -j $(CORES) signoff/slices.toml
 
-.PHONY: all cells lef views docs pictures signoff test unit clean
+.PHONY: all venv cells lef views docs pictures signoff test unit clean
 .SECONDARY:
 
 all: cells signoff
 
-.venv/bin/python: pyproject.toml
+venv: .venv/installed
+
+.venv/installed: pyproject.toml
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet -e '.[test]'
+	.venv/bin/pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
 
 # SLICES
 cells: $(CELLS:%=build/gds/%.gds)
 
-build/solution/%.json: cells/%.spice $(SOLVER) | .venv/bin/python
+build/solution/%.json: cells/%.spice $(SOLVER) | .venv/installed
 	$(PYTHON) -m elvane solve $*
 
-build/gds/%.gds: build/solution/%.json $(DRAWING) | .venv/bin/python
+build/gds/%.gds: build/solution/%.json $(DRAWING) | .venv/installed
 	$(PYTHON) -m elvane draw $*
 
 # COMMITTED VIEWS
 lef: cells
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
-views: | .venv/bin/python
+views: | .venv/installed
 	$(PYTHON) -m elvane views
 
-docs: cells | .venv/bin/python
+docs: cells | .venv/installed
 	$(PYTHON) -m elvane report > doc/cells.md
 
-pictures: cells | .venv/bin/python
+pictures: cells | .venv/installed
 	$(PYTHON) -m elvane pictures $(CELLS)
 
 # CHECKS
@@ -41,10 +45,11 @@ signoff: cells
 	@cat signoff/pending
 	$(SIGNOFF)
 
-unit: cells | .venv/bin/python
+unit: cells | .venv/installed
 	$(PYTHON) -m pytest -q
 
-test: unit signoff
+test: unit
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

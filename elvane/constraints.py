@@ -1,9 +1,3 @@
-"""Rule functions shared by the placement and routing models.
-
-Each rule that both models need is computed here, once, from the kit's values.
-"""
-
-
 def contact_to_gate(rules):
     return rules["Cnt_f"]
 

@@ -5,15 +5,16 @@ COLOURS = {
     "Activ.drawing": 0x00ff00,
     "GatPoly.drawing": 0xff0000,
     "Cont.drawing": 0x00ffff,
-    "Metal1.drawing": 0x3399ff,
+    "Metal1.drawing": 0x0033cc,
     "Metal1.pin": 0x0000ff,
     "Metal1.text": 0x000000,
     "pSD.drawing": 0xffcc00,
     "NWell.drawing": 0x999999,
     "prBoundary.boundary": 0x000000,
 }
-ORDER = ["NWell.drawing", "pSD.drawing", "Activ.drawing", "GatPoly.drawing", "Metal1.drawing", "Cont.drawing",
-         "Metal1.pin", "Metal1.text", "prBoundary.boundary"]
+PATTERNS = {"NWell.drawing": 1, "pSD.drawing": 1, "prBoundary.boundary": 1, "Metal1.pin": 1,
+            "Metal1.drawing": 2, "GatPoly.drawing": 0}
+ORDER = ["Activ.drawing", "GatPoly.drawing", "Metal1.drawing", "Cont.drawing", "Metal1.text"]
 
 
 def draw(gds, png, rules, pixels_per_um=200):
@@ -23,17 +24,20 @@ def draw(gds, png, rules, pixels_per_um=200):
     view.set_config("text-font", "1")
     index = view.load_layout(str(gds), False)
     layout = view.cellview(index).layout()
+    view.clear_layers()
     for name in ORDER:
         number, datatype = rules.layers[name]
         node = lay.LayerPropertiesNode()
         node.source = f"{number}/{datatype}@1"
         node.fill_color = COLOURS[name]
         node.frame_color = COLOURS[name]
-        node.dither_pattern = 1 if name in ("NWell.drawing", "pSD.drawing") else 5
-        node.transparent = True
+        node.dither_pattern = PATTERNS.get(name, 0)
+        node.transparent = False
+        node.width = 1
         node.name = name
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
+    view.set_config("default-stipple", "0")
     top = layout.top_cell()
     box = top.dbbox().enlarged(0.3, 0.3)
     view.zoom_box(box)
