@@ -9,7 +9,7 @@ from . import schematic as schematics
 from . import template as templates
 
 COMMAND = "make cells"
-CANDIDATES = 8
+CANDIDATES = 12
 EXTRA_SITES = 3
 PLACEMENT_LIMIT = 20.0
 ROUTING_LIMITS = {"wire": 20.0, "contacts": 4.0, "tie-break": 4.0}

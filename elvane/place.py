@@ -6,6 +6,7 @@ from . import constraints as rule
 from .schematic import SUPPLIES
 
 SWITCHING_WEIGHT = 10
+CROSSING_WEIGHT = 100
 
 
 class PlacementError(Exception):
@@ -117,12 +118,15 @@ class PlacementModel:
         self.x = [model.NewIntVar(0, big, f"x_{column}") for column in range(count)]
         self.shared = {}
         self.shared_contacted = {}
+        self.supply_at = {}
+        supply = {"n": "VSS", "p": "VDD"}
         # a spread gap leaves Metal1 room between the gate and contact columns
         self.spread = [model.NewBoolVar(f"spread_{column}") for column in range(count - 1)]
         for kind, fingers in self.rows.items():
             for column in range(count - 1):
                 pairs_contacted = []
                 pairs_open = []
+                supply_pairs = []
                 for left in fingers:
                     for right in fingers:
                         if left is right:
@@ -139,6 +143,8 @@ class PlacementModel:
                                                  self.facing[right.name, column + 1, right_flip].Not()])
                                 contacted = needs_contact(net, self.fingers, self.schematic) or left.width != right.width
                                 (pairs_contacted if contacted else pairs_open).append(pair)
+                                if net == supply[kind]:
+                                    supply_pairs.append(pair)
                 shared_contacted = model.NewBoolVar(f"shared_contacted_{kind}_{column}")
                 shared_open = model.NewBoolVar(f"shared_open_{kind}_{column}")
                 model.Add(sum(pairs_contacted) == shared_contacted)
@@ -147,6 +153,15 @@ class PlacementModel:
                 model.Add(shared == shared_contacted + shared_open)
                 self.shared[kind, column] = shared
                 self.shared_contacted[kind, column] = shared_contacted
+
+                # a supply contact at this boundary, shared or at the end of a diffusion
+                ends = [self.facing[f.name, column, flipped] for f in fingers for flipped in (0, 1)
+                        if right_net(f, flipped) == supply[kind]]
+                ends += [self.facing[f.name, column + 1, flipped] for f in fingers for flipped in (0, 1)
+                         if left_net(f, flipped) == supply[kind]]
+                on_supply = model.NewBoolVar(f"supply_{kind}_{column}")
+                model.AddMaxEquality(on_supply, supply_pairs + ends) if supply_pairs + ends else model.Add(on_supply == 0)
+                self.supply_at[kind, column] = on_supply
 
                 gap = self.x[column + 1] - self.x[column]
                 spread = self.spread[column]
@@ -195,12 +210,49 @@ class PlacementModel:
         self.wiring = sum((SWITCHING_WEIGHT if net in self.switching else 1) * span
                           for net, span in self.span.items())
 
+        # a net that lives in one row runs along it in Metal1, which cannot cross a supply drop
+        self.crossings = []
+        for net in sorted(row_nets(self.schematic, self.fingers)):
+            kind = next(f.kind for f in self.fingers if net in (f.source, f.drain))
+            touching = [f for f in self.fingers if net in (f.source, f.drain)]
+            low = model.NewIntVar(0, count - 1, f"row_low_{net}")
+            high = model.NewIntVar(0, count - 1, f"row_high_{net}")
+            for finger in touching:
+                model.Add(low <= self.column_of(finger))
+                model.Add(high >= self.column_of(finger))
+            for column in range(count - 1):
+                inside = model.NewBoolVar(f"inside_{net}_{column}")
+                left = model.NewBoolVar("")
+                right = model.NewBoolVar("")
+                model.Add(low <= column).OnlyEnforceIf(left)
+                model.Add(low > column).OnlyEnforceIf(left.Not())
+                model.Add(high >= column + 1).OnlyEnforceIf(right)
+                model.Add(high < column + 1).OnlyEnforceIf(right.Not())
+                model.AddBoolAnd([left, right]).OnlyEnforceIf(inside)
+                model.AddBoolOr([left.Not(), right.Not()]).OnlyEnforceIf(inside.Not())
+                crossing = model.NewBoolVar(f"crossing_{net}_{column}")
+                model.Add(crossing >= inside + self.supply_at[kind, column] - 1)
+                self.crossings.append(crossing)
+        self.wiring = self.wiring + CROSSING_WEIGHT * sum(self.crossings)
+
         # IDENTICAL FINGERS IN ORDER
         for kind, fingers in self.rows.items():
             for index, finger in enumerate(fingers):
                 for other in fingers[index + 1:]:
                     if same_finger(finger, other):
                         model.Add(self.column_of(finger) < self.column_of(other))
+
+    def identical_groups(self):
+        """Fingers that can trade places, in the order that the model keeps them."""
+        groups = []
+        for finger in self.fingers:
+            for group in groups:
+                if same_finger(group[0], finger) and group[0].kind == finger.kind:
+                    group.append(finger)
+                    break
+            else:
+                groups.append([finger])
+        return groups
 
     def column_of(self, finger):
         return sum(column * self.at[finger.name, column] for column in range(self.count))
@@ -248,9 +300,16 @@ class PlacementModel:
             if solver is None:
                 return None, stages
         placement = self.read(solver)
-        # the placement goes whatever its spread, since fewer spread gaps leave less room
-        self.excluded.append([(("at", finger.name, placement.column_index[finger.name]), 1) for finger in self.fingers] +
-                             [(("flip", finger.name), placement.flipped[finger.name]) for finger in self.fingers])
+        # the placement goes whatever its spread, since fewer spread gaps leave less room; its mirror
+        # image goes too, because routing is the same in a mirror
+        last = self.count - 1
+        mirrored = {}
+        for group in self.identical_groups():
+            slots = sorted((last - placement.column_index[f.name], 1 - placement.flipped[f.name]) for f in group)
+            mirrored.update({finger.name: slot for finger, slot in zip(group, slots)})
+        for slots in ({f.name: (placement.column_index[f.name], placement.flipped[f.name]) for f in self.fingers}, mirrored):
+            self.excluded.append([(("at", name, column), 1) for name, (column, _) in slots.items()] +
+                                 [(("flip", name), flipped) for name, (_, flipped) in slots.items()])
         return placement, stages
 
     def literal(self, key, value):
@@ -366,3 +425,16 @@ def from_record(record, schematic, template):
                           contacted={(kind, column): contacted for kind, column, gap, contacted in record["gaps"] if gap == "shared"})
     placement.spread = record["spread"]
     return placement
+
+
+def row_nets(schematic, fingers):
+    """Internal nets that join diffusions of one row only, and are no gate."""
+    nets = set()
+    for net in signal_nets(schematic):
+        if net in schematic.ports or any(f.gate == net for f in fingers):
+            continue
+        kinds = {f.kind for f in fingers if net in (f.source, f.drain)}
+        ends = sum((f.source == net) + (f.drain == net) for f in fingers)
+        if len(kinds) == 1 and ends > 2:
+            nets.add(net)
+    return nets
