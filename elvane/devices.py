@@ -32,6 +32,7 @@ class Frame:
     rails: dict = field(default_factory=dict)          # net -> Rect
     wells: list = field(default_factory=list)          # (layer, Rect)
     columns: list = field(default_factory=list)        # x of every routing column
+    offsets: list = field(default_factory=list)        # extra columns of the gap rows, beside the gates
     gate_columns: dict = field(default_factory=dict)   # finger name -> column index
 
 
@@ -134,6 +135,11 @@ def build_frame(placement, template, rules):
         if right - left >= spare:
             xs.add((left + right) // 2 // 5 * 5)
     frame.columns = sorted(xs)
+
+    # a gate contact set off its gate by this much clears the Metal1 over the contact column beyond
+    shift = rule.metal_pitch(rules) - offset
+    if shift > 0:
+        frame.offsets = sorted({x + side * shift for x in placement.xs for side in (-1, 1)} - xs)
     return frame
 
 

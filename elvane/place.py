@@ -7,6 +7,7 @@ from .schematic import SUPPLIES
 
 SWITCHING_WEIGHT = 10
 CROSSING_WEIGHT = 100
+BREAK_WEIGHT = 20
 
 
 class PlacementError(Exception):
@@ -235,6 +236,15 @@ class PlacementModel:
                 self.crossings.append(crossing)
         self.wiring = self.wiring + CROSSING_WEIGHT * sum(self.crossings)
 
+        # broken diffusion costs width, and in a wider cell it still costs routing room
+        breaks = []
+        for kind in "np":
+            for column in range(count - 1):
+                broken = model.NewBoolVar(f"break_{kind}_{column}")
+                model.Add(broken >= self.occupied[kind, column] + self.occupied[kind, column + 1] - self.shared[kind, column] - 1)
+                breaks.append(broken)
+        self.wiring = self.wiring + BREAK_WEIGHT * sum(breaks)
+
         # IDENTICAL FINGERS IN ORDER
         for kind, fingers in self.rows.items():
             for index, finger in enumerate(fingers):
@@ -307,9 +317,9 @@ class PlacementModel:
         for group in self.identical_groups():
             slots = sorted((last - placement.column_index[f.name], 1 - placement.flipped[f.name]) for f in group)
             mirrored.update({finger.name: slot for finger, slot in zip(group, slots)})
+        # the flips go with it: the model already chose the best flips for these columns
         for slots in ({f.name: (placement.column_index[f.name], placement.flipped[f.name]) for f in self.fingers}, mirrored):
-            self.excluded.append([(("at", name, column), 1) for name, (column, _) in slots.items()] +
-                                 [(("flip", name), flipped) for name, (_, flipped) in slots.items()])
+            self.excluded.append([(("at", name, column), 1) for name, (column, _) in slots.items()])
         return placement, stages
 
     def literal(self, key, value):

@@ -1,6 +1,7 @@
 from collections import defaultdict
 from dataclasses import dataclass, field
 
+import klayout.db as db
 from ortools.sat.python import cp_model
 
 from . import constraints as rule
@@ -11,8 +12,9 @@ from .schematic import SUPPLIES
 LAYERS = ("Metal1", "GatPoly", "Cont")
 BUCKET = 400
 CONNECTORS = ("wire", "gate contact", "diffusion contact", "tap", "drop", "strip wire")
-FREE = ("diffusion contact", "strip wire")
+FREE = ("diffusion contact", "strip wire", "drop")
 SINGLE_FLOW = False
+AREA_ROUNDS = 6
 LINEARIZATION = 2
 
 
@@ -95,102 +97,110 @@ class RoutingModel:
         contact_half = rules["Cnt_a"] // 2
         cap = contact_half + rule.metal_endcap(rules)
         signals = tuple(net for net in self.nets if net not in SUPPLIES)
-        everyone = tuple(self.nets)
+        everyone = signals
         gates = tuple(net for net in signals if net in self.gate_nets)
         landings = (("v", (metal_half, cap)), ("h", (cap, metal_half)))
 
         # FIXED SHAPES
         for net, rect in frame.rails.items():
             self.fixed.append(Element(("rail", net), "rail", {"Metal1": rect}, (net,), fixed=net))
-            self.terminals[net].append(("rail", net))
         for finger, rect in frame.gates:
             self.fixed.append(Element(("gate", finger.name), "gate", {"GatPoly": rect}, (finger.gate,), fixed=finger.gate))
             self.terminals[finger.gate].append(("gate", finger.name))
         for contact in frame.tie_contacts:
             self.fixed.append(Element(("tie contact", contact.x1, contact.y1), "contact", {"Cont": contact}, ("",), fixed="tie"))
 
+        # COLUMNS: the gap rows also get columns beside each gate, for its contact
+        gap_rows = set(template.gap_rows)
+        lanes = {y: (sorted(set(columns) | set(frame.offsets)) if y in gap_rows else list(columns)) for y in rows}
+
         # DIFFUSION CONTACTS
         for site in frame.sites:
-            self.terminals[site.net].append(("diffusion", site.index))
-            c = columns.index(site.x)
+            if site.net not in SUPPLIES:
+                self.terminals[site.net].append(("diffusion", site.index))
             for y in site.rows:
                 r = rows.index(y)
                 for variant, (hx, hy) in landings:
                     self.add(Element(("dc", site.index, r, variant), "diffusion contact",
                                      {"Cont": centred(site.x, y, contact_half, contact_half),
                                       "Metal1": centred(site.x, y, hx, hy)},
-                                     (site.net,), ends=(("diffusion", site.index), ("m", c, r))))
+                                     (site.net,), ends=(("diffusion", site.index), ("m", site.x, r))))
 
         # wires over the contacts of one diffusion belong to the diffusion, not to the routing
         for site in frame.sites:
-            c = columns.index(site.x)
             for y1, y2 in zip(site.rows, site.rows[1:]):
                 r = rows.index(y1)
                 self.add(Element(("strip", site.index, r), "strip wire",
                                  {"Metal1": Rect(site.x - metal_half, y1 - metal_half, site.x + metal_half, y2 + metal_half)},
-                                 (site.net,), ends=(("m", c, r), ("m", c, r + 1))))
+                                 (site.net,), ends=(("m", site.x, r), ("m", site.x, r + 1))))
 
         # METAL NODES, WIRES AND RAIL DROPS
-        for c, x in enumerate(columns):
-            for r, y in enumerate(rows):
-                self.add(Element(("m", c, r), "node", {"Metal1": centred(x, y, metal_half, metal_half)}, everyone))
-        for c in range(len(columns) - 1):
-            x1, x2 = columns[c], columns[c + 1]
-            for r, y in enumerate(rows):
-                self.add(Element(("mh", c, r), "wire", {"Metal1": Rect(x1 - metal_half, y - metal_half, x2 + metal_half, y + metal_half)},
-                                 everyone, ends=(("m", c, r), ("m", c + 1, r)), length=x2 - x1,
+        for r, y in enumerate(rows):
+            for x in lanes[y]:
+                self.add(Element(("m", x, r), "node", {"Metal1": centred(x, y, metal_half, metal_half)}, tuple(self.nets)))
+            for x1, x2 in zip(lanes[y], lanes[y][1:]):
+                self.add(Element(("mh", x1, r), "wire", {"Metal1": Rect(x1 - metal_half, y - metal_half, x2 + metal_half, y + metal_half)},
+                                 everyone, ends=(("m", x1, r), ("m", x2, r)), length=x2 - x1,
                                  path=("Metal1", 2 * metal_half, metal_half, metal_half, ((x1, y), (x2, y)))))
-        for c, x in enumerate(columns):
-            for r in range(len(rows) - 1):
-                y1, y2 = rows[r], rows[r + 1]
-                self.add(Element(("mv", c, r), "wire", {"Metal1": Rect(x - metal_half, y1 - metal_half, x + metal_half, y2 + metal_half)},
-                                 everyone, ends=(("m", c, r), ("m", c, r + 1)), length=y2 - y1,
+        for r in range(len(rows) - 1):
+            y1, y2 = rows[r], rows[r + 1]
+            for x in sorted(set(lanes[y1]) & set(lanes[y2])):
+                self.add(Element(("mv", x, r), "wire", {"Metal1": Rect(x - metal_half, y1 - metal_half, x + metal_half, y2 + metal_half)},
+                                 everyone, ends=(("m", x, r), ("m", x, r + 1)), length=y2 - y1,
                                  path=("Metal1", 2 * metal_half, metal_half, metal_half, ((x, y1), (x, y2)))))
-            low, high = rows[0], rows[-1]
-            self.add(Element(("drop", "VSS", c), "drop", {"Metal1": Rect(x - metal_half, 0, x + metal_half, low + metal_half)},
-                             ("VSS",), ends=(("rail", "VSS"), ("m", c, 0)), length=low,
-                             path=("Metal1", 2 * metal_half, 0, metal_half, ((x, 0), (x, low)))))
-            self.add(Element(("drop", "VDD", c), "drop", {"Metal1": Rect(x - metal_half, high - metal_half, x + metal_half, frame.height)},
-                             ("VDD",), ends=(("rail", "VDD"), ("m", c, len(rows) - 1)), length=frame.height - high,
-                             path=("Metal1", 2 * metal_half, metal_half, 0, ((x, high), (x, frame.height)))))
+        # each supply diffusion drops straight to its rail from its outermost contact
+        for site in frame.sites:
+            if site.net not in SUPPLIES:
+                continue
+            x = site.x
+            if site.net == "VSS":
+                rect, points, row = Rect(x - metal_half, 0, x + metal_half, rows[0] + metal_half), ((x, 0), (x, rows[0])), 0
+            else:
+                rect, points, row = Rect(x - metal_half, rows[-1] - metal_half, x + metal_half, frame.height), ((x, rows[-1]), (x, frame.height)), len(rows) - 1
+            self.add(Element(("drop", site.net, site.index), "drop", {"Metal1": rect}, (site.net,),
+                             ends=(("rail", site.net), ("m", x, row)), length=abs(points[1][1] - points[0][1]),
+                             path=("Metal1", 2 * metal_half, *((0, metal_half) if site.net == "VSS" else (metal_half, 0)), points)))
 
         # PINS
         pin_half = template.pin_width // 2
         for net in self.schematic.signal_ports():
             self.terminals[net].append(("pin", net))
-            for c, x in enumerate(columns):
-                for first in range(len(rows)):
-                    for count in (template.pin_rows,):
-                        last = first + count - 1
-                        if last >= len(rows):
-                            continue
-                        y1, y2 = rows[first], rows[last]
-                        self.add(Element(("pin", net, c, first, last), "pin",
-                                         {"Metal1": Rect(x - pin_half, y1 - metal_half, x + pin_half, y2 + metal_half)},
-                                         (net,), length=y2 - y1,
-                                         covers=tuple(("m", c, r) for r in range(first, last + 1))))
+            gap_index = [rows.index(y) for y in template.gap_rows]
+            for first in range(gap_index[0] - template.pin_rows + 1, gap_index[-1] + 1):
+                last = first + template.pin_rows - 1
+                if first < 0 or last >= len(rows):
+                    continue
+                shared = set(lanes[rows[first]])
+                for r in range(first + 1, last + 1):
+                    shared &= set(lanes[rows[r]])
+                y1, y2 = rows[first], rows[last]
+                for x in sorted(shared):
+                    self.add(Element(("pin", net, x, first, last), "pin",
+                                     {"Metal1": Rect(x - pin_half, y1 - metal_half, x + pin_half, y2 + metal_half)},
+                                     (net,), length=y2 - y1,
+                                     covers=tuple(("m", x, r) for r in range(first, last + 1))))
 
         # POLY IN THE GAP AND BEYOND THE ROWS
         poly_rows = self.poly_rows()
         gap = [r for r, (kind, _) in poly_rows.items() if kind == "gap"]
-        for c, x in enumerate(columns):
-            for r, (kind, y) in poly_rows.items():
-                self.add(Element(("p", c, r), "node", {"GatPoly": centred(x, y, poly_half, poly_half)}, gates))
-        for c in range(len(columns) - 1):
-            x1, x2 = columns[c], columns[c + 1]
-            for r, (kind, y) in poly_rows.items():
-                self.add(Element(("ph", c, r), "wire", {"GatPoly": Rect(x1 - poly_half, y - poly_half, x2 + poly_half, y + poly_half)},
-                                 gates, ends=(("p", c, r), ("p", c + 1, r)), length=x2 - x1,
+        gap_lane = lanes[rows[gap[0]]]
+        for r, (kind, y) in poly_rows.items():
+            lane = gap_lane if kind == "gap" else list(columns)
+            for x in lane:
+                self.add(Element(("p", x, r), "node", {"GatPoly": centred(x, y, poly_half, poly_half)}, gates))
+            for x1, x2 in zip(lane, lane[1:]):
+                self.add(Element(("ph", x1, r), "wire", {"GatPoly": Rect(x1 - poly_half, y - poly_half, x2 + poly_half, y + poly_half)},
+                                 gates, ends=(("p", x1, r), ("p", x2, r)), length=x2 - x1,
                                  path=("GatPoly", 2 * poly_half, poly_half, poly_half, ((x1, y), (x2, y)))))
                 if kind == "gap":
-                    self.add(Element(("pH", c, r), "wire", {"GatPoly": Rect(x1 - poly_half, y - pad_half, x2 + poly_half, y + pad_half)},
-                                     gates, ends=(("p", c, r), ("p", c + 1, r)), length=x2 - x1,
+                    self.add(Element(("pH", x1, r), "wire", {"GatPoly": Rect(x1 - poly_half, y - pad_half, x2 + poly_half, y + pad_half)},
+                                     gates, ends=(("p", x1, r), ("p", x2, r)), length=x2 - x1,
                                      path=("GatPoly", 2 * pad_half, poly_half, poly_half, ((x1, y), (x2, y)))))
-        for c, x in enumerate(columns):
+        for x in gap_lane:
             for r1, r2 in zip(gap, gap[1:]):
                 y1, y2 = rows[r1], rows[r2]
-                self.add(Element(("pv", c, r1), "wire", {"GatPoly": Rect(x - poly_half, y1 - poly_half, x + poly_half, y2 + poly_half)},
-                                 gates, ends=(("p", c, r1), ("p", c, r2)), length=y2 - y1,
+                self.add(Element(("pv", x, r1), "wire", {"GatPoly": Rect(x - poly_half, y1 - poly_half, x + poly_half, y2 + poly_half)},
+                                 gates, ends=(("p", x, r1), ("p", x, r2)), length=y2 - y1,
                                  path=("GatPoly", 2 * poly_half, poly_half, poly_half, ((x, y1), (x, y2)))))
 
         # GATES INTO THE POLY ROWS
@@ -199,8 +209,7 @@ class RoutingModel:
         for finger, rect in frame.gates:
             if finger.gate not in signals:
                 continue
-            c = columns.index(self.placement.xs[frame.gate_columns[finger.name]])
-            x = columns[c]
+            x = self.placement.xs[frame.gate_columns[finger.name]]
             activ = [a for name, a in frame.activ if name == finger.name and a.x1 <= x <= a.x2][0]
             if finger.kind == "n":
                 r = gap[0]
@@ -215,22 +224,22 @@ class RoutingModel:
                 extensions = (poly_half, 0)
                 outer = above
             self.add(Element(("stub", finger.name), "wire", {"GatPoly": shape}, (finger.gate,),
-                             ends=(("gate", finger.name), ("p", c, r)), length=abs(y2 - y1),
+                             ends=(("gate", finger.name), ("p", x, r)), length=abs(y2 - y1),
                              path=("GatPoly", 2 * poly_half, extensions[0], extensions[1], ((x, y1), (x, y2)))))
             for r in outer:
                 self.add(Element(("endcap", finger.name), "tap", {}, (finger.gate,),
-                                 ends=(("gate", finger.name), ("p", c, r))))
+                                 ends=(("gate", finger.name), ("p", x, r))))
 
         # GATE CONTACTS
-        for c, x in enumerate(columns):
+        for x in gap_lane:
             for r in gap:
                 y = rows[r]
                 for variant, (hx, hy) in landings:
-                    self.add(Element(("pc", c, r, variant), "gate contact",
+                    self.add(Element(("pc", x, r, variant), "gate contact",
                                      {"GatPoly": centred(x, y, pad_half, pad_half),
                                       "Cont": centred(x, y, contact_half, contact_half),
                                       "Metal1": centred(x, y, hx, hy)},
-                                     gates, ends=(("p", c, r), ("m", c, r))))
+                                     gates, ends=(("p", x, r), ("m", x, r))))
 
         self.prune()
 
@@ -359,6 +368,13 @@ class RoutingModel:
                 for high in ordered[i + 2:]:
                     for middle in ordered[i + 1:ordered.index(high)]:
                         model.Add(at[middle] >= at[low] + at[high] - 1)
+            if site.net in SUPPLIES:
+                outer = ordered[0] if site.net == "VSS" else ordered[-1]
+                drop = self.by_key.get(("drop", site.net, site.index))
+                if drop is None or outer != (0 if site.net == "VSS" else len(self.template.rows) - 1):
+                    raise RoutingError(f"{self.placement.cell}: the {site.net} diffusion at x = {site.x} nm cannot reach its rail")
+                model.Add(at[outer] == 1)
+                model.Add(self.use[drop.key, site.net] == 1)
             for low, high in zip(ordered, ordered[1:]):
                 strip = self.by_key.get(("strip", site.index, low))
                 if strip is not None:
@@ -383,6 +399,7 @@ class RoutingModel:
             for layer, rect in element.shapes.items():
                 by_layer[layer].append((element, rect))
         self.conflicts = 0
+        self.neighbours = defaultdict(set)
         for layer, entries in by_layer.items():
             space = rule.spacing(self.rules, layer)
             reach = max(space, rule.wide_spacing(self.rules)[0])
@@ -421,6 +438,9 @@ class RoutingModel:
                 model.Add(self.used(a) + self.used(b) <= 1)
             return
         if near:
+            if layer == "Metal1":
+                self.neighbours[a.key].add(b.key)
+                self.neighbours[b.key].add(a.key)
             if a.fixed or b.fixed:
                 fixed, free = (a, b) if a.fixed else (b, a)
                 self.forbid(free, [net for net in free.nets if net != fixed.fixed])
@@ -518,9 +538,11 @@ class RoutingModel:
         for element in self.elements:
             for net in element.nets:
                 use = self.use[element.key, net]
+                if element.kind in FREE:
+                    continue
                 if net not in self.routed:
                     model.Add(use == 0)
-                elif element.kind not in FREE:
+                else:
                     model.Add(use <= sum(carried[element.key, net]))
 
     def objectives(self):
@@ -533,35 +555,85 @@ class RoutingModel:
 
     # SOLVING
     def solve(self, limits):
+        """Stages one after the other, each bounded by the last; the first finds any routing fast."""
         self.build()
         stages = []
-        solver = None
-        steps = [("wire", self.wire), ("contacts", self.contacts), ("tie-break", self.tie_break)]
-        for label, expression in steps:
-            solver = cp_model.CpSolver()
-            solver.parameters.num_workers = 1
-            solver.parameters.random_seed = 11
-            solver.parameters.max_deterministic_time = limits[label]
-            solver.parameters.linearization_level = LINEARIZATION
-            if expression is None:
-                self.model.ClearObjective()
-            else:
+        best = None
+        steps = [("first", self.wire, 0), ("wire", self.wire, LINEARIZATION), ("contacts", self.contacts, LINEARIZATION),
+                 ("tie-break", self.tie_break, LINEARIZATION)]
+        for label, expression, linearization in steps:
+            for attempt in range(AREA_ROUNDS):
+                solver = cp_model.CpSolver()
+                solver.parameters.num_workers = 1
+                solver.parameters.random_seed = 11
+                solver.parameters.max_deterministic_time = limits[label]
+                solver.parameters.linearization_level = linearization
+                solver.parameters.stop_after_first_solution = label == "first"
                 self.model.Minimize(expression)
-            status = solver.Solve(self.model)
-            name = solver.StatusName(status)
-            report = {"stage": label, "status": name, "time": round(solver.deterministic_time, 3)}
-            if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-                stages.append(report)
-                return None, stages
-            if expression is not None:
-                value = int(round(solver.ObjectiveValue()))
-                report.update(objective=value, bound=int(round(solver.BestObjectiveBound())))
-                self.model.Add(expression <= value)
+                status = solver.Solve(self.model)
+                report = {"stage": label, "status": solver.StatusName(status), "time": round(solver.deterministic_time, 3)}
+                if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                    break
+                if not self.cut_small_pieces(solver):
+                    break
+                report["status"] = "SMALL PIECE"
+            else:
+                report["status"] = "SMALL PIECE"
             stages.append(report)
+            if report["status"] not in ("OPTIMAL", "FEASIBLE"):
+                if best is None:
+                    return None, stages
+                # a later stage that finds nothing keeps the routing of the stage before
+                break
+            best = solver
+            value = int(round(solver.ObjectiveValue()))
+            report.update(objective=value, bound=int(round(solver.BestObjectiveBound())))
+            if label != "first":
+                self.model.Add(expression <= value)
             self.model.ClearHints()
             for variable in list(self.use.values()) + self.flow:
                 self.model.AddHint(variable, solver.Value(variable))
-        return self.read(solver, stages), stages
+        return self.read(best, stages), stages
+
+    def cut_small_pieces(self, solver):
+        """Forbid every Metal1 piece under the rule's area unless a neighbour grows it; True if any was found."""
+        used = {}
+        for element in self.elements:
+            if "Metal1" not in element.shapes:
+                continue
+            for net in element.nets:
+                if solver.Value(self.use[element.key, net]):
+                    used[element.key] = net
+        pieces = []
+        seen = set()
+        for key in sorted(used, key=repr):
+            if key in seen:
+                continue
+            piece, stack = [], [key]
+            seen.add(key)
+            while stack:
+                current = stack.pop()
+                piece.append(current)
+                for other in self.neighbours[current]:
+                    if other in used and other not in seen:
+                        seen.add(other)
+                        stack.append(other)
+            pieces.append(piece)
+        least = rule.min_area(self.rules, "Metal1")
+        found = False
+        for piece in pieces:
+            region = db.Region()
+            for key in piece:
+                rect = self.by_key[key].shapes["Metal1"]
+                region.insert(db.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+            if any(key[0] == "drop" for key in piece) or region.merged().area() >= least:
+                continue
+            found = True
+            inside = sum(self.use[key, used[key]] for key in piece)
+            around = sum(self.use[other, net] for key in piece for other in self.neighbours[key]
+                         if other not in piece and other in self.by_key for net in self.by_key[other].nets)
+            self.model.Add(inside - around <= len(piece) - 1)
+        return found
 
     def read(self, solver, stages):
         used = {}
@@ -569,7 +641,7 @@ class RoutingModel:
             for net in element.nets:
                 if solver.Value(self.use[element.key, net]):
                     used[element.key] = net
-        lengths = {net: 0 for net in self.routed}
+        lengths = {net: 0 for net in self.nets}
         pins = {}
         for key, net in used.items():
             element = self.by_key[key]

@@ -9,7 +9,7 @@ routing model counts them; the unit tests measure them again on the written GDS.
 outputs and the internal nodes; their wire length is weighted 10 times in the routing objective.
 
 Both models run on OR-Tools 9.15.6755 with one worker and fixed seeds. Placement stages stop at 20
-deterministic-time units each; routing stages at 20 (wire), 4 (contacts), 4 (tie-break).
+deterministic-time units each; routing stages at 10 (first), 15 (wire), 4 (contacts), 4 (tie-break).
 
 | slice | width (um) | transistors | kit neighbour | candidate kept | layers |
 |---|---|---|---|---|---|
@@ -29,14 +29,12 @@ deterministic-time units each; routing stages at 20 (wire), 4 (contacts), 4 (tie
 
 | net | switching | wire length (um) |
 |---|---|---|
-| A | no | 1.885 |
-| VDD | no | 0.630 |
-| VSS | no | 0.630 |
+| A | no | 1.630 |
 | Y | yes | 1.840 |
 
 Placement: width OPTIMAL, wiring OPTIMAL, order n OPTIMAL, order p OPTIMAL, flips OPTIMAL, spread OPTIMAL, spread order OPTIMAL.
 
-Routing: wire OPTIMAL, contacts OPTIMAL, tie-break OPTIMAL.
+Routing: first FEASIBLE (objective 6521, bound 1071), wire OPTIMAL, contacts OPTIMAL, tie-break OPTIMAL.
 
 
 ## elv_einvn_1
@@ -54,21 +52,19 @@ Routing: wire OPTIMAL, contacts OPTIMAL, tie-break OPTIMAL.
 |---|---|---|---|
 | 0 | XMN0 | XMP0 | 0.560 |
 | 1 | XMN2.0 | XMP2.0 | 1.240 |
-| 2 | XMN2.1 | XMP2.1 | 2.260 |
-| 3 | XMN1.0 | XMP1.0 | 2.770 |
-| 4 | XMN1.1 | XMP1.1 | 3.280 |
+| 2 | XMN2.1 | XMP1.0 | 2.260 |
+| 3 | XMN1.0 | XMP1.1 | 2.770 |
+| 4 | XMN1.1 | XMP2.1 | 3.280 |
 
 | net | switching | wire length (um) |
 |---|---|---|
-| A | no | 3.005 |
+| A | no | 2.870 |
 | N1 | yes | 2.040 |
-| P1 | yes | 2.040 |
+| P1 | yes | 1.275 |
 | TE | yes | 4.355 |
-| TE_B | no | 4.605 |
-| VDD | no | 1.260 |
-| VSS | no | 1.260 |
-| Z | yes | 1.840 |
+| TE_B | no | 7.600 |
+| Z | yes | 2.350 |
 
 Placement: width OPTIMAL, wiring OPTIMAL, order n OPTIMAL, order p OPTIMAL, flips OPTIMAL, spread OPTIMAL, spread order OPTIMAL.
 
-Routing: wire OPTIMAL, contacts FEASIBLE (objective -23, bound -29), tie-break FEASIBLE (objective 28451, bound 25863).
+Routing: first FEASIBLE (objective 33315, bound 3389), wire OPTIMAL, contacts FEASIBLE (objective -15, bound -48), tie-break FEASIBLE (objective 31827, bound 10429).
