@@ -151,7 +151,7 @@ def make_report(schematic, placement, frame, routing, tried, model):
         "placement": last["placement"],
         "routing": last["routing"],
         "switching_nets": sorted(model.switching & set(model.routed)),
-        "wire_length_nm": {net: routing.wire_length[net] for net in sorted(model.routed)},
+        "wire_length_nm": {net: routing.wire_length[net] for net in sorted(seeds)},
         "seeds_nm": seeds,
         "layers": sorted({layer for key in routing.used for layer in elements[key].shapes}),
     }

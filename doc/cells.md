@@ -30,6 +30,8 @@ deterministic-time units each; routing stages at 10 (first), 15 (wire), 4 (conta
 | net | switching | wire length (um) |
 |---|---|---|
 | A | no | 1.630 |
+| VDD | no | 0.630 |
+| VSS | no | 0.630 |
 | Y | yes | 1.840 |
 
 Placement: width OPTIMAL, wiring OPTIMAL, order n OPTIMAL, order p OPTIMAL, flips OPTIMAL, spread OPTIMAL, spread order OPTIMAL.
@@ -63,6 +65,8 @@ Routing: first FEASIBLE (objective 6521, bound 1071), wire OPTIMAL, contacts OPT
 | P1 | yes | 1.275 |
 | TE | yes | 4.355 |
 | TE_B | no | 7.600 |
+| VDD | no | 1.260 |
+| VSS | no | 1.260 |
 | Z | yes | 2.350 |
 
 Placement: width OPTIMAL, wiring OPTIMAL, order n OPTIMAL, order p OPTIMAL, flips OPTIMAL, spread OPTIMAL, spread order OPTIMAL.
