@@ -134,6 +134,17 @@ def build_frame(placement, template, rules):
     for left, right in zip(ordered, ordered[1:]):
         if right - left >= spare:
             xs.add((left + right) // 2 // 5 * 5)
+    # spare width at the sides becomes routing columns at the Metal1 pitch
+    pitch = rule.metal_pitch(rules)
+    edge = rule.side_clearance(rules, "Metal1") + rule.width(rules, "Metal1") // 2
+    x = min(xs) - pitch
+    while x >= edge:
+        xs.add(x)
+        x -= pitch
+    x = max(xs) + pitch
+    while x <= width - edge:
+        xs.add(x)
+        x += pitch
     frame.columns = sorted(xs)
 
     # a gate contact set off its gate by this much clears the Metal1 over the contact column beyond

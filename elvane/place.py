@@ -370,7 +370,7 @@ class PlacementModel:
             xs.append(xs[-1] + need)
         site = self.template.site
         used = xs[-1] + rule.side_margin(rules, length)
-        width = -(-used // site) * site
+        width = max(-(-used // site), solver.Value(self.sites)) * site
         shift = (width - used) // 2 // 5 * 5
         xs = [x + shift for x in xs]
         placement = Placement(cell=self.schematic.name, width=width, gate_length=length, columns=columns,

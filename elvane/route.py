@@ -451,17 +451,59 @@ class RoutingModel:
                 model.Add(mine + self.used(b) - theirs <= 1)
             return
         box = gap_box(ra, rb)
+        if box is None:
+            self.corner(a, ra, b, rb, index)
+            return
         bridges = []
-        if box is not None:
-            for j in index.near(box, 0):
-                element, rect = index.entries[j]
-                if element is a or element is b:
-                    continue
-                if rect.contains(box) and touching(rect, ra) and touching(rect, rb):
-                    if element.fixed:
-                        return
-                    bridges.append(element)
+        for j in index.near(box, 0):
+            element, rect = index.entries[j]
+            if element is a or element is b:
+                continue
+            if rect.contains(box) and touching(rect, ra) and touching(rect, rb):
+                if element.fixed:
+                    return
+                bridges.append(element)
         model.Add(self.used(a) + self.used(b) - sum(self.used(e) for e in bridges) <= 1)
+
+    def corner(self, a, ra, b, rb, index):
+        """Two shapes close across a corner: one net, and neither pair of facing sides left bare.
+
+        The sides that face each other across the corner are the vertical pair and the horizontal
+        pair. Each pair is safe once a shape of the same net runs over one of its two sides.
+        """
+        model = self.model
+        if not (a.fixed or b.fixed):
+            for net in sorted(set(a.nets) | set(b.nets)):
+                mine = self.use.get((a.key, net), 0)
+                theirs = self.use.get((b.key, net), 0)
+                model.Add(mine + self.used(b) - theirs <= 1)
+        else:
+            fixed, free = (a, b) if a.fixed else (b, a)
+            self.forbid(free, [net for net in free.nets if net != fixed.fixed])
+        left, right = ((a, ra), (b, rb)) if ra.x2 <= rb.x1 else ((b, rb), (a, ra))
+        low, high = ((a, ra), (b, rb)) if ra.y2 <= rb.y1 else ((b, rb), (a, ra))
+        sides = {
+            "vertical": [(left, lambda e, r: e.x1 <= r.x2 < e.x2 and e.y1 <= r.y1 and e.y2 >= r.y2),
+                         (right, lambda e, r: e.x1 < r.x1 <= e.x2 and e.y1 <= r.y1 and e.y2 >= r.y2)],
+            "horizontal": [(low, lambda e, r: e.y1 <= r.y2 < e.y2 and e.x1 <= r.x1 and e.x2 >= r.x2),
+                           (high, lambda e, r: e.y1 < r.y1 <= e.y2 and e.x1 <= r.x1 and e.x2 >= r.x2)],
+        }
+        for pairs in sides.values():
+            covers = []
+            for (owner, rect), covering in pairs:
+                for j in index.near(rect, 1):
+                    element, shape = index.entries[j]
+                    if element is a or element is b or not touching(shape, rect) or not covering(shape, rect):
+                        continue
+                    if element.fixed:
+                        covers = None
+                        break
+                    covers.append(element)
+                if covers is None:
+                    break
+            if covers is None:
+                continue
+            model.Add(self.used(a) + self.used(b) - 1 <= sum(self.used(e) for e in covers))
 
     def add_flows(self):
         model = self.model
