@@ -6,8 +6,8 @@ from . import constraints as rule
 from .schematic import SUPPLIES
 
 SWITCHING_WEIGHT = 10
-CROSSING_WEIGHT = 100
 BREAK_WEIGHT = 20
+DENSITY_WEIGHT = 50
 
 
 class PlacementError(Exception):
@@ -119,15 +119,12 @@ class PlacementModel:
         self.x = [model.NewIntVar(0, big, f"x_{column}") for column in range(count)]
         self.shared = {}
         self.shared_contacted = {}
-        self.supply_at = {}
-        supply = {"n": "VSS", "p": "VDD"}
         # a spread gap leaves Metal1 room between the gate and contact columns
         self.spread = [model.NewBoolVar(f"spread_{column}") for column in range(count - 1)]
         for kind, fingers in self.rows.items():
             for column in range(count - 1):
                 pairs_contacted = []
                 pairs_open = []
-                supply_pairs = []
                 for left in fingers:
                     for right in fingers:
                         if left is right:
@@ -144,8 +141,6 @@ class PlacementModel:
                                                  self.facing[right.name, column + 1, right_flip].Not()])
                                 contacted = needs_contact(net, self.fingers, self.schematic) or left.width != right.width
                                 (pairs_contacted if contacted else pairs_open).append(pair)
-                                if net == supply[kind]:
-                                    supply_pairs.append(pair)
                 shared_contacted = model.NewBoolVar(f"shared_contacted_{kind}_{column}")
                 shared_open = model.NewBoolVar(f"shared_open_{kind}_{column}")
                 model.Add(sum(pairs_contacted) == shared_contacted)
@@ -154,15 +149,6 @@ class PlacementModel:
                 model.Add(shared == shared_contacted + shared_open)
                 self.shared[kind, column] = shared
                 self.shared_contacted[kind, column] = shared_contacted
-
-                # a supply contact at this boundary, shared or at the end of a diffusion
-                ends = [self.facing[f.name, column, flipped] for f in fingers for flipped in (0, 1)
-                        if right_net(f, flipped) == supply[kind]]
-                ends += [self.facing[f.name, column + 1, flipped] for f in fingers for flipped in (0, 1)
-                         if left_net(f, flipped) == supply[kind]]
-                on_supply = model.NewBoolVar(f"supply_{kind}_{column}")
-                model.AddMaxEquality(on_supply, supply_pairs + ends) if supply_pairs + ends else model.Add(on_supply == 0)
-                self.supply_at[kind, column] = on_supply
 
                 gap = self.x[column + 1] - self.x[column]
                 spread = self.spread[column]
@@ -200,6 +186,7 @@ class PlacementModel:
         # WIRING ESTIMATE
         # spans are counted in columns, which keeps the model linear and tight
         self.span = {}
+        self.limits = {}
         for net in sorted(signal_nets(self.schematic)):
             touching = [f for f in self.fingers if net in (f.gate, f.source, f.drain)]
             low = model.NewIntVar(0, count - 1, f"low_{net}")
@@ -208,21 +195,17 @@ class PlacementModel:
                 model.Add(low <= self.column_of(finger))
                 model.Add(high >= self.column_of(finger))
             self.span[net] = high - low
+            self.limits[net] = (low, high)
         self.wiring = sum((SWITCHING_WEIGHT if net in self.switching else 1) * span
                           for net, span in self.span.items())
 
-        # a net that lives in one row runs along it in Metal1, which cannot cross a supply drop
-        self.crossings = []
-        for net in sorted(row_nets(self.schematic, self.fingers)):
-            kind = next(f.kind for f in self.fingers if net in (f.source, f.drain))
-            touching = [f for f in self.fingers if net in (f.source, f.drain)]
-            low = model.NewIntVar(0, count - 1, f"row_low_{net}")
-            high = model.NewIntVar(0, count - 1, f"row_high_{net}")
-            for finger in touching:
-                model.Add(low <= self.column_of(finger))
-                model.Add(high >= self.column_of(finger))
-            for column in range(count - 1):
-                inside = model.NewBoolVar(f"inside_{net}_{column}")
+        # the gap between the rows carries every net that spans a boundary, so the busiest boundary counts
+        density = model.NewIntVar(0, len(self.span), "density")
+        for column in range(count - 1):
+            crossing = []
+            for net in sorted(self.span):
+                low, high = self.limits[net]
+                inside = model.NewBoolVar("")
                 left = model.NewBoolVar("")
                 right = model.NewBoolVar("")
                 model.Add(low <= column).OnlyEnforceIf(left)
@@ -231,10 +214,9 @@ class PlacementModel:
                 model.Add(high < column + 1).OnlyEnforceIf(right.Not())
                 model.AddBoolAnd([left, right]).OnlyEnforceIf(inside)
                 model.AddBoolOr([left.Not(), right.Not()]).OnlyEnforceIf(inside.Not())
-                crossing = model.NewBoolVar(f"crossing_{net}_{column}")
-                model.Add(crossing >= inside + self.supply_at[kind, column] - 1)
-                self.crossings.append(crossing)
-        self.wiring = self.wiring + CROSSING_WEIGHT * sum(self.crossings)
+                crossing.append(inside)
+            model.Add(density >= sum(crossing))
+        self.wiring = self.wiring + DENSITY_WEIGHT * density
 
         # broken diffusion costs width, and in a wider cell it still costs routing room
         breaks = []
@@ -436,15 +418,3 @@ def from_record(record, schematic, template):
     placement.spread = record["spread"]
     return placement
 
-
-def row_nets(schematic, fingers):
-    """Internal nets that join diffusions of one row only, and are no gate."""
-    nets = set()
-    for net in signal_nets(schematic):
-        if net in schematic.ports or any(f.gate == net for f in fingers):
-            continue
-        kinds = {f.kind for f in fingers if net in (f.source, f.drain)}
-        ends = sum((f.source == net) + (f.drain == net) for f in fingers)
-        if len(kinds) == 1 and ends > 2:
-            nets.add(net)
-    return nets

@@ -13,7 +13,6 @@ LAYERS = ("Metal1", "GatPoly", "Cont")
 BUCKET = 400
 CONNECTORS = ("wire", "gate contact", "diffusion contact", "tap", "drop", "strip wire")
 FREE = ("diffusion contact", "strip wire", "drop")
-SINGLE_FLOW = False
 AREA_ROUNDS = 6
 LINEARIZATION = 2
 
@@ -339,66 +338,15 @@ class RoutingModel:
         self.nodes = nodes
         self.by_key = {element.key: element for element in self.elements}
 
-    # MODEL
-    def build(self):
-        model = cp_model.CpModel()
-        self.model = model
-        self.use = {}
-        for element in self.elements:
-            for net in element.nets:
-                self.use[element.key, net] = model.NewBoolVar("")
-            if len(element.nets) > 1:
-                model.AddAtMostOne(self.use[element.key, net] for net in element.nets)
-
-        self.add_conflicts()
-
-        # every site and pin is made once
-        for site in self.frame.sites:
-            contacts = [e for e in self.elements if e.kind == "diffusion contact" and e.key[1] == site.index]
-            if not contacts:
-                raise RoutingError(f"{self.placement.cell}: no contact fits the {site.net} diffusion at x = {site.x} nm")
-            model.AddBoolOr([self.use[e.key, site.net] for e in contacts])
-            at = {}
-            for r in sorted({e.key[2] for e in contacts}):
-                model.AddAtMostOne(self.use[e.key, site.net] for e in contacts if e.key[2] == r)
-                at[r] = sum(self.use[e.key, site.net] for e in contacts if e.key[2] == r)
-            # the contacts of one diffusion form one run, joined by its strip
-            ordered = sorted(at)
-            for i, low in enumerate(ordered):
-                for high in ordered[i + 2:]:
-                    for middle in ordered[i + 1:ordered.index(high)]:
-                        model.Add(at[middle] >= at[low] + at[high] - 1)
-            if site.net in SUPPLIES:
-                outer = ordered[0] if site.net == "VSS" else ordered[-1]
-                drop = self.by_key.get(("drop", site.net, site.index))
-                if drop is None or outer != (0 if site.net == "VSS" else len(self.template.rows) - 1):
-                    raise RoutingError(f"{self.placement.cell}: the {site.net} diffusion at x = {site.x} nm cannot reach its rail")
-                model.Add(at[outer] == 1)
-                model.Add(self.use[drop.key, site.net] == 1)
-            for low, high in zip(ordered, ordered[1:]):
-                strip = self.by_key.get(("strip", site.index, low))
-                if strip is not None:
-                    joined = self.use[strip.key, site.net]
-                    model.Add(joined >= at[low] + at[high] - 1)
-                    model.Add(joined <= at[low])
-                    model.Add(joined <= at[high])
-                else:
-                    model.Add(at[low] + at[high] <= 1)
-        for net in self.schematic.signal_ports():
-            pins = [e for e in self.elements if e.kind == "pin" and e.key[1] == net]
-            if not pins:
-                raise RoutingError(f"{self.placement.cell}: no place for the pin of {net}")
-            model.AddExactlyOne(self.use[e.key, net] for e in pins)
-
-        self.add_flows()
-        self.objectives()
-
-    def add_conflicts(self):
+    # GEOMETRY BETWEEN CANDIDATES
+    def analyse(self):
+        """Every rule relation between two shapes, found once for the placement."""
         by_layer = defaultdict(list)
         for element in self.elements + self.fixed:
             for layer, rect in element.shapes.items():
                 by_layer[layer].append((element, rect))
-        self.conflicts = 0
+        self.relations = []
+        self.barred = defaultdict(set)         # element key -> nets it may not carry
         self.neighbours = defaultdict(set)
         for layer, entries in by_layer.items():
             space = rule.spacing(self.rules, layer)
@@ -411,31 +359,24 @@ class RoutingModel:
                     b, rb = entries[j]
                     if a.fixed and b.fixed:
                         continue
-                    self.pair(layer, a, ra, b, rb, space, index)
+                    self.relate(layer, a, ra, b, rb, space, index)
+        self.conflicts = len(self.relations)
 
-    def used(self, element):
-        if element.fixed:
-            return 1
-        return sum(self.use[element.key, net] for net in element.nets)
+    def bar(self, element, nets):
+        self.barred[element.key].update(nets)
 
-    def forbid(self, element, nets=None):
-        for net in element.nets:
-            if nets is None or net in nets:
-                self.model.Add(self.use[element.key, net] == 0)
-
-    def pair(self, layer, a, ra, b, rb, space, index):
-        model = self.model
+    def relate(self, layer, a, ra, b, rb, space, index):
         if layer == "Metal1" and (a.kind == "rail" or b.kind == "rail"):
             space = max(space, rule.wide_spacing(self.rules)[0])
         near = touching(ra, rb)
         if not near and distance(ra, rb) >= space:
             return
-        self.conflicts += 1
         if layer == "Cont":
             if a.fixed or b.fixed:
-                self.forbid(b if a.fixed else a)
+                free = b if a.fixed else a
+                self.bar(free, free.nets)
             elif a.key[:3] != b.key[:3]:
-                model.Add(self.used(a) + self.used(b) <= 1)
+                self.relations.append(("apart", a, b))
             return
         if near:
             if layer == "Metal1":
@@ -443,12 +384,9 @@ class RoutingModel:
                 self.neighbours[b.key].add(a.key)
             if a.fixed or b.fixed:
                 fixed, free = (a, b) if a.fixed else (b, a)
-                self.forbid(free, [net for net in free.nets if net != fixed.fixed])
+                self.bar(free, [net for net in free.nets if net != fixed.fixed])
                 return
-            for net in sorted(set(a.nets) | set(b.nets)):
-                mine = self.use.get((a.key, net), 0)
-                theirs = self.use.get((b.key, net), 0)
-                model.Add(mine + self.used(b) - theirs <= 1)
+            self.relations.append(("same", a, b))
             return
         box = gap_box(ra, rb)
         if box is None:
@@ -463,7 +401,11 @@ class RoutingModel:
                 if element.fixed:
                     return
                 bridges.append(element)
-        model.Add(self.used(a) + self.used(b) - sum(self.used(e) for e in bridges) <= 1)
+        if a.fixed or b.fixed:
+            fixed, free = (a, b) if a.fixed else (b, a)
+            self.relations.append(("needs", free, bridges))
+        else:
+            self.relations.append(("bridged", a, b, bridges))
 
     def corner(self, a, ra, b, rb, index):
         """Two shapes close across a corner: one net, and neither pair of facing sides left bare.
@@ -471,15 +413,11 @@ class RoutingModel:
         The sides that face each other across the corner are the vertical pair and the horizontal
         pair. Each pair is safe once a shape of the same net runs over one of its two sides.
         """
-        model = self.model
-        if not (a.fixed or b.fixed):
-            for net in sorted(set(a.nets) | set(b.nets)):
-                mine = self.use.get((a.key, net), 0)
-                theirs = self.use.get((b.key, net), 0)
-                model.Add(mine + self.used(b) - theirs <= 1)
-        else:
+        if a.fixed or b.fixed:
             fixed, free = (a, b) if a.fixed else (b, a)
-            self.forbid(free, [net for net in free.nets if net != fixed.fixed])
+            self.bar(free, [net for net in free.nets if net != fixed.fixed])
+        else:
+            self.relations.append(("same", a, b))
         left, right = ((a, ra), (b, rb)) if ra.x2 <= rb.x1 else ((b, rb), (a, ra))
         low, high = ((a, ra), (b, rb)) if ra.y2 <= rb.y1 else ((b, rb), (a, ra))
         sides = {
@@ -503,7 +441,112 @@ class RoutingModel:
                     break
             if covers is None:
                 continue
-            model.Add(self.used(a) + self.used(b) - 1 <= sum(self.used(e) for e in covers))
+            if a.fixed or b.fixed:
+                self.relations.append(("needs", b if a.fixed else a, covers))
+            else:
+                self.relations.append(("bridged", a, b, covers))
+
+    # MODEL
+    def build(self, active=None, frozen=None):
+        """The model of the nets in active, with the elements in frozen fixed to their nets."""
+        if not hasattr(self, "relations"):
+            self.analyse()
+        model = cp_model.CpModel()
+        self.model = model
+        frozen = frozen or {}
+        frozen_nets = set(frozen.values())
+        active = set(self.nets) if active is None else set(active)
+        self.active = active
+        self.use = {}
+        for element in self.elements:
+            for net in element.nets:
+                if net in self.barred[element.key]:
+                    continue
+                if net in frozen_nets and net not in active:
+                    if frozen.get(element.key) == net:
+                        self.use[element.key, net] = model.NewConstant(1)
+                    continue
+                if net in active or net in SUPPLIES:
+                    self.use[element.key, net] = model.NewBoolVar("")
+            present = [self.use[element.key, net] for net in element.nets if (element.key, net) in self.use]
+            if len(present) > 1:
+                model.AddAtMostOne(present)
+        for key, net in frozen.items():
+            if (key, net) not in self.use:
+                raise RoutingError(f"{self.placement.cell}: {key} cannot carry {net}")
+
+        # RULES BETWEEN SHAPES
+        for relation in self.relations:
+            kind = relation[0]
+            if kind == "apart":
+                _, a, b = relation
+                model.Add(self.used(a) + self.used(b) <= 1)
+            elif kind == "same":
+                _, a, b = relation
+                for net in sorted(set(a.nets) | set(b.nets)):
+                    mine = self.use.get((a.key, net), 0)
+                    if isinstance(mine, int):
+                        continue
+                    model.Add(mine + self.used(b) - self.use.get((b.key, net), 0) <= 1)
+            elif kind == "bridged":
+                _, a, b, bridges = relation
+                model.Add(self.used(a) + self.used(b) - sum(self.used(e) for e in bridges) <= 1)
+            elif kind == "needs":
+                _, a, bridges = relation
+                model.Add(self.used(a) - sum(self.used(e) for e in bridges) <= 0)
+
+        # every site and pin is made once
+        for site in self.frame.sites:
+            if site.net not in active and site.net not in frozen_nets and site.net not in SUPPLIES:
+                continue
+            contacts = [e for e in self.elements if e.kind == "diffusion contact" and e.key[1] == site.index]
+            at = {}
+            for r in sorted({e.key[2] for e in contacts}):
+                terms = [self.use[e.key, site.net] for e in contacts if e.key[2] == r and (e.key, site.net) in self.use]
+                if terms:
+                    model.AddAtMostOne(terms)
+                    at[r] = sum(terms)
+            if not at:
+                raise RoutingError(f"{self.placement.cell}: no contact fits the {site.net} diffusion at x = {site.x} nm")
+            model.Add(sum(at.values()) >= 1)
+            # the contacts of one diffusion form one run, joined by its strip
+            ordered = sorted(at)
+            for i, low in enumerate(ordered):
+                for high in ordered[i + 2:]:
+                    for middle in ordered[i + 1:ordered.index(high)]:
+                        model.Add(at[middle] >= at[low] + at[high] - 1)
+            if site.net in SUPPLIES:
+                outer = ordered[0] if site.net == "VSS" else ordered[-1]
+                drop = self.by_key.get(("drop", site.net, site.index))
+                if drop is None or outer != (0 if site.net == "VSS" else len(self.template.rows) - 1):
+                    raise RoutingError(f"{self.placement.cell}: the {site.net} diffusion at x = {site.x} nm cannot reach its rail")
+                model.Add(at[outer] == 1)
+                model.Add(self.use[drop.key, site.net] == 1)
+            for low, high in zip(ordered, ordered[1:]):
+                strip = self.by_key.get(("strip", site.index, low))
+                if strip is not None and (strip.key, site.net) in self.use:
+                    joined = self.use[strip.key, site.net]
+                    model.Add(joined >= at[low] + at[high] - 1)
+                    model.Add(joined <= at[low])
+                    model.Add(joined <= at[high])
+                else:
+                    model.Add(at[low] + at[high] <= 1)
+        for net in self.schematic.signal_ports():
+            if net not in active and net not in frozen_nets:
+                continue
+            pins = [self.use[e.key, net] for e in self.elements if e.kind == "pin" and e.key[1] == net
+                    and (e.key, net) in self.use]
+            if not pins:
+                raise RoutingError(f"{self.placement.cell}: no place for the pin of {net}")
+            model.AddExactlyOne(pins)
+
+        self.add_flows()
+        self.objectives()
+
+    def used(self, element):
+        if element.fixed:
+            return 1
+        return sum(self.use[element.key, net] for net in element.nets if (element.key, net) in self.use)
 
     def add_flows(self):
         model = self.model
@@ -513,9 +556,12 @@ class RoutingModel:
             if element.kind in CONNECTORS:
                 a, b = element.ends
                 for net in element.nets:
-                    arcs_by_net[net] += [(element, a, b), (element, b, a)]
+                    if (element.key, net) in self.use:
+                        arcs_by_net[net] += [(element, a, b), (element, b, a)]
             elif element.kind == "pin":
                 net = element.key[1]
+                if (element.key, net) not in self.use:
+                    continue
                 for node in element.covers:
                     if node in self.nodes:
                         arcs_by_net[net] += [(element, node, ("pin", net)), (element, ("pin", net), node)]
@@ -524,31 +570,10 @@ class RoutingModel:
         carried = defaultdict(list)
         for net in self.nets:
             terminals = self.terminals.get(net, [])
-            if len(terminals) < 2:
+            if len(terminals) < 2 or net not in self.active:
                 continue
             self.routed.append(net)
             root, sinks = terminals[0], terminals[1:]
-            if SINGLE_FLOW:
-                count = len(sinks)
-                balance = defaultdict(list)
-                entering = defaultdict(list)
-                for element, tail, head in arcs_by_net[net]:
-                    variable = model.NewIntVar(0, count, "")
-                    model.Add(variable <= count * self.use[element.key, net])
-                    balance[head].append(variable)
-                    balance[tail].append(-variable)
-                    entering[head].append(variable)
-                    carried[element.key, net].append(variable)
-                    self.flow.append(variable)
-                for terminal in terminals:
-                    if terminal not in balance:
-                        raise RoutingError(f"{self.placement.cell}: terminal {terminal} of {net} cannot be reached")
-                for node, terms in balance.items():
-                    demand = 1 if node in sinks else -count if node == root else 0
-                    model.Add(sum(terms) == demand)
-                    if node in terminals:
-                        model.Add(sum(entering[node]) == (1 if node in sinks else 0))
-                continue
             for sink in sinks:
                 balance = defaultdict(list)
                 entering = defaultdict(list)
@@ -577,40 +602,80 @@ class RoutingModel:
                         model.Add(sum(entering[node]) == 0)
 
         # every used element carries flow, so nothing dangles
-        for element in self.elements:
-            for net in element.nets:
-                use = self.use[element.key, net]
-                if element.kind in FREE:
-                    continue
-                if net not in self.routed:
-                    model.Add(use == 0)
-                else:
-                    model.Add(use <= sum(carried[element.key, net]))
+        for (key, net), use in self.use.items():
+            element = self.by_key[key]
+            if element.kind in FREE or net not in self.active or net in SUPPLIES:
+                continue
+            if net not in self.routed:
+                model.Add(use == 0)
+            else:
+                model.Add(use <= sum(carried[key, net]))
 
     def objectives(self):
         weight = {net: SWITCHING_WEIGHT if net in self.switching else 1 for net in self.nets}
-        self.wire = sum(weight[net] * (e.length // 5) * self.use[e.key, net]
-                        for e in self.elements for net in e.nets if e.length)
-        self.contacts = -sum(self.use[e.key, net] for e in self.elements if e.kind == "diffusion contact" for net in e.nets)
+        self.wire = sum(weight[net] * (self.by_key[key].length // 5) * use
+                        for (key, net), use in self.use.items() if self.by_key[key].length)
+        self.contacts = -sum(use for (key, net), use in self.use.items() if self.by_key[key].kind == "diffusion contact")
         order = sorted(self.elements, key=lambda e: repr(e.key))
         self.tie_break = sum((rank + 1) * self.used(e) for rank, e in enumerate(order))
 
     # SOLVING
+    def solver(self, limit, linearization, first=False):
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = 11
+        solver.parameters.max_deterministic_time = limit
+        solver.parameters.linearization_level = linearization
+        solver.parameters.stop_after_first_solution = first
+        return solver
+
+    def one_by_one(self, limits):
+        """Route the nets one at a time, each around the ones before; a net that fails moves to the front."""
+        nets = [net for net in self.nets if net not in SUPPLIES and len(self.terminals.get(net, [])) >= 2]
+        order = sorted(nets, key=lambda net: (-len(self.terminals[net]), net))
+        tried = []
+        for attempt in range(len(order) + 1):
+            frozen = {}
+            failed = None
+            for net in order:
+                self.build(active={net}, frozen=frozen)
+                self.model.Minimize(self.wire)
+                solver = self.solver(limits["net"], 0)
+                status = solver.Solve(self.model)
+                if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                    failed = net
+                    break
+                for (key, owner), use in self.use.items():
+                    if owner in (net, *SUPPLIES) and not isinstance(use, int) and solver.Value(use):
+                        frozen[key] = owner
+            tried.append(failed)
+            if failed is None:
+                return frozen, tried
+            order.remove(failed)
+            order.insert(0, failed)
+        return None, tried
+
     def solve(self, limits):
         """Stages one after the other, each bounded by the last; the first finds any routing fast."""
+        hint, order = self.one_by_one(limits) if limits.get("net") else (None, [])
         self.build()
-        stages = []
+        if hint is not None:
+            for (key, net), use in self.use.items():
+                if not isinstance(use, int):
+                    self.model.AddHint(use, 1 if hint.get(key) == net else 0)
+        stages = [{"stage": "one by one", "status": "FEASIBLE" if hint is not None else "INFEASIBLE",
+                   "attempts": len(order)}] if limits.get("net") else []
         best = None
-        steps = [("first", self.wire, 0), ("wire", self.wire, LINEARIZATION), ("contacts", self.contacts, LINEARIZATION),
-                 ("tie-break", self.tie_break, LINEARIZATION)]
+        steps = [("wire", self.wire, LINEARIZATION), ("first", self.wire, 0), ("wire again", self.wire, LINEARIZATION),
+                 ("contacts", self.contacts, LINEARIZATION), ("tie-break", self.tie_break, LINEARIZATION)]
         for label, expression, linearization in steps:
+            # the fast first solution and its polish are only wanted where the wire stage found nothing
+            if label in ("first", "wire again") and best is not None:
+                continue
+            if label == "wire again" and stages[-1]["status"] not in ("OPTIMAL", "FEASIBLE"):
+                continue
             for attempt in range(AREA_ROUNDS):
-                solver = cp_model.CpSolver()
-                solver.parameters.num_workers = 1
-                solver.parameters.random_seed = 11
-                solver.parameters.max_deterministic_time = limits[label]
-                solver.parameters.linearization_level = linearization
-                solver.parameters.stop_after_first_solution = label == "first"
+                solver = self.solver(limits[label], linearization, first=label == "first")
                 self.model.Minimize(expression)
                 status = solver.Solve(self.model)
                 report = {"stage": label, "status": solver.StatusName(status), "time": round(solver.deterministic_time, 3)}
@@ -623,6 +688,8 @@ class RoutingModel:
                 report["status"] = "SMALL PIECE"
             stages.append(report)
             if report["status"] not in ("OPTIMAL", "FEASIBLE"):
+                if label == "wire" and report["status"] == "UNKNOWN":
+                    continue
                 if best is None:
                     return None, stages
                 # a later stage that finds nothing keeps the routing of the stage before
@@ -630,22 +697,17 @@ class RoutingModel:
             best = solver
             value = int(round(solver.ObjectiveValue()))
             report.update(objective=value, bound=int(round(solver.BestObjectiveBound())))
-            if label != "first":
-                self.model.Add(expression <= value)
+            self.model.Add(expression <= value)
             self.model.ClearHints()
             for variable in list(self.use.values()) + self.flow:
-                self.model.AddHint(variable, solver.Value(variable))
+                if not isinstance(variable, int):
+                    self.model.AddHint(variable, solver.Value(variable))
         return self.read(best, stages), stages
 
     def cut_small_pieces(self, solver):
         """Forbid every Metal1 piece under the rule's area unless a neighbour grows it; True if any was found."""
-        used = {}
-        for element in self.elements:
-            if "Metal1" not in element.shapes:
-                continue
-            for net in element.nets:
-                if solver.Value(self.use[element.key, net]):
-                    used[element.key] = net
+        used = {key: net for (key, net), use in self.use.items()
+                if "Metal1" in self.by_key[key].shapes and solver.Value(use)}
         pieces = []
         seen = set()
         for key in sorted(used, key=repr):
@@ -673,16 +735,13 @@ class RoutingModel:
             found = True
             inside = sum(self.use[key, used[key]] for key in piece)
             around = sum(self.use[other, net] for key in piece for other in self.neighbours[key]
-                         if other not in piece and other in self.by_key for net in self.by_key[other].nets)
+                         if other not in piece and other in self.by_key
+                         for net in self.by_key[other].nets if (other, net) in self.use)
             self.model.Add(inside - around <= len(piece) - 1)
         return found
 
     def read(self, solver, stages):
-        used = {}
-        for element in self.elements:
-            for net in element.nets:
-                if solver.Value(self.use[element.key, net]):
-                    used[element.key] = net
+        used = {key: net for (key, net), use in self.use.items() if solver.Value(use)}
         lengths = {net: 0 for net in self.nets}
         pins = {}
         for key, net in used.items():

@@ -9,12 +9,12 @@ routing model counts them; the unit tests measure them again on the written GDS.
 outputs and the internal nodes; their wire length is weighted 10 times in the routing objective.
 
 Both models run on OR-Tools 9.15.6755 with one worker and fixed seeds. Placement stages stop at 20
-deterministic-time units each; routing stages at 10 (first), 15 (wire), 4 (contacts), 4 (tie-break).
+deterministic-time units each; routing stages at 0 (net), 20 (wire), 10 (first), 10 (wire again), 4 (contacts), 4 (tie-break).
 
 | slice | width (um) | transistors | kit neighbour | candidate kept | layers |
 |---|---|---|---|---|---|
 | elv_inv_1 | 1.44 | 2 | sg13g2_inv_1 | 1 of 1 | Cont, GatPoly, Metal1 |
-| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 5 of 5 | Cont, GatPoly, Metal1 |
+| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 3 of 3 | Cont, GatPoly, Metal1 |
 
 ## elv_inv_1
 
@@ -36,7 +36,7 @@ deterministic-time units each; routing stages at 10 (first), 15 (wire), 4 (conta
 
 Placement: width OPTIMAL, wiring OPTIMAL, order n OPTIMAL, order p OPTIMAL, flips OPTIMAL, spread OPTIMAL, spread order OPTIMAL.
 
-Routing: first FEASIBLE (objective 6521, bound 1071), wire OPTIMAL, contacts OPTIMAL, tie-break OPTIMAL.
+Routing: wire OPTIMAL, contacts OPTIMAL, tie-break OPTIMAL.
 
 
 ## elv_einvn_1
@@ -54,21 +54,21 @@ Routing: first FEASIBLE (objective 6521, bound 1071), wire OPTIMAL, contacts OPT
 |---|---|---|---|
 | 0 | XMN0 | XMP0 | 0.560 |
 | 1 | XMN2.0 | XMP2.0 | 1.240 |
-| 2 | XMN2.1 | XMP1.0 | 2.260 |
-| 3 | XMN1.0 | XMP1.1 | 2.770 |
-| 4 | XMN1.1 | XMP2.1 | 3.280 |
+| 2 | XMN2.1 | XMP2.1 | 2.260 |
+| 3 | XMN1.0 | XMP1.0 | 2.770 |
+| 4 | XMN1.1 | XMP1.1 | 3.280 |
 
 | net | switching | wire length (um) |
 |---|---|---|
-| A | no | 2.870 |
+| A | no | 3.040 |
 | N1 | yes | 2.040 |
-| P1 | yes | 1.275 |
+| P1 | yes | 2.040 |
 | TE | yes | 4.355 |
-| TE_B | no | 7.600 |
+| TE_B | no | 5.200 |
 | VDD | no | 1.260 |
 | VSS | no | 1.260 |
 | Z | yes | 2.350 |
 
 Placement: width OPTIMAL, wiring OPTIMAL, order n OPTIMAL, order p OPTIMAL, flips OPTIMAL, spread OPTIMAL, spread order OPTIMAL.
 
-Routing: first FEASIBLE (objective 33315, bound 3389), wire OPTIMAL, contacts FEASIBLE (objective -15, bound -48), tie-break FEASIBLE (objective 31827, bound 10429).
+Routing: wire FEASIBLE (objective 23722, bound 22411), contacts FEASIBLE (objective -19, bound -31), tie-break FEASIBLE (objective 33631, bound 23880).
