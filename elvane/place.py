@@ -8,6 +8,7 @@ from .schematic import SUPPLIES
 SWITCHING_WEIGHT = 10
 BREAK_WEIGHT = 20
 DENSITY_WEIGHT = 50
+JOIN_WEIGHT = 30
 
 
 class PlacementError(Exception):
@@ -217,6 +218,20 @@ class PlacementModel:
                 crossing.append(inside)
             model.Add(density >= sum(crossing))
         self.wiring = self.wiring + DENSITY_WEIGHT * density
+
+        # neighbouring gates of one net in a row join by poly beyond the row, which spares the gap
+        joins = []
+        for kind, fingers in self.rows.items():
+            for column in range(count - 1):
+                for left in fingers:
+                    for right in fingers:
+                        if left is right or left.gate != right.gate or left.gate in SUPPLIES:
+                            continue
+                        joined = model.NewBoolVar("")
+                        model.AddImplication(joined, self.at[left.name, column])
+                        model.AddImplication(joined, self.at[right.name, column + 1])
+                        joins.append(joined)
+        self.wiring = self.wiring - JOIN_WEIGHT * sum(joins)
 
         # broken diffusion costs width, and in a wider cell it still costs routing room
         breaks = []

@@ -5,18 +5,19 @@ core-minutes. Every figure below was measured on this machine with the work pinn
 (`taskset -c 0,1`), on a fresh clone with an empty HOME, one step after the other, by the commands in
 the first column. Generation runs both slices at once (`make -j2`), and the sign-off uses `-j 2`.
 
-| step | command | wall time (s) | budget (core-minutes) |
-|---|---|---|---|
-| Python environment | `make venv` | 24 | (installation, about 10 in all with the unit tests) |
-| generate slices | `make -j2 cells` | 149 | 2 |
-| unit tests | `pytest -q` | 8 | (see above) |
-| sign-off of the slices, with faults | `signoff run -j 2 signoff/slices.toml` | 195 | 25 |
+| step | command | wall time (s) | core-minutes used | budget (core-minutes) |
+|---|---|---|---|---|
+| Python environment | `make venv` | 27 | 0.5 | about 10 with the unit tests |
+| generate slices | `make -j2 cells` | 197 | 3.4 | 2 |
+| unit tests | `pytest -q` | 14 | 0.2 | about 10 with the environment |
+| sign-off of the slices, with faults | `signoff run -j 2 signoff/slices.toml` | 377 | at most 12.6 | 25 |
 
-The whole of `.ci/run` took 5 min 31 s on two cores in a separate run.
+Generation is over its budget. elv_inv_1 takes seconds, and elv_einvn_1 takes all of the 197 s on one
+core: its two placements at 3.36 um are proved unroutable first, and the routing model of the 3.84 um
+placement then runs its wire, contacts and tie-break stages to their deterministic-time limits. The
+core-minutes count elv_einvn_1's one core for the whole time and the short inverter run on the other.
+The row `elvane:ci_budget:cells` in signoff/pending holds this figure open.
 
-Generation took 149 s of wall time on two cores. Almost all of it is elv_einvn_1, whose placement
-candidates are tried one after the other on one core while elv_inv_1 finishes in seconds, so the
-stage used about 2.5 core-minutes against its budget of 2. The sign-off spent 171 s on its two faults,
-because the spacing fault places and routes both slices again in a copy of the project.
-
-Within the sign-off, drc took 23 s, abutment 17 s and logic 19 s, running side by side.
+The sign-off spent 330 s on its two faults, because the spacing fault places and routes both slices
+again in a copy of the project, and the copy installs its own Python environment. Within the same run,
+drc took 30 s, abutment 45 s and logic 33 s, side by side.
