@@ -48,6 +48,21 @@ def contact_rows_in(low, high, template, rules):
     return [row for row in template.rows if row - half - enclosure >= low and row + half + enclosure <= high]
 
 
+def fingers_in(placement):
+    for kind in "np":
+        for column, slot in enumerate(placement.columns):
+            if slot[kind] is not None:
+                yield kind, column, slot[kind]
+
+
+def sides_of(placement, kind, column, finger):
+    """Each side of a finger: its net, and the neighbour that shares its diffusion, if any."""
+    for side, net in zip((-1, 1), placement.flips[finger.name]):
+        gap_key = (kind, min(column, column + side))
+        shared = 0 <= column + side < len(placement.columns) and placement.gaps.get(gap_key) == "shared"
+        yield side, net, placement.columns[column + side][kind] if shared else None, gap_key
+
+
 def build_frame(placement, template, rules):
     width, height = placement.width, template.height
     length = placement.gate_length
@@ -59,58 +74,40 @@ def build_frame(placement, template, rules):
     contact_half = rules["Cnt_a"] // 2
 
     # GATES AND DIFFUSION
-    for kind in "np":
-        for column, slot in enumerate(placement.columns):
-            finger = slot[kind]
-            if finger is None:
-                continue
-            x = placement.xs[column]
-            low, high = finger_span(finger, template)
-            frame.activ.append((finger.name, Rect(x - half, low, x + half, high)))
-            frame.gates.append((finger, Rect(x - half, low - rule.poly_endcap(rules), x + half, high + rule.poly_endcap(rules))))
-            frame.gate_columns[finger.name] = column
-            left_net, right_net = placement.flips[finger.name]
-            for side, net in ((-1, left_net), (1, right_net)):
-                neighbour_column = column + side
-                gap_key = (kind, min(column, neighbour_column))
-                shared = 0 <= neighbour_column < len(placement.columns) and placement.gaps.get(gap_key) == "shared"
-                if shared:
-                    neighbour = placement.columns[neighbour_column][kind]
-                    other_x = placement.xs[neighbour_column]
-                    reach = abs(other_x - x) - length if neighbour.width >= finger.width else step
-                    far = x + side * (half + reach)
-                else:
-                    far = x + side * extension
-                near = x + side * half
-                frame.activ.append((finger.name, Rect(min(near, far), low, max(near, far), high)))
+    for kind, column, finger in fingers_in(placement):
+        x = placement.xs[column]
+        low, high = finger_span(finger, template)
+        frame.activ.append((finger.name, Rect(x - half, low, x + half, high)))
+        frame.gates.append((finger, Rect(x - half, low - rule.poly_endcap(rules), x + half, high + rule.poly_endcap(rules))))
+        frame.gate_columns[finger.name] = column
+        for side, net, neighbour, gap_key in sides_of(placement, kind, column, finger):
+            if neighbour is not None:
+                other_x = placement.xs[column + side]
+                reach = abs(other_x - x) - length if neighbour.width >= finger.width else step
+                far = x + side * (half + reach)
+            else:
+                far = x + side * extension
+            near = x + side * half
+            frame.activ.append((finger.name, Rect(min(near, far), low, max(near, far), high)))
 
     # CONTACTED DIFFUSION
-    for kind in "np":
-        for column, slot in enumerate(placement.columns):
-            finger = slot[kind]
-            if finger is None:
-                continue
-            x = placement.xs[column]
-            low, high = finger_span(finger, template)
-            left_net, right_net = placement.flips[finger.name]
-            for side, net in ((-1, left_net), (1, right_net)):
-                neighbour_column = column + side
-                gap_key = (kind, min(column, neighbour_column))
-                shared = 0 <= neighbour_column < len(placement.columns) and placement.gaps.get(gap_key) == "shared"
-                if shared:
-                    if side < 0 or not placement.contacted[gap_key]:
-                        continue
-                    neighbour = placement.columns[neighbour_column][kind]
-                    other_low, other_high = finger_span(neighbour, template)
-                    span_low, span_high = max(low, other_low), min(high, other_high)
-                    contact_x = (x + placement.xs[neighbour_column]) // 2 // 5 * 5
-                else:
-                    span_low, span_high = low, high
-                    contact_x = x + side * offset
-                rows = contact_rows_in(span_low, span_high, template, rules)
-                if not rows:
-                    raise ValueError(f"{placement.cell}: no contact fits the diffusion of {finger.name}")
-                frame.sites.append(Site(net=net, kind=kind, x=contact_x, rows=rows, index=len(frame.sites)))
+    for kind, column, finger in fingers_in(placement):
+        x = placement.xs[column]
+        low, high = finger_span(finger, template)
+        for side, net, neighbour, gap_key in sides_of(placement, kind, column, finger):
+            if neighbour is not None:
+                if side < 0 or not placement.contacted[gap_key]:
+                    continue
+                other_low, other_high = finger_span(neighbour, template)
+                span_low, span_high = max(low, other_low), min(high, other_high)
+                contact_x = (x + placement.xs[column + side]) // 2 // 5 * 5
+            else:
+                span_low, span_high = low, high
+                contact_x = x + side * offset
+            rows = contact_rows_in(span_low, span_high, template, rules)
+            if not rows:
+                raise ValueError(f"{placement.cell}: no contact fits the diffusion of {finger.name}")
+            frame.sites.append(Site(net=net, kind=kind, x=contact_x, rows=rows, index=len(frame.sites)))
 
     # RAILS, TIES AND WELLS
     rail_half = template.rail_height // 2

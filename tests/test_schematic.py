@@ -18,6 +18,14 @@ def test_slices_parse():
     assert sorted((d.kind, d.width) for d in stack) == [("n", 1480), ("n", 1480), ("p", 2090), ("p", 2090)]
 
 
+@pytest.mark.parametrize("path", sorted((ROOT / "cells").glob("*.spice")), ids=lambda path: path.stem)
+def test_every_schematic_parses_at_one_length(path):
+    schematic = schematics.parse(path, path.stem)
+    assert {device.length for device in schematic.devices} == {130}
+    for device in schematic.devices:
+        assert device.width % 5 == 0
+
+
 def test_unknown_device_names_its_line():
     with pytest.raises(SchematicError, match=r"unknown_device.spice:4: unknown device R1"):
         schematics.parse(CASES / "unknown_device.spice")
