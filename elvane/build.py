@@ -12,7 +12,7 @@ COMMAND = "make cells"
 CANDIDATES = 12
 EXTRA_SITES = 3
 PLACEMENT_LIMIT = 20.0
-ROUTING_LIMITS = {"net": 0, "wire": 20.0, "first": 10.0, "wire again": 10.0, "contacts": 4.0, "tie-break": 4.0}
+ROUTING_LIMITS = {"wire": 20.0, "first": 10.0, "wire again": 10.0, "contacts": 4.0, "tie-break": 4.0}
 
 
 class BuildError(Exception):

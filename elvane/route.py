@@ -447,33 +447,19 @@ class RoutingModel:
                 self.relations.append(("bridged", a, b, covers))
 
     # MODEL
-    def build(self, active=None, frozen=None):
-        """The model of the nets in active, with the elements in frozen fixed to their nets."""
+    def build(self):
         if not hasattr(self, "relations"):
             self.analyse()
         model = cp_model.CpModel()
         self.model = model
-        frozen = frozen or {}
-        frozen_nets = set(frozen.values())
-        active = set(self.nets) if active is None else set(active)
-        self.active = active
         self.use = {}
         for element in self.elements:
             for net in element.nets:
-                if net in self.barred[element.key]:
-                    continue
-                if net in frozen_nets and net not in active:
-                    if frozen.get(element.key) == net:
-                        self.use[element.key, net] = model.NewConstant(1)
-                    continue
-                if net in active or net in SUPPLIES:
+                if net not in self.barred[element.key]:
                     self.use[element.key, net] = model.NewBoolVar("")
             present = [self.use[element.key, net] for net in element.nets if (element.key, net) in self.use]
             if len(present) > 1:
                 model.AddAtMostOne(present)
-        for key, net in frozen.items():
-            if (key, net) not in self.use:
-                raise RoutingError(f"{self.placement.cell}: {key} cannot carry {net}")
 
         # RULES BETWEEN SHAPES
         for relation in self.relations:
@@ -484,10 +470,9 @@ class RoutingModel:
             elif kind == "same":
                 _, a, b = relation
                 for net in sorted(set(a.nets) | set(b.nets)):
-                    mine = self.use.get((a.key, net), 0)
-                    if isinstance(mine, int):
-                        continue
-                    model.Add(mine + self.used(b) - self.use.get((b.key, net), 0) <= 1)
+                    mine = self.use.get((a.key, net))
+                    if mine is not None:
+                        model.Add(mine + self.used(b) - self.use.get((b.key, net), 0) <= 1)
             elif kind == "bridged":
                 _, a, b, bridges = relation
                 model.Add(self.used(a) + self.used(b) - sum(self.used(e) for e in bridges) <= 1)
@@ -497,8 +482,6 @@ class RoutingModel:
 
         # every site and pin is made once
         for site in self.frame.sites:
-            if site.net not in active and site.net not in frozen_nets and site.net not in SUPPLIES:
-                continue
             contacts = [e for e in self.elements if e.kind == "diffusion contact" and e.key[1] == site.index]
             at = {}
             for r in sorted({e.key[2] for e in contacts}):
@@ -532,8 +515,6 @@ class RoutingModel:
                 else:
                     model.Add(at[low] + at[high] <= 1)
         for net in self.schematic.signal_ports():
-            if net not in active and net not in frozen_nets:
-                continue
             pins = [self.use[e.key, net] for e in self.elements if e.kind == "pin" and e.key[1] == net
                     and (e.key, net) in self.use]
             if not pins:
@@ -570,7 +551,7 @@ class RoutingModel:
         carried = defaultdict(list)
         for net in self.nets:
             terminals = self.terminals.get(net, [])
-            if len(terminals) < 2 or net not in self.active:
+            if len(terminals) < 2:
                 continue
             self.routed.append(net)
             root, sinks = terminals[0], terminals[1:]
@@ -604,7 +585,7 @@ class RoutingModel:
         # every used element carries flow, so nothing dangles
         for (key, net), use in self.use.items():
             element = self.by_key[key]
-            if element.kind in FREE or net not in self.active or net in SUPPLIES:
+            if element.kind in FREE or net in SUPPLIES:
                 continue
             if net not in self.routed:
                 model.Add(use == 0)
@@ -629,42 +610,10 @@ class RoutingModel:
         solver.parameters.stop_after_first_solution = first
         return solver
 
-    def one_by_one(self, limits):
-        """Route the nets one at a time, each around the ones before; a net that fails moves to the front."""
-        nets = [net for net in self.nets if net not in SUPPLIES and len(self.terminals.get(net, [])) >= 2]
-        order = sorted(nets, key=lambda net: (-len(self.terminals[net]), net))
-        tried = []
-        for attempt in range(len(order) + 1):
-            frozen = {}
-            failed = None
-            for net in order:
-                self.build(active={net}, frozen=frozen)
-                self.model.Minimize(self.wire)
-                solver = self.solver(limits["net"], 0)
-                status = solver.Solve(self.model)
-                if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-                    failed = net
-                    break
-                for (key, owner), use in self.use.items():
-                    if owner in (net, *SUPPLIES) and not isinstance(use, int) and solver.Value(use):
-                        frozen[key] = owner
-            tried.append(failed)
-            if failed is None:
-                return frozen, tried
-            order.remove(failed)
-            order.insert(0, failed)
-        return None, tried
-
     def solve(self, limits):
         """Stages one after the other, each bounded by the last; the first finds any routing fast."""
-        hint, order = self.one_by_one(limits) if limits.get("net") else (None, [])
         self.build()
-        if hint is not None:
-            for (key, net), use in self.use.items():
-                if not isinstance(use, int):
-                    self.model.AddHint(use, 1 if hint.get(key) == net else 0)
-        stages = [{"stage": "one by one", "status": "FEASIBLE" if hint is not None else "INFEASIBLE",
-                   "attempts": len(order)}] if limits.get("net") else []
+        stages = []
         best = None
         steps = [("wire", self.wire, LINEARIZATION), ("first", self.wire, 0), ("wire again", self.wire, LINEARIZATION),
                  ("contacts", self.contacts, LINEARIZATION), ("tie-break", self.tie_break, LINEARIZATION)]
@@ -700,8 +649,7 @@ class RoutingModel:
             self.model.Add(expression <= value)
             self.model.ClearHints()
             for variable in list(self.use.values()) + self.flow:
-                if not isinstance(variable, int):
-                    self.model.AddHint(variable, solver.Value(variable))
+                self.model.AddHint(variable, solver.Value(variable))
         return self.read(best, stages), stages
 
     def cut_small_pieces(self, solver):

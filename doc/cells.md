@@ -9,7 +9,7 @@ routing model counts them; the unit tests measure them again on the written GDS.
 outputs and the internal nodes; their wire length is weighted 10 times in the routing objective.
 
 Both models run on OR-Tools 9.15.6755 with one worker and fixed seeds. Placement stages stop at 20
-deterministic-time units each; routing stages at 0 (net), 20 (wire), 10 (first), 10 (wire again), 4 (contacts), 4 (tie-break).
+deterministic-time units each; routing stages at 20 (wire), 10 (first), 10 (wire again), 4 (contacts), 4 (tie-break).
 
 | slice | width (um) | transistors | kit neighbour | candidate kept | layers |
 |---|---|---|---|---|---|
