@@ -6,10 +6,9 @@ from ortools.sat.python import cp_model
 
 from . import constraints as rule
 from .geometry import Rect, centred, distance, gap_box, touching
-from .place import SWITCHING_WEIGHT, input_nets, switching_nets
+from .place import SWITCHING_WEIGHT, switching_nets
 from .schematic import SUPPLIES
 
-LAYERS = ("Metal1", "GatPoly", "Cont")
 BUCKET = 400
 CONNECTORS = ("wire", "gate contact", "diffusion contact", "tap", "drop", "strip wire")
 FREE = ("diffusion contact", "strip wire", "drop")
@@ -75,7 +74,6 @@ class RoutingModel:
         self.gate_nets = sorted({finger.gate for slot in placement.columns for finger in slot.values() if finger})
         self.nets = sorted(schematic.nets)
         self.switching = switching_nets(schematic)
-        self.inputs = input_nets(schematic)
         self.elements = []
         self.fixed = []
         self.terminals = defaultdict(list)
@@ -252,9 +250,6 @@ class RoutingModel:
         rows[-1] = ("below", below)
         rows[len(template.rows)] = ("above", above)
         return dict(sorted(rows.items()))
-
-    def poly_y(self, r):
-        return self.poly_rows()[r][1]
 
     def regions(self):
         """The part of the cell that each net may use: around its terminals, and supplies in their own row."""
