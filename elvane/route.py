@@ -606,7 +606,7 @@ class RoutingModel:
         return solver
 
     def solve(self, limits):
-        """Stages one after the other, each bounded by the last; the first finds any routing fast."""
+        """Stages one after the other, each bounded by the last; a fast first solution only where the wire stage finds none."""
         self.build()
         stages = []
         best = None
