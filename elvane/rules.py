@@ -12,7 +12,7 @@ TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 CELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 LAYERS = ["Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin",
-          "Metal1.text", "pSD.drawing", "NWell.drawing", "prBoundary.boundary"]
+          "Metal1.text", "Via1.drawing", "Metal2.drawing", "pSD.drawing", "NWell.drawing", "prBoundary.boundary"]
 
 
 class RuleError(Exception):
@@ -30,6 +30,10 @@ class Rules:
     metal1_pitch: int
     metal1_width: int
     via1_metal1_short: int
+    via1_metal1_long: int
+    via1_metal2_short: int
+    via1_metal2_side: int      # Metal2 enclosure of Via1 on its sides
+    via1_metal2_endcap: int    # and at its ends (M2.c1, which the rule file lacks)
     source: dict = field(default_factory=dict)
 
     def __getitem__(self, name):
@@ -118,16 +122,34 @@ def read_lef_values(tech_lef, cell_lef):
     if not (pitch and width):
         raise RuleError(f"LEF {tech_lef} has no Metal1 pitch and width")
 
-    via = re.search(r"VIA\s+Via1_XY\b.*?LAYER\s+Metal1\s*;\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)", tech, re.S | re.I)
+    # Metal1 and Metal2 of the router's own Via1, standing on the Metal2 track
+    via = re.search(r"\bVia\s+Via1_YY\s+DEFAULT\b(.*?)END\s+Via1_YY\b", tech, re.S | re.I)
     if not via:
-        raise RuleError(f"LEF {tech_lef} has no Via1_XY Metal1 enclosure")
-    x1, y1, x2, y2 = (float(v) for v in via.groups())
+        raise RuleError(f"LEF {tech_lef} has no Via1_YY definition")
+    pads = {}
+    for layer in ("Metal1", "Metal2"):
+        rect = re.search(rf"LAYER\s+{layer}\s*;\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", via.group(1))
+        if not rect:
+            raise RuleError(f"LEF {tech_lef} has no {layer} rectangle in Via1_YY")
+        x1, y1, x2, y2 = (float(v) for v in rect.groups())
+        pads[layer] = sorted((x2 - x1, y2 - y1))
+
+    # Metal2 enclosure of Via1, side then endcap
+    cut = re.search(r"LAYER\s+Via1\b(.*?)END\s+Via1\b", tech, re.S)
+    above = cut and re.search(r"ENCLOSURE\s+ABOVE\s+([\d.]+)\s+([\d.]+)\s*;", cut.group(1))
+    if not above:
+        raise RuleError(f"LEF {tech_lef} has no Metal2 enclosure of Via1 (ENCLOSURE ABOVE)")
+    side, endcap = sorted(float(v) for v in above.groups())
     return {
         "site_width": to_nm(float(size.group(1)), "CoreSite width"),
         "row_height": to_nm(float(size.group(2)), "CoreSite height"),
         "metal1_pitch": to_nm(float(pitch.group(1)), "Metal1 pitch"),
         "metal1_width": to_nm(float(width.group(1)), "Metal1 width"),
-        "via1_metal1_short": to_nm(min(x2 - x1, y2 - y1), "Via1 Metal1 enclosure"),
+        "via1_metal1_short": to_nm(pads["Metal1"][0], "Via1 Metal1 pad"),
+        "via1_metal1_long": to_nm(pads["Metal1"][1], "Via1 Metal1 pad"),
+        "via1_metal2_short": to_nm(pads["Metal2"][0], "Via1 Metal2 pad"),
+        "via1_metal2_side": to_nm(side, "Via1 Metal2 enclosure"),
+        "via1_metal2_endcap": to_nm(endcap, "Via1 Metal2 endcap"),
     }
 
 

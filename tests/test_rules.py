@@ -91,3 +91,29 @@ def test_fingers_that_do_not_fit_the_row_are_refused(rules):
     with pytest.raises(RuleError, match="do not fit"):
         templates.sg13g2_core(rules, p_finger=1245)
     templates.sg13g2_core(rules, p_finger=1240)
+
+
+def test_via1_values_come_from_the_technology_lef(rules, kit_files):
+    assert (rules.via1_metal2_side, rules.via1_metal2_endcap) == (5, 50)
+    assert (rules.via1_metal1_short, rules.via1_metal1_long, rules.via1_metal2_short) == (210, 290, 200)
+    text = kit_files["tech_lef"].read_text()
+    kit_files["tech_lef"].write_text(text.replace("ENCLOSURE ABOVE 0.005 0.05 ;", "ENCLOSURE ABOVE 0.07 0.005 ;"))
+    moved = kit_rules.load(**kit_files)
+    assert (moved.via1_metal2_side, moved.via1_metal2_endcap) == (5, 70)
+
+
+def test_missing_metal2_enclosure_of_via1_is_named(kit_files):
+    text = kit_files["tech_lef"].read_text()
+    kit_files["tech_lef"].write_text(text.replace("ENCLOSURE ABOVE 0.005 0.05 ;", ""))
+    with pytest.raises(RuleError, match="no Metal2 enclosure of Via1"):
+        kit_rules.load(**kit_files)
+
+
+def test_garbled_via1_definition_is_named(kit_files):
+    text = kit_files["tech_lef"].read_text()
+    kit_files["tech_lef"].write_text(text.replace("Via  Via1_YY DEFAULT", "Via  Via1_YY_garbled DEFAULT"))
+    with pytest.raises(RuleError, match="no Via1_YY definition"):
+        kit_rules.load(**kit_files)
+    kit_files["tech_lef"].write_text(text.replace("      RECT -0.1 -0.145 0.1 0.145 ;\n  END Via1_YY\n", "      RECT -0.1 -0.145 ;\n  END Via1_YY\n"))
+    with pytest.raises(RuleError, match="no Metal2 rectangle in Via1_YY"):
+        kit_rules.load(**kit_files)
