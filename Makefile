@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 CORES ?= $(shell nproc)
 CELLS := $(shell sed -n 's/^\[\(elv_[a-z0-9_]*\)\]$$/\1/p' cells/cells.toml)
 SOLVER := elvane/rules.py elvane/template.py elvane/schematic.py elvane/constraints.py elvane/place.py \
-          elvane/devices.py elvane/route.py elvane/geometry.py elvane/build.py
+          elvane/devices.py $(wildcard elvane/route/*.py) elvane/geometry.py elvane/build.py
 DRAWING := elvane/layout.py elvane/lef.py
 SIGNOFF := signoff run -j $(CORES) signoff/slices.toml
 

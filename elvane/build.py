@@ -1,4 +1,5 @@
 import json
+import time
 import tomllib
 from pathlib import Path
 
@@ -27,6 +28,7 @@ def cell_table(root="."):
 
 def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trace=None):
     """Place and route one slice; the solution names the placement and every element used."""
+    started = time.process_time()
     root = Path(root)
     rules = rules or kit_rules.load()
     template = template or templates.sg13g2_core(rules)
@@ -60,6 +62,7 @@ def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trac
                       f"routing {[(s['stage'], s['status'], s.get('objective')) for s in routing_stages]}")
             if routing is not None:
                 report = make_report(schematic, placement, frame, routing, tried, routing_model)
+                report["cpu_seconds"] = round(time.process_time() - started)
                 return {"placement": place.to_record(placement),
                         "used": [[list(key), net] for key, net in sorted(routing.used.items(), key=repr)],
                         "wire_length": routing.wire_length,
@@ -154,6 +157,9 @@ def make_report(schematic, placement, frame, routing, tried, model):
         "wire_length_nm": {net: routing.wire_length[net] for net in sorted(seeds)},
         "seeds_nm": seeds,
         "layers": sorted({layer for key in routing.used for layer in elements[key].shapes}),
+        "metal2_nm": {net: sum(elements[key].length for key, owner in routing.used.items()
+                               if owner == net and elements[key].kind == "strap") for net in sorted(seeds)},
+        "vias": sum(1 for key in routing.used if elements[key].kind == "via"),
     }
 
 

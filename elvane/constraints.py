@@ -39,9 +39,15 @@ def spread_pitch(rules, gate_length, kind):
     return max(break_pitch(rules, gate_length), 2 * end + rules["Act_b"])
 
 
-def side_margin(rules, gate_length):
-    """Gate centre to the cell side, for the outermost gate."""
-    return end_extension(rules, gate_length) + half_up(rules["Act_b"])
+def side_margin(rules, gate_length, kind, psd_side):
+    """Gate centre to the cell side, for the outermost gate of a row.
+
+    The PMOS row's diffusion also keeps pSD.c inside the pSD that reaches psd_side past the side.
+    """
+    clearance = half_up(rules["Act_b"])
+    if kind == "p":
+        clearance = max(clearance, rules["pSD_c"] - psd_side)
+    return end_extension(rules, gate_length) + clearance
 
 
 def step_extension(rules):
@@ -55,7 +61,8 @@ def half_up(value):
 
 # SPACING, WIDTH AND ENCLOSURE BY LAYER
 def spacing(rules, layer):
-    return {"Metal1": rules["M1_b"], "GatPoly": rules["Gat_b"], "Cont": rules["Cnt_b"], "Activ": rules["Act_b"]}[layer]
+    return {"Metal1": rules["M1_b"], "GatPoly": rules["Gat_b"], "Cont": rules["Cnt_b"], "Activ": rules["Act_b"],
+            "Metal2": rules["Mn_b"], "Via1": rules["V1_b"]}[layer]
 
 
 def wide_spacing(rules):
@@ -95,5 +102,38 @@ def side_clearance(rules, layer):
 
 def min_area(rules, layer):
     """Least area in nm^2."""
-    key = {"Metal1": "M1_d", "GatPoly": "Gat_e"}[layer]
+    key = {"Metal1": "M1_d", "GatPoly": "Gat_e", "Metal2": "Mn_d"}[layer]
     return rules[key] * 1000
+
+
+# STRAPS
+def via_landing(rules):
+    """Metal1 under a Via1, short and long side: the enclosure rules, grown to the Metal1 area rule."""
+    short = rules["V1_a"] + 2 * rules["V1_c"]
+    long = max(rules["V1_a"] + 2 * rules["V1_c1"], -(-min_area(rules, "Metal1") // short))
+    return short, -(-long // 10) * 10
+
+
+def strap_width(rules):
+    return max(rules["Mn_a"], rules["V1_a"] + 2 * rules.via1_metal2_side)
+
+
+def strap_pad(rules):
+    """Metal2 over a Via1 at the end of a strap, across and along it."""
+    return strap_width(rules), rules["V1_a"] + 2 * rules.via1_metal2_endcap
+
+
+def pin_via_site(rules):
+    """Metal1 that the block router's Via1 needs inside a pin, across and along it."""
+    return rules.via1_metal1_short, rules.via1_metal1_long
+
+
+def pin_access_keepout(rules):
+    """Least distance in x from the centre of a pin's Via1 site to the centre of a strap beside it."""
+    return rules.via1_metal2_short // 2 + spacing(rules, "Metal2") + strap_width(rules) // 2
+
+
+def pin_access_blocked(rules, site, strap):
+    """True when a strap's Metal2 leaves no room for the router's Via1 on this pin site."""
+    near = abs((site.x1 + site.x2) - (strap.x1 + strap.x2)) < 2 * pin_access_keepout(rules)
+    return near and min(site.y2, strap.y2) > max(site.y1, strap.y1)

@@ -120,8 +120,8 @@ def build_frame(placement, template, rules):
             frame.tie_contacts.append(centred(x, y, contact_half, contact_half))
     frame.wells = [
         ("NWell.drawing", Rect(-template.nwell_side, template.nwell_bottom, width + template.nwell_side, template.nwell_top)),
-        ("pSD.drawing", Rect(-template.psd_tie_side, -template.psd_tie_top, width + template.psd_tie_side, template.psd_tie_top)),
-        ("pSD.drawing", Rect(-template.psd_tie_side, template.psd_bottom, width + template.psd_tie_side, template.psd_top)),
+        ("pSD.drawing", Rect(-template.psd_side, -template.psd_tie_top, width + template.psd_side, template.psd_tie_top)),
+        ("pSD.drawing", Rect(-template.psd_side, template.psd_bottom, width + template.psd_side, template.psd_top)),
     ]
 
     # ROUTING COLUMNS

@@ -57,11 +57,14 @@ def write_lef(cell, schematic, path, command):
     for shape in cell.shapes:
         if shape.layer == "Metal1.drawing" and shape.net not in cell.ports:
             internal += shape.region()
-    boxes = rectangles(internal)
-    if boxes:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for x1, y1, x2, y2 in boxes:
-            lines.append(f"      RECT {um(x1)} {um(y1)} {um(x2)} {um(y2)} ;")
+    obstructions = [("Metal1", rectangles(internal)), ("Metal2", rectangles(cell.region("Metal2.drawing")))]
+    obstructions = [(layer, boxes) for layer, boxes in obstructions if boxes]
+    if obstructions:
+        lines.append("  OBS")
+        for layer, boxes in obstructions:
+            lines.append(f"    LAYER {layer} ;")
+            for x1, y1, x2, y2 in boxes:
+                lines.append(f"      RECT {um(x1)} {um(y1)} {um(x2)} {um(y2)} ;")
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     path.write_text("\n".join(lines))

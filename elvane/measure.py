@@ -6,6 +6,10 @@ import klayout.db as db
 from .schematic import SUPPLIES
 
 
+WIRES = ("Metal1.drawing", "GatPoly.drawing", "Metal2.drawing")
+CUTS = {"Cont.drawing": ("Metal1.drawing", "GatPoly.drawing"), "Via1.drawing": ("Metal1.drawing", "Metal2.drawing")}
+
+
 class MeasureError(Exception):
     pass
 
@@ -24,22 +28,26 @@ def read_cell(gds, name):
     return layout, layout.cell(name)
 
 
-def wire_lengths(gds, name, seeds, rules):
-    """Routed length of each seeded net: path centrelines on Metal1 and GatPoly, and pin strips.
+def wire_lengths(gds, name, seeds, rules, by_layer=False):
+    """Routed length of each seeded net: path centrelines on Metal1, GatPoly and Metal2, and pin strips.
 
-    Nets are traced on the GDS alone, through Metal1, GatPoly and the contacts between them.
+    Nets are traced on the GDS alone, through Metal1, GatPoly, Metal2 and the Cont and Via1 cuts between
+    them. With by_layer the length of each net is split into its Metal1, GatPoly, Metal2 and pin parts.
     """
     layout, cell = read_cell(gds, name)
     index = {key: layout.find_layer(*rules.layers[key]) for key in
-             ("Metal1.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.pin", "Metal1.text")}
+             ("Metal1.drawing", "GatPoly.drawing", "Metal2.drawing", "Cont.drawing", "Via1.drawing",
+              "Metal1.pin", "Metal1.text")}
     if index["Metal1.drawing"] is None:
         raise MeasureError(f"{gds} has no Metal1")
 
+    def drawn(layer):
+        return db.Region(cell.begin_shapes_rec(index[layer])) if index[layer] is not None else db.Region()
+
     # CONNECTED PIECES
     pieces = []
-    for layer in ("Metal1.drawing", "GatPoly.drawing"):
-        region = db.Region(cell.begin_shapes_rec(index[layer])) if index[layer] is not None else db.Region()
-        for polygon in region.merged().each():
+    for layer in WIRES:
+        for polygon in drawn(layer).merged().each():
             pieces.append((layer, polygon))
     parent = list(range(len(pieces)))
 
@@ -49,13 +57,13 @@ def wire_lengths(gds, name, seeds, rules):
             item = parent[item]
         return item
 
-    cuts = db.Region(cell.begin_shapes_rec(index["Cont.drawing"])) if index["Cont.drawing"] is not None else db.Region()
-    for cut in cuts.each():
-        joined = [number for number, (_, polygon) in enumerate(pieces) if db.Region(polygon).interacting(db.Region(cut)).count()]
-        layers = {pieces[number][0] for number in joined}
-        if layers == {"Metal1.drawing", "GatPoly.drawing"}:
-            for number in joined[1:]:
-                parent[find(number)] = find(joined[0])
+    for cut_layer, layers in CUTS.items():
+        for cut in drawn(cut_layer).each():
+            joined = [number for number, (layer, polygon) in enumerate(pieces)
+                      if layer in layers and db.Region(polygon).interacting(db.Region(cut)).count()]
+            if {pieces[number][0] for number in joined} == set(layers):
+                for number in joined[1:]:
+                    parent[find(number)] = find(joined[0])
 
     def piece_at(point, layers):
         for number, (layer, polygon) in enumerate(pieces):
@@ -72,10 +80,10 @@ def wire_lengths(gds, name, seeds, rules):
         if piece in owner:
             raise MeasureError(f"{net} and {owner[piece]} are one piece of metal in {name}")
         owner[piece] = net
-    lengths = {net: 0 for net in seeds}
+    lengths = {net: {"Metal1": 0, "GatPoly": 0, "Metal2": 0, "pin": 0} for net in seeds}
 
     # PATHS
-    for layer in ("Metal1.drawing", "GatPoly.drawing"):
+    for layer in WIRES:
         if index[layer] is None:
             continue
         for shape in cell.shapes(index[layer]).each():
@@ -85,9 +93,12 @@ def wire_lengths(gds, name, seeds, rules):
             if len(points) < 2:
                 raise MeasureError(f"a path of one point on {layer} in {name}")
             piece = piece_at(points[0], (layer,))
+            if piece is None:
+                raise MeasureError(f"a path on {layer} in {name} starts off the metal at ({points[0].x}, {points[0].y}) nm")
             net = owner.get(piece)
             if net is not None:
-                lengths[net] += sum(round(math.hypot(b.x - a.x, b.y - a.y)) for a, b in zip(points, points[1:]))
+                length = sum(round(math.hypot(b.x - a.x, b.y - a.y)) for a, b in zip(points, points[1:]))
+                lengths[net][layer.split(".")[0]] += length
 
     # PINS
     width = rules["M1_a"]
@@ -105,5 +116,7 @@ def wire_lengths(gds, name, seeds, rules):
             piece = piece_at(box.center(), ("Metal1.drawing",))
             net = owner.get(piece)
             if net is not None:
-                lengths[net] += max(box.width(), box.height()) - width
-    return lengths
+                lengths[net]["pin"] += max(box.width(), box.height()) - width
+    if by_layer:
+        return lengths
+    return {net: sum(parts.values()) for net, parts in lengths.items()}

@@ -8,13 +8,16 @@ COLOURS = {
     "Metal1.drawing": 0x0033cc,
     "Metal1.pin": 0x0000ff,
     "Metal1.text": 0x000000,
+    "Via1.drawing": 0x202020,
+    "Metal2.drawing": 0xcc0099,
     "pSD.drawing": 0xffcc00,
     "NWell.drawing": 0x999999,
     "prBoundary.boundary": 0x000000,
 }
 PATTERNS = {"NWell.drawing": 1, "pSD.drawing": 1, "prBoundary.boundary": 1, "Metal1.pin": 1,
-            "Metal1.drawing": 2, "GatPoly.drawing": 0}
-ORDER = ["Activ.drawing", "GatPoly.drawing", "Metal1.drawing", "Cont.drawing", "Metal1.text"]
+            "Metal1.drawing": 2, "GatPoly.drawing": 0, "Metal2.drawing": 5, "Via1.drawing": 1}
+ORDER = ["Activ.drawing", "GatPoly.drawing", "Metal1.drawing", "Cont.drawing", "Metal2.drawing", "Via1.drawing",
+         "Metal1.text"]
 
 
 def draw(gds, png, rules, pixels_per_um=200):

@@ -174,11 +174,13 @@ class PlacementModel:
             model.AddBoolOr([self.occupied["n", column], self.occupied["p", column]])
 
         # WIDTH
-        margin = rule.side_margin(rules, length)
         site = self.template.site
-        model.Add(self.x[0] >= margin)
         self.sites = model.NewIntVar(1, big // site + 4, "sites")
-        model.Add(self.sites * site >= self.x[count - 1] + margin)
+        for kind in "np":
+            margin = rule.side_margin(rules, length, kind, self.template.psd_side)
+            for column in range(count):
+                model.Add(self.x[column] >= margin).OnlyEnforceIf(self.occupied[kind, column])
+                model.Add(self.sites * site >= self.x[column] + margin).OnlyEnforceIf(self.occupied[kind, column])
         if self.fixed_sites is not None:
             model.Add(self.sites == self.fixed_sites)
         for column in range(count - 1):
@@ -351,22 +353,8 @@ class PlacementModel:
 
         # pack tight, then centre in the sites
         spread = [bool(solver.Value(variable)) for variable in self.spread]
-        xs = [rule.side_margin(rules, length)]
-        for column in range(self.count - 1):
-            wide = spread[column]
-            need = rule.spread_pitch(rules, length, "open") if wide else rule.uncontacted_pitch(rules, length)
-            for kind in "np":
-                if gaps[kind, column] == "shared" and contacted[kind, column]:
-                    need = max(need, rule.spread_pitch(rules, length, "contacted") if wide else rule.contacted_pitch(rules, length))
-                elif gaps[kind, column] == "break":
-                    need = max(need, rule.spread_pitch(rules, length, "break") if wide else rule.break_pitch(rules, length))
-            for kind in "np":
-                last = max((c for c in range(column + 1) if columns[c][kind]), default=None)
-                if last is not None and columns[column + 1][kind] and last < column:
-                    need = max(need, xs[last] + rule.break_pitch(rules, length) - xs[column])
-            xs.append(xs[-1] + need)
+        xs, used = pack(columns, gaps, contacted, spread, rules, length, self.template)
         site = self.template.site
-        used = xs[-1] + rule.side_margin(rules, length)
         width = max(-(-used // site), solver.Value(self.sites)) * site
         shift = (width - used) // 2 // 5 * 5
         xs = [x + shift for x in xs]
@@ -376,6 +364,30 @@ class PlacementModel:
         placement.flipped = flipped
         placement.spread = spread
         return placement
+
+
+def pack(columns, gaps, contacted, spread, rules, length, template):
+    """Gate centres packed as tight as the gaps allow, and the width that they use."""
+    xs = [0]
+    for column in range(len(columns) - 1):
+        wide = spread[column]
+        need = rule.spread_pitch(rules, length, "open") if wide else rule.uncontacted_pitch(rules, length)
+        for kind in "np":
+            if gaps[kind, column] == "shared" and contacted[kind, column]:
+                need = max(need, rule.spread_pitch(rules, length, "contacted") if wide else rule.contacted_pitch(rules, length))
+            elif gaps[kind, column] == "break":
+                need = max(need, rule.spread_pitch(rules, length, "break") if wide else rule.break_pitch(rules, length))
+        for kind in "np":
+            last = max((c for c in range(column + 1) if columns[c][kind]), default=None)
+            if last is not None and columns[column + 1][kind] and last < column:
+                need = max(need, xs[last] + rule.break_pitch(rules, length) - xs[column])
+        xs.append(xs[-1] + need)
+
+    margins = {kind: rule.side_margin(rules, length, kind, template.psd_side) for kind in "np"}
+    occupied = [(column, kind) for column, slot in enumerate(columns) for kind in "np" if slot[kind]]
+    left = max(margins[kind] - xs[column] for column, kind in occupied)
+    xs = [x + left for x in xs]
+    return xs, max(xs[column] + margins[kind] for column, kind in occupied)
 
 
 def left_net(finger, flipped):

@@ -1,10 +1,12 @@
 import json
+import subprocess
 from pathlib import Path
 
 import ortools
 
 from .build import PLACEMENT_LIMIT, ROUTING_LIMITS
 from .place import SWITCHING_WEIGHT
+from .route.model import STRAP_WEIGHT, VIA_COST
 from .schematic import parse
 
 HEADER = """# Cells
@@ -18,7 +20,12 @@ routing model counts them; the unit tests measure them again on the written GDS.
 outputs and the internal nodes; their wire length is weighted {weight} times in the routing objective.
 
 Both models run on OR-Tools {version} with one worker and fixed seeds. Placement stages stop at {placement}
-deterministic-time units each; routing stages at {routing}.
+deterministic-time units each; routing stages at {routing}. Where poly and Metal1 leave no room, a net
+crosses on a vertical Metal2 strap between two Via1 landings. Metal2 counts {strap} times its length in
+the routing objective and each Via1 as {via} um of Metal1, so a strap is taken only where it is needed.
+
+The reports were made at commit {commit}. Generation time is the CPU time of `python -m elvane solve`
+for the slice, which runs on one core.
 """
 
 
@@ -34,19 +41,30 @@ def sizes(schematic):
 def stages(entries):
     parts = []
     for stage in entries:
-        text = f"{stage['stage']} {stage['status']}"
+        text = f"{stage['stage']} {stage['status']} in {stage['time']:g} units"
         if "objective" in stage and stage["objective"] != stage.get("bound"):
             text += f" (objective {stage['objective']}, bound {stage['bound']})"
         parts.append(text)
     return ", ".join(parts)
 
 
+def commit(root):
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "elvane", "cells"],
+                                 cwd=root, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RuntimeError(f"cannot name the commit of {root}: {error}") from None
+    return head.stdout.strip() + (" with uncommitted changes to the generator" if changed.stdout.strip() else "")
+
+
 def cells_page(table, root="."):
     root = Path(root)
     limits = ", ".join(f"{value:g} ({stage})" for stage, value in ROUTING_LIMITS.items())
     lines = [HEADER.format(weight=SWITCHING_WEIGHT, version=ortools.__version__, placement=f"{PLACEMENT_LIMIT:g}",
-                           routing=limits)]
-    lines += ["| slice | width (um) | transistors | kit neighbour | candidate kept | layers |", "|---|---|---|---|---|---|"]
+                           routing=limits, strap=STRAP_WEIGHT, via=f"{VIA_COST * 5 / 1000:g}", commit=commit(root))]
+    lines += ["| slice | width (um) | transistors | kit neighbour | candidate kept | layers | Metal2 (um) | Via1 | generation (s) |",
+              "|---|---|---|---|---|---|---|---|---|"]
     reports = {}
     for name, entry in table.items():
         path = root / "build" / "report" / f"{name}.json"
@@ -55,7 +73,8 @@ def cells_page(table, root="."):
         report = json.loads(path.read_text())
         reports[name] = report
         lines.append(f"| {name} | {report['width_nm'] / 1000:.2f} | {report['transistors']} | {entry['neighbour']} | "
-                     f"{report['candidate'] + 1} of {report['candidates_tried']} | {', '.join(report['layers'])} |")
+                     f"{report['candidate'] + 1} of {report['candidates_tried']} | {', '.join(report['layers'])} | "
+                     f"{sum(report['metal2_nm'].values()) / 1000:.3f} | {report['vias']} | {report['cpu_seconds']} |")
     for name, report in reports.items():
         schematic = parse(root / "cells" / f"{name}.spice", name)
         lines += ["", f"## {name}", ""]
@@ -64,9 +83,10 @@ def cells_page(table, root="."):
         lines += ["", "| column | NMOS | PMOS | gate x (um) |", "|---|---|---|---|"]
         for number, ((n, p), x) in enumerate(zip(report["columns"], report["gate_x_nm"])):
             lines.append(f"| {number} | {n or '-'} | {p or '-'} | {x / 1000:.3f} |")
-        lines += ["", "| net | switching | wire length (um) |", "|---|---|---|"]
+        lines += ["", "| net | switching | wire length (um) | of it on Metal2 (um) |", "|---|---|---|---|"]
         for net, length in report["wire_length_nm"].items():
-            lines.append(f"| {net} | {'yes' if net in report['switching_nets'] else 'no'} | {length / 1000:.3f} |")
+            lines.append(f"| {net} | {'yes' if net in report['switching_nets'] else 'no'} | {length / 1000:.3f} | "
+                         f"{report['metal2_nm'][net] / 1000:.3f} |")
         lines += ["", f"Placement: {stages(report['placement'])}.", "",
                   f"Routing: {stages(report['routing'])}.", ""]
     return "\n".join(lines).rstrip() + "\n"

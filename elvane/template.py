@@ -17,7 +17,7 @@ class Template:
     nwell_side: int
     nwell_top: int
     psd_tie_top: int
-    psd_tie_side: int
+    psd_side: int
     psd_bottom: int
     psd_top: int
     n_bottom: int            # NMOS Activ starts here and grows up
@@ -102,7 +102,7 @@ def sg13g2_core(rules, n_finger=740, p_finger=1045):
         nwell_side=rules["NW_e"],
         nwell_top=vdd_tie_bottom + tie + rules["NW_e"],
         psd_tie_top=psd_tie_top,
-        psd_tie_side=rules["pSD_c1"],
+        psd_side=rules["pSD_c1"],
         psd_bottom=psd_bottom,
         psd_top=psd_top,
         n_bottom=n_bottom,

@@ -1,11 +1,15 @@
 import json
 import os
+import re
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from elvane import build, measure
+from elvane import constraints as rule
+from elvane.geometry import Rect, centred
 
 from .conftest import ROOT
 
@@ -43,3 +47,83 @@ def test_reported_wire_length_is_on_the_gds(name, rules):
     for net in report["switching_nets"]:
         assert measured[net] == report["wire_length_nm"][net], net
     assert measured == report["wire_length_nm"]
+
+
+def test_slice_without_crossing_uses_no_metal2(rules):
+    cell, solution = build.generate("elv_inv_1", root=ROOT, rules=rules)
+    report = solution["report"]
+    assert not {"Metal2", "Via1"} & set(report["layers"])
+    assert report["vias"] == 0 and not any(report["metal2_nm"].values())
+    assert cell.region("Metal2.drawing").is_empty()
+
+
+# BUILT SLICES
+def built(name):
+    paths = {view: ROOT / "build" / folder / f"{name}.{view}" for view, folder in (("json", "report"), ("gds", "gds"), ("lef", "lef"))}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    assert not missing, f"{name} is not built; run make cells ({', '.join(missing)})"
+    return paths
+
+
+def lef_rects(text, layer):
+    """Pin rectangles on a layer by pin, and the OBS rectangles on it, in nm."""
+    def rects(block):
+        found = []
+        for part in re.split(r"LAYER\s+", block)[1:]:
+            name, body = part.split(";", 1)
+            if name.strip() != layer:
+                continue
+            for match in re.finditer(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", body.split("LAYER")[0]):
+                found.append(tuple(round(float(value) * 1000) for value in match.groups()))
+        return found
+    pins = {name: rects(body) for name, body in re.findall(r"PIN\s+(\w+)(.*?)END\s+\1", text, re.S)}
+    obstruction = re.search(r"\bOBS\b(.*?)\bEND\b", text, re.S)
+    return pins, rects(obstruction.group(1)) if obstruction else []
+
+
+def region_of(boxes):
+    region = db.Region()
+    for x1, y1, x2, y2 in boxes:
+        region.insert(db.Box(x1, y1, x2, y2))
+    return region.merged()
+
+
+@pytest.mark.parametrize("name", list(build.cell_table(ROOT)))
+def test_lef_obstruction_is_the_drawn_metal2(name, rules):
+    paths = built(name)
+    _, obstruction = lef_rects(paths["lef"].read_text(), "Metal2")
+    layout, cell = measure.read_cell(paths["gds"], name)
+    index = layout.find_layer(*rules.layers["Metal2.drawing"])
+    drawn = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+    assert (region_of(obstruction) ^ drawn).is_empty()
+    assert len(obstruction) >= drawn.count()
+
+
+@pytest.mark.parametrize("name", list(build.cell_table(ROOT)))
+def test_every_pin_keeps_a_via_site_clear_of_metal2(name, rules):
+    paths = built(name)
+    text = paths["lef"].read_text()
+    pins, obstruction = lef_rects(text, "Metal1")
+    _, straps = lef_rects(text, "Metal2")
+    across, along = rule.pin_via_site(rules)
+    for pin, boxes in pins.items():
+        if pin in ("VDD", "VSS"):
+            continue
+        sites = []
+        for x1, y1, x2, y2 in boxes:
+            if x2 - x1 < across or y2 - y1 < along:
+                continue
+            x = (x1 + x2) // 2
+            sites += [centred(x, y, across // 2, along // 2) for y in range(y1 + along // 2, y2 - along // 2 + 1, 5)]
+        free = [site for site in sites
+                if not any(rule.pin_access_blocked(rules, site, Rect(*strap)) for strap in straps)]
+        assert free, f"{name}: pin {pin} has no Via1 site clear of the straps"
+
+
+@pytest.mark.parametrize("name", list(build.cell_table(ROOT)))
+def test_reported_metal2_is_on_the_gds(name, rules):
+    paths = built(name)
+    report = json.loads(paths["json"].read_text())
+    seeds = {net: tuple(point) for net, point in report["seeds_nm"].items()}
+    measured = measure.wire_lengths(paths["gds"], name, seeds, rules, by_layer=True)
+    assert {net: parts["Metal2"] for net, parts in measured.items()} == report["metal2_nm"]

@@ -1,0 +1,2 @@
+from .elements import Element, Routing, RoutingError
+from .model import RoutingModel

@@ -1,0 +1,100 @@
+import pytest
+from ortools.sat.python import cp_model
+
+from elvane import devices, place, route
+from elvane import schematic as schematics
+from elvane import template as templates
+from elvane.route import stages
+
+from .conftest import ROOT
+
+LIMITS = {"wire": 20.0, "first": 10.0, "wire again": 10.0, "contacts": 4.0, "tie-break": 4.0}
+
+
+def inverter_model(rules):
+    template = templates.sg13g2_core(rules)
+    schematic = schematics.parse(ROOT / "cells" / "elv_inv_1.spice", "elv_inv_1")
+    placement, _ = place.PlacementModel(schematic, template, rules).next_candidate(20.0)
+    frame = devices.build_frame(placement, template, rules)
+    return route.RoutingModel(schematic, placement, frame, template, rules)
+
+
+def test_wire_again_polishes_the_first_routing(rules):
+    # a wire stage with no time ends UNKNOWN, so the first-solution stage runs and must be polished
+    model = inverter_model(rules)
+    routing, report = model.solve(dict(LIMITS, wire=1e-9))
+    assert [stage["stage"] for stage in report] == ["wire", "first", "wire again", "contacts", "tie-break"]
+    assert report[0]["status"] == "UNKNOWN"
+    assert report[2]["objective"] < report[1]["objective"]
+
+
+def test_wire_stage_that_finds_a_routing_skips_the_first_solution(rules):
+    routing, report = inverter_model(rules).solve(LIMITS)
+    assert [stage["stage"] for stage in report] == ["wire", "contacts", "tie-break"]
+
+
+def squares(model, net):
+    """Four Metal1 wires of one net that close a loop around one grid cell."""
+    keys = {key for key, candidate in model.use if candidate == net}
+    for key in sorted(keys, key=repr):
+        if key[0] != "mh":
+            continue
+        _, x1, r = key
+        x2 = model.by_key[key].ends[1][1]
+        loop = [("mh", x1, r), ("mh", x1, r + 1), ("mv", x1, r), ("mv", x2, r)]
+        if all(element in keys for element in loop) and model.by_key[loop[1]].ends[1][1] == x2:
+            yield loop
+
+
+def test_a_loop_of_wires_is_never_routed(rules):
+    model = inverter_model(rules)
+    model.build()
+    # a square in the gap between the device rows, where a loop clears every other shape
+    gap = [model.template.rows.index(y) for y in model.template.gap_rows]
+    loops = [loop for loop in squares(model, "Y") if loop[0][2] in gap and loop[1][2] in gap]
+    assert loops, "no square of wires to try"
+    loop = loops[0]
+    for key in loop:
+        model.model.Add(model.use[key, "Y"] == 1)
+    solver = stages.solver_for(20.0, 2)
+    assert solver.StatusName(solver.Solve(model.model)) == "INFEASIBLE"
+
+
+def test_each_net_is_a_tree_that_reaches_its_terminals(rules):
+    model = inverter_model(rules)
+    routing, _ = model.solve(LIMITS)
+    for net in model.routed:
+        edges = [model.by_key[key] for key, owner in routing.used.items()
+                 if owner == net and model.by_key[key].kind in ("wire", "gate contact", "diffusion contact", "tap", "via", "strap")]
+        nodes = {node for element in edges for node in element.ends}
+        pins = [model.by_key[key] for key, owner in routing.used.items() if owner == net and model.by_key[key].kind == "pin"]
+        parent = {}
+
+        def find(node):
+            parent.setdefault(node, node)
+            while parent[node] != node:
+                node = parent[node]
+            return node
+
+        for element in edges:
+            a, b = element.ends
+            assert find(a) != find(b), f"{net}: {element.key} closes a loop"
+            parent[find(a)] = find(b)
+        # a pin strip joins every node that it covers
+        for pin in pins:
+            for node in pin.covers:
+                if node in nodes:
+                    parent[find(node)] = find(("pin", net))
+        roots = {find(terminal) for terminal in model.terminals[net]}
+        assert len(roots) == 1, net
+        assert {find(node) for node in nodes} == roots, f"{net} has a piece apart from its terminals"
+
+
+def test_poly_carries_gate_nets_only(rules):
+    # no poly jumpers: a diffusion net crosses on a strap, never on poly
+    model = inverter_model(rules)
+    gate_nets = {finger.gate for finger, _ in model.frame.gates}
+    for element in model.elements:
+        if "GatPoly" in element.shapes:
+            assert set(element.nets) <= gate_nets, element.key
+    assert any("Metal2" in element.shapes and "Y" in element.nets for element in model.elements)
