@@ -111,3 +111,35 @@ the decks in sim/review (results in sim/review/results.md).
      - A point passes only with the right value captured and clock-to-Q at most 10 % above its
        early-data value; the passing end of the last bisection interval is reported.
      - sim/review/setup_pushout.sp; the search waits on ``elvane:setup_hold_search``.
+
+Routing reach
+-------------
+
+Findings of the review of the Metal2 straps, the placement density limit, the cell budget and the
+flip-flop's construction. Rows R12 and R14 come with the density limit and the cell budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - A strap 0.36 um in x from a pin leaves the block's router no Via1 on it, so the pin has no
+       access point and the routed block fails.
+     - high
+     - The routing model keeps, for every pin, one Via1 site of 0.21 by 0.29 um of Metal1 whose centre
+       is at least 0.41 um in x from every strap that overlaps it in y. The distance is the router's
+       Metal2 pad, the Metal2 spacing and the strap, read from the kit's rules and technology LEF.
+     - tests/test_constraints.py (a strap at 0.41 um leaves the site free, one at 0.405 um blocks it);
+       tests/test_generator.py (every pin of every built slice keeps such a site against its LEF
+       OBS). The router's own access is proved only by the routed block, ``slices:routed``.
+   * - R15
+     - A poly jumper beside a full-width finger pair leaves 0.435 um between its contact pads, where a
+       crossing Metal1 wire needs 0.52 um, so placement would spread gaps that routing cannot use.
+     - medium
+     - No poly jumpers. Poly carries gate nets only, and a diffusion net crosses on a Metal2 strap.
+     - tests/test_route.py (no poly candidate carries a diffusion net, and straps are offered to it).

@@ -2,7 +2,8 @@
 
 elvane is a library of full-custom slices for the IHP SG13G2 process. Each slice is placed and routed by
 our own generator: two CP-SAT models (OR-Tools) place the transistors in a pitch-matched row and route
-them on poly and Metal1 under the kit's rule values, and klayout.db writes the GDS. The kit's own decks,
+them on poly and Metal1 under the kit's rule values, with a vertical Metal2 strap between two Via1
+landings where poly and Metal1 leave no room, and klayout.db writes the GDS. The kit's own decks,
 extraction and models then judge every slice through `signoff`.
 
 ## Commands
@@ -26,7 +27,9 @@ The project needs, on PATH:
   .venv, pinned so that every machine writes the same GDS and LEF.
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2` (0.3.0) at run time: rule values from
-sg13g2_tech_default.json, layers from the kit's KLayout layer table, and the row site from the kit's LEF.
+sg13g2_tech_default.json, layers from the kit's KLayout layer table, and the row site, the Metal1 pitch
+and the Via1 definitions from the kit's LEF. The rule file has no Metal2 endcap enclosure of Via1
+(M2.c1), so it is read from the Via1 layer of the technology LEF.
 
 ## Slices
 
@@ -34,6 +37,7 @@ sg13g2_tech_default.json, layers from the kit's KLayout layer table, and the row
 |---|---|---|
 | elv_inv_1 | Y = !A | sg13g2_inv_1 |
 | elv_einvn_1 | Z = !A while TE_B is low, else floating | sg13g2_einvn_2 |
+| elv_ebufn_1 | Z = A while TE_B is low, else floating | sg13g2_ebufn_2 |
 
 The kit has no sg13g2_einvn_1, so sg13g2_einvn_2 is the reference for the tri-state inverter.
 Sizes, widths and solver results are in doc/cells.md, and the findings of the design review in
