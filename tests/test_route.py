@@ -1,7 +1,8 @@
-import pytest
-from ortools.sat.python import cp_model
+import json
 
-from elvane import devices, place, route
+import pytest
+
+from elvane import build, devices, place, route
 from elvane import schematic as schematics
 from elvane import template as templates
 from elvane.route import stages
@@ -60,14 +61,15 @@ def test_a_loop_of_wires_is_never_routed(rules):
     assert solver.StatusName(solver.Solve(model.model)) == "INFEASIBLE"
 
 
-def test_each_net_is_a_tree_that_reaches_its_terminals(rules):
-    model = inverter_model(rules)
-    routing, _ = model.solve(LIMITS)
-    for net in model.routed:
-        edges = [model.by_key[key] for key, owner in routing.used.items()
+def assert_trees(model, used):
+    """Each routed net's edges form a tree, and every piece of it reaches the net's terminals."""
+    for net, terminals in model.terminals.items():
+        if len(terminals) < 2:
+            continue
+        edges = [model.by_key[key] for key, owner in used.items()
                  if owner == net and model.by_key[key].kind in ("wire", "gate contact", "diffusion contact", "tap", "via", "strap")]
         nodes = {node for element in edges for node in element.ends}
-        pins = [model.by_key[key] for key, owner in routing.used.items() if owner == net and model.by_key[key].kind == "pin"]
+        pins = [model.by_key[key] for key, owner in used.items() if owner == net and model.by_key[key].kind == "pin"]
         parent = {}
 
         def find(node):
@@ -85,9 +87,27 @@ def test_each_net_is_a_tree_that_reaches_its_terminals(rules):
             for node in pin.covers:
                 if node in nodes:
                     parent[find(node)] = find(("pin", net))
-        roots = {find(terminal) for terminal in model.terminals[net]}
+        roots = {find(terminal) for terminal in terminals}
         assert len(roots) == 1, net
         assert {find(node) for node in nodes} == roots, f"{net} has a piece apart from its terminals"
+
+
+def test_each_net_is_a_tree_that_reaches_its_terminals(rules):
+    model = inverter_model(rules)
+    routing, _ = model.solve(LIMITS)
+    assert_trees(model, routing.used)
+
+
+@pytest.mark.parametrize("name", list(build.cell_table(ROOT)))
+def test_built_slices_are_routed_as_trees(name, rules):
+    path = ROOT / "build" / "solution" / f"{name}.json"
+    assert path.is_file(), f"{name} is not built; run make cells"
+    solution = json.loads(path.read_text())
+    template = templates.sg13g2_core(rules)
+    schematic = schematics.parse(ROOT / "cells" / f"{name}.spice", name)
+    placement = place.from_record(solution["placement"], schematic, template)
+    model = route.RoutingModel(schematic, placement, devices.build_frame(placement, template, rules), template, rules)
+    assert_trees(model, {tuple(key): net for key, net in solution["used"]})
 
 
 def test_poly_carries_gate_nets_only(rules):

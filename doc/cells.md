@@ -9,12 +9,18 @@ routing model counts them; the unit tests measure them again on the written GDS.
 outputs and the internal nodes; their wire length is weighted 10 times in the routing objective.
 
 Both models run on OR-Tools 9.15.6755 with one worker and fixed seeds. Placement stages stop at 20
-deterministic-time units each; routing stages at 20 (wire), 10 (first), 10 (wire again), 4 (contacts), 4 (tie-break).
+deterministic-time units each; routing stages at 20 (wire), 10 (first), 10 (wire again), 4 (contacts), 4 (tie-break). Where poly and Metal1 leave no room, a net
+crosses on a vertical Metal2 strap between two Via1 landings. Metal2 counts 4 times its length in
+the routing objective and each Via1 as 0.5 um of Metal1, so a strap is taken only where it is needed.
 
-| slice | width (um) | transistors | kit neighbour | candidate kept | layers |
-|---|---|---|---|---|---|
-| elv_inv_1 | 1.44 | 2 | sg13g2_inv_1 | 1 of 1 | Cont, GatPoly, Metal1 |
-| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 3 of 3 | Cont, GatPoly, Metal1 |
+The reports were made at commit 3008b1b. Generation time is the CPU time of `python -m elvane solve`
+for the slice, which runs on one core.
+
+| slice | width (um) | transistors | kit neighbour | candidate kept | layers | Metal2 (um) | Via1 | generation (s) |
+|---|---|---|---|---|---|---|---|---|
+| elv_inv_1 | 1.44 | 2 | sg13g2_inv_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 3 |
+| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 3 of 3 | Cont, GatPoly, Metal1 | 0.000 | 0 | 146 |
+| elv_ebufn_1 | 4.32 | 8 | sg13g2_ebufn_2 | 3 of 3 | Cont, GatPoly, Metal1, Metal2, Via1 | 2.520 | 4 | 125 |
 
 ## elv_inv_1
 
@@ -27,16 +33,16 @@ deterministic-time units each; routing stages at 20 (wire), 10 (first), 10 (wire
 |---|---|---|---|
 | 0 | XMN | XMP | 0.720 |
 
-| net | switching | wire length (um) |
-|---|---|---|
-| A | no | 1.630 |
-| VDD | no | 0.630 |
-| VSS | no | 0.630 |
-| Y | yes | 1.840 |
+| net | switching | wire length (um) | of it on Metal2 (um) |
+|---|---|---|---|
+| A | no | 1.630 | 0.000 |
+| VDD | no | 0.630 | 0.000 |
+| VSS | no | 0.630 | 0.000 |
+| Y | yes | 1.840 | 0.000 |
 
-Placement: width OPTIMAL, wiring OPTIMAL, order n OPTIMAL, order p OPTIMAL, flips OPTIMAL, spread OPTIMAL, spread order OPTIMAL.
+Placement: width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units.
 
-Routing: wire OPTIMAL, contacts OPTIMAL, tie-break OPTIMAL.
+Routing: wire OPTIMAL in 0.835 units, contacts OPTIMAL in 0.148 units, tie-break OPTIMAL in 0.119 units.
 
 
 ## elv_einvn_1
@@ -58,17 +64,56 @@ Routing: wire OPTIMAL, contacts OPTIMAL, tie-break OPTIMAL.
 | 3 | XMN1.0 | XMP1.0 | 2.770 |
 | 4 | XMN1.1 | XMP1.1 | 3.280 |
 
-| net | switching | wire length (um) |
-|---|---|---|
-| A | no | 3.040 |
-| N1 | yes | 2.040 |
-| P1 | yes | 2.040 |
-| TE | yes | 4.355 |
-| TE_B | no | 5.200 |
-| VDD | no | 1.260 |
-| VSS | no | 1.260 |
-| Z | yes | 2.350 |
+| net | switching | wire length (um) | of it on Metal2 (um) |
+|---|---|---|---|
+| A | no | 3.005 | 0.000 |
+| N1 | yes | 2.040 | 0.000 |
+| P1 | yes | 2.040 | 0.000 |
+| TE | yes | 5.715 | 0.000 |
+| TE_B | no | 4.605 | 0.000 |
+| VDD | no | 1.260 | 0.000 |
+| VSS | no | 1.260 | 0.000 |
+| Z | yes | 1.840 | 0.000 |
 
-Placement: width OPTIMAL, wiring OPTIMAL, order n OPTIMAL, order p OPTIMAL, flips OPTIMAL, spread OPTIMAL, spread order OPTIMAL.
+Placement: width OPTIMAL in 0.0167 units, wiring OPTIMAL in 0.1673 units, order n OPTIMAL in 0.0476 units, order p OPTIMAL in 0.0192 units, flips OPTIMAL in 0.002 units, spread OPTIMAL in 0.001 units, spread order OPTIMAL in 0.001 units.
 
-Routing: wire FEASIBLE (objective 23722, bound 22411), contacts FEASIBLE (objective -19, bound -31), tie-break FEASIBLE (objective 33631, bound 23880).
+Routing: wire FEASIBLE in 20 units (objective 25296, bound 22198), contacts FEASIBLE in 4 units (objective -16, bound -31), tie-break FEASIBLE in 4 units (objective 35178, bound 22268).
+
+
+## elv_ebufn_1
+
+| device | type | drain | gate | source | W (um) |
+|---|---|---|---|---|---|
+| XMN0 | NMOS | AN | A | VSS | 0.5 |
+| XMP0 | PMOS | AN | A | VDD | 0.705 |
+| XMN1 | NMOS | TE | TE_B | VSS | 0.5 |
+| XMP1 | PMOS | TE | TE_B | VDD | 0.705 |
+| XMN2 | NMOS | Z | AN | N1 | 1.48 in 2 fingers |
+| XMN3 | NMOS | N1 | TE | VSS | 1.48 in 2 fingers |
+| XMP2 | PMOS | Z | AN | P1 | 2.09 in 2 fingers |
+| XMP3 | PMOS | P1 | TE_B | VDD | 2.09 in 2 fingers |
+
+| column | NMOS | PMOS | gate x (um) |
+|---|---|---|---|
+| 0 | XMN2.0 | XMP2.0 | 0.630 |
+| 1 | XMN2.1 | XMP2.1 | 1.140 |
+| 2 | XMN0 | XMP0 | 2.160 |
+| 3 | XMN3.0 | XMP3.0 | 2.670 |
+| 4 | XMN3.1 | XMP3.1 | 3.180 |
+| 5 | XMN1 | XMP1 | 3.690 |
+
+| net | switching | wire length (um) | of it on Metal2 (um) |
+|---|---|---|---|
+| A | no | 2.340 | 0.000 |
+| AN | yes | 5.825 | 1.840 |
+| N1 | yes | 3.660 | 0.000 |
+| P1 | yes | 2.740 | 0.000 |
+| TE | yes | 4.405 | 0.680 |
+| TE_B | no | 3.510 | 0.000 |
+| VDD | no | 1.260 | 0.000 |
+| VSS | no | 1.260 | 0.000 |
+| Z | yes | 3.880 | 0.000 |
+
+Placement: width OPTIMAL in 0.0371 units, wiring OPTIMAL in 0.689 units, order n OPTIMAL in 0.3535 units, order p OPTIMAL in 0.2422 units, flips OPTIMAL in 0.2114 units, spread OPTIMAL in 0.1338 units, spread order OPTIMAL in 0.1928 units.
+
+Routing: wire FEASIBLE in 20.001 units (objective 61814, bound 36988), contacts FEASIBLE in 4.001 units (objective -21, bound -32), tie-break FEASIBLE in 4 units (objective 60865, bound 33538).
