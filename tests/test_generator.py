@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from elvane import build, measure
+from elvane import schematic as schematics
 from elvane import constraints as rule
 from elvane.geometry import Rect, centred
 
@@ -103,8 +104,10 @@ def test_lef_obstruction_is_the_drawn_metal2(name, rules):
 def test_every_pin_keeps_a_via_site_clear_of_metal2(name, rules):
     paths = built(name)
     text = paths["lef"].read_text()
-    pins, obstruction = lef_rects(text, "Metal1")
+    pins, _ = lef_rects(text, "Metal1")
     _, straps = lef_rects(text, "Metal2")
+    ports = schematics.parse(ROOT / "cells" / f"{name}.spice", name).ports
+    assert set(pins) == set(ports) and all(pins.values()), f"{name}: the LEF pins are not read"
     across, along = rule.pin_via_site(rules)
     for pin, boxes in pins.items():
         if pin in ("VDD", "VSS"):

@@ -38,8 +38,6 @@ def solve(model, limits):
     for label, expression, linearization in steps:
         if label in ("first", "wire again") and wired:
             continue
-        if label == "wire again" and stages[-1]["status"] not in FOUND:
-            continue
         for attempt in range(AREA_ROUNDS):
             solver = solver_for(limits[label], linearization, first=label == "first", polish=best is not None)
             model.model.Minimize(expression)
