@@ -6,7 +6,7 @@ SOLVER := elvane/rules.py elvane/template.py elvane/schematic.py elvane/constrai
 DRAWING := elvane/layout.py elvane/lef.py
 SIGNOFF := signoff run -j $(CORES) signoff/slices.toml
 
-.PHONY: all venv cells lef views docs pictures signoff test unit clean
+.PHONY: all venv cells lef views docs budget pictures signoff test unit clean
 .SECONDARY:
 
 all: cells signoff
@@ -36,6 +36,10 @@ views: | .venv/installed
 
 docs: cells | .venv/installed
 	$(PYTHON) -m elvane report > doc/cells.md
+
+# each slice's CPU time on one core, from the reports of the run that built it
+budget: cells | .venv/installed
+	$(PYTHON) -m elvane budget
 
 pictures: cells | .venv/installed
 	$(PYTHON) -m elvane pictures $(CELLS)

@@ -116,7 +116,7 @@ Routing reach
 -------------
 
 Findings of the review of the Metal2 straps, the placement density limit, the cell budget and the
-flip-flop's construction. Rows R12 and R14 come with the density limit and the cell budget.
+flip-flop's construction.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,21 @@ flip-flop's construction. Rows R12 and R14 come with the density limit and the c
      - Severity
      - Fix
      - Covered by
+   * - R12
+     - Five multi-device slices whose routable candidate runs 28 deterministic units at about 7 s each
+       need at least 16 core-minutes against the 8 planned, before any unroutable candidate is
+       counted.
+     - high
+     - Stage limits are counts: routing stops at 5 (quick), 30 (first), 10 (wire) and 3 (contacts)
+       units, placement stages after the width at 5, and a FEASIBLE result is kept with its gap.
+       Unroutable candidates end in the quick stage, which runs without presolve, and placement
+       offers no column with two gates where the netlist allows one and no cut that more nets pass
+       than its rows carry. A first stage that ends UNKNOWN ends its candidate and is reported as no
+       proof.
+     - tests/test_route.py (the order of the stages and what each keeps), tests/test_place.py (the
+       density limit and the column gates, each just inside and just past), tests/test_generator.py
+       (a second run of elv_einvn_1 routes the same layout); ``make budget`` and doc/ci_budget.md for
+       the measured time of each slice, with any slice over 2 core-minutes in ``elvane:ci_budget:cells``.
    * - R13
      - A strap 0.36 um in x from a pin leaves the block's router no Via1 on it, so the pin has no
        access point and the routed block fails.
@@ -143,3 +158,12 @@ flip-flop's construction. Rows R12 and R14 come with the density limit and the c
      - medium
      - No poly jumpers. Poly carries gate nets only, and a diffusion net crosses on a Metal2 strap.
      - tests/test_route.py (no poly candidate carries a diffusion net, and straps are offered to it).
+   * - R14
+     - Two latches solved one after the other leave no terminal at the seam for the clock, the inverted
+       clock and the master output, so they cannot be joined after routing; a fallback started by a
+       time-out would build a different cell on a slower machine.
+     - high
+     - Each latch model gets fixed seam terminals on named gap rows, and the fallback is started by a
+       solver status at the whole cell's deterministic limit, with the construction recorded in
+       doc/cells.md.
+     - Not built: ``elvane:elv_dfxtp_1``.

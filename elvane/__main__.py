@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import build, picture, views
-from .report import cells_page
+from .report import budget_table, cells_page
 from . import rules as kit_rules
 from .place import PlacementError
 from .route import RoutingError
@@ -20,6 +20,7 @@ def main(argv=None):
         parser_of.add_argument("names", nargs="*")
     commands.add_parser("views", help="write the Verilog models and the function Liberty files")
     commands.add_parser("report", help="print doc/cells.md from the build reports")
+    commands.add_parser("budget", help="print each slice's generation time on one core against its budget")
     drawing = commands.add_parser("pictures", help="draw each slice from its GDS into build/png")
     drawing.add_argument("names", nargs="*")
     arguments = parser.parse_args(argv)
@@ -33,7 +34,8 @@ def main(argv=None):
                     build.write_solution(name, solution)
                     report = solution["report"]
                     print(f"{name}: {report['width_nm'] / 1000:.2f} um, candidate {report['candidate'] + 1} "
-                          f"of {report['candidates_tried']}, routing {report['routing'][0]['status']}")
+                          f"of {report['candidates_tried']}, routing " + ", ".join(f"{stage['stage']} {stage['status']}" for stage in report["routing"])
+                          + f", {report['cpu_seconds']} s")
                 if arguments.command in ("cells", "draw"):
                     solution = build.read_solution(name)
                     cell = build.draw(name, solution, rules=rules)
@@ -45,6 +47,8 @@ def main(argv=None):
         views.write_all(build.cell_table())
     if arguments.command == "report":
         sys.stdout.write(cells_page(build.cell_table()))
+    if arguments.command == "budget":
+        sys.stdout.write(budget_table(build.cell_table()))
     if arguments.command == "pictures":
         rules = kit_rules.load()
         Path("build/png").mkdir(parents=True, exist_ok=True)

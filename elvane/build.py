@@ -12,8 +12,8 @@ from . import template as templates
 COMMAND = "make cells"
 CANDIDATES = 12
 EXTRA_SITES = 3
-PLACEMENT_LIMIT = 20.0
-ROUTING_LIMITS = {"wire": 20.0, "first": 10.0, "wire again": 10.0, "contacts": 4.0, "tie-break": 4.0}
+PLACEMENT_LIMITS = {"width": 20.0, "wiring": 5.0, "order": 5.0, "flips": 5.0, "spread": 5.0}
+ROUTING_LIMITS = {"quick": 5.0, "first": 30.0, "wire": 10.0, "contacts": 3.0}
 
 
 class BuildError(Exception):
@@ -40,22 +40,26 @@ def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trac
         sites = None if least is None else least + extra
         model = place.PlacementModel(schematic, template, rules, sites=sites)
         for index in range(candidates):
-            placement, stages = model.next_candidate(PLACEMENT_LIMIT)
+            mark = time.process_time()
+            placement, stages = model.next_candidate(PLACEMENT_LIMITS)
             if placement is None:
+                tried.append({"exhausted": sites and sites * template.site, "placement": stages,
+                              "cpu_seconds": round(time.process_time() - mark, 1)})
                 break
             if least is None:
                 least = placement.width // template.site
                 model.fixed_sites = least
             signature = layout_signature(placement, schematic)
-            number = len(tried)
+            number = sum(1 for entry in tried if "candidate" in entry)
             if signature in seen:
-                tried.append({"candidate": number, "same as": seen[signature]})
+                tried.append({"candidate": number, "same as": seen[signature], "cpu_seconds": round(time.process_time() - mark, 1)})
                 continue
             seen[signature] = number
             frame = devices.build_frame(placement, template, rules)
             routing_model = route.RoutingModel(schematic, placement, frame, template, rules)
             routing, routing_stages = routing_model.solve(ROUTING_LIMITS)
-            tried.append({"candidate": number, "width": placement.width, "placement": stages, "routing": routing_stages})
+            tried.append({"candidate": number, "width": placement.width, "placement": stages, "routing": routing_stages,
+                          "cpu_seconds": round(time.process_time() - mark, 1)})
             if trace:
                 trace(f"{name} candidate {number}: {placement.width} nm, spread {placement.spread}, "
                       f"{[[slot[k].name if slot[k] else '-' for k in 'np'] for slot in placement.columns]}, "
@@ -67,9 +71,12 @@ def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trac
                         "used": [[list(key), net] for key, net in sorted(routing.used.items(), key=repr)],
                         "wire_length": routing.wire_length,
                         "report": report}
+        if least is None:
+            break
     groups = "; ".join(f"candidate {t['candidate']} at {t['width']} nm: " + ", ".join(f"{s['stage']} {s['status']}" for s in t["routing"])
                        for t in tried if "routing" in t)
-    raise BuildError(f"{name}: no placement of the {len(tried)} tried could be routed ({groups})")
+    count = sum(1 for entry in tried if "candidate" in entry)
+    raise BuildError(f"{name}: no placement of the {count} tried could be routed ({groups})")
 
 
 def draw(name, solution, root=".", rules=None, template=None):
@@ -150,7 +157,8 @@ def make_report(schematic, placement, frame, routing, tried, model):
         "gate_x_nm": placement.xs,
         "spread": placement.spread,
         "candidate": last["candidate"],
-        "candidates_tried": len(tried),
+        "candidates_tried": sum(1 for entry in tried if "candidate" in entry),
+        "tried": tried,
         "placement": last["placement"],
         "routing": last["routing"],
         "switching_nets": sorted(model.switching & set(model.routed)),

@@ -137,3 +137,17 @@ def pin_access_blocked(rules, site, strap):
     """True when a strap's Metal2 leaves no room for the router's Via1 on this pin site."""
     near = abs((site.x1 + site.x2) - (strap.x1 + strap.x2)) < 2 * pin_access_keepout(rules)
     return near and min(site.y2, strap.y2) > max(site.y1, strap.y1)
+
+
+def crossing_capacity(template, contacted_rows):
+    """Nets that can pass a cut between two gate columns: (any net, nets that are gates somewhere).
+
+    Metal1 passes on every routing row, less one in each device row that has a contacted diffusion
+    at the cut (contacted_rows, a set of "n" and "p"), since its contacts take at least one row there.
+    Poly passes on the gap rows and on one row beyond each device row, but carries gate nets only.
+    A strap carries nothing along the row; it only spares the gap rows a Metal1 join between the
+    device rows.
+    """
+    metal = len(template.rows) - len(set(contacted_rows) & {"n", "p"})
+    poly = len(template.gap_rows) + 2
+    return metal, metal + poly

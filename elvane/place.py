@@ -9,6 +9,7 @@ SWITCHING_WEIGHT = 10
 BREAK_WEIGHT = 20
 DENSITY_WEIGHT = 50
 JOIN_WEIGHT = 30
+CROSS_WEIGHT = 200
 
 
 class PlacementError(Exception):
@@ -120,6 +121,8 @@ class PlacementModel:
         self.x = [model.NewIntVar(0, big, f"x_{column}") for column in range(count)]
         self.shared = {}
         self.shared_contacted = {}
+        self.shared_open = {}
+        self.sharing = {}             # (column, net) -> pair literals that put net on a diffusion shared there
         # a spread gap leaves Metal1 room between the gate and contact columns
         self.spread = [model.NewBoolVar(f"spread_{column}") for column in range(count - 1)]
         for kind, fingers in self.rows.items():
@@ -142,6 +145,7 @@ class PlacementModel:
                                                  self.facing[right.name, column + 1, right_flip].Not()])
                                 contacted = needs_contact(net, self.fingers, self.schematic) or left.width != right.width
                                 (pairs_contacted if contacted else pairs_open).append(pair)
+                                self.sharing.setdefault((column, net), []).append(pair)
                 shared_contacted = model.NewBoolVar(f"shared_contacted_{kind}_{column}")
                 shared_open = model.NewBoolVar(f"shared_open_{kind}_{column}")
                 model.Add(sum(pairs_contacted) == shared_contacted)
@@ -150,6 +154,7 @@ class PlacementModel:
                 model.Add(shared == shared_contacted + shared_open)
                 self.shared[kind, column] = shared
                 self.shared_contacted[kind, column] = shared_contacted
+                self.shared_open[kind, column] = shared_open
 
                 gap = self.x[column + 1] - self.x[column]
                 spread = self.spread[column]
@@ -220,6 +225,7 @@ class PlacementModel:
                 crossing.append(inside)
             model.Add(density >= sum(crossing))
         self.wiring = self.wiring + DENSITY_WEIGHT * density
+        self.add_density_limit()
 
         # neighbouring gates of one net in a row join by poly beyond the row, which spares the gap
         joins = []
@@ -244,12 +250,117 @@ class PlacementModel:
                 breaks.append(broken)
         self.wiring = self.wiring + BREAK_WEIGHT * sum(breaks)
 
+        # GATES OF A COLUMN
+        # A column whose two gates differ needs two ways out of it for gate nets, and two such columns
+        # side by side whose nets swap rows make both nets cross between them.
+        gate_at = {}
+        for kind, fingers in self.rows.items():
+            for column in range(count):
+                for net in sorted({finger.gate for finger in fingers}):
+                    gate_at[kind, column, net] = sum(self.at[f.name, column] for f in fingers if f.gate == net)
+        gates = sorted({finger.gate for finger in self.fingers if finger.gate not in SUPPLIES})
+        splits = []
+        for column in range(count):
+            for low in gates:
+                for high in gates:
+                    if low == high or ("n", column, low) not in gate_at or ("p", column, high) not in gate_at:
+                        continue
+                    split = model.NewBoolVar("")
+                    model.Add(split >= gate_at["n", column, low] + gate_at["p", column, high] - 1)
+                    splits.append(split)
+        crosses = []
+        for column in range(count - 1):
+            for low in gates:
+                for high in gates:
+                    keys = [("n", column, low), ("p", column, high), ("n", column + 1, high), ("p", column + 1, low)]
+                    if low == high or any(key not in gate_at for key in keys):
+                        continue
+                    cross = model.NewBoolVar("")
+                    model.Add(cross >= sum(gate_at[key] for key in keys) - 3)
+                    crosses.append(cross)
+        # complementary gates share a column wherever the netlist allows it
+        model.Add(sum(splits) <= self.least_splits())
+        self.wiring = self.wiring + CROSS_WEIGHT * sum(crosses)
+
         # IDENTICAL FINGERS IN ORDER
         for kind, fingers in self.rows.items():
             for index, finger in enumerate(fingers):
                 for other in fingers[index + 1:]:
                     if same_finger(finger, other):
                         model.Add(self.column_of(finger) < self.column_of(other))
+
+    def add_density_limit(self):
+        """At every cut between two columns, the nets that must pass it fit what can carry them there.
+
+        Positions count in quarter columns: a finger in column c has its gate at 4c and its diffusions
+        at 4c - 1 and 4c + 1, so the cut between columns c and c + 1 is at 4c + 2. A net must pass the
+        cut when it has a terminal on each side, unless a diffusion shared at the cut joins both sides.
+        """
+        model, count = self.model, self.count
+        gates = {finger.gate for finger in self.fingers}
+        low, high = {}, {}
+        for net in sorted(signal_nets(self.schematic)):
+            low[net] = model.NewIntVar(-1, 4 * count, f"first_{net}")
+            high[net] = model.NewIntVar(-1, 4 * count, f"last_{net}")
+        for finger in self.fingers:
+            centre = 4 * self.column_of(finger)
+            flip = self.flip[finger.name]
+            ends = []
+            if finger.gate in low:
+                ends.append((finger.gate, centre))
+            if finger.source != finger.drain:
+                # not flipped: the source is on the left
+                if finger.source in low:
+                    ends.append((finger.source, centre - 1 + 2 * flip))
+                if finger.drain in low:
+                    ends.append((finger.drain, centre + 1 - 2 * flip))
+            elif finger.source in low:
+                ends += [(finger.source, centre - 1), (finger.source, centre + 1)]
+            for net, position in ends:
+                model.Add(low[net] <= position)
+                model.Add(high[net] >= position)
+        full, with_gates = rule.crossing_capacity(self.template, ())
+        row_cost = {kind: full - rule.crossing_capacity(self.template, (kind,))[0] for kind in "np"}
+        poly = with_gates - full
+        self.passing = {}
+        for column in range(count - 1):
+            cut = 4 * column + 2
+            passing = {}
+            for net in low:
+                left = model.NewBoolVar("")
+                right = model.NewBoolVar("")
+                model.Add(low[net] < cut).OnlyEnforceIf(left)
+                model.Add(low[net] > cut).OnlyEnforceIf(left.Not())
+                model.Add(high[net] > cut).OnlyEnforceIf(right)
+                model.Add(high[net] < cut).OnlyEnforceIf(right.Not())
+                shared = self.sharing.get((column, net), [])
+                passes = model.NewBoolVar(f"passes_{net}_{column}")
+                model.AddBoolOr([left.Not(), right.Not(), passes] + shared)
+                passing[net] = passes
+            blocked = []
+            for kind in "np":
+                # a diffusion at the cut is contacted unless it is shared without contacts
+                occupied = model.NewBoolVar("")
+                model.AddImplication(self.occupied[kind, column], occupied)
+                model.AddImplication(self.occupied[kind, column + 1], occupied)
+                contacted = model.NewBoolVar("")
+                model.Add(contacted >= occupied - self.shared_open[kind, column])
+                blocked.append(row_cost[kind] * contacted)
+            metal = full - sum(blocked)
+            model.Add(sum(passing[net] for net in passing if net not in gates) <= metal)
+            model.Add(sum(passing.values()) <= metal + poly)
+            self.passing[column] = passing
+
+    def least_splits(self):
+        """The fewest columns whose NMOS and PMOS gates differ, when every column holds a finger.
+
+        Columns with both rows filled number the shorter row's fingers, and at most one for each pair of
+        fingers with one gate net can be shared.
+        """
+        both = min(len(self.rows["n"]), len(self.rows["p"])) - max(0, self.count - max(len(self.rows["n"]), len(self.rows["p"])))
+        shared = sum(min(sum(f.gate == net for f in self.rows["n"]), sum(f.gate == net for f in self.rows["p"]))
+                     for net in {finger.gate for finger in self.fingers})
+        return max(0, both - shared)
 
     def identical_groups(self):
         """Fingers that can trade places, in the order that the model keeps them."""
@@ -274,22 +385,37 @@ class PlacementModel:
         solver.parameters.max_deterministic_time = limit
         return solver
 
-    def minimise(self, expression, limit, label):
+    def minimise(self, expression, limit, label, start=None):
+        """One stage; a solver that found a solution, or None, and the stage's report.
+
+        A stage after the first starts from the solution of the stage before as a complete hint,
+        which meets every bound added so far.
+        """
         self.model.ClearHints()
+        if start is not None:
+            hint = self.model.Proto().solution_hint
+            values = start.ResponseProto().solution
+            hint.vars.extend(range(len(values)))
+            hint.values.extend(values)
         self.model.Minimize(expression)
         solver = self.solver(limit)
         status = solver.Solve(self.model)
         name = solver.StatusName(status)
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            return None, {"stage": label, "status": name, "time": solver.deterministic_time}
+            return None, {"stage": label, "status": name, "time": round(solver.deterministic_time, 4)}
         value = int(round(solver.ObjectiveValue()))
         bound = int(round(solver.BestObjectiveBound()))
         self.model.Add(expression <= value)
         return solver, {"stage": label, "status": name, "objective": value, "bound": bound,
                         "time": round(solver.deterministic_time, 4)}
 
-    def next_candidate(self, limit=20.0):
-        """The best placement not excluded yet, with its stage reports."""
+    def next_candidate(self, limits):
+        """The best placement not excluded yet, with its stage reports.
+
+        limits gives each stage's deterministic limit by its label ("order" for both row orders). Only
+        the width stage can end the search: a later stage that finds nothing keeps the solution of the
+        stage before, which already meets every constraint.
+        """
         self.build()
         for literals in self.excluded:
             self.model.AddBoolOr([self.literal(name, value).Not() for name, value in literals])
@@ -304,10 +430,14 @@ class PlacementModel:
         steps.append((sum(spread * 2 ** index for index, spread in enumerate(self.spread)), "spread order"))
         solver = None
         for expression, label in steps:
-            solver, report = self.minimise(expression, limit, label)
+            found, report = self.minimise(expression, limits[label.split()[0]], label, start=solver)
             stages.append(report)
-            if solver is None:
+            if found is not None:
+                solver = found
+            elif solver is None:
                 return None, stages
+            else:
+                report["kept"] = "the solution of the stage before"
         placement = self.read(solver)
         # the placement goes whatever its spread, since fewer spread gaps leave less room; its mirror
         # image goes too, because routing is the same in a mirror

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import ortools
 
-from .build import PLACEMENT_LIMIT, ROUTING_LIMITS
+from .build import PLACEMENT_LIMITS, ROUTING_LIMITS
 from .place import SWITCHING_WEIGHT
 from .route.model import STRAP_WEIGHT, VIA_COST
 from .schematic import parse
@@ -19,13 +19,21 @@ the centreline lengths of the routed poly and Metal1 paths and of the pin strips
 routing model counts them; the unit tests measure them again on the written GDS. Switching nets are the
 outputs and the internal nodes; their wire length is weighted {weight} times in the routing objective.
 
-Both models run on OR-Tools {version} with one worker and fixed seeds. Placement stages stop at {placement}
-deterministic-time units each; routing stages at {routing}. Where poly and Metal1 leave no room, a net
-crosses on a vertical Metal2 strap between two Via1 landings. Metal2 counts {strap} times its length in
-the routing objective and each Via1 as {via} um of Metal1, so a strap is taken only where it is needed.
+Both models run on OR-Tools {version} with one worker and fixed seeds, and every stage stops at a
+deterministic-time limit, so a slower machine takes longer but draws the same slice. Placement stages
+stop at {placement} units. Placement keeps complementary gates in one column wherever the netlist
+allows it, and no placement offered has more nets passing a cut between two columns than its
+routing rows can carry. Routing stages stop at {routing} units. The quick stage looks for any routing
+without presolve and the first stage, run only where the quick one found nothing, looks again with
+presolve; INFEASIBLE from either is a proof that the candidate cannot route, and UNKNOWN from the
+first stage ends the candidate with no proof. The wire and contacts stages start from the routing
+found and keep it when they find nothing better. Where poly and Metal1 leave no room, a net crosses
+on a vertical Metal2 strap between two Via1 landings. Metal2 counts {strap} times its length in the
+routing objective and each Via1 as {via} um of Metal1, so a strap is taken only where it is needed.
 
 The reports were made at commit {commit}. Generation time is the CPU time of `python -m elvane solve`
-for the slice, which runs on one core.
+for the slice, which runs on one core; the gap of a stage that stopped on its limit is the distance
+from its objective to its bound, as a share of the objective.
 """
 
 
@@ -38,14 +46,40 @@ def sizes(schematic):
     return rows
 
 
+def gap(stage):
+    """The relative gap between a stage's objective and its bound, in percent."""
+    objective, bound = stage["objective"], stage["bound"]
+    return 100 * abs(objective - bound) / max(1, abs(objective))
+
+
 def stages(entries):
     parts = []
     for stage in entries:
         text = f"{stage['stage']} {stage['status']} in {stage['time']:g} units"
         if "objective" in stage and stage["objective"] != stage.get("bound"):
-            text += f" (objective {stage['objective']}, bound {stage['bound']})"
+            text += f" (objective {stage['objective']}, bound {stage['bound']}, gap {gap(stage):.1f} %)"
+        if stage.get("kept"):
+            text += ", kept " + stage["kept"]
         parts.append(text)
     return ", ".join(parts)
+
+
+def candidates(tried):
+    """One row for each placement tried, in order."""
+    lines = ["| candidate | width (um) | placement stages | routing stages | CPU (s) |", "|---|---|---|---|---|"]
+    for entry in tried:
+        number = entry.get("candidate")
+        if "same as" in entry:
+            lines.append(f"| {number + 1} | | the layout of candidate {entry['same as'] + 1} again | not routed | "
+                         f"{entry['cpu_seconds']:g} |")
+        elif "width" in entry:
+            lines.append(f"| {number + 1} | {entry['width'] / 1000:.2f} | {stages(entry['placement'])} | "
+                         f"{stages(entry['routing'])} | {entry['cpu_seconds']:g} |")
+        else:
+            width = f"{entry['exhausted'] / 1000:.2f}" if entry["exhausted"] else "least"
+            lines.append(f"| | {width} | no more placements: {stages(entry['placement'])} | | "
+                         f"{entry['cpu_seconds']:g} |")
+    return lines
 
 
 def commit(root):
@@ -61,7 +95,7 @@ def commit(root):
 def cells_page(table, root="."):
     root = Path(root)
     limits = ", ".join(f"{value:g} ({stage})" for stage, value in ROUTING_LIMITS.items())
-    lines = [HEADER.format(weight=SWITCHING_WEIGHT, version=ortools.__version__, placement=f"{PLACEMENT_LIMIT:g}",
+    lines = [HEADER.format(weight=SWITCHING_WEIGHT, version=ortools.__version__, placement=", ".join(f"{value:g} ({stage})" for stage, value in PLACEMENT_LIMITS.items()),
                            routing=limits, strap=STRAP_WEIGHT, via=f"{VIA_COST * 5 / 1000:g}", commit=commit(root))]
     lines += ["| slice | width (um) | transistors | kit neighbour | candidate kept | layers | Metal2 (um) | Via1 | generation (s) |",
               "|---|---|---|---|---|---|---|---|---|"]
@@ -87,6 +121,32 @@ def cells_page(table, root="."):
         for net, length in report["wire_length_nm"].items():
             lines.append(f"| {net} | {'yes' if net in report['switching_nets'] else 'no'} | {length / 1000:.3f} | "
                          f"{report['metal2_nm'][net] / 1000:.3f} |")
-        lines += ["", f"Placement: {stages(report['placement'])}.", "",
-                  f"Routing: {stages(report['routing'])}.", ""]
+        lines += ["", f"Candidates tried, in order, each with the CPU time of its placement and routing on one core:", ""]
+        lines += candidates(report["tried"])
+        lines += [""]
     return "\n".join(lines).rstrip() + "\n"
+
+
+CELL_BUDGET = 120          # core-seconds for one slice (architecture, Build and CI)
+LIBRARY_BUDGET = 720       # core-seconds for the whole library
+
+
+def budget_table(table, root=".", made_at=None):
+    """Each slice's generation time on one core, from its build report, against the plan's budget."""
+    root = Path(root)
+    made_at = made_at or commit(root)
+    lines = [f"Generation on one core, from build/report at commit {made_at}:", "",
+             "| slice | candidates tried | CPU (s) | budget (s) | |", "|---|---|---|---|---|"]
+    total = 0
+    for name in table:
+        path = root / "build" / "report" / f"{name}.json"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; run make cells")
+        report = json.loads(path.read_text())
+        seconds = report["cpu_seconds"]
+        total += seconds
+        verdict = "within" if seconds <= CELL_BUDGET else "over"
+        lines.append(f"| {name} | {report['candidates_tried']} | {seconds} | {CELL_BUDGET} | {verdict} |")
+    verdict = "within" if total <= LIBRARY_BUDGET else "over"
+    lines.append(f"| library | | {total} | {LIBRARY_BUDGET} | {verdict} |")
+    return "\n".join(lines) + "\n"

@@ -31,6 +31,24 @@ def test_two_runs_write_the_same_gds_and_lef(tmp_path):
         assert first.read_bytes() == second.read_bytes(), view
 
 
+def test_a_second_run_routes_the_same_layout_at_the_stage_limits(tmp_path):
+    """elv_einvn_1 stops FEASIBLE on its limits, so this repeats a run that ends on counts, not on proofs.
+
+    The solution that make cells wrote is compared with one solved again in a process with another
+    hash seed.
+    """
+    name = "elv_einvn_1"
+    built = json.loads((ROOT / "build" / "solution" / f"{name}.json").read_text())
+    assert any(stage["status"] == "FEASIBLE" for stage in built["report"]["routing"])
+    script = (f"import json; from elvane import build; solution = build.solve({name!r}); "
+              f"open({str(tmp_path / 'again.json')!r}, 'w').write(json.dumps(solution))")
+    environment = dict(os.environ, PYTHONHASHSEED="3", PYTHONPATH=str(ROOT))
+    subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment, check=True)
+    again = json.loads((tmp_path / "again.json").read_text())
+    assert again["placement"] == built["placement"]
+    assert again["used"] == built["used"]
+
+
 def test_inverter_is_three_sites(rules, tmp_path):
     cell, solution = build.generate("elv_inv_1", root=ROOT, rules=rules)
     assert solution["report"]["width_nm"] == 1440

@@ -9,29 +9,42 @@ from elvane.route import stages
 
 from .conftest import ROOT
 
-LIMITS = {"wire": 20.0, "first": 10.0, "wire again": 10.0, "contacts": 4.0, "tie-break": 4.0}
+LIMITS = build.ROUTING_LIMITS
 
 
 def inverter_model(rules):
     template = templates.sg13g2_core(rules)
     schematic = schematics.parse(ROOT / "cells" / "elv_inv_1.spice", "elv_inv_1")
-    placement, _ = place.PlacementModel(schematic, template, rules).next_candidate(20.0)
+    placement, _ = place.PlacementModel(schematic, template, rules).next_candidate(build.PLACEMENT_LIMITS)
     frame = devices.build_frame(placement, template, rules)
     return route.RoutingModel(schematic, placement, frame, template, rules)
 
 
-def test_wire_again_polishes_the_first_routing(rules):
-    # a wire stage with no time ends UNKNOWN, so the first-solution stage runs and must be polished
+def test_wire_stage_polishes_the_first_routing(rules):
     model = inverter_model(rules)
-    routing, report = model.solve(dict(LIMITS, wire=1e-9))
-    assert [stage["stage"] for stage in report] == ["wire", "first", "wire again", "contacts", "tie-break"]
-    assert report[0]["status"] == "UNKNOWN"
-    assert report[2]["objective"] < report[1]["objective"]
+    routing, report = model.solve(LIMITS)
+    # the quick stage finds the inverter's routing, so the first stage is not needed
+    assert [stage["stage"] for stage in report] == ["quick", "wire", "contacts"]
+    assert report[1]["objective"] < report[0]["objective"]
+    assert routing.wire_length == inverter_model(rules).solve(LIMITS)[0].wire_length
 
 
-def test_wire_stage_that_finds_a_routing_skips_the_first_solution(rules):
-    routing, report = inverter_model(rules).solve(LIMITS)
-    assert [stage["stage"] for stage in report] == ["wire", "contacts", "tie-break"]
+def test_first_stage_runs_when_the_quick_stage_finds_nothing(rules):
+    routing, report = inverter_model(rules).solve(dict(LIMITS, quick=0.0))
+    assert [(stage["stage"], stage["status"]) for stage in report][:2] == [("quick", "UNKNOWN"), ("first", "FEASIBLE")]
+    assert routing is not None
+
+
+def test_a_later_stage_that_finds_nothing_keeps_the_routing_before(rules):
+    routing, report = inverter_model(rules).solve(dict(LIMITS, wire=0.0))
+    assert report[1] == {"stage": "wire", "status": "UNKNOWN", "time": 0.0, "kept": "the routing of the stage before"}
+    assert routing is not None and report[2]["status"] in ("OPTIMAL", "FEASIBLE")
+
+
+def test_no_routing_after_both_searches_ends_the_candidate(rules):
+    routing, report = inverter_model(rules).solve(dict(LIMITS, quick=0.0, first=0.0))
+    assert routing is None
+    assert [(stage["stage"], stage["status"]) for stage in report] == [("quick", "UNKNOWN"), ("first", "UNKNOWN")]
 
 
 def squares(model, net):

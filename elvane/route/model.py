@@ -278,5 +278,3 @@ class RoutingModel(Candidates):
         self.wire = sum(weight[net] * self.cost(self.by_key[key]) * use
                         for (key, net), use in self.use.items() if self.cost(self.by_key[key]))
         self.contacts = -sum(use for (key, net), use in self.use.items() if self.by_key[key].kind == "diffusion contact")
-        order = sorted(self.elements, key=lambda e: repr(e.key))
-        self.tie_break = sum((rank + 1) * self.used(e) for rank, e in enumerate(order))

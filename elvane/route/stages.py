@@ -9,37 +9,47 @@ LINEARIZATION = 2
 FOUND = ("OPTIMAL", "FEASIBLE")
 
 
-def solver_for(limit, linearization, first=False, polish=False):
+def solver_for(limit, linearization, first=False, polish=False, presolve=True):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = 11
     solver.parameters.max_deterministic_time = limit
     solver.parameters.linearization_level = linearization
     solver.parameters.stop_after_first_solution = first
+    solver.parameters.cp_model_presolve = presolve
     if polish:
-        # A stage that starts from a complete hint skips probing and symmetry search, which took
-        # most of a 4-unit stage in presolve. The stages that must prove a candidate unroutable keep them.
+        # Probing and symmetry search took most of a short stage in presolve. They are left out of the
+        # stages that start from a complete hint and of the longer search for a first routing.
         solver.parameters.cp_model_probing_level = 0
         solver.parameters.symmetry_level = 0
     return solver
 
 
-def solve(model, limits):
-    """Stages one after the other, each bounded by the last.
+# Each stage: label, objective, linearization, and how its solver is set (first solution only, polish, presolve).
+STAGES = (("quick", "wire", 0, dict(first=True, presolve=False)),
+          ("first", "wire", 0, dict(first=True, polish=True)),
+          ("wire", "wire", LINEARIZATION, dict(polish=True)),
+          ("contacts", "contacts", LINEARIZATION, dict(polish=True)))
 
-    The fast first solution and its polish run only where the wire stage found nothing.
+
+def solve(model, limits):
+    """Stages one after the other, each bounded by the last and started from its solution.
+
+    The quick stage looks for a routing without presolve, which settles most candidates within a few
+    units: INFEASIBLE is a proof and ends the candidate. Where it ends UNKNOWN, the first stage looks
+    again with presolve; if that finds nothing either, the candidate ends unrouted, with no proof when
+    the status is UNKNOWN. The later stages polish from a complete hint and keep the routing of the
+    stage before when they find nothing better.
     """
     model.build()
     stages = []
     best = None
-    wired = False
-    steps = [("wire", model.wire, LINEARIZATION), ("first", model.wire, 0), ("wire again", model.wire, LINEARIZATION),
-             ("contacts", model.contacts, LINEARIZATION), ("tie-break", model.tie_break, LINEARIZATION)]
-    for label, expression, linearization in steps:
-        if label in ("first", "wire again") and wired:
+    for label, objective, linearization, settings in STAGES:
+        if label == "first" and best is not None:
             continue
+        expression = getattr(model, objective)
         for attempt in range(AREA_ROUNDS):
-            solver = solver_for(limits[label], linearization, first=label == "first", polish=best is not None)
+            solver = solver_for(limits[label], linearization, **settings)
             model.model.Minimize(expression)
             status = solver.Solve(model.model)
             report = {"stage": label, "status": solver.StatusName(status), "time": round(solver.deterministic_time, 3)}
@@ -52,14 +62,14 @@ def solve(model, limits):
             report["status"] = "SMALL PIECE"
         stages.append(report)
         if report["status"] not in FOUND:
-            if label == "wire" and report["status"] == "UNKNOWN":
+            if best is not None:
+                # a later stage that finds nothing keeps the routing of the stage before
+                report["kept"] = "the routing of the stage before"
                 continue
-            if best is None:
-                return None, stages
-            # a later stage that finds nothing keeps the routing of the stage before
-            break
+            if label == "quick" and report["status"] == "UNKNOWN":
+                continue
+            return None, stages
         best = solver
-        wired = wired or label == "wire"
         value = int(round(solver.ObjectiveValue()))
         report.update(objective=value, bound=int(round(solver.BestObjectiveBound())))
         model.model.Add(expression <= value)

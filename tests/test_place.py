@@ -1,0 +1,139 @@
+from ortools.sat.python import cp_model
+
+from elvane import build, place
+from elvane import constraints as rule
+from elvane import schematic as schematics
+from elvane import template as templates
+
+from .conftest import CASES, ROOT
+
+
+def model_of(path, name, rules, **options):
+    template = templates.sg13g2_core(rules)
+    return place.PlacementModel(schematics.parse(path, name), template, rules, **options)
+
+
+# STAGES
+def test_a_stage_that_ends_unknown_keeps_the_stage_before(rules):
+    model = model_of(ROOT / "cells" / "elv_einvn_1.spice", "elv_einvn_1", rules)
+    limits = dict(build.PLACEMENT_LIMITS, order=0.0)
+    placement, stages = model.next_candidate(limits)
+    assert placement is not None
+    by_stage = {stage["stage"]: stage for stage in stages}
+    assert by_stage["order n"]["status"] == "UNKNOWN"
+    assert by_stage["order n"]["kept"] == "the solution of the stage before"
+    assert by_stage["flips"]["status"] in ("OPTIMAL", "FEASIBLE")
+    # the kept placement is the one that the wiring stage found, so it still meets its bound
+    assert placement.width == 3360
+
+
+def test_a_width_stage_that_finds_nothing_ends_the_search(rules):
+    model = model_of(ROOT / "cells" / "elv_einvn_1.spice", "elv_einvn_1", rules)
+    placement, stages = model.next_candidate(dict(build.PLACEMENT_LIMITS, width=0.0))
+    assert placement is None
+    assert [stage["stage"] for stage in stages] == ["width"]
+
+
+# DENSITY LIMIT
+def test_crossing_capacity_counts_rows(rules):
+    template = templates.sg13g2_core(rules)
+    rows = len(template.rows)
+    assert rule.crossing_capacity(template, ()) == (rows, rows + len(template.gap_rows) + 2)
+    assert rule.crossing_capacity(template, ("n",))[0] == rows - 1
+    assert rule.crossing_capacity(template, ("p", "n"))[0] == rows - 2
+
+
+def forced(rules, order):
+    """Whether the crossing case can be placed in the given column order (fingers of the NMOS row)."""
+    model = model_of(CASES / "crossing_pairs.spice", "elv_crossing_1", rules)
+    model.build()
+    for column, name in enumerate(order):
+        model.model.Add(model.at[name, column] == 1)
+    model.model.Add(model.at["XMP", len(order) - 1] == 1)
+    solver = model.solver(5.0)
+    return solver.StatusName(solver.Solve(model.model))
+
+
+def test_density_limit_just_inside(rules):
+    # seven drain nets pass the cut between XMX7 and XMY1, where the NMOS row has contacts: 8 rows less 1
+    order = [f"XMX{i}" for i in range(1, 8)] + [f"XMY{i}" for i in range(1, 8)] + ["XMX8", "XMY8"]
+    assert forced(rules, order) in ("OPTIMAL", "FEASIBLE")
+
+
+def test_density_limit_just_past(rules):
+    order = [f"XMX{i}" for i in range(1, 9)] + [f"XMY{i}" for i in range(1, 9)]
+    assert forced(rules, order) == "INFEASIBLE"
+
+
+def test_offered_placements_meet_the_limit(rules):
+    """Each offered placement is checked again here, outside the model, cut by cut."""
+    path = ROOT / "cells" / "elv_ebufn_1.spice"
+    model = model_of(path, "elv_ebufn_1", rules)
+    template = model.template
+    for _ in range(3):
+        placement, _ = model.next_candidate(build.PLACEMENT_LIMITS)
+        assert placement is not None
+        for cut, passing, contacted, gates in crossings(placement, model):
+            metal, total = rule.crossing_capacity(template, contacted)
+            assert len(passing - gates) <= metal and len(passing) <= total, (cut, passing)
+
+
+def crossings(placement, model):
+    """For each cut: the nets that pass it, the rows contacted there and the gate nets."""
+    gates = {finger.gate for finger in model.fingers}
+    signals = place.signal_nets(model.schematic)
+    ends = {}
+    for column, slot in enumerate(placement.columns):
+        for kind, finger in slot.items():
+            if finger is None:
+                continue
+            left, right = placement.flips[finger.name]
+            for net, position in ((finger.gate, 4 * column), (left, 4 * column - 1), (right, 4 * column + 1)):
+                if net in signals:
+                    ends.setdefault(net, []).append(position)
+    for column in range(len(placement.columns) - 1):
+        cut = 4 * column + 2
+        shared = set()
+        contacted = set()
+        for kind in "np":
+            gap = placement.gaps[kind, column]
+            if gap == "shared":
+                shared.add(placement.flips[placement.columns[column][kind].name][1])
+            if gap == "break" or (gap == "shared" and placement.contacted[kind, column]) or \
+                    (gap == "open" and (placement.columns[column][kind] or placement.columns[column + 1][kind])):
+                contacted.add(kind)
+        passing = {net for net, positions in ends.items()
+                   if min(positions) < cut < max(positions) and net not in shared}
+        yield cut, passing, contacted, gates
+
+
+# GATES OF A COLUMN
+def test_least_splits_follow_the_netlist(rules):
+    counts = {}
+    for name in ("elv_inv_1", "elv_einvn_1", "elv_ebufn_1", "elv_muxi2_1"):
+        counts[name] = model_of(ROOT / "cells" / f"{name}.spice", name, rules).least_splits()
+    # the tri-state stacks gate TE in the NMOS row against TE_B in the PMOS row, twice; the inverting
+    # mux can pair SN with SN and S with S in every column
+    assert counts == {"elv_inv_1": 0, "elv_einvn_1": 2, "elv_ebufn_1": 2, "elv_muxi2_1": 0}
+
+
+def forced_columns(rules, pairs):
+    model = model_of(ROOT / "cells" / "elv_einvn_1.spice", "elv_einvn_1", rules)
+    model.build()
+    for column, (n, p) in enumerate(pairs):
+        model.model.Add(model.at[n, column] == 1)
+        model.model.Add(model.at[p, column] == 1)
+    solver = model.solver(5.0)
+    return solver.StatusName(solver.Solve(model.model))
+
+
+def test_split_columns_just_inside(rules):
+    # TE against TE_B twice, as the netlist forces
+    pairs = [("XMN0", "XMP0"), ("XMN2.0", "XMP2.0"), ("XMN2.1", "XMP2.1"), ("XMN1.0", "XMP1.0"), ("XMN1.1", "XMP1.1")]
+    assert forced_columns(rules, pairs) in ("OPTIMAL", "FEASIBLE")
+
+
+def test_split_columns_just_past(rules):
+    # A against TE_B and TE against A make three columns with two gates
+    pairs = [("XMN0", "XMP0"), ("XMN1.0", "XMP2.0"), ("XMN2.0", "XMP1.0"), ("XMN2.1", "XMP2.1"), ("XMN1.1", "XMP1.1")]
+    assert forced_columns(rules, pairs) == "INFEASIBLE"

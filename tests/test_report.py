@@ -1,0 +1,54 @@
+import json
+
+import pytest
+
+from elvane import report
+
+
+def write_reports(root, seconds):
+    folder = root / "build" / "report"
+    folder.mkdir(parents=True)
+    for name, value in seconds.items():
+        (folder / f"{name}.json").write_text(json.dumps({"cpu_seconds": value, "candidates_tried": 1}))
+
+
+def rows(text):
+    return {line.split("|")[1].strip(): line.split("|")[5].strip() for line in text.splitlines()
+            if line.startswith("| ") and not line.startswith("| slice")}
+
+
+def test_a_slice_just_past_its_budget_is_over(tmp_path):
+    write_reports(tmp_path, {"elv_a": 120, "elv_b": 121})
+    verdicts = rows(report.budget_table({"elv_a": {}, "elv_b": {}}, tmp_path, "abc1234"))
+    assert verdicts == {"elv_a": "within", "elv_b": "over", "library": "within"}
+
+
+def test_the_library_just_past_its_budget_is_over(tmp_path):
+    write_reports(tmp_path, {"elv_a": 100, "elv_b": 620, "elv_c": 1})
+    verdicts = rows(report.budget_table({"elv_a": {}, "elv_b": {}, "elv_c": {}}, tmp_path, "abc1234"))
+    assert verdicts["library"] == "over" and verdicts["elv_b"] == "over" and verdicts["elv_a"] == "within"
+
+
+def test_a_missing_report_fails(tmp_path):
+    write_reports(tmp_path, {"elv_a": 10})
+    with pytest.raises(FileNotFoundError, match="elv_b.json is missing"):
+        report.budget_table({"elv_a": {}, "elv_b": {}}, tmp_path, "abc1234")
+
+
+def test_a_garbled_report_fails(tmp_path):
+    write_reports(tmp_path, {"elv_a": 10})
+    (tmp_path / "build" / "report" / "elv_a.json").write_text("{\"cpu_seconds\": ")
+    with pytest.raises(json.JSONDecodeError):
+        report.budget_table({"elv_a": {}}, tmp_path, "abc1234")
+
+
+def test_a_report_without_its_time_fails(tmp_path):
+    write_reports(tmp_path, {"elv_a": 10})
+    (tmp_path / "build" / "report" / "elv_a.json").write_text("{\"candidates_tried\": 1}")
+    with pytest.raises(KeyError):
+        report.budget_table({"elv_a": {}}, tmp_path, "abc1234")
+
+
+def test_stage_gap_in_both_orders():
+    assert report.gap({"objective": 200, "bound": 150}) == pytest.approx(25.0)
+    assert report.gap({"objective": -20, "bound": -30}) == pytest.approx(50.0)

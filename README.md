@@ -12,8 +12,8 @@ extraction and models then judge every slice through `signoff`.
     make test     # unit tests, then signoff run signoff/slices.toml; fails when either fails
 
 Other targets: `make cells` (GDS, LEF and reports in build/), `make lef` (copies the rebuilt LEF over the
-committed ones), `make views` (Verilog models and Liberty files), `make docs` (doc/cells.md) and
-`make pictures` (a PNG of each slice in build/png/).
+committed ones), `make views` (Verilog models and Liberty files), `make docs` (doc/cells.md), `make budget` (each slice's
+generation time on one core against its budget) and `make pictures` (a PNG of each slice in build/png/).
 
 ## Tools
 
@@ -38,6 +38,7 @@ and the Via1 definitions from the kit's LEF. The rule file has no Metal2 endcap 
 | elv_inv_1 | Y = !A | sg13g2_inv_1 |
 | elv_einvn_1 | Z = !A while TE_B is low, else floating | sg13g2_einvn_2 |
 | elv_ebufn_1 | Z = A while TE_B is low, else floating | sg13g2_ebufn_2 |
+| elv_muxi2_1 | Y = !(S ? A1 : A0) | sg13g2_mux2_1 |
 
 The kit has no sg13g2_einvn_1, so sg13g2_einvn_2 is the reference for the tri-state inverter.
 Sizes, widths and solver results are in doc/cells.md, and the findings of the design review in
