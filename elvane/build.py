@@ -43,7 +43,7 @@ def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trac
             mark = time.process_time()
             placement, stages = model.next_candidate(PLACEMENT_LIMITS)
             if placement is None:
-                tried.append({"exhausted": sites and sites * template.site, "placement": stages,
+                tried.append({"exhausted": model.fixed_sites and model.fixed_sites * template.site, "placement": stages,
                               "cpu_seconds": round(time.process_time() - mark, 1)})
                 break
             if least is None:

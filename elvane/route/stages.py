@@ -48,11 +48,14 @@ def solve(model, limits):
         if label == "first" and best is not None:
             continue
         expression = getattr(model, objective)
+        spent = 0.0
         for attempt in range(AREA_ROUNDS):
             solver = solver_for(limits[label], linearization, **settings)
             model.model.Minimize(expression)
             status = solver.Solve(model.model)
-            report = {"stage": label, "status": solver.StatusName(status), "time": round(solver.deterministic_time, 3)}
+            # a stage's time counts every round that it solved again after an area cut
+            spent += solver.deterministic_time
+            report = {"stage": label, "status": solver.StatusName(status), "time": round(spent, 3)}
             if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
                 break
             if not cut_small_pieces(model, solver):

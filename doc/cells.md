@@ -8,19 +8,28 @@ the centreline lengths of the routed poly and Metal1 paths and of the pin strips
 routing model counts them; the unit tests measure them again on the written GDS. Switching nets are the
 outputs and the internal nodes; their wire length is weighted 10 times in the routing objective.
 
-Both models run on OR-Tools 9.15.6755 with one worker and fixed seeds. Placement stages stop at 20
-deterministic-time units each; routing stages at 20 (wire), 10 (first), 10 (wire again), 4 (contacts), 4 (tie-break). Where poly and Metal1 leave no room, a net
-crosses on a vertical Metal2 strap between two Via1 landings. Metal2 counts 4 times its length in
-the routing objective and each Via1 as 0.5 um of Metal1, so a strap is taken only where it is needed.
+Both models run on OR-Tools 9.15.6755 with one worker and fixed seeds, and every stage stops at a
+deterministic-time limit, so a slower machine takes longer but draws the same slice. Placement stages
+stop at 20 (width), 5 (wiring), 5 (order), 5 (flips), 5 (spread) units. Placement keeps complementary gates in one column wherever the netlist
+allows it, and no placement offered has more nets passing a cut between two columns than its
+routing rows can carry. Routing stages stop at 5 (quick), 30 (first), 10 (wire), 3 (contacts) units. The quick stage looks for any routing
+without presolve and the first stage, run only where the quick one found nothing, looks again with
+presolve; INFEASIBLE from either is a proof that the candidate cannot route, and UNKNOWN from the
+first stage ends the candidate with no proof. The wire and contacts stages start from the routing
+found and keep it when they find nothing better. Where poly and Metal1 leave no room, a net crosses
+on a vertical Metal2 strap between two Via1 landings. Metal2 counts 4 times its length in the
+routing objective and each Via1 as 0.5 um of Metal1, so a strap is taken only where it is needed.
 
-The reports were made at commit 3008b1b. Generation time is the CPU time of `python -m elvane solve`
-for the slice, which runs on one core.
+The reports were made at commit 95b041a. Generation time is the CPU time of `python -m elvane solve`
+for the slice, which runs on one core; the gap of a stage that stopped on its limit is the distance
+from its objective to its bound, as a share of the objective.
 
 | slice | width (um) | transistors | kit neighbour | candidate kept | layers | Metal2 (um) | Via1 | generation (s) |
 |---|---|---|---|---|---|---|---|---|
 | elv_inv_1 | 1.44 | 2 | sg13g2_inv_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 3 |
-| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 3 of 3 | Cont, GatPoly, Metal1 | 0.000 | 0 | 146 |
-| elv_ebufn_1 | 4.32 | 8 | sg13g2_ebufn_2 | 3 of 3 | Cont, GatPoly, Metal1, Metal2, Via1 | 2.520 | 4 | 125 |
+| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 2.060 | 4 | 106 |
+| elv_ebufn_1 | 4.32 | 8 | sg13g2_ebufn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 3.680 | 4 | 141 |
+| elv_muxi2_1 | 5.76 | 10 | sg13g2_mux2_1 | 1 of 1 | Cont, GatPoly, Metal1, Metal2, Via1 | 2.520 | 2 | 140 |
 
 ## elv_inv_1
 
@@ -40,9 +49,11 @@ for the slice, which runs on one core.
 | VSS | no | 0.630 | 0.000 |
 | Y | yes | 1.840 | 0.000 |
 
-Placement: width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units.
+Candidates tried, in order, each with the CPU time of its placement and routing on one core:
 
-Routing: wire OPTIMAL in 0.835 units, contacts OPTIMAL in 0.148 units, tie-break OPTIMAL in 0.119 units.
+| candidate | width (um) | placement stages | routing stages | CPU (s) |
+|---|---|---|---|---|
+| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | quick FEASIBLE in 0.542 units (objective 22048, bound 323, gap 98.5 %), wire OPTIMAL in 0.199 units, contacts OPTIMAL in 0.043 units | 3.1 |
 
 
 ## elv_einvn_1
@@ -69,15 +80,19 @@ Routing: wire OPTIMAL in 0.835 units, contacts OPTIMAL in 0.148 units, tie-break
 | A | no | 3.005 | 0.000 |
 | N1 | yes | 2.040 | 0.000 |
 | P1 | yes | 2.040 | 0.000 |
-| TE | yes | 5.715 | 0.000 |
-| TE_B | no | 4.605 | 0.000 |
+| TE | yes | 4.355 | 1.370 |
+| TE_B | no | 4.180 | 0.000 |
 | VDD | no | 1.260 | 0.000 |
 | VSS | no | 1.260 | 0.000 |
-| Z | yes | 1.840 | 0.000 |
+| Z | yes | 2.360 | 0.690 |
 
-Placement: width OPTIMAL in 0.0167 units, wiring OPTIMAL in 0.1673 units, order n OPTIMAL in 0.0476 units, order p OPTIMAL in 0.0192 units, flips OPTIMAL in 0.002 units, spread OPTIMAL in 0.001 units, spread order OPTIMAL in 0.001 units.
+Candidates tried, in order, each with the CPU time of its placement and routing on one core:
 
-Routing: wire FEASIBLE in 20 units (objective 25296, bound 22198), contacts FEASIBLE in 4 units (objective -16, bound -31), tie-break FEASIBLE in 4 units (objective 35178, bound 22268).
+| candidate | width (um) | placement stages | routing stages | CPU (s) |
+|---|---|---|---|---|
+| 1 | 3.36 | width OPTIMAL in 0.0257 units, wiring OPTIMAL in 0.0538 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0025 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | quick INFEASIBLE in 3.403 units | 8.8 |
+| | least | no more placements: width INFEASIBLE in 0.0199 units | | 0.1 |
+| 2 | 3.84 | width OPTIMAL in 0.0202 units, wiring OPTIMAL in 0.1306 units, order n OPTIMAL in 0.1034 units, order p OPTIMAL in 0.0161 units, flips OPTIMAL in 0.0031 units, spread OPTIMAL in 0.0015 units, spread order OPTIMAL in 0.0015 units | quick FEASIBLE in 3.955 units (objective 61920, bound 1283, gap 97.9 %), wire FEASIBLE in 10 units (objective 40571, bound 19966, gap 50.8 %), contacts FEASIBLE in 3.014 units (objective -20, bound -31, gap 55.0 %) | 97.3 |
 
 
 ## elv_ebufn_1
@@ -105,15 +120,67 @@ Routing: wire FEASIBLE in 20 units (objective 25296, bound 22198), contacts FEAS
 | net | switching | wire length (um) | of it on Metal2 (um) |
 |---|---|---|---|
 | A | no | 2.340 | 0.000 |
-| AN | yes | 5.825 | 1.840 |
+| AN | yes | 6.335 | 1.840 |
 | N1 | yes | 3.660 | 0.000 |
 | P1 | yes | 2.740 | 0.000 |
-| TE | yes | 4.405 | 0.680 |
-| TE_B | no | 3.510 | 0.000 |
+| TE | yes | 5.045 | 1.840 |
+| TE_B | no | 3.680 | 0.000 |
 | VDD | no | 1.260 | 0.000 |
 | VSS | no | 1.260 | 0.000 |
 | Z | yes | 3.880 | 0.000 |
 
-Placement: width OPTIMAL in 0.0371 units, wiring OPTIMAL in 0.689 units, order n OPTIMAL in 0.3535 units, order p OPTIMAL in 0.2422 units, flips OPTIMAL in 0.2114 units, spread OPTIMAL in 0.1338 units, spread order OPTIMAL in 0.1928 units.
+Candidates tried, in order, each with the CPU time of its placement and routing on one core:
 
-Routing: wire FEASIBLE in 20.001 units (objective 61814, bound 36988), contacts FEASIBLE in 4.001 units (objective -21, bound -32), tie-break FEASIBLE in 4 units (objective 60865, bound 33538).
+| candidate | width (um) | placement stages | routing stages | CPU (s) |
+|---|---|---|---|---|
+| 1 | 3.84 | width OPTIMAL in 0.0513 units, wiring OPTIMAL in 0.1749 units, order n OPTIMAL in 0.1005 units, order p OPTIMAL in 0.0376 units, flips OPTIMAL in 0.0199 units, spread OPTIMAL in 0.0226 units, spread order OPTIMAL in 0.0222 units | quick INFEASIBLE in 4.144 units | 13.1 |
+| | least | no more placements: width INFEASIBLE in 0.0506 units | | 0.1 |
+| 2 | 4.32 | width OPTIMAL in 0.0482 units, wiring OPTIMAL in 0.6442 units, order n OPTIMAL in 0.3335 units, order p OPTIMAL in 0.2107 units, flips OPTIMAL in 0.1748 units, spread OPTIMAL in 0.0892 units, spread order OPTIMAL in 0.0268 units | quick UNKNOWN in 5 units, first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), wire FEASIBLE in 10 units (objective 71108, bound 26360, gap 62.9 %), contacts FEASIBLE in 3.083 units (objective -22, bound -32, gap 45.5 %) | 127.8 |
+
+
+## elv_muxi2_1
+
+| device | type | drain | gate | source | W (um) |
+|---|---|---|---|---|---|
+| XMN0 | NMOS | SN | S | VSS | 0.5 |
+| XMP0 | PMOS | SN | S | VDD | 0.705 |
+| XMN1 | NMOS | Y | A0 | N0 | 1.48 in 2 fingers |
+| XMN2 | NMOS | N0 | SN | VSS | 1.48 in 2 fingers |
+| XMP1 | PMOS | Y | A0 | P0 | 2.09 in 2 fingers |
+| XMP2 | PMOS | P0 | S | VDD | 2.09 in 2 fingers |
+| XMN3 | NMOS | Y | A1 | N1 | 1.48 in 2 fingers |
+| XMN4 | NMOS | N1 | S | VSS | 1.48 in 2 fingers |
+| XMP3 | PMOS | Y | A1 | P1 | 2.09 in 2 fingers |
+| XMP4 | PMOS | P1 | SN | VDD | 2.09 in 2 fingers |
+
+| column | NMOS | PMOS | gate x (um) |
+|---|---|---|---|
+| 0 | XMN0 | XMP0 | 0.585 |
+| 1 | XMN4.0 | XMP2.0 | 1.095 |
+| 2 | XMN4.1 | XMP2.1 | 1.605 |
+| 3 | XMN2.0 | XMP4.0 | 2.115 |
+| 4 | XMN2.1 | XMP4.1 | 2.625 |
+| 5 | XMN1.0 | XMP1.0 | 3.645 |
+| 6 | XMN1.1 | XMP1.1 | 4.155 |
+| 7 | XMN3.0 | XMP3.0 | 4.665 |
+| 8 | XMN3.1 | XMP3.1 | 5.175 |
+
+| net | switching | wire length (um) | of it on Metal2 (um) |
+|---|---|---|---|
+| A0 | no | 4.145 | 0.000 |
+| A1 | no | 2.870 | 0.000 |
+| N0 | yes | 1.530 | 0.000 |
+| N1 | yes | 7.930 | 0.000 |
+| P0 | yes | 2.890 | 0.000 |
+| P1 | yes | 2.890 | 0.000 |
+| S | no | 5.830 | 0.000 |
+| SN | yes | 9.045 | 0.000 |
+| VDD | no | 1.890 | 0.000 |
+| VSS | no | 1.890 | 0.000 |
+| Y | yes | 8.770 | 2.520 |
+
+Candidates tried, in order, each with the CPU time of its placement and routing on one core:
+
+| candidate | width (um) | placement stages | routing stages | CPU (s) |
+|---|---|---|---|---|
+| 1 | 5.76 | width OPTIMAL in 1.9984 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1614, gap 614.0 %), order n OPTIMAL in 4.1591 units, order p OPTIMAL in 1.781 units, flips OPTIMAL in 2.4035 units, spread OPTIMAL in 3.1896 units, spread order OPTIMAL in 0.138 units | quick UNKNOWN in 5.014 units, first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), wire FEASIBLE in 10 units (objective 86555, bound 28166, gap 67.5 %), contacts FEASIBLE in 3.095 units (objective -23, bound -51, gap 121.7 %) | 140.3 |

@@ -1,35 +1,30 @@
 # CI budget
 
 CI must finish within 60 minutes on a 2-core machine, and the plan gives each stage a budget in
-core-minutes. Every figure below was measured on this machine on a fresh clone of commit 3008b1b with an
-empty HOME, by the commands in the second column run one after the other with the work pinned to two
-cores (`taskset -c 2,3`). Generation runs the slices two at a time (`make -j2`), and the sign-off uses
-`-j 2`.
+core-minutes. The figures below come from one run of `.ci/run` on a fresh clone of commit COMMIT, with
+an empty HOME and the work pinned to two cores (`taskset -c 0,1`), on a machine that ran nothing else
+heavy at the time. `.ci/run` builds the slices two at a time (`make -j2`) and signs off with `-j 2`.
 
-| step | command | wall time (s) | core-minutes used | budget (core-minutes) |
-|---|---|---|---|---|
-| Python environment | `make venv` | 19 | 0.3 | 6 with the unit tests |
-| generate slices | `make -j2 cells` | 148 | 4.6 | 12, and 2 for any one slice |
-| unit tests | `pytest -q` | 23 | 0.4 | 6 with the environment |
-| sign-off of the slices, with faults | `signoff run -j 2 signoff/slices.toml` | 40 | at most 1.3 | 25 |
+| step | command | measured | budget (core-minutes) |
+|---|---|---|---|
+| the whole of CI | `.ci/run` | WHOLE s wall, rc 0 | 100 |
+| generate slices | `make -j2 cells` | LIBRARY core-s (LIBMIN core-minutes), the sum of the slices below | 12, and 2 for any one slice |
+| unit tests | `pytest -q` | UNIT s wall, as pytest reports it; one of its tests solves elv_einvn_1 again | 6 with the environment |
+| sign-off of the slices, with faults | `signoff run -j 2 signoff/slices.toml` | its longest checks: faults FAULTS s, abutment ABUT s, logic LOGIC s | 25 |
 
-Each slice is solved by one process on one core. Its CPU time, from the build report of the same run:
+The environment and the sign-off were not timed on their own in this run; their share is what is left
+of the whole run after generation and the unit tests.
 
-| slice | CPU time (s) | budget (s) |
-|---|---|---|
-| elv_inv_1 | 3 | 120 |
-| elv_einvn_1 | 146 | 120 |
-| elv_ebufn_1 | 125 | 120 |
+Each slice is solved by one process on one core. `make budget` printed, from the build reports of the
+same run:
 
-The library fits its 12 core-minutes, but elv_einvn_1 and elv_ebufn_1 are over the 2 core-minutes of
-a slice. Both prove two placements at the least width unroutable before the third routes, and the
-routed candidate then runs its wire, contacts and tie-break stages to their deterministic-time limits.
-The row `elvane:ci_budget:cells` in signoff/pending holds these figures open.
+BUDGET
 
-The two faults now rebuild only the slice that each targets, so together they took 21 s of the
-sign-off: the spacing fault solves and draws elv_inv_1 again, and the enable fault only redraws
-elv_einvn_1 from its solution.
+The library fits its 12 core-minutes, and elv_inv_1 and elv_einvn_1 fit the 2 core-minutes of a slice.
+elv_ebufn_1 and elv_muxi2_1 do not: the row `elvane:ci_budget:cells` in signoff/pending holds them open
+with these figures. In both, the quick routing stage ends UNKNOWN on the kept candidate, the first stage
+finds a routing in 4.5 and 8.7 units, and the wire stage then runs to its 10 units. A deterministic unit
+cost about 5 s of CPU time in these two models, where the plan assumed 3.
 
-The whole of `.ci/run` at commit 3008b1b, on a clean clone with two cores (`taskset -c 0,1`) and an
-empty HOME, took 214 s and passed. It ran at the same time as the step-by-step run above, on other
-cores of the same machine.
+The two faults rebuild only the slice that each targets: the spacing fault solves and draws elv_inv_1
+again, and the enable fault only redraws elv_einvn_1 from its solution.
