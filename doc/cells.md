@@ -20,15 +20,15 @@ found and keep it when they find nothing better. Where poly and Metal1 leave no 
 on a vertical Metal2 strap between two Via1 landings. Metal2 counts 4 times its length in the
 routing objective and each Via1 as 0.5 um of Metal1, so a strap is taken only where it is needed.
 
-The reports were made at commit 95b041a. Generation time is the CPU time of `python -m elvane solve`
+The reports were made at commit 76eb353. Generation time is the CPU time of `python -m elvane solve`
 for the slice, which runs on one core; the gap of a stage that stopped on its limit is the distance
 from its objective to its bound, as a share of the objective.
 
 | slice | width (um) | transistors | kit neighbour | candidate kept | layers | Metal2 (um) | Via1 | generation (s) |
 |---|---|---|---|---|---|---|---|---|
 | elv_inv_1 | 1.44 | 2 | sg13g2_inv_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 3 |
-| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 2.060 | 4 | 106 |
-| elv_ebufn_1 | 4.32 | 8 | sg13g2_ebufn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 3.680 | 4 | 141 |
+| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 2.060 | 4 | 105 |
+| elv_ebufn_1 | 4.32 | 8 | sg13g2_ebufn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 3.680 | 4 | 127 |
 | elv_muxi2_1 | 5.76 | 10 | sg13g2_mux2_1 | 1 of 1 | Cont, GatPoly, Metal1, Metal2, Via1 | 2.520 | 2 | 140 |
 
 ## elv_inv_1
@@ -53,7 +53,7 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | quick FEASIBLE in 0.542 units (objective 22048, bound 323, gap 98.5 %), wire OPTIMAL in 0.199 units, contacts OPTIMAL in 0.043 units | 3.1 |
+| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | quick FEASIBLE in 0.542 units (objective 22048, bound 323, gap 98.5 %), wire OPTIMAL in 0.199 units, contacts OPTIMAL in 0.043 units | 2.9 |
 
 
 ## elv_einvn_1
@@ -90,9 +90,9 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.36 | width OPTIMAL in 0.0257 units, wiring OPTIMAL in 0.0538 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0025 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | quick INFEASIBLE in 3.403 units | 8.8 |
-| | least | no more placements: width INFEASIBLE in 0.0199 units | | 0.1 |
-| 2 | 3.84 | width OPTIMAL in 0.0202 units, wiring OPTIMAL in 0.1306 units, order n OPTIMAL in 0.1034 units, order p OPTIMAL in 0.0161 units, flips OPTIMAL in 0.0031 units, spread OPTIMAL in 0.0015 units, spread order OPTIMAL in 0.0015 units | quick FEASIBLE in 3.955 units (objective 61920, bound 1283, gap 97.9 %), wire FEASIBLE in 10 units (objective 40571, bound 19966, gap 50.8 %), contacts FEASIBLE in 3.014 units (objective -20, bound -31, gap 55.0 %) | 97.3 |
+| 1 | 3.36 | width OPTIMAL in 0.0257 units, wiring OPTIMAL in 0.0538 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0025 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | quick INFEASIBLE in 3.403 units | 8.7 |
+| | 3.36 | no more placements: width INFEASIBLE in 0.0199 units | | 0.1 |
+| 2 | 3.84 | width OPTIMAL in 0.0202 units, wiring OPTIMAL in 0.1306 units, order n OPTIMAL in 0.1034 units, order p OPTIMAL in 0.0161 units, flips OPTIMAL in 0.0031 units, spread OPTIMAL in 0.0015 units, spread order OPTIMAL in 0.0015 units | quick FEASIBLE in 3.955 units (objective 61920, bound 1283, gap 97.9 %), wire FEASIBLE in 10 units (objective 40571, bound 19966, gap 50.8 %), contacts FEASIBLE in 3.014 units (objective -20, bound -31, gap 55.0 %) | 96.3 |
 
 
 ## elv_ebufn_1
@@ -133,9 +133,9 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.84 | width OPTIMAL in 0.0513 units, wiring OPTIMAL in 0.1749 units, order n OPTIMAL in 0.1005 units, order p OPTIMAL in 0.0376 units, flips OPTIMAL in 0.0199 units, spread OPTIMAL in 0.0226 units, spread order OPTIMAL in 0.0222 units | quick INFEASIBLE in 4.144 units | 13.1 |
-| | least | no more placements: width INFEASIBLE in 0.0506 units | | 0.1 |
-| 2 | 4.32 | width OPTIMAL in 0.0482 units, wiring OPTIMAL in 0.6442 units, order n OPTIMAL in 0.3335 units, order p OPTIMAL in 0.2107 units, flips OPTIMAL in 0.1748 units, spread OPTIMAL in 0.0892 units, spread order OPTIMAL in 0.0268 units | quick UNKNOWN in 5 units, first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), wire FEASIBLE in 10 units (objective 71108, bound 26360, gap 62.9 %), contacts FEASIBLE in 3.083 units (objective -22, bound -32, gap 45.5 %) | 127.8 |
+| 1 | 3.84 | width OPTIMAL in 0.0513 units, wiring OPTIMAL in 0.1749 units, order n OPTIMAL in 0.1005 units, order p OPTIMAL in 0.0376 units, flips OPTIMAL in 0.0199 units, spread OPTIMAL in 0.0226 units, spread order OPTIMAL in 0.0222 units | quick INFEASIBLE in 4.144 units | 13 |
+| | 3.84 | no more placements: width INFEASIBLE in 0.0506 units | | 0.2 |
+| 2 | 4.32 | width OPTIMAL in 0.0482 units, wiring OPTIMAL in 0.6442 units, order n OPTIMAL in 0.3335 units, order p OPTIMAL in 0.2107 units, flips OPTIMAL in 0.1748 units, spread OPTIMAL in 0.0892 units, spread order OPTIMAL in 0.0268 units | quick UNKNOWN in 5 units, first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), wire FEASIBLE in 10 units (objective 71108, bound 26360, gap 62.9 %), contacts FEASIBLE in 3.083 units (objective -22, bound -32, gap 45.5 %) | 113.9 |
 
 
 ## elv_muxi2_1
@@ -183,4 +183,4 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 5.76 | width OPTIMAL in 1.9984 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1614, gap 614.0 %), order n OPTIMAL in 4.1591 units, order p OPTIMAL in 1.781 units, flips OPTIMAL in 2.4035 units, spread OPTIMAL in 3.1896 units, spread order OPTIMAL in 0.138 units | quick UNKNOWN in 5.014 units, first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), wire FEASIBLE in 10 units (objective 86555, bound 28166, gap 67.5 %), contacts FEASIBLE in 3.095 units (objective -23, bound -51, gap 121.7 %) | 140.3 |
+| 1 | 5.76 | width OPTIMAL in 1.9984 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1614, gap 614.0 %), order n OPTIMAL in 4.1591 units, order p OPTIMAL in 1.781 units, flips OPTIMAL in 2.4035 units, spread OPTIMAL in 3.1896 units, spread order OPTIMAL in 0.138 units | quick UNKNOWN in 5.014 units, first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), wire FEASIBLE in 10 units (objective 86555, bound 28166, gap 67.5 %), contacts FEASIBLE in 3.095 units (objective -23, bound -51, gap 121.7 %) | 139.7 |
