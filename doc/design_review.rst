@@ -132,12 +132,12 @@ flip-flop's construction.
        need at least 16 core-minutes against the 8 planned, before any unroutable candidate is
        counted.
      - high
-     - Stage limits are counts: routing stops at 5 (quick), 30 (first), 10 (wire) and 3 (contacts)
-       units, placement stages after the width at 5, and a FEASIBLE result is kept with its gap.
-       Unroutable candidates end in the quick stage, which runs without presolve, and placement
-       offers no column with two gates where the netlist allows one and no cut that more nets pass
-       than its rows carry. A first stage that ends UNKNOWN ends its candidate and is reported as no
-       proof.
+     - Stage limits are counts. Routing looks for a first routing for at most 30 units, then polishes
+       it one net and one pair of nets at a time with the others held (0.5 units each), then runs
+       2 units over the whole model for the bound; placement stages after the width stop at 5.
+       FEASIBLE results are kept with their gap. Placement offers no column with two gates where the
+       netlist allows one and no cut that more nets pass than its rows carry. A first stage that ends
+       UNKNOWN ends its candidate and is reported as no proof.
      - tests/test_route.py (the order of the stages and what each keeps), tests/test_place.py (the
        density limit and the column gates, each just inside and just past), tests/test_generator.py
        (a second run of elv_einvn_1 routes the same layout); ``make budget`` and doc/ci_budget.md for

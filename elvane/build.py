@@ -13,7 +13,7 @@ COMMAND = "make cells"
 CANDIDATES = 12
 EXTRA_SITES = 3
 PLACEMENT_LIMITS = {"width": 20.0, "wiring": 5.0, "order": 5.0, "flips": 5.0, "spread": 5.0}
-ROUTING_LIMITS = {"quick": 5.0, "first": 30.0, "wire": 10.0, "contacts": 3.0}
+ROUTING_LIMITS = {"first": 30.0, "polish": 0.5, "whole": 2.0}
 
 
 class BuildError(Exception):

@@ -23,13 +23,17 @@ Both models run on OR-Tools {version} with one worker and fixed seeds, and every
 deterministic-time limit, so a slower machine takes longer but draws the same slice. Placement stages
 stop at {placement} units. Placement keeps complementary gates in one column wherever the netlist
 allows it, and no placement offered has more nets passing a cut between two columns than its
-routing rows can carry. Routing stages stop at {routing} units. The quick stage looks for any routing
-without presolve and the first stage, run only where the quick one found nothing, looks again with
-presolve; INFEASIBLE from either is a proof that the candidate cannot route, and UNKNOWN from the
-first stage ends the candidate with no proof. The wire and contacts stages start from the routing
-found and keep it when they find nothing better. Where poly and Metal1 leave no room, a net crosses
-on a vertical Metal2 strap between two Via1 landings. Metal2 counts {strap} times its length in the
-routing objective and each Via1 as {via} um of Metal1, so a strap is taken only where it is needed.
+routing rows can carry. Routing stages stop at {routing} units. The first stage looks for any
+routing with the wire length as its objective; INFEASIBLE is a proof that the candidate cannot route,
+and UNKNOWN ends the candidate with no proof. The polish then routes each signal net again with every
+other net held where it is, then each pair of nets, then each net once more, each neighbourhood
+stopping at its own limit, and keeps a neighbourhood's routing only when it costs less. The whole
+stage then searches the whole model from the polished routing, for its bound. From the polish on,
+the objective is the weighted wire length times one more than the number of contact sites, less the
+contacts used, so that wire comes first and contacts second. Where poly and Metal1 leave no room, a
+net crosses on a vertical Metal2 strap between two Via1 landings. Metal2 counts {strap} times its
+length in the wire length and each Via1 as {via} um of Metal1, so a strap is taken only where it is
+needed.
 
 The reports were made at commit {commit}. Generation time is the CPU time of `python -m elvane solve`
 for the slice, which runs on one core; the gap of a stage that stopped on its limit is the distance
@@ -58,6 +62,8 @@ def stages(entries):
         text = f"{stage['stage']} {stage['status']} in {stage['time']:g} units"
         if "objective" in stage and stage["objective"] != stage.get("bound"):
             text += f" (objective {stage['objective']}, bound {stage['bound']}, gap {gap(stage):.1f} %)"
+        if "neighbourhoods" in stage:
+            text += f" ({stage['neighbourhoods']} neighbourhoods, {stage['improved']} kept, objective {stage['objective']})"
         if stage.get("kept"):
             text += ", kept " + stage["kept"]
         parts.append(text)

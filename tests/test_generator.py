@@ -39,7 +39,7 @@ def test_a_second_run_routes_the_same_layout_at_the_stage_limits(tmp_path):
     """
     name = "elv_einvn_1"
     built = json.loads((ROOT / "build" / "solution" / f"{name}.json").read_text())
-    assert any(stage["status"] == "FEASIBLE" for stage in built["report"]["routing"])
+    assert built["report"]["routing"][-1] == dict(built["report"]["routing"][-1], stage="whole", status="FEASIBLE")
     script = (f"import json; from elvane import build; solution = build.solve({name!r}); "
               f"open({str(tmp_path / 'again.json')!r}, 'w').write(json.dumps(solution))")
     environment = dict(os.environ, PYTHONHASHSEED="3", PYTHONPATH=str(ROOT))

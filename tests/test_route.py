@@ -20,31 +20,30 @@ def inverter_model(rules):
     return route.RoutingModel(schematic, placement, frame, template, rules)
 
 
-def test_wire_stage_polishes_the_first_routing(rules):
+def test_polish_lowers_the_cost_of_the_first_routing(rules):
     model = inverter_model(rules)
     routing, report = model.solve(LIMITS)
-    # the quick stage finds the inverter's routing, so the first stage is not needed
-    assert [stage["stage"] for stage in report] == ["quick", "wire", "contacts"]
-    assert report[1]["objective"] < report[0]["objective"]
+    assert [stage["stage"] for stage in report] == ["first", "polish", "whole"]
+    first = model.cost_scale * report[0]["objective"]
+    assert report[1]["improved"] > 0 and report[1]["objective"] < first - len(model.contact_uses)
+    assert report[2]["objective"] <= report[1]["objective"]
     assert routing.wire_length == inverter_model(rules).solve(LIMITS)[0].wire_length
 
 
-def test_first_stage_runs_when_the_quick_stage_finds_nothing(rules):
-    routing, report = inverter_model(rules).solve(dict(LIMITS, quick=0.0))
-    assert [(stage["stage"], stage["status"]) for stage in report][:2] == [("quick", "UNKNOWN"), ("first", "FEASIBLE")]
-    assert routing is not None
+def test_a_polish_that_finds_nothing_keeps_the_first_routing(rules):
+    model = inverter_model(rules)
+    routing, report = model.solve(dict(LIMITS, polish=0.0, whole=0.0))
+    assert report[1]["improved"] == 0 and report[1]["neighbourhoods"] > 0
+    assert report[2]["kept"] == "the routing of the stage before"
+    # the routing is the first one: its wire length is the first stage's objective, weighted as the model weights it
+    assert sum(model.cost(model.by_key[key]) * (10 if net in model.switching else 1)
+               for key, net in routing.used.items() if model.cost(model.by_key[key])) == report[0]["objective"]
 
 
-def test_a_later_stage_that_finds_nothing_keeps_the_routing_before(rules):
-    routing, report = inverter_model(rules).solve(dict(LIMITS, wire=0.0))
-    assert report[1] == {"stage": "wire", "status": "UNKNOWN", "time": 0.0, "kept": "the routing of the stage before"}
-    assert routing is not None and report[2]["status"] in ("OPTIMAL", "FEASIBLE")
-
-
-def test_no_routing_after_both_searches_ends_the_candidate(rules):
-    routing, report = inverter_model(rules).solve(dict(LIMITS, quick=0.0, first=0.0))
+def test_no_first_routing_ends_the_candidate(rules):
+    routing, report = inverter_model(rules).solve(dict(LIMITS, first=0.0))
     assert routing is None
-    assert [(stage["stage"], stage["status"]) for stage in report] == [("quick", "UNKNOWN"), ("first", "UNKNOWN")]
+    assert [(stage["stage"], stage["status"]) for stage in report] == [("first", "UNKNOWN")]
 
 
 def squares(model, net):

@@ -277,4 +277,9 @@ class RoutingModel(Candidates):
         weight = {net: SWITCHING_WEIGHT if net in self.switching else 1 for net in self.nets}
         self.wire = sum(weight[net] * self.cost(self.by_key[key]) * use
                         for (key, net), use in self.use.items() if self.cost(self.by_key[key]))
-        self.contacts = -sum(use for (key, net), use in self.use.items() if self.by_key[key].kind == "diffusion contact")
+        contacts = [use for (key, net), use in self.use.items() if self.by_key[key].kind == "diffusion contact"]
+        self.contacts = -sum(contacts)
+        # wire first, then contacts: one unit of wire outweighs every contact together
+        self.contact_uses = contacts
+        self.cost_scale = len(contacts) + 1
+        self.routing_cost = self.cost_scale * self.wire + self.contacts

@@ -25,61 +25,125 @@ def solver_for(limit, linearization, first=False, polish=False, presolve=True):
     return solver
 
 
-# Each stage: label, objective, linearization, and how its solver is set (first solution only, polish, presolve).
-STAGES = (("quick", "wire", 0, dict(first=True, presolve=False)),
-          ("first", "wire", 0, dict(first=True, polish=True)),
-          ("wire", "wire", LINEARIZATION, dict(polish=True)),
-          ("contacts", "contacts", LINEARIZATION, dict(polish=True)))
+POLISH_ROUNDS = ("single", "pair", "single")
+POLISH_LINEARIZATION = 0
+
+
+class Values:
+    """A routing as the values of the model's variables, read as a solver reads them."""
+
+    def __init__(self, values):
+        self.values = list(values)
+
+    def Value(self, variable):
+        return self.values[variable.Index()]
 
 
 def solve(model, limits):
-    """Stages one after the other, each bounded by the last and started from its solution.
+    """A first routing, then a polish net by net, then one stage over the whole model for its bound.
 
-    The quick stage looks for a routing without presolve, which settles most candidates within a few
-    units: INFEASIBLE is a proof and ends the candidate. Where it ends UNKNOWN, the first stage looks
-    again with presolve; if that finds nothing either, the candidate ends unrouted, with no proof when
-    the status is UNKNOWN. The later stages polish from a complete hint and keep the routing of the
-    stage before when they find nothing better.
+    The first stage looks for any routing: INFEASIBLE is a proof that the candidate cannot route, and
+    UNKNOWN ends the candidate with no proof. The stages after it keep the routing before when they
+    find nothing better.
     """
     model.build()
     stages = []
-    best = None
-    for label, objective, linearization, settings in STAGES:
-        if label == "first" and best is not None:
-            continue
-        expression = getattr(model, objective)
-        spent = 0.0
-        for attempt in range(AREA_ROUNDS):
-            solver = solver_for(limits[label], linearization, **settings)
-            model.model.Minimize(expression)
-            status = solver.Solve(model.model)
-            # a stage's time counts every round that it solved again after an area cut
+    solver, report = search(model, model.wire, limits["first"], 0, dict(first=True, polish=True), "first")
+    stages.append(report)
+    if report["status"] not in FOUND:
+        return None, stages
+    found = Values(solver.ResponseProto().solution)
+    cost = model.cost_scale * report["objective"] - sum(found.Value(use) for use in model.contact_uses)
+    found, report = polish(model, found, cost, limits["polish"])
+    stages.append(report)
+    model.model.Add(model.routing_cost <= report["objective"])
+    hint(model, found)
+    solver, report = search(model, model.routing_cost, limits["whole"], LINEARIZATION, dict(polish=True), "whole")
+    stages.append(report)
+    if report["status"] in FOUND:
+        found = Values(solver.ResponseProto().solution)
+    else:
+        report["kept"] = "the routing of the stage before"
+    return read(model, found, stages), stages
+
+
+def search(model, expression, limit, linearization, settings, label):
+    """One solve of the whole model, again after each round of area cuts; the solver and its report."""
+    spent = 0.0
+    for attempt in range(AREA_ROUNDS):
+        solver = solver_for(limit, linearization, **settings)
+        model.model.Minimize(expression)
+        status = solver.Solve(model.model)
+        # a stage's time counts every round that it solved again after an area cut
+        spent += solver.deterministic_time
+        report = {"stage": label, "status": solver.StatusName(status), "time": round(spent, 3)}
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            return solver, report
+        if not cut_small_pieces(model, solver):
+            report.update(objective=int(round(solver.ObjectiveValue())), bound=int(round(solver.BestObjectiveBound())))
+            return solver, report
+    report["status"] = "SMALL PIECE"
+    return solver, report
+
+
+def hint(model, values):
+    model.model.ClearHints()
+    solution = model.model.Proto().solution_hint
+    solution.vars.extend(range(len(values.values)))
+    solution.values.extend(values.values)
+
+
+def polish(model, found, cost, limit):
+    """Route each signal net again with every other net held, then each pair of them, then each net again.
+
+    A neighbourhood's routing is kept only when it costs less and leaves no small piece. The last round
+    runs only when the pairs kept something, since the single nets were tried on the same routing.
+    """
+    signals = [net for net in model.routed]
+    signals.sort(key=lambda net: (net not in model.switching, net))
+    neighbourhoods = {"single": [(net,) for net in signals],
+                      "pair": [(a, b) for i, a in enumerate(signals) for b in signals[i + 1:]]}
+    spent, tried, improved, before = 0.0, 0, 0, 0
+    part = model.model.Clone()
+    part.Minimize(model.routing_cost)
+    variables = part.Proto().variables
+    held = [(use.Index(), net) for (key, net), use in model.use.items()]
+    domains = {index: (0, 1) for index, _ in held}
+    for number, kind in enumerate(POLISH_ROUNDS):
+        if number == len(POLISH_ROUNDS) - 1 and improved == before:
+            break
+        before = improved
+        for group in neighbourhoods[kind]:
+            # every other net's elements are held at the routing found, by their domains
+            for index, net in held:
+                domain = (0, 1) if net in group else (found.values[index],) * 2
+                if domains[index] != domain:
+                    variables[index].domain.clear()
+                    variables[index].domain.extend(domain)
+                    domains[index] = domain
+            part.ClearHints()
+            solution = part.Proto().solution_hint
+            solution.vars.extend(range(len(found.values)))
+            solution.values.extend(found.values)
+            # with every other net held, presolve costs more than the search it saves
+            solver = solver_for(limit, POLISH_LINEARIZATION, polish=True, presolve=False)
+            status = solver.Solve(part)
             spent += solver.deterministic_time
-            report = {"stage": label, "status": solver.StatusName(status), "time": round(spent, 3)}
-            if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-                break
-            if not cut_small_pieces(model, solver):
-                break
-            report["status"] = "SMALL PIECE"
-        else:
-            report["status"] = "SMALL PIECE"
-        stages.append(report)
-        if report["status"] not in FOUND:
-            if best is not None:
-                # a later stage that finds nothing keeps the routing of the stage before
-                report["kept"] = "the routing of the stage before"
+            tried += 1
+            if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE) or solver.ObjectiveValue() >= cost:
                 continue
-            if label == "quick" and report["status"] == "UNKNOWN":
+            if cut_small_pieces(model, solver):
+                # the cut went into the whole model; the held copy takes it from the next clone
+                part = model.model.Clone()
+                part.Minimize(model.routing_cost)
+                variables = part.Proto().variables
+                domains = {index: (0, 1) for index, _ in held}
                 continue
-            return None, stages
-        best = solver
-        value = int(round(solver.ObjectiveValue()))
-        report.update(objective=value, bound=int(round(solver.BestObjectiveBound())))
-        model.model.Add(expression <= value)
-        model.model.ClearHints()
-        for variable in model.hinted:
-            model.model.AddHint(variable, solver.Value(variable))
-    return read(model, best, stages), stages
+            found = Values(solver.ResponseProto().solution)
+            cost = int(round(solver.ObjectiveValue()))
+            improved += 1
+    return found, {"stage": "polish", "status": "FEASIBLE", "time": round(spent, 3), "objective": cost,
+                   "neighbourhoods": tried, "improved": improved}
 
 
 def cut_small_pieces(model, solver):
