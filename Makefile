@@ -35,7 +35,8 @@ views: | .venv/installed
 	$(PYTHON) -m elvane views
 
 docs: cells | .venv/installed
-	$(PYTHON) -m elvane report > doc/cells.md
+	$(PYTHON) -m elvane report > doc/cells.md.new
+	mv doc/cells.md.new doc/cells.md
 
 # each slice's CPU time on one core, from the reports of the run that built it
 budget: cells | .venv/installed

@@ -66,7 +66,7 @@ def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trac
                       f"routing {[(s['stage'], s['status'], s.get('objective')) for s in routing_stages]}")
             if routing is not None:
                 report = make_report(schematic, placement, frame, routing, tried, routing_model)
-                report["cpu_seconds"] = round(time.process_time() - started)
+                report["cpu_seconds"] = round(time.process_time() - started, 1)
                 return {"placement": place.to_record(placement),
                         "used": [[list(key), net] for key, net in sorted(routing.used.items(), key=repr)],
                         "wire_length": routing.wire_length,

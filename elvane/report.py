@@ -60,7 +60,7 @@ def stages(entries):
     parts = []
     for stage in entries:
         text = f"{stage['stage']} {stage['status']} in {stage['time']:g} units"
-        if "objective" in stage and stage["objective"] != stage.get("bound"):
+        if "bound" in stage and stage["objective"] != stage["bound"]:
             text += f" (objective {stage['objective']}, bound {stage['bound']}, gap {gap(stage):.1f} %)"
         if "neighbourhoods" in stage:
             text += f" ({stage['neighbourhoods']} neighbourhoods, {stage['improved']} kept, objective {stage['objective']})"
@@ -143,7 +143,7 @@ def budget_table(table, root=".", made_at=None):
     made_at = made_at or commit(root)
     lines = [f"Generation on one core, from build/report at commit {made_at}:", "",
              "| slice | candidates tried | CPU (s) | budget (s) | |", "|---|---|---|---|---|"]
-    total = 0
+    total = 0.0
     for name in table:
         path = root / "build" / "report" / f"{name}.json"
         if not path.is_file():
@@ -152,7 +152,7 @@ def budget_table(table, root=".", made_at=None):
         seconds = report["cpu_seconds"]
         total += seconds
         verdict = "within" if seconds <= CELL_BUDGET else "over"
-        lines.append(f"| {name} | {report['candidates_tried']} | {seconds} | {CELL_BUDGET} | {verdict} |")
+        lines.append(f"| {name} | {report['candidates_tried']} | {seconds:g} | {CELL_BUDGET} | {verdict} |")
     verdict = "within" if total <= LIBRARY_BUDGET else "over"
-    lines.append(f"| library | | {total} | {LIBRARY_BUDGET} | {verdict} |")
+    lines.append(f"| library | | {total:g} | {LIBRARY_BUDGET} | {verdict} |")
     return "\n".join(lines) + "\n"

@@ -23,6 +23,12 @@ def test_a_slice_just_past_its_budget_is_over(tmp_path):
     assert verdicts == {"elv_a": "within", "elv_b": "over", "library": "within"}
 
 
+def test_a_tenth_of_a_second_past_the_budget_is_over(tmp_path):
+    write_reports(tmp_path, {"elv_a": 120.1, "elv_b": 119.9})
+    verdicts = rows(report.budget_table({"elv_a": {}, "elv_b": {}}, tmp_path, "abc1234"))
+    assert verdicts["elv_a"] == "over" and verdicts["elv_b"] == "within"
+
+
 def test_the_library_just_past_its_budget_is_over(tmp_path):
     write_reports(tmp_path, {"elv_a": 100, "elv_b": 620, "elv_c": 1})
     verdicts = rows(report.budget_table({"elv_a": {}, "elv_b": {}, "elv_c": {}}, tmp_path, "abc1234"))
@@ -52,3 +58,13 @@ def test_a_report_without_its_time_fails(tmp_path):
 def test_stage_gap_in_both_orders():
     assert report.gap({"objective": 200, "bound": 150}) == pytest.approx(25.0)
     assert report.gap({"objective": -20, "bound": -30}) == pytest.approx(50.0)
+
+
+def test_stage_text_names_polish_and_gap():
+    text = report.stages([{"stage": "first", "status": "FEASIBLE", "time": 3.3, "objective": 200, "bound": 150},
+                          {"stage": "polish", "status": "FEASIBLE", "time": 6.9, "objective": 120, "neighbourhoods": 27,
+                           "improved": 11},
+                          {"stage": "whole", "status": "UNKNOWN", "time": 2.0, "kept": "the routing of the stage before"}])
+    assert text == ("first FEASIBLE in 3.3 units (objective 200, bound 150, gap 25.0 %), "
+                    "polish FEASIBLE in 6.9 units (27 neighbourhoods, 11 kept, objective 120), "
+                    "whole UNKNOWN in 2 units, kept the routing of the stage before")
