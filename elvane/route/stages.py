@@ -133,7 +133,7 @@ def polish(model, found, cost, limit):
             if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE) or solver.ObjectiveValue() >= cost:
                 continue
             if cut_small_pieces(model, solver):
-                # the cut went into the whole model; the held copy takes it from the next clone
+                # the cut went into the whole model, so the copy is taken again with it
                 part = model.model.Clone()
                 part.Minimize(model.routing_cost)
                 variables = part.Proto().variables

@@ -12,24 +12,28 @@ Both models run on OR-Tools 9.15.6755 with one worker and fixed seeds, and every
 deterministic-time limit, so a slower machine takes longer but draws the same slice. Placement stages
 stop at 20 (width), 5 (wiring), 5 (order), 5 (flips), 5 (spread) units. Placement keeps complementary gates in one column wherever the netlist
 allows it, and no placement offered has more nets passing a cut between two columns than its
-routing rows can carry. Routing stages stop at 5 (quick), 30 (first), 10 (wire), 3 (contacts) units. The quick stage looks for any routing
-without presolve and the first stage, run only where the quick one found nothing, looks again with
-presolve; INFEASIBLE from either is a proof that the candidate cannot route, and UNKNOWN from the
-first stage ends the candidate with no proof. The wire and contacts stages start from the routing
-found and keep it when they find nothing better. Where poly and Metal1 leave no room, a net crosses
-on a vertical Metal2 strap between two Via1 landings. Metal2 counts 4 times its length in the
-routing objective and each Via1 as 0.5 um of Metal1, so a strap is taken only where it is needed.
+routing rows can carry. Routing stages stop at 30 (first), 0.5 (polish), 2 (whole) units. The first stage looks for any
+routing with the wire length as its objective; INFEASIBLE is a proof that the candidate cannot route,
+and UNKNOWN ends the candidate with no proof. The polish then routes each signal net again with every
+other net held where it is, then each pair of nets, then each net once more, each neighbourhood
+stopping at its own limit, and keeps a neighbourhood's routing only when it costs less. The whole
+stage then searches the whole model from the polished routing, for its bound. From the polish on,
+the objective is the weighted wire length times one more than the number of contact sites, less the
+contacts used, so that wire comes first and contacts second. Where poly and Metal1 leave no room, a
+net crosses on a vertical Metal2 strap between two Via1 landings. Metal2 counts 4 times its
+length in the wire length and each Via1 as 0.5 um of Metal1, so a strap is taken only where it is
+needed.
 
-The reports were made at commit 76eb353. Generation time is the CPU time of `python -m elvane solve`
+The reports were made at commit 0f2a12e. Generation time is the CPU time of `python -m elvane solve`
 for the slice, which runs on one core; the gap of a stage that stopped on its limit is the distance
 from its objective to its bound, as a share of the objective.
 
 | slice | width (um) | transistors | kit neighbour | candidate kept | layers | Metal2 (um) | Via1 | generation (s) |
 |---|---|---|---|---|---|---|---|---|
-| elv_inv_1 | 1.44 | 2 | sg13g2_inv_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 3 |
-| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 2.060 | 4 | 105 |
-| elv_ebufn_1 | 4.32 | 8 | sg13g2_ebufn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 3.680 | 4 | 127 |
-| elv_muxi2_1 | 5.76 | 10 | sg13g2_mux2_1 | 1 of 1 | Cont, GatPoly, Metal1, Metal2, Via1 | 2.520 | 2 | 140 |
+| elv_inv_1 | 1.44 | 2 | sg13g2_inv_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 3.6 |
+| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 2 of 2 | Cont, GatPoly, Metal1 | 0.000 | 0 | 84.0 |
+| elv_ebufn_1 | 4.32 | 8 | sg13g2_ebufn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 1.840 | 2 | 98.0 |
+| elv_muxi2_1 | 5.76 | 10 | sg13g2_mux2_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 147.8 |
 
 ## elv_inv_1
 
@@ -53,7 +57,7 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | quick FEASIBLE in 0.542 units (objective 22048, bound 323, gap 98.5 %), wire OPTIMAL in 0.199 units, contacts OPTIMAL in 0.043 units | 2.9 |
+| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | first FEASIBLE in 0.309 units (objective 5006, bound 1071, gap 78.6 %), polish FEASIBLE in 0.323 units (3 neighbourhoods, 2 kept, objective 89411), whole OPTIMAL in 0.129 units | 3.6 |
 
 
 ## elv_einvn_1
@@ -80,19 +84,19 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 | A | no | 3.005 | 0.000 |
 | N1 | yes | 2.040 | 0.000 |
 | P1 | yes | 2.040 | 0.000 |
-| TE | yes | 4.355 | 1.370 |
-| TE_B | no | 4.180 | 0.000 |
+| TE | yes | 5.290 | 0.000 |
+| TE_B | no | 3.925 | 0.000 |
 | VDD | no | 1.260 | 0.000 |
 | VSS | no | 1.260 | 0.000 |
-| Z | yes | 2.360 | 0.690 |
+| Z | yes | 1.840 | 0.000 |
 
 Candidates tried, in order, each with the CPU time of its placement and routing on one core:
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.36 | width OPTIMAL in 0.0257 units, wiring OPTIMAL in 0.0538 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0025 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | quick INFEASIBLE in 3.403 units | 8.7 |
+| 1 | 3.36 | width OPTIMAL in 0.0257 units, wiring OPTIMAL in 0.0538 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0025 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | first INFEASIBLE in 3.255 units | 22.6 |
 | | 3.36 | no more placements: width INFEASIBLE in 0.0199 units | | 0.1 |
-| 2 | 3.84 | width OPTIMAL in 0.0202 units, wiring OPTIMAL in 0.1306 units, order n OPTIMAL in 0.1034 units, order p OPTIMAL in 0.0161 units, flips OPTIMAL in 0.0031 units, spread OPTIMAL in 0.0015 units, spread order OPTIMAL in 0.0015 units | quick FEASIBLE in 3.955 units (objective 61920, bound 1283, gap 97.9 %), wire FEASIBLE in 10 units (objective 40571, bound 19966, gap 50.8 %), contacts FEASIBLE in 3.014 units (objective -20, bound -31, gap 55.0 %) | 96.3 |
+| 2 | 3.84 | width OPTIMAL in 0.0202 units, wiring OPTIMAL in 0.1306 units, order n OPTIMAL in 0.1034 units, order p OPTIMAL in 0.0161 units, flips OPTIMAL in 0.0031 units, spread OPTIMAL in 0.0015 units, spread order OPTIMAL in 0.0015 units | first FEASIBLE in 3.309 units (objective 65527, bound 2583, gap 96.1 %), polish FEASIBLE in 6.94 units (27 neighbourhoods, 11 kept, objective 1531506), whole FEASIBLE in 2.086 units (objective 1531506, bound 315851, gap 79.4 %) | 61.3 |
 
 
 ## elv_ebufn_1
@@ -120,11 +124,11 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 | net | switching | wire length (um) | of it on Metal2 (um) |
 |---|---|---|---|
 | A | no | 2.340 | 0.000 |
-| AN | yes | 6.335 | 1.840 |
+| AN | yes | 5.825 | 1.840 |
 | N1 | yes | 3.660 | 0.000 |
 | P1 | yes | 2.740 | 0.000 |
-| TE | yes | 5.045 | 1.840 |
-| TE_B | no | 3.680 | 0.000 |
+| TE | yes | 4.575 | 0.000 |
+| TE_B | no | 3.500 | 0.000 |
 | VDD | no | 1.260 | 0.000 |
 | VSS | no | 1.260 | 0.000 |
 | Z | yes | 3.880 | 0.000 |
@@ -133,9 +137,9 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.84 | width OPTIMAL in 0.0513 units, wiring OPTIMAL in 0.1749 units, order n OPTIMAL in 0.1005 units, order p OPTIMAL in 0.0376 units, flips OPTIMAL in 0.0199 units, spread OPTIMAL in 0.0226 units, spread order OPTIMAL in 0.0222 units | quick INFEASIBLE in 4.144 units | 13 |
+| 1 | 3.84 | width OPTIMAL in 0.0513 units, wiring OPTIMAL in 0.1749 units, order n OPTIMAL in 0.1005 units, order p OPTIMAL in 0.0376 units, flips OPTIMAL in 0.0199 units, spread OPTIMAL in 0.0226 units, spread order OPTIMAL in 0.0222 units | first INFEASIBLE in 3.418 units | 24 |
 | | 3.84 | no more placements: width INFEASIBLE in 0.0506 units | | 0.2 |
-| 2 | 4.32 | width OPTIMAL in 0.0482 units, wiring OPTIMAL in 0.6442 units, order n OPTIMAL in 0.3335 units, order p OPTIMAL in 0.2107 units, flips OPTIMAL in 0.1748 units, spread OPTIMAL in 0.0892 units, spread order OPTIMAL in 0.0268 units | quick UNKNOWN in 5 units, first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), wire FEASIBLE in 10 units (objective 71108, bound 26360, gap 62.9 %), contacts FEASIBLE in 3.083 units (objective -22, bound -32, gap 45.5 %) | 113.9 |
+| 2 | 4.32 | width OPTIMAL in 0.0482 units, wiring OPTIMAL in 0.6442 units, order n OPTIMAL in 0.3335 units, order p OPTIMAL in 0.2107 units, flips OPTIMAL in 0.1748 units, spread OPTIMAL in 0.0892 units, spread order OPTIMAL in 0.0268 units | first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), polish FEASIBLE in 4.93 units (35 neighbourhoods, 10 kept, objective 3644653), whole FEASIBLE in 2.09 units (objective 3644653, bound 575251, gap 84.2 %) | 73.8 |
 
 
 ## elv_muxi2_1
@@ -167,20 +171,20 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | net | switching | wire length (um) | of it on Metal2 (um) |
 |---|---|---|---|
-| A0 | no | 4.145 | 0.000 |
+| A0 | no | 2.870 | 0.000 |
 | A1 | no | 2.870 | 0.000 |
 | N0 | yes | 1.530 | 0.000 |
-| N1 | yes | 7.930 | 0.000 |
-| P0 | yes | 2.890 | 0.000 |
-| P1 | yes | 2.890 | 0.000 |
-| S | no | 5.830 | 0.000 |
-| SN | yes | 9.045 | 0.000 |
+| N1 | yes | 4.510 | 0.000 |
+| P0 | yes | 2.550 | 0.000 |
+| P1 | yes | 2.550 | 0.000 |
+| S | no | 4.520 | 0.000 |
+| SN | yes | 7.005 | 0.000 |
 | VDD | no | 1.890 | 0.000 |
 | VSS | no | 1.890 | 0.000 |
-| Y | yes | 8.770 | 2.520 |
+| Y | yes | 5.920 | 0.000 |
 
 Candidates tried, in order, each with the CPU time of its placement and routing on one core:
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 5.76 | width OPTIMAL in 1.9984 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1614, gap 614.0 %), order n OPTIMAL in 4.1591 units, order p OPTIMAL in 1.781 units, flips OPTIMAL in 2.4035 units, spread OPTIMAL in 3.1896 units, spread order OPTIMAL in 0.138 units | quick UNKNOWN in 5.014 units, first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), wire FEASIBLE in 10 units (objective 86555, bound 28166, gap 67.5 %), contacts FEASIBLE in 3.095 units (objective -23, bound -51, gap 121.7 %) | 139.7 |
+| 1 | 5.76 | width OPTIMAL in 1.9984 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1614, gap 614.0 %), order n OPTIMAL in 4.1591 units, order p OPTIMAL in 1.781 units, flips OPTIMAL in 2.4035 units, spread OPTIMAL in 3.1896 units, spread order OPTIMAL in 0.138 units | first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), polish FEASIBLE in 15.257 units (54 neighbourhoods, 15 kept, objective 5246581), whole FEASIBLE in 2 units (objective 5246581, bound 788002, gap 85.0 %) | 147.8 |
