@@ -354,10 +354,10 @@ class PlacementModel:
     def least_splits(self):
         """The fewest columns whose NMOS and PMOS gates differ, when every column holds a finger.
 
-        Columns with both rows filled number the shorter row's fingers, and at most one for each pair of
-        fingers with one gate net can be shared.
+        Every column holds a finger, so the columns with both rows filled number the fingers less the
+        columns; of those, each pair of an NMOS and a PMOS finger on one gate net can share a column.
         """
-        both = min(len(self.rows["n"]), len(self.rows["p"])) - max(0, self.count - max(len(self.rows["n"]), len(self.rows["p"])))
+        both = len(self.rows["n"]) + len(self.rows["p"]) - self.count
         shared = sum(min(sum(f.gate == net for f in self.rows["n"]), sum(f.gate == net for f in self.rows["p"]))
                      for net in {finger.gate for finger in self.fingers})
         return max(0, both - shared)

@@ -29,14 +29,14 @@ and UNKNOWN ends the candidate with no proof. The polish then routes each signal
 other net held where it is, then each pair of nets, then each net once more, each neighbourhood
 stopping at its own limit, and keeps a neighbourhood's routing only when it costs less. The whole
 stage then searches the whole model from the polished routing, for its bound. From the polish on,
-the objective is the weighted wire length times one more than the number of contact sites, less the
-contacts used, so that wire comes first and contacts second. Where poly and Metal1 leave no room, a
+the objective is the weighted wire length times one more than the number of contact candidates, less
+the contacts used, so that wire comes first and contacts second. Where poly and Metal1 leave no room, a
 net crosses on a vertical Metal2 strap between two Via1 landings. Metal2 counts {strap} times its
 length in the wire length and each Via1 as {via} um of Metal1, so a strap is taken only where it is
 needed.
 
-The reports were made at commit {commit}. Generation time is the CPU time of `python -m elvane solve`
-for the slice, which runs on one core; the gap of a stage that stopped on its limit is the distance
+The reports were made at commit {commit}. Generation time is the CPU time that `build.solve` spends
+on the slice in `python -m elvane solve`, which runs on one core; the gap of a stage that stopped on its limit is the distance
 from its objective to its bound, as a share of the objective.
 """
 

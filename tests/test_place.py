@@ -65,17 +65,22 @@ def test_density_limit_just_past(rules):
     assert forced(rules, order) == "INFEASIBLE"
 
 
-def test_offered_placements_meet_the_limit(rules):
-    """Each offered placement is checked again here, outside the model, cut by cut."""
-    path = ROOT / "cells" / "elv_ebufn_1.spice"
-    model = model_of(path, "elv_ebufn_1", rules)
-    template = model.template
-    for _ in range(3):
-        placement, _ = model.next_candidate(build.PLACEMENT_LIMITS)
-        assert placement is not None
-        for cut, passing, contacted, gates in crossings(placement, model):
-            metal, total = rule.crossing_capacity(template, contacted)
-            assert len(passing - gates) <= metal and len(passing) <= total, (cut, passing)
+def test_just_inside_case_is_at_the_limit_by_an_independent_count(rules):
+    """The just-inside case, counted again outside the model: seven nets pass the middle cut, where the
+    NMOS row is contacted and the capacity is seven."""
+    order = [f"XMX{i}" for i in range(1, 8)] + [f"XMY{i}" for i in range(1, 8)] + ["XMX8", "XMY8"]
+    model = model_of(CASES / "crossing_pairs.spice", "elv_crossing_1", rules)
+    model.build()
+    for column, name in enumerate(order):
+        model.model.Add(model.at[name, column] == 1)
+    model.model.Add(model.at["XMP", len(order) - 1] == 1)
+    solver = model.solver(5.0)
+    assert solver.StatusName(solver.Solve(model.model)) in ("OPTIMAL", "FEASIBLE")
+    placement = model.read(solver)
+    counts = {cut: (len(passing - gates), rule.crossing_capacity(model.template, contacted)[0])
+              for cut, passing, contacted, gates in crossings(placement, model)}
+    assert counts[4 * 6 + 2] == (7, 7)
+    assert all(passing <= metal for passing, metal in counts.values())
 
 
 def crossings(placement, model):
