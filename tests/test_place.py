@@ -43,15 +43,20 @@ def test_crossing_capacity_counts_rows(rules):
     assert rule.crossing_capacity(template, ("p", "n"))[0] == rows - 2
 
 
-def forced(rules, order):
-    """Whether the crossing case can be placed in the given column order (fingers of the NMOS row)."""
+def placed(rules, order):
+    """The crossing case with its NMOS row in the given column order: the model, its solver and the status."""
     model = model_of(CASES / "crossing_pairs.spice", "elv_crossing_1", rules)
     model.build()
     for column, name in enumerate(order):
         model.model.Add(model.at[name, column] == 1)
     model.model.Add(model.at["XMP", len(order) - 1] == 1)
     solver = model.solver(5.0)
-    return solver.StatusName(solver.Solve(model.model))
+    return model, solver, solver.StatusName(solver.Solve(model.model))
+
+
+def forced(rules, order):
+    """Whether the crossing case can be placed in the given column order (fingers of the NMOS row)."""
+    return placed(rules, order)[2]
 
 
 def test_density_limit_just_inside(rules):
@@ -69,13 +74,8 @@ def test_just_inside_case_is_at_the_limit_by_an_independent_count(rules):
     """The just-inside case, counted again outside the model: seven nets pass the middle cut, where the
     NMOS row is contacted and the capacity is seven."""
     order = [f"XMX{i}" for i in range(1, 8)] + [f"XMY{i}" for i in range(1, 8)] + ["XMX8", "XMY8"]
-    model = model_of(CASES / "crossing_pairs.spice", "elv_crossing_1", rules)
-    model.build()
-    for column, name in enumerate(order):
-        model.model.Add(model.at[name, column] == 1)
-    model.model.Add(model.at["XMP", len(order) - 1] == 1)
-    solver = model.solver(5.0)
-    assert solver.StatusName(solver.Solve(model.model)) in ("OPTIMAL", "FEASIBLE")
+    model, solver, status = placed(rules, order)
+    assert status in ("OPTIMAL", "FEASIBLE")
     placement = model.read(solver)
     counts = {cut: (len(passing - gates), rule.crossing_capacity(model.template, contacted)[0])
               for cut, passing, contacted, gates in crossings(placement, model)}
