@@ -18,22 +18,22 @@ and UNKNOWN ends the candidate with no proof. The polish then routes each signal
 other net held where it is, then each pair of nets, then each net once more, each neighbourhood
 stopping at its own limit, and keeps a neighbourhood's routing only when it costs less. The whole
 stage then searches the whole model from the polished routing, for its bound. From the polish on,
-the objective is the weighted wire length times one more than the number of contact sites, less the
-contacts used, so that wire comes first and contacts second. Where poly and Metal1 leave no room, a
+the objective is the weighted wire length times one more than the number of contact candidates, less
+the contacts used, so that wire comes first and contacts second. Where poly and Metal1 leave no room, a
 net crosses on a vertical Metal2 strap between two Via1 landings. Metal2 counts 4 times its
 length in the wire length and each Via1 as 0.5 um of Metal1, so a strap is taken only where it is
 needed.
 
-The reports were made at commit 0f2a12e. Generation time is the CPU time of `python -m elvane solve`
-for the slice, which runs on one core; the gap of a stage that stopped on its limit is the distance
+The reports were made at commit b4dd22d. Generation time is the CPU time that `build.solve` spends
+on the slice in `python -m elvane solve`, which runs on one core; the gap of a stage that stopped on its limit is the distance
 from its objective to its bound, as a share of the objective.
 
 | slice | width (um) | transistors | kit neighbour | candidate kept | layers | Metal2 (um) | Via1 | generation (s) |
 |---|---|---|---|---|---|---|---|---|
-| elv_inv_1 | 1.44 | 2 | sg13g2_inv_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 3.6 |
-| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 2 of 2 | Cont, GatPoly, Metal1 | 0.000 | 0 | 84.0 |
-| elv_ebufn_1 | 4.32 | 8 | sg13g2_ebufn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 1.840 | 2 | 98.0 |
-| elv_muxi2_1 | 5.76 | 10 | sg13g2_mux2_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 147.8 |
+| elv_inv_1 | 1.44 | 2 | sg13g2_inv_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 3.0 |
+| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 2 of 2 | Cont, GatPoly, Metal1 | 0.000 | 0 | 66.6 |
+| elv_ebufn_1 | 4.32 | 8 | sg13g2_ebufn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 1.840 | 2 | 76.7 |
+| elv_muxi2_1 | 5.76 | 10 | sg13g2_mux2_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 175.3 |
 
 ## elv_inv_1
 
@@ -57,7 +57,7 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | first FEASIBLE in 0.309 units (objective 5006, bound 1071, gap 78.6 %), polish FEASIBLE in 0.323 units (3 neighbourhoods, 2 kept, objective 89411), whole OPTIMAL in 0.129 units | 3.6 |
+| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | first FEASIBLE in 0.309 units (objective 5006, bound 1071, gap 78.6 %), polish FEASIBLE in 0.323 units (3 neighbourhoods, 2 kept, objective 89411), whole OPTIMAL in 0.129 units | 3 |
 
 
 ## elv_einvn_1
@@ -94,9 +94,9 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.36 | width OPTIMAL in 0.0257 units, wiring OPTIMAL in 0.0538 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0025 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | first INFEASIBLE in 3.255 units | 22.6 |
+| 1 | 3.36 | width OPTIMAL in 0.0257 units, wiring OPTIMAL in 0.0538 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0025 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | first INFEASIBLE in 3.255 units | 19.2 |
 | | 3.36 | no more placements: width INFEASIBLE in 0.0199 units | | 0.1 |
-| 2 | 3.84 | width OPTIMAL in 0.0202 units, wiring OPTIMAL in 0.1306 units, order n OPTIMAL in 0.1034 units, order p OPTIMAL in 0.0161 units, flips OPTIMAL in 0.0031 units, spread OPTIMAL in 0.0015 units, spread order OPTIMAL in 0.0015 units | first FEASIBLE in 3.309 units (objective 65527, bound 2583, gap 96.1 %), polish FEASIBLE in 6.94 units (27 neighbourhoods, 11 kept, objective 1531506), whole FEASIBLE in 2.086 units (objective 1531506, bound 315851, gap 79.4 %) | 61.3 |
+| 2 | 3.84 | width OPTIMAL in 0.0202 units, wiring OPTIMAL in 0.1306 units, order n OPTIMAL in 0.1034 units, order p OPTIMAL in 0.0161 units, flips OPTIMAL in 0.0031 units, spread OPTIMAL in 0.0015 units, spread order OPTIMAL in 0.0015 units | first FEASIBLE in 3.309 units (objective 65527, bound 2583, gap 96.1 %), polish FEASIBLE in 6.94 units (27 neighbourhoods, 11 kept, objective 1531506), whole FEASIBLE in 2.086 units (objective 1531506, bound 315851, gap 79.4 %) | 47.3 |
 
 
 ## elv_ebufn_1
@@ -137,9 +137,9 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.84 | width OPTIMAL in 0.0513 units, wiring OPTIMAL in 0.1749 units, order n OPTIMAL in 0.1005 units, order p OPTIMAL in 0.0376 units, flips OPTIMAL in 0.0199 units, spread OPTIMAL in 0.0226 units, spread order OPTIMAL in 0.0222 units | first INFEASIBLE in 3.418 units | 24 |
+| 1 | 3.84 | width OPTIMAL in 0.0513 units, wiring OPTIMAL in 0.1749 units, order n OPTIMAL in 0.1005 units, order p OPTIMAL in 0.0376 units, flips OPTIMAL in 0.0199 units, spread OPTIMAL in 0.0226 units, spread order OPTIMAL in 0.0222 units | first INFEASIBLE in 3.418 units | 19.9 |
 | | 3.84 | no more placements: width INFEASIBLE in 0.0506 units | | 0.2 |
-| 2 | 4.32 | width OPTIMAL in 0.0482 units, wiring OPTIMAL in 0.6442 units, order n OPTIMAL in 0.3335 units, order p OPTIMAL in 0.2107 units, flips OPTIMAL in 0.1748 units, spread OPTIMAL in 0.0892 units, spread order OPTIMAL in 0.0268 units | first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), polish FEASIBLE in 4.93 units (35 neighbourhoods, 10 kept, objective 3644653), whole FEASIBLE in 2.09 units (objective 3644653, bound 575251, gap 84.2 %) | 73.8 |
+| 2 | 4.32 | width OPTIMAL in 0.0482 units, wiring OPTIMAL in 0.6442 units, order n OPTIMAL in 0.3335 units, order p OPTIMAL in 0.2107 units, flips OPTIMAL in 0.1748 units, spread OPTIMAL in 0.0892 units, spread order OPTIMAL in 0.0268 units | first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), polish FEASIBLE in 4.93 units (35 neighbourhoods, 10 kept, objective 3644653), whole FEASIBLE in 2.09 units (objective 3644653, bound 575251, gap 84.2 %) | 56.6 |
 
 
 ## elv_muxi2_1
@@ -187,4 +187,4 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 5.76 | width OPTIMAL in 1.9984 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1614, gap 614.0 %), order n OPTIMAL in 4.1591 units, order p OPTIMAL in 1.781 units, flips OPTIMAL in 2.4035 units, spread OPTIMAL in 3.1896 units, spread order OPTIMAL in 0.138 units | first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), polish FEASIBLE in 15.257 units (54 neighbourhoods, 15 kept, objective 5246581), whole FEASIBLE in 2 units (objective 5246581, bound 788002, gap 85.0 %) | 147.8 |
+| 1 | 5.76 | width OPTIMAL in 1.9984 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1614, gap 614.0 %), order n OPTIMAL in 4.1591 units, order p OPTIMAL in 1.781 units, flips OPTIMAL in 2.4035 units, spread OPTIMAL in 3.1896 units, spread order OPTIMAL in 0.138 units | first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), polish FEASIBLE in 15.257 units (54 neighbourhoods, 15 kept, objective 5246581), whole FEASIBLE in 2 units (objective 5246581, bound 788002, gap 85.0 %) | 175.3 |

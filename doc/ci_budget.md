@@ -34,7 +34,8 @@ variables again. The row `elvane:ci_budget:cells` in signoff/pending holds it op
 The CPU time of one slice moves with the load on the machine, at the same deterministic work and the
 same layout. In two runs of `make -j4 cells` outside CI, with the four slices solved at once on this
 8-core machine and the limits of commit 6569cd3, elv_muxi2_1 took 166 and 132.7 s, elv_ebufn_1 85 and
-71.4 s and elv_einvn_1 73 and 59.6 s. The CI run of commit 6569cd3 measured elv_muxi2_1 at 120.2 s.
+71.4 s and elv_einvn_1 73 and 59.6 s. The CI runs of commits 6569cd3, 7d5e009 and b4dd22d, at the same limits, measured elv_muxi2_1 at
+120.2, 162.5 and 175.3 s.
 
 The two faults rebuild only the slice that each targets: the spacing fault solves and draws elv_inv_1
 again, and the enable fault only redraws elv_einvn_1 from its solution.
