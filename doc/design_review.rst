@@ -135,11 +135,14 @@ flip-flop's construction.
      - Stage limits are counts. Routing looks for a first routing for at most 30 units, then polishes
        it one net and one pair of nets at a time with the others held (0.5 units each), then runs
        2 units over the whole model for the bound; placement stages after the width stop at 5.
-       FEASIBLE results are kept with their gap. Placement offers no column with two gates where the
-       netlist allows one and no cut that more nets pass than its rows carry. A first stage that ends
-       UNKNOWN ends its candidate and is reported as no proof.
+       FEASIBLE results are kept with their gap. Placement puts as many dual pairs in columns of their
+       own as the netlist has disjoint duals (an NMOS and a PMOS on one gate net whose sides face the
+       same nets, VSS against VDD, or nodes of their own rows), and offers no cut that more nets pass
+       than its rows carry. A first stage that ends UNKNOWN ends its candidate and is reported as no
+       proof.
      - tests/test_route.py (the order of the stages and what each keeps), tests/test_place.py (the
-       density limit and the column gates, each just inside and just past), tests/test_generator.py
+       density limit, the column gates and the dual columns, each just inside and just past),
+       tests/test_generator.py
        (a second run of elv_einvn_1 routes the same layout); ``make budget`` and doc/ci_budget.md for
        the measured time of each slice, with any slice over 2 core-minutes in ``elvane:ci_budget:cells``.
    * - R13

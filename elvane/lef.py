@@ -17,8 +17,46 @@ def rectangles(region):
     return sorted(boxes)
 
 
-def gate_area(schematic, net):
-    return sum(device.width * device.length for device in schematic.devices if device.gate == net) / 1e6
+class AntennaError(Exception):
+    pass
+
+
+def gate_area(cell, net):
+    """Drawn gate area on a net, in um2: its GatPoly over Activ."""
+    return (cell.region("GatPoly.drawing", net) & cell.region("Activ.drawing")).area() / 1e6
+
+
+def diffusion_area(cell, net):
+    """Drawn diffusion area joined to a net through its contacts, in um2.
+
+    Each piece of Activ outside the gates belongs to the nets of the contacts on it. A piece with no
+    contact (the node inside a series stack) belongs to none, and a piece with contacts of two nets
+    is a short."""
+    pieces = cell.region("Activ.drawing") - cell.region("GatPoly.drawing")
+    contacts = [shape for shape in cell.shapes if shape.layer == "Cont.drawing"]
+    total = 0
+    for polygon in pieces.each():
+        piece = db.Region(polygon)
+        nets = {shape.net for shape in contacts if not (piece & shape.region()).is_empty()}
+        if len(nets) > 1:
+            box = polygon.bbox()
+            raise AntennaError(f"{cell.name}: the diffusion at ({box.left}, {box.bottom}) nm has contacts of "
+                               f"{' and '.join(sorted(map(str, nets)))}")
+        if nets == {net}:
+            total += polygon.area()
+    return total / 1e6
+
+
+def antenna_lines(cell, port, inputs):
+    if port in inputs:
+        area = gate_area(cell, port)
+        if area <= 0:
+            raise AntennaError(f"{cell.name}: input {port} reaches no drawn gate")
+        return ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area:.4f} LAYER Metal1 ;"]
+    area = diffusion_area(cell, port)
+    if area <= 0:
+        raise AntennaError(f"{cell.name}: output {port} reaches no drawn diffusion")
+    return [f"    ANTENNADIFFAREA {area:.4f} LAYER Metal1 ;"]
 
 
 def write_lef(cell, schematic, path, command):
@@ -43,11 +81,9 @@ def write_lef(cell, schematic, path, command):
             lines += ["    DIRECTION INOUT ;", "    USE POWER ;", "    SHAPE ABUTMENT ;"]
         elif port == "VSS":
             lines += ["    DIRECTION INOUT ;", "    USE GROUND ;", "    SHAPE ABUTMENT ;"]
-        elif port in inputs:
-            lines += ["    DIRECTION INPUT ;", "    USE SIGNAL ;", "    ANTENNAMODEL OXIDE1 ;",
-                      f"      ANTENNAGATEAREA {gate_area(schematic, port):.4f} LAYER Metal1 ;"]
         else:
-            lines += ["    DIRECTION OUTPUT ;", "    USE SIGNAL ;"]
+            direction = "INPUT" if port in inputs else "OUTPUT"
+            lines += [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"] + antenna_lines(cell, port, inputs)
         lines += ["    PORT", "      LAYER Metal1 ;"]
         for x1, y1, x2, y2 in rectangles(cell.region("Metal1.drawing", port)):
             lines.append(f"        RECT {um(x1)} {um(y1)} {um(x2)} {um(y2)} ;")

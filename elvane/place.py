@@ -9,7 +9,6 @@ SWITCHING_WEIGHT = 10
 BREAK_WEIGHT = 20
 DENSITY_WEIGHT = 50
 JOIN_WEIGHT = 30
-CROSS_WEIGHT = 200
 
 
 class PlacementError(Exception):
@@ -251,8 +250,7 @@ class PlacementModel:
         self.wiring = self.wiring + BREAK_WEIGHT * sum(breaks)
 
         # GATES OF A COLUMN
-        # A column whose two gates differ needs two ways out of it for gate nets, and two such columns
-        # side by side whose nets swap rows make both nets cross between them.
+        # A column whose two gates differ needs two ways out of it for gate nets.
         gate_at = {}
         for kind, fingers in self.rows.items():
             for column in range(count):
@@ -268,19 +266,20 @@ class PlacementModel:
                     split = model.NewBoolVar("")
                     model.Add(split >= gate_at["n", column, low] + gate_at["p", column, high] - 1)
                     splits.append(split)
-        crosses = []
-        for column in range(count - 1):
-            for low in gates:
-                for high in gates:
-                    keys = [("n", column, low), ("p", column, high), ("n", column + 1, high), ("p", column + 1, low)]
-                    if low == high or any(key not in gate_at for key in keys):
-                        continue
-                    cross = model.NewBoolVar("")
-                    model.Add(cross >= sum(gate_at[key] for key in keys) - 3)
-                    crosses.append(cross)
-        # complementary gates share a column wherever the netlist allows it
+        # complementary gates share a column wherever the netlist allows it: at least as many columns
+        # hold a dual pair as the largest set of disjoint duals. The count of split columns that this
+        # implies is stated as well, as a cut.
+        local = row_nets(self.schematic)
+        duals = []
+        for n in self.rows["n"]:
+            for p in self.rows["p"]:
+                if complementary(n, p, local):
+                    for column in range(count):
+                        dual = model.NewBoolVar("")
+                        model.AddMultiplicationEquality(dual, [self.at[n.name, column], self.at[p.name, column]])
+                        duals.append(dual)
+        model.Add(sum(duals) >= len(complementary_pairs(self.schematic, self.rows)))
         model.Add(sum(splits) <= self.least_splits())
-        self.wiring = self.wiring + CROSS_WEIGHT * sum(crosses)
 
         # IDENTICAL FINGERS IN ORDER
         for kind, fingers in self.rows.items():
@@ -355,12 +354,10 @@ class PlacementModel:
         """The fewest columns whose NMOS and PMOS gates differ, when every column holds a finger.
 
         Every column holds a finger, so the columns with both rows filled number the fingers less the
-        columns; of those, each pair of an NMOS and a PMOS finger on one gate net can share a column.
+        columns; of those, each complementary pair (complementary_pairs) can share a column.
         """
         both = len(self.rows["n"]) + len(self.rows["p"]) - self.count
-        shared = sum(min(sum(f.gate == net for f in self.rows["n"]), sum(f.gate == net for f in self.rows["p"]))
-                     for net in {finger.gate for finger in self.fingers})
-        return max(0, both - shared)
+        return max(0, both - len(complementary_pairs(self.schematic, self.rows)))
 
     def identical_groups(self):
         """Fingers that can trade places, in the order that the model keeps them."""
@@ -494,6 +491,48 @@ class PlacementModel:
         placement.flipped = flipped
         placement.spread = spread
         return placement
+
+
+def row_nets(schematic):
+    """Each internal net that only one row's diffusion joins and no gate reads, with that row."""
+    kinds, gates = {}, {device.gate for device in schematic.devices}
+    for device in schematic.devices:
+        for net in (device.drain, device.source):
+            kinds.setdefault(net, set()).add(device.kind)
+    return {net: kind.pop() for net, kind in kinds.items()
+            if len(kind) == 1 and net not in schematic.ports and net not in gates}
+
+
+def complementary(n, p, local):
+    """An NMOS and a PMOS finger that are duals: one gate net, and each side of the NMOS facing a side of
+    the PMOS on the same net, VSS facing VDD, or a node of its own row facing one of the other's."""
+    if n.gate != p.gate:
+        return False
+
+    def facing(a, b):
+        return a == b or (a, b) == ("VSS", "VDD") or (local.get(a) == "n" and local.get(b) == "p")
+    return any(facing(n.source, first) and facing(n.drain, second)
+               for first, second in ((p.source, p.drain), (p.drain, p.source)))
+
+
+def complementary_pairs(schematic, rows):
+    """The most NMOS and PMOS fingers that can be paired as duals (a largest bipartite matching)."""
+    local = row_nets(schematic)
+    partner = {}
+
+    def augment(n, seen):
+        for p in rows["p"]:
+            if p.name in seen or not complementary(n, p, local):
+                continue
+            seen.add(p.name)
+            if p.name not in partner or augment(partner[p.name], seen):
+                partner[p.name] = n
+                return True
+        return False
+
+    for n in rows["n"]:
+        augment(n, set())
+    return {(n.name, p) for p, n in partner.items()}
 
 
 def pack(columns, gaps, contacted, spread, rules, length, template):

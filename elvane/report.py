@@ -7,6 +7,7 @@ import ortools
 from .build import PLACEMENT_LIMITS, ROUTING_LIMITS
 from .place import SWITCHING_WEIGHT
 from .route.model import STRAP_WEIGHT, VIA_COST
+from .rules import kit_cell_size
 from .schematic import parse
 
 HEADER = """# Cells
@@ -34,6 +35,10 @@ the contacts used, so that wire comes first and contacts second. Where poly and 
 net crosses on a vertical Metal2 strap between two Via1 landings. Metal2 counts {strap} times its
 length in the wire length and each Via1 as {via} um of Metal1, so a strap is taken only where it is
 needed.
+
+The area ratio is the slice's area over its kit neighbour's, whose size is read from the kit's cell LEF;
+`signoff run signoff/slices.toml` reports the same ratios as its goals. `make pictures` draws each slice
+from its GDS in build/gds into build/png/NAME.png with KLayout; the pictures are not committed.
 
 The reports were made at commit {commit}. Generation time is the CPU time that `build.solve` spends
 on the slice in `python -m elvane solve`, which runs on one core; the gap of a stage that stopped on its limit is the distance
@@ -98,13 +103,20 @@ def commit(root):
     return head.stdout.strip() + (" with uncommitted changes to the generator" if changed.stdout.strip() else "")
 
 
+def areas(report, neighbour):
+    """The slice's area and its kit neighbour's, in um2."""
+    width, height = kit_cell_size(neighbour)
+    return report["width_nm"] * report["height_nm"] / 1e6, width * height / 1e6
+
+
 def cells_page(table, root="."):
     root = Path(root)
     limits = ", ".join(f"{value:g} ({stage})" for stage, value in ROUTING_LIMITS.items())
     lines = [HEADER.format(weight=SWITCHING_WEIGHT, version=ortools.__version__, placement=", ".join(f"{value:g} ({stage})" for stage, value in PLACEMENT_LIMITS.items()),
                            routing=limits, strap=STRAP_WEIGHT, via=f"{VIA_COST * 5 / 1000:g}", commit=commit(root))]
-    lines += ["| slice | width (um) | transistors | kit neighbour | candidate kept | layers | Metal2 (um) | Via1 | generation (s) |",
-              "|---|---|---|---|---|---|---|---|---|"]
+    lines += ["| slice | width (um) | area (um2) | transistors | Metal2 (um) | Via1 | kit neighbour | its area (um2) | "
+              "area ratio | candidate kept | layers | generation (s) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     reports = {}
     for name, entry in table.items():
         path = root / "build" / "report" / f"{name}.json"
@@ -112,9 +124,11 @@ def cells_page(table, root="."):
             raise FileNotFoundError(f"{path} is missing; run make cells")
         report = json.loads(path.read_text())
         reports[name] = report
-        lines.append(f"| {name} | {report['width_nm'] / 1000:.2f} | {report['transistors']} | {entry['neighbour']} | "
-                     f"{report['candidate'] + 1} of {report['candidates_tried']} | {', '.join(report['layers'])} | "
-                     f"{sum(report['metal2_nm'].values()) / 1000:.3f} | {report['vias']} | {report['cpu_seconds']} |")
+        area, kit_area = areas(report, entry["neighbour"])
+        lines.append(f"| {name} | {report['width_nm'] / 1000:.2f} | {area:.4f} | {report['transistors']} | "
+                     f"{sum(report['metal2_nm'].values()) / 1000:.3f} | {report['vias']} | {entry['neighbour']} | "
+                     f"{kit_area:.4f} | {area / kit_area:.3f} | {report['candidate'] + 1} of {report['candidates_tried']} | "
+                     f"{', '.join(report['layers'])} | {report['cpu_seconds']} |")
     for name, report in reports.items():
         schematic = parse(root / "cells" / f"{name}.spice", name)
         lines += ["", f"## {name}", ""]

@@ -178,3 +178,17 @@ def load(pdk_root=None, rule_file=None, layer_map=None, tech_lef=None, cell_lef=
     layers = {name: table[name] for name in LAYERS}
     lef = read_lef_values(tech_lef, cell_lef)
     return Rules(values=values, layers=layers, source={"rules": str(rule_file), "layers": str(layer_map)}, **lef)
+
+
+def kit_cell_size(name, cell_lef=None):
+    """The SIZE of one of the kit's cells in its cell LEF, in nm."""
+    path = Path(cell_lef or kit_root() / CELL_LEF)
+    if not path.is_file():
+        raise RuleError(f"LEF {path} is missing")
+    macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", path.read_text(), re.S | re.M)
+    if not macro:
+        raise RuleError(f"LEF {path} has no macro {name}")
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise RuleError(f"LEF {path} gives {name} no SIZE")
+    return to_nm(float(size.group(1)), f"{name} width"), to_nm(float(size.group(2)), f"{name} height")

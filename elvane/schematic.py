@@ -117,6 +117,13 @@ def parse(path, name=None):
     for port in ports:
         if port not in used:
             raise SchematicError(f"{path}: port {port} of {subckt} is used by no device")
+    driven = set(ports)
+    for device in devices:
+        driven.update((device.drain, device.source))
+    for device in devices:
+        if device.gate not in driven:
+            raise SchematicError(f"{path}:{device.line}: the gate of {device.name} is on {device.gate}, "
+                                 f"which no device drives and no port brings in (a floating gate)")
     names = [device.name for device in devices]
     for device in devices:
         if names.count(device.name) > 1:

@@ -148,3 +148,18 @@ def test_reported_metal2_is_on_the_gds(name, rules):
     seeds = {net: tuple(point) for net, point in report["seeds_nm"].items()}
     measured = measure.wire_lengths(paths["gds"], name, seeds, rules, by_layer=True)
     assert {net: parts["Metal2"] for net, parts in measured.items()} == report["metal2_nm"]
+
+
+def test_mux_with_select_and_data_swapped_still_routes(tmp_path):
+    """A schematic whose select and data nets are swapped is still a transmission-gate mux to place and route."""
+    case = (ROOT / "tests" / "cases" / "mux2_select_swapped.spice").read_text().splitlines()
+    original = (ROOT / "cells" / "elv_mux2_1.spice").read_text().splitlines()
+    swap = {"S": "A0", "A0": "S"}
+    assert [" ".join(swap.get(word, word) for word in line.split()) if line.startswith("X") else line
+            for line in case[1:]] == original
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "elv_mux2_1.spice").write_text("\n".join(case) + "\n")
+    solution = build.solve("elv_mux2_1", root=tmp_path)
+    built = json.loads((ROOT / "build" / "solution" / "elv_mux2_1.json").read_text())
+    assert solution["report"]["width_nm"] == built["report"]["width_nm"]
+    assert {net for _, net in solution["used"]} >= {"S", "A0", "SN", "M"}

@@ -115,15 +115,33 @@ def crossings(placement, model):
 # GATES OF A COLUMN
 def test_least_splits_follow_the_netlist(rules):
     counts = {}
-    for name in ("elv_inv_1", "elv_einvn_1", "elv_ebufn_1", "elv_muxi2_1"):
+    for name in ("elv_inv_1", "elv_einvn_1", "elv_ebufn_1", "elv_muxi2_1", "elv_mux2_1"):
         counts[name] = model_of(ROOT / "cells" / f"{name}.spice", name, rules).least_splits()
     # the tri-state stacks gate TE in the NMOS row against TE_B in the PMOS row, twice; the inverting
-    # mux can pair SN with SN and S with S in every column
-    assert counts == {"elv_inv_1": 0, "elv_einvn_1": 2, "elv_ebufn_1": 2, "elv_muxi2_1": 0}
+    # mux can pair SN with SN and S with S in every column; each transmission gate of the mux has SN
+    # against S, and an SN of one gate with the SN of the other joins A0N to A1N, so those are no duals
+    assert counts == {"elv_inv_1": 0, "elv_einvn_1": 2, "elv_ebufn_1": 2, "elv_muxi2_1": 0, "elv_mux2_1": 2}
 
 
-def forced_columns(rules, pairs):
-    model = model_of(ROOT / "cells" / "elv_einvn_1.spice", "elv_einvn_1", rules)
+def finger(name, kind, drain, gate, source):
+    return place.Finger(name=name, device=name, kind=kind, gate=gate, source=source, drain=drain, width=500)
+
+
+def test_complementary_fingers():
+    local = {"N0": "n", "P1": "p"}
+    n = finger("MN", "n", "Y", "A", "VSS")
+    assert place.complementary(n, finger("MP", "p", "Y", "A", "VDD"), local)
+    assert place.complementary(n, finger("MP", "p", "VDD", "A", "Y"), local)      # the other way round
+    assert not place.complementary(n, finger("MP", "p", "Y", "B", "VDD"), local)  # another gate
+    # nodes of their own rows face each other, as in the stacks of a clocked inverter
+    assert place.complementary(finger("MN", "n", "N0", "SN", "VSS"), finger("MP", "p", "P1", "SN", "VDD"), local)
+    assert not place.complementary(finger("MN", "n", "P1", "SN", "VSS"), finger("MP", "p", "N0", "SN", "VDD"), local)
+    # the NMOS of one transmission gate and the PMOS of the other: A0N would face A1N
+    assert not place.complementary(finger("MN", "n", "M", "SN", "A0N"), finger("MP", "p", "M", "SN", "A1N"), local)
+
+
+def forced_columns(rules, pairs, name="elv_einvn_1"):
+    model = model_of(ROOT / "cells" / f"{name}.spice", name, rules)
     model.build()
     for column, (n, p) in enumerate(pairs):
         model.model.Add(model.at[n, column] == 1)
@@ -142,3 +160,16 @@ def test_split_columns_just_past(rules):
     # A against TE_B and TE against A make three columns with two gates
     pairs = [("XMN0", "XMP0"), ("XMN1.0", "XMP2.0"), ("XMN2.0", "XMP1.0"), ("XMN2.1", "XMP2.1"), ("XMN1.1", "XMP1.1")]
     assert forced_columns(rules, pairs) == "INFEASIBLE"
+
+
+def test_dual_columns_just_inside(rules):
+    # the four inverters of the transmission-gate mux as duals, and each transmission gate in a column
+    pairs = [("XMN2", "XMP2"), ("XMN0", "XMP0"), ("XMN3", "XMP3"), ("XMN4", "XMP4"), ("XMN1", "XMP1"), ("XMN5", "XMP5")]
+    assert forced_columns(rules, pairs, "elv_mux2_1") in ("OPTIMAL", "FEASIBLE")
+
+
+def test_dual_columns_just_past(rules):
+    # the select inverter's NMOS and PMOS each beside a transmission gate's device of the same gate:
+    # three dual columns of the four and no split column, so only the dual count refuses it
+    pairs = [("XMN2", "XMP3"), ("XMN0", "XMP0"), ("XMN3", "XMP4"), ("XMN4", "XMP2"), ("XMN1", "XMP1"), ("XMN5", "XMP5")]
+    assert forced_columns(rules, pairs, "elv_mux2_1") == "INFEASIBLE"

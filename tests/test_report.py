@@ -68,3 +68,11 @@ def test_stage_text_names_polish_and_gap():
     assert text == ("first FEASIBLE in 3.3 units (objective 200, bound 150, gap 25.0 %), "
                     "polish FEASIBLE in 6.9 units (27 neighbourhoods, 11 kept, objective 120), "
                     "whole UNKNOWN in 2 units, kept the routing of the stage before")
+
+
+def test_area_against_the_kit_neighbour():
+    # 4.32 um by 3.78 um against sg13g2_mux2_1's 4.8 um by 3.78 um: 16.3296 / 18.144 = 0.9
+    area, kit_area = report.areas({"width_nm": 4320, "height_nm": 3780}, "sg13g2_mux2_1")
+    assert (area, kit_area) == (pytest.approx(16.3296), pytest.approx(18.144))
+    area, kit_area = report.areas({"width_nm": 5760, "height_nm": 3780}, "sg13g2_einvn_2")
+    assert area / kit_area == pytest.approx(21.7728 / 16.3296)

@@ -117,3 +117,22 @@ def test_garbled_via1_definition_is_named(kit_files):
     kit_files["tech_lef"].write_text(text.replace("      RECT -0.1 -0.145 0.1 0.145 ;\n  END Via1_YY\n", "      RECT -0.1 -0.145 ;\n  END Via1_YY\n"))
     with pytest.raises(RuleError, match="no Metal2 rectangle in Via1_YY"):
         kit_rules.load(**kit_files)
+
+
+def test_kit_cell_sizes_are_read():
+    assert kit_rules.kit_cell_size("sg13g2_mux2_1") == (4800, 3780)
+    assert kit_rules.kit_cell_size("sg13g2_inv_1") == (1440, 3780)
+
+
+def test_kit_cell_that_is_not_in_the_lef_fails():
+    with pytest.raises(RuleError, match="has no macro nokit_mux2_1"):
+        kit_rules.kit_cell_size("nokit_mux2_1")
+
+
+def test_kit_cell_without_a_size_fails(kit_files):
+    text = kit_files["cell_lef"].read_text()
+    start = text.index("MACRO sg13g2_mux2_1\n")
+    end = text.index("END sg13g2_mux2_1\n")
+    kit_files["cell_lef"].write_text(text[:start] + text[start:end].replace("SIZE 4.8 BY 3.78 ;", "SIZE 4.8 ;") + text[end:])
+    with pytest.raises(RuleError, match="gives sg13g2_mux2_1 no SIZE"):
+        kit_rules.kit_cell_size("sg13g2_mux2_1", kit_files["cell_lef"])

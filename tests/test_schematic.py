@@ -63,3 +63,13 @@ def test_finger_wider_than_the_row_names_the_cell(rules):
     fingers, length = place.fingers_of(fitting, template)
     assert max(f.width for f in fingers if f.kind == "n") == 740
     assert max(f.width for f in fingers if f.kind == "p") == 1045
+
+
+def test_floating_gate_names_its_net():
+    with pytest.raises(SchematicError, match=r"floating_gate.spice:6: the gate of XMP1 is on NB, which no device drives"):
+        schematics.parse(CASES / "floating_gate.spice")
+
+
+def test_gate_driven_by_a_port_or_a_device_is_not_floating():
+    buffer = schematics.parse(ROOT / "cells" / "elv_ebufn_1.spice", "elv_ebufn_1")
+    assert {device.gate for device in buffer.devices} - set(buffer.ports)

@@ -38,9 +38,13 @@ and the Via1 definitions from the kit's LEF. The rule file has no Metal2 endcap 
 | elv_inv_1 | Y = !A | sg13g2_inv_1 |
 | elv_einvn_1 | Z = !A while TE_B is low, else floating | sg13g2_einvn_2 |
 | elv_ebufn_1 | Z = A while TE_B is low, else floating | sg13g2_ebufn_2 |
+| elv_mux2_1 | X = S ? A1 : A0 | sg13g2_mux2_1 |
 | elv_muxi2_1 | Y = !(S ? A1 : A0) | sg13g2_mux2_1 |
 
 The kit has no sg13g2_einvn_1, so sg13g2_einvn_2 is the reference for the tri-state inverter.
+Each LEF gives antenna data as the kit's LEF does: ANTENNAGATEAREA on every input pin, the drawn
+GatPoly over Activ on its net, and ANTENNADIFFAREA on every output pin, the drawn Activ beside the
+gates that its contacts join to that net.
 Sizes, widths and solver results are in doc/cells.md, and the findings of the design review in
 doc/design_review.rst.
 
