@@ -173,3 +173,13 @@ def test_dual_columns_just_past(rules):
     # three dual columns of the four and no split column, so only the dual count refuses it
     pairs = [("XMN2", "XMP3"), ("XMN0", "XMP0"), ("XMN3", "XMP4"), ("XMN4", "XMP2"), ("XMN1", "XMP1"), ("XMN5", "XMP5")]
     assert forced_columns(rules, pairs, "elv_mux2_1") == "INFEASIBLE"
+
+
+def test_largest_set_of_duals_in_either_order(rules):
+    # the matching is the largest whichever finger it tries first
+    for name, size in (("elv_mux2_1", 4), ("elv_muxi2_1", 9), ("elv_einvn_1", 3)):
+        model = model_of(ROOT / "cells" / f"{name}.spice", name, rules)
+        forward = place.complementary_pairs(model.schematic, model.rows)
+        rows = {kind: list(reversed(fingers)) for kind, fingers in model.rows.items()}
+        backward = place.complementary_pairs(model.schematic, rows)
+        assert len(forward) == len(backward) == size

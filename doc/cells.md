@@ -24,16 +24,21 @@ net crosses on a vertical Metal2 strap between two Via1 landings. Metal2 counts 
 length in the wire length and each Via1 as 0.5 um of Metal1, so a strap is taken only where it is
 needed.
 
-The reports were made at commit b4dd22d. Generation time is the CPU time that `build.solve` spends
+The area ratio is the slice's area over its kit neighbour's, whose size is read from the kit's cell LEF;
+`signoff run signoff/slices.toml` reports the same ratios as its goals. `make pictures` draws each slice
+from its GDS in build/gds into build/png/NAME.png with KLayout; the pictures are not committed.
+
+The reports were made at commit 1a7c955. Generation time is the CPU time that `build.solve` spends
 on the slice in `python -m elvane solve`, which runs on one core; the gap of a stage that stopped on its limit is the distance
 from its objective to its bound, as a share of the objective.
 
-| slice | width (um) | transistors | kit neighbour | candidate kept | layers | Metal2 (um) | Via1 | generation (s) |
-|---|---|---|---|---|---|---|---|---|
-| elv_inv_1 | 1.44 | 2 | sg13g2_inv_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 3.0 |
-| elv_einvn_1 | 3.84 | 6 | sg13g2_einvn_2 | 2 of 2 | Cont, GatPoly, Metal1 | 0.000 | 0 | 66.6 |
-| elv_ebufn_1 | 4.32 | 8 | sg13g2_ebufn_2 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 1.840 | 2 | 76.7 |
-| elv_muxi2_1 | 5.76 | 10 | sg13g2_mux2_1 | 1 of 1 | Cont, GatPoly, Metal1 | 0.000 | 0 | 175.3 |
+| slice | width (um) | area (um2) | transistors | Metal2 (um) | Via1 | kit neighbour | its area (um2) | area ratio | candidate kept | layers | generation (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| elv_inv_1 | 1.44 | 5.4432 | 2 | 0.000 | 0 | sg13g2_inv_1 | 5.4432 | 1.000 | 1 of 1 | Cont, GatPoly, Metal1 | 3.4 |
+| elv_einvn_1 | 3.84 | 14.5152 | 6 | 0.000 | 0 | sg13g2_einvn_2 | 16.3296 | 0.889 | 2 of 2 | Cont, GatPoly, Metal1 | 84.0 |
+| elv_ebufn_1 | 4.32 | 16.3296 | 8 | 1.840 | 2 | sg13g2_ebufn_2 | 18.1440 | 0.900 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 99.4 |
+| elv_mux2_1 | 4.32 | 16.3296 | 12 | 9.880 | 10 | sg13g2_mux2_1 | 18.1440 | 0.900 | 3 of 3 | Cont, GatPoly, Metal1, Metal2, Via1 | 111.5 |
+| elv_muxi2_1 | 5.76 | 21.7728 | 10 | 0.000 | 0 | sg13g2_mux2_1 | 18.1440 | 1.200 | 1 of 1 | Cont, GatPoly, Metal1 | 185.9 |
 
 ## elv_inv_1
 
@@ -57,7 +62,7 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | first FEASIBLE in 0.309 units (objective 5006, bound 1071, gap 78.6 %), polish FEASIBLE in 0.323 units (3 neighbourhoods, 2 kept, objective 89411), whole OPTIMAL in 0.129 units | 3 |
+| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | first FEASIBLE in 0.309 units (objective 5006, bound 1071, gap 78.6 %), polish FEASIBLE in 0.323 units (3 neighbourhoods, 2 kept, objective 89411), whole OPTIMAL in 0.129 units | 3.4 |
 
 
 ## elv_einvn_1
@@ -94,9 +99,9 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.36 | width OPTIMAL in 0.0257 units, wiring OPTIMAL in 0.0538 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0025 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | first INFEASIBLE in 3.255 units | 19.2 |
-| | 3.36 | no more placements: width INFEASIBLE in 0.0199 units | | 0.1 |
-| 2 | 3.84 | width OPTIMAL in 0.0202 units, wiring OPTIMAL in 0.1306 units, order n OPTIMAL in 0.1034 units, order p OPTIMAL in 0.0161 units, flips OPTIMAL in 0.0031 units, spread OPTIMAL in 0.0015 units, spread order OPTIMAL in 0.0015 units | first FEASIBLE in 3.309 units (objective 65527, bound 2583, gap 96.1 %), polish FEASIBLE in 6.94 units (27 neighbourhoods, 11 kept, objective 1531506), whole FEASIBLE in 2.086 units (objective 1531506, bound 315851, gap 79.4 %) | 47.3 |
+| 1 | 3.36 | width OPTIMAL in 0.0253 units, wiring OPTIMAL in 0.0748 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0009 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | first INFEASIBLE in 3.255 units | 23.9 |
+| | 3.36 | no more placements: width INFEASIBLE in 0.0217 units | | 0.1 |
+| 2 | 3.84 | width OPTIMAL in 0.0236 units, wiring OPTIMAL in 0.1194 units, order n OPTIMAL in 0.0469 units, order p OPTIMAL in 0.0045 units, flips OPTIMAL in 0.0032 units, spread OPTIMAL in 0.0013 units, spread order OPTIMAL in 0.0014 units | first FEASIBLE in 3.309 units (objective 65527, bound 2583, gap 96.1 %), polish FEASIBLE in 6.94 units (27 neighbourhoods, 11 kept, objective 1531506), whole FEASIBLE in 2.086 units (objective 1531506, bound 315851, gap 79.4 %) | 60 |
 
 
 ## elv_ebufn_1
@@ -137,9 +142,58 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.84 | width OPTIMAL in 0.0513 units, wiring OPTIMAL in 0.1749 units, order n OPTIMAL in 0.1005 units, order p OPTIMAL in 0.0376 units, flips OPTIMAL in 0.0199 units, spread OPTIMAL in 0.0226 units, spread order OPTIMAL in 0.0222 units | first INFEASIBLE in 3.418 units | 19.9 |
-| | 3.84 | no more placements: width INFEASIBLE in 0.0506 units | | 0.2 |
-| 2 | 4.32 | width OPTIMAL in 0.0482 units, wiring OPTIMAL in 0.6442 units, order n OPTIMAL in 0.3335 units, order p OPTIMAL in 0.2107 units, flips OPTIMAL in 0.1748 units, spread OPTIMAL in 0.0892 units, spread order OPTIMAL in 0.0268 units | first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), polish FEASIBLE in 4.93 units (35 neighbourhoods, 10 kept, objective 3644653), whole FEASIBLE in 2.09 units (objective 3644653, bound 575251, gap 84.2 %) | 56.6 |
+| 1 | 3.84 | width OPTIMAL in 0.0551 units, wiring OPTIMAL in 0.6623 units, order n OPTIMAL in 0.0669 units, order p OPTIMAL in 0.0371 units, flips OPTIMAL in 0.0238 units, spread OPTIMAL in 0.0234 units, spread order OPTIMAL in 0.0238 units | first INFEASIBLE in 3.418 units | 25 |
+| | 3.84 | no more placements: width INFEASIBLE in 0.0655 units | | 0.2 |
+| 2 | 4.32 | width OPTIMAL in 0.0612 units, wiring OPTIMAL in 0.7749 units, order n OPTIMAL in 0.1805 units, order p OPTIMAL in 0.1906 units, flips OPTIMAL in 0.13 units, spread OPTIMAL in 0.1618 units, spread order OPTIMAL in 0.0308 units | first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), polish FEASIBLE in 4.93 units (35 neighbourhoods, 10 kept, objective 3644653), whole FEASIBLE in 2.09 units (objective 3644653, bound 575251, gap 84.2 %) | 74.1 |
+
+
+## elv_mux2_1
+
+| device | type | drain | gate | source | W (um) |
+|---|---|---|---|---|---|
+| XMN0 | NMOS | A0N | A0 | VSS | 0.5 |
+| XMP0 | PMOS | A0N | A0 | VDD | 0.705 |
+| XMN1 | NMOS | A1N | A1 | VSS | 0.5 |
+| XMP1 | PMOS | A1N | A1 | VDD | 0.705 |
+| XMN2 | NMOS | SN | S | VSS | 0.5 |
+| XMP2 | PMOS | SN | S | VDD | 0.705 |
+| XMN3 | NMOS | M | SN | A0N | 0.5 |
+| XMP3 | PMOS | M | S | A0N | 0.705 |
+| XMN4 | NMOS | M | S | A1N | 0.5 |
+| XMP4 | PMOS | M | SN | A1N | 0.705 |
+| XMN5 | NMOS | X | M | VSS | 0.74 |
+| XMP5 | PMOS | X | M | VDD | 1.045 |
+
+| column | NMOS | PMOS | gate x (um) |
+|---|---|---|---|
+| 0 | XMN2 | XMP2 | 0.630 |
+| 1 | XMN0 | XMP0 | 1.310 |
+| 2 | XMN3 | XMP3 | 1.990 |
+| 3 | XMN4 | XMP4 | 2.670 |
+| 4 | XMN1 | XMP1 | 3.180 |
+| 5 | XMN5 | XMP5 | 3.690 |
+
+| net | switching | wire length (um) | of it on Metal2 (um) |
+|---|---|---|---|
+| A0 | no | 2.425 | 0.000 |
+| A0N | yes | 2.180 | 1.840 |
+| A1 | no | 2.210 | 0.000 |
+| A1N | yes | 2.520 | 2.180 |
+| M | yes | 6.815 | 1.840 |
+| S | no | 5.875 | 0.000 |
+| SN | yes | 7.240 | 1.840 |
+| VDD | no | 1.260 | 0.000 |
+| VSS | no | 1.260 | 0.000 |
+| X | yes | 3.160 | 2.180 |
+
+Candidates tried, in order, each with the CPU time of its placement and routing on one core:
+
+| candidate | width (um) | placement stages | routing stages | CPU (s) |
+|---|---|---|---|---|
+| 1 | 3.84 | width OPTIMAL in 0.0669 units, wiring OPTIMAL in 0.2539 units, order n OPTIMAL in 0.0774 units, order p OPTIMAL in 0.0927 units, flips OPTIMAL in 0.0543 units, spread OPTIMAL in 0.052 units, spread order OPTIMAL in 0.0521 units | first INFEASIBLE in 2.282 units | 22.8 |
+| 2 | 3.84 | width OPTIMAL in 0.0555 units, wiring OPTIMAL in 0.1658 units, order n OPTIMAL in 0.1166 units, order p OPTIMAL in 0.0966 units, flips OPTIMAL in 0.0548 units, spread OPTIMAL in 0.0769 units, spread order OPTIMAL in 0.0518 units | first INFEASIBLE in 2.44 units | 24 |
+| | 3.84 | no more placements: width INFEASIBLE in 0.0737 units | | 0.2 |
+| 3 | 4.32 | width OPTIMAL in 0.0528 units, wiring OPTIMAL in 0.4808 units, order n OPTIMAL in 0.1664 units, order p OPTIMAL in 0.2189 units, flips OPTIMAL in 0.0755 units, spread OPTIMAL in 0.0772 units, spread order OPTIMAL in 0.0234 units | first FEASIBLE in 4.15 units (objective 125576, bound 5906, gap 95.3 %), polish FEASIBLE in 1.313 units (44 neighbourhoods, 8 kept, objective 5438634), whole FEASIBLE in 2.257 units (objective 5438634, bound 430168, gap 92.1 %) | 64.5 |
 
 
 ## elv_muxi2_1
@@ -187,4 +241,4 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 5.76 | width OPTIMAL in 1.9984 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1614, gap 614.0 %), order n OPTIMAL in 4.1591 units, order p OPTIMAL in 1.781 units, flips OPTIMAL in 2.4035 units, spread OPTIMAL in 3.1896 units, spread order OPTIMAL in 0.138 units | first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), polish FEASIBLE in 15.257 units (54 neighbourhoods, 15 kept, objective 5246581), whole FEASIBLE in 2 units (objective 5246581, bound 788002, gap 85.0 %) | 175.3 |
+| 1 | 5.76 | width OPTIMAL in 3.0003 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1628, gap 618.5 %), order n FEASIBLE in 5.0004 units (objective 355803172, bound 5567110, gap 98.4 %), order p FEASIBLE in 5.0002 units (objective 27181444, bound 5987014, gap 78.0 %), flips OPTIMAL in 1.9876 units, spread FEASIBLE in 5.0002 units (objective 0, bound -8, gap 800.0 %), spread order OPTIMAL in 0.2214 units | first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), polish FEASIBLE in 15.257 units (54 neighbourhoods, 15 kept, objective 5246581), whole FEASIBLE in 2 units (objective 5246581, bound 788002, gap 85.0 %) | 185.8 |
