@@ -4,9 +4,10 @@ CELLS := $(shell sed -n 's/^\[\(elv_[a-z0-9_]*\)\]$$/\1/p' cells/cells.toml)
 SOLVER := elvane/rules.py elvane/template.py elvane/schematic.py elvane/constraints.py elvane/place.py \
           elvane/devices.py $(wildcard elvane/route/*.py) elvane/geometry.py elvane/build.py
 DRAWING := elvane/layout.py elvane/lef.py
+CHARACTERISER := elvane/characterise.py elvane/liberty.py elvane/views.py
 SIGNOFF := signoff run -j $(CORES) signoff/slices.toml
 
-.PHONY: all venv cells lef views docs budget pictures signoff test unit clean
+.PHONY: all venv cells lef lib views docs budget pictures signoff test unit clean
 .SECONDARY:
 
 all: cells signoff
@@ -31,8 +32,24 @@ build/gds/%.gds: build/solution/%.json $(DRAWING) | .venv/installed
 lef: cells
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
-views: | .venv/installed
-	$(PYTHON) -m elvane views
+views: lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+# LIBERTY AND VERILOG FROM THE EXTRACTED SLICES
+lib: build/lib/stamp
+
+build/extracted/stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=cells/%.spice) signoff/slices.toml
+	signoff extract signoff/slices.toml $(CELLS)
+	touch $@
+
+build/char/stamp: build/extracted/stamp cells/cells.toml $(CHARACTERISER) | .venv/installed
+	$(PYTHON) -m elvane characterise -j $(CORES)
+	touch $@
+
+build/lib/stamp: build/char/stamp $(CELLS:%=lef/%.lef)
+	$(PYTHON) -m elvane liberty
+	touch $@
 
 docs: cells | .venv/installed
 	$(PYTHON) -m elvane report > doc/cells.md.new
@@ -46,11 +63,11 @@ pictures: cells | .venv/installed
 	$(PYTHON) -m elvane pictures $(CELLS)
 
 # CHECKS
-signoff: cells
+signoff: cells lib
 	@cat signoff/pending
 	$(SIGNOFF)
 
-unit: cells | .venv/installed
+unit: cells lib | .venv/installed
 	$(PYTHON) -m pytest -q
 
 test: unit

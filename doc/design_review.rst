@@ -22,8 +22,8 @@ First review
      - Stage budgets of 55 minutes on 8 cores grow past 60 minutes on the 2 cores of CI.
      - high
      - Budgets in core-minutes, 100 in all; each stage is measured on two cores.
-     - doc/ci_budget.md (the run of .ci/run on two cores); the characterisation budget waits on
-       ``elvane:characteriser``.
+     - doc/ci_budget.md (the run of .ci/run on two cores, with the slices, their characterisation
+       and their sign-off).
    * - R2
      - A ring testbench that waits for the divided output runs about 11 minutes a ring.
      - high
@@ -33,8 +33,8 @@ First review
      - The chip top has no fast-corner Liberty of our cells for hold.
      - high
      - A fast-corner Liberty in the first release.
-     - lib/elvane_fast_1p32V_m40C.lib holds the function view and passes logic at ff; its tables
-       wait on ``slices:arcs`` and ``elvane:characteriser``.
+     - lib/elvane_fast_1p32V_m40C.lib holds tables characterised at ff, which pass liberty, arcs and
+       logic in ``signoff run signoff/slices.toml``.
    * - R4
      - Two tri-state drivers on one net stop Yosys in the flow's check.
      - high

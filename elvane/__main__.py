@@ -1,8 +1,13 @@
 import argparse
+import json
+import os
 import sys
+import time
 from pathlib import Path
 
-from . import build, picture, views
+from . import build, liberty, picture
+from .characterise import CharacteriseError, characterise
+from .views import CORNERS
 from .report import budget_table, cells_page
 from . import rules as kit_rules
 from .place import PlacementError
@@ -18,7 +23,11 @@ def main(argv=None):
                           ("draw", "draw the solved slices into GDS, LEF and reports")):
         parser_of = commands.add_parser(command, help=text)
         parser_of.add_argument("names", nargs="*")
-    commands.add_parser("views", help="write the Verilog models and the function Liberty files")
+    running = commands.add_parser("characterise", help="simulate the extracted slices into build/char")
+    running.add_argument("names", nargs="*")
+    running.add_argument("--corners", default=",".join(CORNERS))
+    running.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    commands.add_parser("liberty", help="write build/lib and build/verilog from build/char")
     commands.add_parser("report", help="print doc/cells.md from the build reports")
     commands.add_parser("budget", help="print each slice's generation time on one core against its budget")
     drawing = commands.add_parser("pictures", help="draw each slice from its GDS into build/png")
@@ -43,8 +52,21 @@ def main(argv=None):
         except (build.BuildError, PlacementError, RoutingError, RuleError, SchematicError) as error:
             print(f"elvane: {error}", file=sys.stderr)
             return 1
-    if arguments.command == "views":
-        views.write_all(build.cell_table())
+    if arguments.command in ("characterise", "liberty"):
+        table = build.cell_table()
+        try:
+            if arguments.command == "characterise":
+                started = time.time()
+                written = characterise(table, arguments.names or list(table), arguments.corners.split(","),
+                                       workers=arguments.jobs)
+                seconds = sum(json.loads(path.read_text())["cpu_seconds"] for path in written)
+                print(f"characterised {len(written)} cells and corners: {seconds:.1f} s of ngspice CPU time, "
+                      f"{time.time() - started:.1f} s wall with {arguments.jobs} runs at once")
+            else:
+                liberty.write_all(table)
+        except CharacteriseError as error:
+            print(f"elvane: {error}", file=sys.stderr)
+            return 1
     if arguments.command == "report":
         sys.stdout.write(cells_page(build.cell_table()))
     if arguments.command == "budget":

@@ -12,8 +12,30 @@ extraction and models then judge every slice through `signoff`.
     make test     # unit tests, then signoff run signoff/slices.toml; fails when either fails
 
 Other targets: `make cells` (GDS, LEF and reports in build/), `make lef` (copies the rebuilt LEF over the
-committed ones), `make views` (Verilog models and Liberty files), `make docs` (doc/cells.md), `make budget` (each slice's
-generation time on one core against its budget) and `make pictures` (a PNG of each slice in build/png/).
+committed ones), `make lib` (characterises the extracted slices at tt, ss and ff into build/lib and
+build/verilog), `make views` (copies those over the committed Liberty and Verilog files), `make docs`
+(doc/cells.md), `make budget` (each slice's generation time on one core against its budget) and
+`make pictures` (a PNG of each slice in build/png/).
+
+## Characterisation
+
+`make lib` runs `signoff extract` and simulates the extracted netlists in ngspice with the kit's models,
+one thread for each run and as many runs at once as there are cores. Each arc and side state is one
+ngspice process that sweeps the kit's 7 by 7 index of input slew and load (TIMING_DELAY_7x7ds1 of the
+kit's typical Liberty) with alterparam, for a straight input ramp, and stops each point once the output
+has settled. Delays are timed at half the supply and transitions from 20 to 80 %. A table whose arc
+has several side states holds the slowest of them at each point. Three-state outputs get enable and
+disable arcs. A disable arc is timed to the output moving 10 % of the supply towards a 100 kohm pull to
+the other rail, and its transition is given as that delay. Pin capacitance is charge over swing (a
+three-state output's with its driver off), leakage is given for every input state, and internal energy
+leaves out the leakage and the load's C V^2. The Verilog models take their specify delays from the
+typical tables at 0.0966 ns and 0.0234 pF.
+
+| corner | models | supply (V) | temperature (C) | Liberty file |
+|---|---|---|---|---|
+| tt | mos_tt | 1.20 | 25 | lib/elvane_typ_1p20V_25C.lib |
+| ss | mos_ss | 1.08 | 125 | lib/elvane_slow_1p08V_125C.lib |
+| ff | mos_ff | 1.32 | -40 | lib/elvane_fast_1p32V_m40C.lib |
 
 ## Tools
 
@@ -54,6 +76,6 @@ doc/design_review.rst.
 |---|---|
 | cells/ | hand-written schematics and the cell table (function, kit neighbour) |
 | elvane/ | the generator |
-| lef/, verilog/, lib/ | committed views, generated |
+| lef/, verilog/, lib/ | committed views, generated (LEF by `make cells`, Liberty and Verilog by `make lib`) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, test inputs (cases/), files taken from elsewhere (fixtures/) and fault patches (faults/) |
