@@ -6,8 +6,10 @@ SOLVER := elvane/rules.py elvane/template.py elvane/schematic.py elvane/constrai
 DRAWING := elvane/layout.py elvane/lef.py
 CHARACTERISER := elvane/characterise.py elvane/liberty.py elvane/views.py
 SIGNOFF := signoff run -j $(CORES) signoff/slices.toml
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := build/block/results/ihp-sg13g2/chain/base
 
-.PHONY: all venv cells lef lib views docs budget pictures signoff test unit clean
+.PHONY: all venv cells lef lib views block docs budget pictures signoff test unit clean
 .SECONDARY:
 
 all: cells signoff
@@ -51,6 +53,19 @@ build/lib/stamp: build/char/stamp $(CELLS:%=lef/%.lef)
 	$(PYTHON) -m elvane liberty
 	touch $@
 
+# ROUTED BLOCK
+# The flow keeps its own stamps, so a change to any slice or to the block starts it from scratch.
+block: $(BLOCK)/6_final.odb build/chain.v
+
+$(BLOCK)/6_final.odb: block/chain.v block/config.mk block/chain.sdc $(wildcard block/*.tcl) \
+                      $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib)
+	rm -rf build/block
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(CORES)
+
+build/chain.v: block/chain.py
+	mkdir -p build
+	python3 block/chain.py $@
+
 docs: cells | .venv/installed
 	$(PYTHON) -m elvane report > doc/cells.md.new
 	mv doc/cells.md.new doc/cells.md
@@ -63,7 +78,7 @@ pictures: cells | .venv/installed
 	$(PYTHON) -m elvane pictures $(CELLS)
 
 # CHECKS
-signoff: cells lib
+signoff: cells lib block
 	@cat signoff/pending
 	$(SIGNOFF)
 

@@ -14,8 +14,8 @@ extraction and models then judge every slice through `signoff`.
 Other targets: `make cells` (GDS, LEF and reports in build/), `make lef` (copies the rebuilt LEF over the
 committed ones), `make lib` (characterises the extracted slices at tt, ss and ff into build/lib and
 build/verilog), `make views` (copies those over the committed Liberty and Verilog files), `make docs`
-(doc/cells.md), `make budget` (each slice's generation time on one core against its budget) and
-`make pictures` (a PNG of each slice in build/png/).
+(doc/cells.md), `make block` (the routed block in build/block), `make budget` (each slice's generation
+time on one core against its budget) and `make pictures` (a PNG of each slice in build/png/).
 
 ## Characterisation
 
@@ -70,10 +70,24 @@ gates that its contacts join to that net.
 Sizes, widths and solver results are in doc/cells.md, and the findings of the design review in
 doc/design_review.rst.
 
+## Routed block
+
+block/chain.py writes block/chain.v, a structural netlist of a 32-bit shift register with a tri-state
+bus. Each bit has an elv_mux2_1 that loads `din` or takes the bit before, in front of the kit's
+sg13g2_dfrbp_1, and an elv_muxi2_1 that picks the complement output of the bit or of the next one.
+That value drives a shared bus through an elv_einvn_1 and an elv_ebufn_1 of its own. A one-hot
+decode of `sel` (elv_inv_1, sg13g2_nor3_1 and sg13g2_nand2_1) enables exactly one of the 64 drivers,
+and an elv_inv_1 reads the bus out. `make block` takes the netlist through the flow in $FLOW_HOME
+(platform ihp-sg13g2) with block/config.mk, which hands it in through SYNTH_NETLIST_FILES so that
+Yosys never reads the bus, adds our LEF, Liberty and GDS, and writes build/block. The floorplan would
+remove the bus drivers as dead logic, so they are held with set_dont_touch through the floorplan
+only. signoff/slices.toml names the routed database and GDS as its [routed] block.
+
 ## Layout
 
 | path | holds |
 |---|---|
+| block/ | the routed block: netlist generator, netlist and flow configuration |
 | cells/ | hand-written schematics and the cell table (function, kit neighbour) |
 | elvane/ | the generator |
 | lef/, verilog/, lib/ | committed views, generated (LEF by `make cells`, Liberty and Verilog by `make lib`) |
