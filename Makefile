@@ -9,7 +9,7 @@ SIGNOFF := signoff run -j $(CORES) signoff/slices.toml
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block/results/ihp-sg13g2/chain/base
 
-.PHONY: all venv cells lef lib views block docs budget pictures signoff test unit clean
+.PHONY: all venv cells lef lib views block benches study docs budget pictures signoff test unit clean
 .SECONDARY:
 
 all: cells signoff
@@ -55,16 +55,33 @@ build/lib/stamp: build/char/stamp $(CELLS:%=lef/%.lef)
 
 # ROUTED BLOCK
 # The flow keeps its own stamps, so a change to any slice or to the block starts it from scratch.
+# Its steps run one after the other: with jobs from the make above, it asks for an SDC that no rule makes.
 block: $(BLOCK)/6_final.odb build/chain.v
 
 $(BLOCK)/6_final.odb: block/chain.v block/config.mk block/chain.sdc $(wildcard block/*.tcl) \
                       $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib)
 	rm -rf build/block
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(CORES)
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(CORES)
 
 build/chain.v: block/chain.py
 	mkdir -p build
 	python3 block/chain.py $@
+
+# QUANTIZER STUDY
+benches: | .venv/installed
+	$(PYTHON) -m elvane benches
+
+build/benches/stamp: elvane/quantizer.py | .venv/installed
+	$(PYTHON) -m elvane benches build/benches
+	touch $@
+
+# the kit neighbours through the same benches, then the page and its pictures from the last sign-off
+study: | .venv/installed
+	$(PYTHON) -m elvane quantizer -j $(CORES)
+	$(PYTHON) -m elvane study > doc/quantizer.md.new
+	mv doc/quantizer.md.new doc/quantizer.md
+	.venv/bin/pip install --quiet -e '.[study]'
+	$(PYTHON) -m elvane plots
 
 docs: cells | .venv/installed
 	$(PYTHON) -m elvane report > doc/cells.md.new
@@ -78,7 +95,7 @@ pictures: cells | .venv/installed
 	$(PYTHON) -m elvane pictures $(CELLS)
 
 # CHECKS
-signoff: cells lib block
+signoff: cells lib block build/benches/stamp
 	@cat signoff/pending
 	$(SIGNOFF)
 
