@@ -63,7 +63,8 @@ First review
      - A decision-time step set from the typical switching point lands on the wrong side at ss.
      - medium
      - One testbench a slice finds both switching points and sets its steps with alter in the same run.
-     - Not built: ``elvane:quantizer``.
+     - benches/quantizer_*.sp, run by ``signoff run signoff/slices.toml`` at tt, ss and ff, where
+       every spec row passes; doc/quantizer.md.
    * - R9
      - One contacted pitch for every gap makes elv_muxi2_1 wider than the kit's mux.
      - medium
@@ -78,7 +79,7 @@ First review
      - The hand relation for the decision time is off by up to 2 at 20 mV.
      - medium
      - The hand check is made at 100 mV only, within 35 %.
-     - Not built: ``elvane:quantizer``.
+     - tests/test_quantizer.py (elv_inv_1 at tt, each direction); doc/quantizer.md.
 
 Second review
 -------------

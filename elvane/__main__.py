@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import build, liberty, picture
+from . import build, liberty, picture, quantizer
 from .characterise import CharacteriseError, characterise
 from .views import CORNERS
 from .report import budget_table, cells_page
@@ -28,6 +28,12 @@ def main(argv=None):
     running.add_argument("--corners", default=",".join(CORNERS))
     running.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
     commands.add_parser("liberty", help="write build/lib and build/verilog from build/char")
+    writing = commands.add_parser("benches", help="write the quantizer benches")
+    writing.add_argument("folder", nargs="?", default="benches")
+    kit = commands.add_parser("quantizer", help="run the quantizer benches on the kit neighbours into build/quantizer")
+    kit.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    commands.add_parser("study", help="print doc/quantizer.md from the sign-off's report and the kit runs")
+    commands.add_parser("plots", help="draw each slice's transfer curve and decision steps into build/quantizer/png")
     commands.add_parser("report", help="print doc/cells.md from the build reports")
     commands.add_parser("budget", help="print each slice's generation time on one core against its budget")
     drawing = commands.add_parser("pictures", help="draw each slice from its GDS into build/png")
@@ -65,6 +71,19 @@ def main(argv=None):
             else:
                 liberty.write_all(table)
         except CharacteriseError as error:
+            print(f"elvane: {error}", file=sys.stderr)
+            return 1
+    if arguments.command == "benches":
+        quantizer.write_benches(folder=arguments.folder)
+    if arguments.command in ("quantizer", "study", "plots"):
+        try:
+            if arguments.command == "quantizer":
+                quantizer.run_kit(workers=arguments.jobs)
+            elif arguments.command == "study":
+                sys.stdout.write(quantizer.study_page())
+            else:
+                quantizer.plots()
+        except quantizer.QuantizerError as error:
             print(f"elvane: {error}", file=sys.stderr)
             return 1
     if arguments.command == "report":

@@ -266,25 +266,31 @@ def leakage_run(cell, ports, corner, netlist, folder, inputs):
 
 
 # RUNNING
-def execute(run):
-    run.folder.mkdir(parents=True, exist_ok=True)
-    (run.folder / "deck.sp").write_text(run.deck)
-    (run.folder / ".spiceinit").write_text(spice_init())
+def ngspice(folder, deck, name="deck.sp"):
+    """One batch run of a deck in its own folder, on one thread; its output and its CPU time."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(deck)
+    (folder / ".spiceinit").write_text(spice_init())
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, capture_output=True, text=True,
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                                 env=environment, timeout=1800)
     except FileNotFoundError:
-        raise CharacteriseError(f"{run.folder}: ngspice is not on PATH") from None
+        raise CharacteriseError(f"{folder}: ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{run.folder}: ngspice did not end within 30 minutes") from None
+        raise CharacteriseError(f"{folder}: ngspice did not end within 30 minutes") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (run.folder / "run.log").write_text(result.stdout + result.stderr)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise CharacteriseError(f"{run.folder}: ngspice ended with {result.returncode}")
-    figures = read(run, result.stdout)
-    figures["cpu_seconds"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        raise CharacteriseError(f"{folder}: ngspice ended with {result.returncode}")
+    return result.stdout, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def execute(run):
+    output, seconds = ngspice(run.folder, run.deck)
+    figures = read(run, output)
+    figures["cpu_seconds"] = seconds
     return figures
 
 

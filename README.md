@@ -14,7 +14,7 @@ extraction and models then judge every slice through `signoff`.
 Other targets: `make cells` (GDS, LEF and reports in build/), `make lef` (copies the rebuilt LEF over the
 committed ones), `make lib` (characterises the extracted slices at tt, ss and ff into build/lib and
 build/verilog), `make views` (copies those over the committed Liberty and Verilog files), `make docs`
-(doc/cells.md), `make block` (the routed block in build/block), `make budget` (each slice's generation
+(doc/cells.md), `make block` (the routed block in build/block), `make study` (doc/quantizer.md), `make budget` (each slice's generation
 time on one core against its budget) and `make pictures` (a PNG of each slice in build/png/).
 
 ## Characterisation
@@ -70,6 +70,16 @@ gates that its contacts join to that net.
 Sizes, widths and solver results are in doc/cells.md, and the findings of the design review in
 doc/design_review.rst.
 
+## Quantizer study
+
+Each slice's data input drives an inverter, so each slice also serves as a one-bit quantizer. The
+benches in benches/ (written by `make benches` from elvane/quantizer.py) find both switching points
+with a slow sweep, then measure the decided states and the decision times after steps of 20, 100
+and 300 mV past each threshold into 10 fF, all in one ngspice run. `signoff run` holds them to the
+spec rows of signoff/slices.limits.toml at tt, ss and ff on the extracted slices. `make study` runs
+the same benches on the kit neighbours with our own runner and writes doc/quantizer.md from the last
+sign-off, with a transfer curve and the decision steps of each slice in build/quantizer/png/.
+
 ## Routed block
 
 block/chain.py writes block/chain.v, a structural netlist of a 32-bit shift register with a tri-state
@@ -87,6 +97,7 @@ only. signoff/slices.toml names the routed database and GDS as its [routed] bloc
 
 | path | holds |
 |---|---|
+| benches/ | the quantizer benches, generated |
 | block/ | the routed block: netlist generator, netlist and flow configuration |
 | cells/ | hand-written schematics and the cell table (function, kit neighbour) |
 | elvane/ | the generator |
