@@ -28,17 +28,17 @@ The area ratio is the slice's area over its kit neighbour's, whose size is read 
 `signoff run signoff/slices.toml` reports the same ratios as its goals. `make pictures` draws each slice
 from its GDS in build/gds into build/png/NAME.png with KLayout; the pictures are not committed.
 
-The reports were made at commit 2505b5d. Generation time is the CPU time that `build.solve` spends
+The reports were made at commit bb4826a. Generation time is the CPU time that `build.solve` spends
 on the slice in `python -m elvane solve`, which runs on one core; the gap of a stage that stopped on its limit is the distance
 from its objective to its bound, as a share of the objective.
 
 | slice | width (um) | area (um2) | transistors | Metal2 (um) | Via1 | kit neighbour | its area (um2) | area ratio | candidate kept | layers | generation (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| elv_inv_1 | 1.44 | 5.4432 | 2 | 0.000 | 0 | sg13g2_inv_1 | 5.4432 | 1.000 | 1 of 1 | Cont, GatPoly, Metal1 | 3.0 |
-| elv_einvn_1 | 3.84 | 14.5152 | 6 | 0.000 | 0 | sg13g2_einvn_2 | 16.3296 | 0.889 | 2 of 2 | Cont, GatPoly, Metal1 | 71.0 |
-| elv_ebufn_1 | 4.32 | 16.3296 | 8 | 1.840 | 2 | sg13g2_ebufn_2 | 18.1440 | 0.900 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 78.6 |
-| elv_mux2_1 | 4.32 | 16.3296 | 12 | 9.880 | 10 | sg13g2_mux2_1 | 18.1440 | 0.900 | 3 of 3 | Cont, GatPoly, Metal1, Metal2, Via1 | 91.4 |
-| elv_muxi2_1 | 5.76 | 21.7728 | 10 | 0.000 | 0 | sg13g2_mux2_1 | 18.1440 | 1.200 | 1 of 1 | Cont, GatPoly, Metal1 | 152.1 |
+| elv_inv_1 | 1.44 | 5.4432 | 2 | 0.000 | 0 | sg13g2_inv_1 | 5.4432 | 1.000 | 1 of 1 | Cont, GatPoly, Metal1 | 2.3 |
+| elv_einvn_1 | 3.84 | 14.5152 | 6 | 0.000 | 0 | sg13g2_einvn_2 | 16.3296 | 0.889 | 2 of 2 | Cont, GatPoly, Metal1 | 78.7 |
+| elv_ebufn_1 | 4.32 | 16.3296 | 8 | 1.840 | 2 | sg13g2_ebufn_2 | 18.1440 | 0.900 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 92.6 |
+| elv_mux2_1 | 4.32 | 16.3296 | 12 | 9.880 | 10 | sg13g2_mux2_1 | 18.1440 | 0.900 | 3 of 3 | Cont, GatPoly, Metal1, Metal2, Via1 | 103.4 |
+| elv_muxi2_1 | 5.76 | 21.7728 | 10 | 0.000 | 0 | sg13g2_mux2_1 | 18.1440 | 1.200 | 1 of 1 | Cont, GatPoly, Metal1 | 184.4 |
 
 ## elv_inv_1
 
@@ -62,7 +62,7 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | first FEASIBLE in 0.309 units (objective 5006, bound 1071, gap 78.6 %), polish FEASIBLE in 0.323 units (3 neighbourhoods, 2 kept, objective 89411), whole OPTIMAL in 0.129 units | 3 |
+| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | first FEASIBLE in 0.309 units (objective 5006, bound 1071, gap 78.6 %), polish FEASIBLE in 0.323 units (3 neighbourhoods, 2 kept, objective 89411), whole OPTIMAL in 0.129 units | 2.3 |
 
 
 ## elv_einvn_1
@@ -99,9 +99,9 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.36 | width OPTIMAL in 0.0253 units, wiring OPTIMAL in 0.0748 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0009 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | first INFEASIBLE in 3.255 units | 19.7 |
+| 1 | 3.36 | width OPTIMAL in 0.0253 units, wiring OPTIMAL in 0.0748 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0009 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | first INFEASIBLE in 3.255 units | 20.4 |
 | | 3.36 | no more placements: width INFEASIBLE in 0.0217 units | | 0.1 |
-| 2 | 3.84 | width OPTIMAL in 0.0236 units, wiring OPTIMAL in 0.1194 units, order n OPTIMAL in 0.0469 units, order p OPTIMAL in 0.0045 units, flips OPTIMAL in 0.0032 units, spread OPTIMAL in 0.0013 units, spread order OPTIMAL in 0.0014 units | first FEASIBLE in 3.309 units (objective 65527, bound 2583, gap 96.1 %), polish FEASIBLE in 6.94 units (27 neighbourhoods, 11 kept, objective 1531506), whole FEASIBLE in 2.086 units (objective 1531506, bound 315851, gap 79.4 %) | 51.3 |
+| 2 | 3.84 | width OPTIMAL in 0.0236 units, wiring OPTIMAL in 0.1194 units, order n OPTIMAL in 0.0469 units, order p OPTIMAL in 0.0045 units, flips OPTIMAL in 0.0032 units, spread OPTIMAL in 0.0013 units, spread order OPTIMAL in 0.0014 units | first FEASIBLE in 3.309 units (objective 65527, bound 2583, gap 96.1 %), polish FEASIBLE in 6.94 units (27 neighbourhoods, 11 kept, objective 1531506), whole FEASIBLE in 2.086 units (objective 1531506, bound 315851, gap 79.4 %) | 58.2 |
 
 
 ## elv_ebufn_1
@@ -142,9 +142,9 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.84 | width OPTIMAL in 0.0551 units, wiring OPTIMAL in 0.6623 units, order n OPTIMAL in 0.0669 units, order p OPTIMAL in 0.0371 units, flips OPTIMAL in 0.0238 units, spread OPTIMAL in 0.0234 units, spread order OPTIMAL in 0.0238 units | first INFEASIBLE in 3.418 units | 19.5 |
-| | 3.84 | no more placements: width INFEASIBLE in 0.0655 units | | 0.2 |
-| 2 | 4.32 | width OPTIMAL in 0.0612 units, wiring OPTIMAL in 0.7749 units, order n OPTIMAL in 0.1805 units, order p OPTIMAL in 0.1906 units, flips OPTIMAL in 0.13 units, spread OPTIMAL in 0.1618 units, spread order OPTIMAL in 0.0308 units | first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), polish FEASIBLE in 4.93 units (35 neighbourhoods, 10 kept, objective 3644653), whole FEASIBLE in 2.09 units (objective 3644653, bound 575251, gap 84.2 %) | 58.9 |
+| 1 | 3.84 | width OPTIMAL in 0.0551 units, wiring OPTIMAL in 0.6623 units, order n OPTIMAL in 0.0669 units, order p OPTIMAL in 0.0371 units, flips OPTIMAL in 0.0238 units, spread OPTIMAL in 0.0234 units, spread order OPTIMAL in 0.0238 units | first INFEASIBLE in 3.418 units | 23.9 |
+| | 3.84 | no more placements: width INFEASIBLE in 0.0655 units | | 0.1 |
+| 2 | 4.32 | width OPTIMAL in 0.0612 units, wiring OPTIMAL in 0.7749 units, order n OPTIMAL in 0.1805 units, order p OPTIMAL in 0.1906 units, flips OPTIMAL in 0.13 units, spread OPTIMAL in 0.1618 units, spread order OPTIMAL in 0.0308 units | first FEASIBLE in 4.477 units (objective 85864, bound 4796, gap 94.4 %), polish FEASIBLE in 4.93 units (35 neighbourhoods, 10 kept, objective 3644653), whole FEASIBLE in 2.09 units (objective 3644653, bound 575251, gap 84.2 %) | 68.6 |
 
 
 ## elv_mux2_1
@@ -190,10 +190,10 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.84 | width OPTIMAL in 0.0669 units, wiring OPTIMAL in 0.2539 units, order n OPTIMAL in 0.0774 units, order p OPTIMAL in 0.0927 units, flips OPTIMAL in 0.0543 units, spread OPTIMAL in 0.052 units, spread order OPTIMAL in 0.0521 units | first INFEASIBLE in 2.282 units | 18.4 |
-| 2 | 3.84 | width OPTIMAL in 0.0555 units, wiring OPTIMAL in 0.1658 units, order n OPTIMAL in 0.1166 units, order p OPTIMAL in 0.0966 units, flips OPTIMAL in 0.0548 units, spread OPTIMAL in 0.0769 units, spread order OPTIMAL in 0.0518 units | first INFEASIBLE in 2.44 units | 19.3 |
-| | 3.84 | no more placements: width INFEASIBLE in 0.0737 units | | 0.1 |
-| 3 | 4.32 | width OPTIMAL in 0.0528 units, wiring OPTIMAL in 0.4808 units, order n OPTIMAL in 0.1664 units, order p OPTIMAL in 0.2189 units, flips OPTIMAL in 0.0755 units, spread OPTIMAL in 0.0772 units, spread order OPTIMAL in 0.0234 units | first FEASIBLE in 4.15 units (objective 125576, bound 5906, gap 95.3 %), polish FEASIBLE in 1.313 units (44 neighbourhoods, 8 kept, objective 5438634), whole FEASIBLE in 2.257 units (objective 5438634, bound 430168, gap 92.1 %) | 53.7 |
+| 1 | 3.84 | width OPTIMAL in 0.0669 units, wiring OPTIMAL in 0.2539 units, order n OPTIMAL in 0.0774 units, order p OPTIMAL in 0.0927 units, flips OPTIMAL in 0.0543 units, spread OPTIMAL in 0.052 units, spread order OPTIMAL in 0.0521 units | first INFEASIBLE in 2.282 units | 21.9 |
+| 2 | 3.84 | width OPTIMAL in 0.0555 units, wiring OPTIMAL in 0.1658 units, order n OPTIMAL in 0.1166 units, order p OPTIMAL in 0.0966 units, flips OPTIMAL in 0.0548 units, spread OPTIMAL in 0.0769 units, spread order OPTIMAL in 0.0518 units | first INFEASIBLE in 2.44 units | 22.1 |
+| | 3.84 | no more placements: width INFEASIBLE in 0.0737 units | | 0.2 |
+| 3 | 4.32 | width OPTIMAL in 0.0528 units, wiring OPTIMAL in 0.4808 units, order n OPTIMAL in 0.1664 units, order p OPTIMAL in 0.2189 units, flips OPTIMAL in 0.0755 units, spread OPTIMAL in 0.0772 units, spread order OPTIMAL in 0.0234 units | first FEASIBLE in 4.15 units (objective 125576, bound 5906, gap 95.3 %), polish FEASIBLE in 1.313 units (44 neighbourhoods, 8 kept, objective 5438634), whole FEASIBLE in 2.257 units (objective 5438634, bound 430168, gap 92.1 %) | 59.2 |
 
 
 ## elv_muxi2_1
@@ -241,4 +241,4 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 5.76 | width OPTIMAL in 3.0003 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1628, gap 618.5 %), order n FEASIBLE in 5.0004 units (objective 355803172, bound 5567110, gap 98.4 %), order p FEASIBLE in 5.0002 units (objective 27181444, bound 5987014, gap 78.0 %), flips OPTIMAL in 1.9876 units, spread FEASIBLE in 5.0002 units (objective 0, bound -8, gap 800.0 %), spread order OPTIMAL in 0.2214 units | first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), polish FEASIBLE in 15.257 units (54 neighbourhoods, 15 kept, objective 5246581), whole FEASIBLE in 2 units (objective 5246581, bound 788002, gap 85.0 %) | 152.1 |
+| 1 | 5.76 | width OPTIMAL in 3.0003 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1628, gap 618.5 %), order n FEASIBLE in 5.0004 units (objective 355803172, bound 5567110, gap 98.4 %), order p FEASIBLE in 5.0002 units (objective 27181444, bound 5987014, gap 78.0 %), flips OPTIMAL in 1.9876 units, spread FEASIBLE in 5.0002 units (objective 0, bound -8, gap 800.0 %), spread order OPTIMAL in 0.2214 units | first FEASIBLE in 8.734 units (objective 87694, bound 4309, gap 95.1 %), polish FEASIBLE in 15.257 units (54 neighbourhoods, 15 kept, objective 5246581), whole FEASIBLE in 2 units (objective 5246581, bound 788002, gap 85.0 %) | 184.4 |

@@ -1,35 +1,38 @@
 # CI budget
 
 CI must finish within 60 minutes on a 2-core machine, and the plan gives each stage a budget in
-core-minutes. The figures below come from one run of `.ci/run` on a fresh clone of commit 2505b5d, with
+core-minutes. The figures below come from one run of `.ci/run` on a fresh clone of commit bb4826a, with
 an empty HOME and the work pinned to two cores (`taskset -c 0,1`), while the machine ran no other
 solver. `.ci/run` builds two targets at a time (`make -j2`), the characteriser runs two ngspice
-processes at once, and the sign-off runs with `-j 2`.
+processes at once, the flow runs on two threads, and the sign-off runs with `-j 2`.
 
 | step | command | measured | budget (core-minutes) |
 |---|---|---|---|
-| the whole of CI | `.ci/run` | 872 s wall, rc 0 | 100 |
-| generate slices | `make -j2 cells` | 396.1 core-s (6.6 core-minutes), the sum of the slices below | 12, and 2 for any one slice |
-| characterise, three corners | `make lib` | 472.1 core-s of ngspice (7.9 core-minutes), 239.7 s wall | 15 |
-| unit tests | `pytest -q` | 184 s wall, as pytest reports it; two of its tests solve a slice again (elv_einvn_1, and elv_mux2_1 with S and A0 swapped) | 6 with the environment |
-| sign-off of the slices, with faults | `signoff run -j 2 signoff/slices.toml` | its longest checks: faults 112 s, arcs 54 s, logic 41 s, abutment 36 s, drc 19 s | 25 |
+| the whole of CI | `.ci/run` | 1496 s wall (at most 49.9 core-minutes), rc 0, SIGNOFF PASS | 100 |
+| generate slices | `make -j2 cells` | 461.4 core-s (7.7 core-minutes), the sum of the slices below | 12, and 2 for any one slice |
+| characterise, three corners | `make lib` | 576.4 core-s of ngspice (9.6 core-minutes), 290.2 s wall | 15 |
+| routed block | `make block` | 573 core-s (9.6 core-minutes), the sum of the CPU times in the flow's logs; 314 s in its steps | 6 |
+| unit tests | `pytest -q` | 200 s wall, as pytest reports it; two of its tests solve a slice again (elv_einvn_1, and elv_mux2_1 with S and A0 swapped) | 6 with the environment |
+| sign-off of the slices, with faults and benches | `signoff run -j 2 signoff/slices.toml` | its longest checks, which ran two at a time: spec 193 s, arcs 186 s, logic 126 s, faults 118 s, abutment 70 s, routed 66 s, drc 58 s | 25 |
 
 The characterisation time is the CPU time of the ngspice processes as `make lib` printed it. The
 environment and the sign-off were not timed on their own in this run; their share is what is left of
-the whole run after generation, characterisation and the unit tests. The faults check takes longest,
-because the schematic fault of elv_mux2_1 solves that slice again from the patched schematic.
+the whole run after the steps above. The faults check solves elv_mux2_1 again from the patched
+schematic of its schematic fault.
+
+## Slices
 
 Each slice is solved by one process on one core. `make budget` printed, from the build reports of the
 same run:
 
 | slice | candidates tried | CPU (s) | budget (s) | |
 |---|---|---|---|---|
-| elv_inv_1 | 1 | 3 | 120 | within |
-| elv_einvn_1 | 2 | 71 | 120 | within |
-| elv_ebufn_1 | 2 | 78.6 | 120 | within |
-| elv_mux2_1 | 3 | 91.4 | 120 | within |
-| elv_muxi2_1 | 1 | 152.1 | 120 | over |
-| library | | 396.1 | 720 | within |
+| elv_inv_1 | 1 | 2.3 | 120 | within |
+| elv_einvn_1 | 2 | 78.7 | 120 | within |
+| elv_ebufn_1 | 2 | 92.6 | 120 | within |
+| elv_mux2_1 | 3 | 103.4 | 120 | within |
+| elv_muxi2_1 | 1 | 184.4 | 120 | over |
+| library | | 461.4 | 720 | within |
 
 The library fits its 12 core-minutes, and every slice but elv_muxi2_1 fits the 2 core-minutes of a
 slice. elv_mux2_1 spends about 50 s proving two 3.84 um placements unroutable before its first
@@ -40,8 +43,22 @@ solves and about 20 s in building the models in Python. The row `elvane:ci_budge
 signoff/pending holds it open with these figures.
 
 The CPU time of one slice moves with the load on the machine, at the same deterministic work and the
-same layout. elv_muxi2_1 took 120.2, 162.5, 175.3, 147.8 and 185.9 s in the CI runs of commits
-6569cd3, 7d5e009, b4dd22d, 0f2a12e and 1a7c955, and 152.1 s in that of 2505b5d.
+same layout. elv_muxi2_1 took 120.2, 162.5, 175.3, 147.8, 185.9 and 152.1 s in the CI runs of commits
+6569cd3, 7d5e009, b4dd22d, 0f2a12e, 1a7c955 and 2505b5d, and 184.4 s in that of bb4826a.
+
+## Routed block
+
+The flow does not fit its 6 core-minutes. Most of its time is pin access, which global routing and
+detailed routing each run once: in this run the global route step took 117 s and the detailed route
+step 186 s of the 314 s in the flow's steps. A run of pin access alone on the block's clock-tree
+database, outside CI, with one master kept at a time, took 107 s for the elv_mux2_1 instances
+(then 64 of them), 17 s for 32 elv_ebufn_1, 6 s for 32 elv_muxi2_1, 4 s for 32 elv_einvn_1 and 27 s
+for all 170 kit instances. The Metal2 straps of elv_mux2_1, whose obstructions run nearly the full
+height of the cell, are the likely cause and are not confirmed as such. Halving the elv_mux2_1
+instances to one a bit brought the flow from 796 to 672 core-s outside CI. The row
+`elvane:ci_budget:block` in signoff/pending holds it open.
+
+## Faults
 
 Each fault rebuilds only the slice that it targets. The spacing fault solves and draws elv_inv_1
 again, the enable fault and the layout fault of the mux only redraw elv_einvn_1 and elv_mux2_1 from
