@@ -299,7 +299,7 @@ def signoff_runs(folder, key):
         log = Path(folder) / f"quantizer_{key}" / corner / "run.log"
         if not log.is_file():
             raise QuantizerError(f"{log} is missing: the sign-off ran no bench quantizer_{key} at {corner}")
-        runs[corner] = required(figures(log.read_text(), log), log)
+        runs[corner] = required(figures(log.read_text(), log), log, FIGURES + SHOWN)
     return runs
 
 
@@ -315,6 +315,13 @@ def study_page(root=".", made_at=None):
     if not kit_path.is_file():
         raise QuantizerError(f"{kit_path} is missing; run python -m elvane quantizer")
     kit = json.loads(kit_path.read_text())
+    for item in SLICES:
+        if item.key != "muxi2":
+            for corner in CORNERS:
+                run = kit.get(f"{item.key}/{corner}")
+                if run is None:
+                    raise QuantizerError(f"{kit_path} has no run of {item.neighbour} at {corner}")
+                required(run, f"{kit_path}, {item.neighbour} at {corner}", FIGURES + SHOWN)
     made_at = made_at or commit(root)
     lines = [
         "# Quantizer study",
@@ -346,9 +353,9 @@ def study_page(root=".", made_at=None):
                   + " | ".join(f"{item.neighbour} {corner}" for corner in CORNERS) + " |",
                   "|---|" + "---|" * (2 * len(CORNERS))]
         for name, label, digits in TABLE:
-            ours = [runs[corner].get(name) for corner in CORNERS]
-            theirs = [kit.get(f"{neighbour}/{corner}", {}).get(name) for corner in CORNERS]
-            cells = [number(value, digits) if value is not None else "" for value in ours + theirs]
+            ours = [runs[corner][name] for corner in CORNERS]
+            theirs = [kit[f"{neighbour}/{corner}"][name] for corner in CORNERS]
+            cells = [number(value, digits) for value in ours + theirs]
             lines.append(f"| {label} | " + " | ".join(cells) + " |")
         lines += ["", "| spec row | limit and worst | verdict |", "|---|---|---|"]
         for name, row in rows.items():
@@ -356,6 +363,7 @@ def study_page(root=".", made_at=None):
                 lines.append(f"| {name} | {row['text']} | {row['status']} |")
         lines.append("")
     inverter = signoff_runs(root / "build" / "signoff" / "slices" / "spec", "inv")["tt"]
+    required(inverter, "the sign-off's run of quantizer_inv at tt", HAND)
     lines += [
         "## The note's figures",
         "",
@@ -393,6 +401,10 @@ TABLE = (
     *((f"td_{overdrive}mv_{way}_ps", f"decision time {overdrive} mV {way} (ps)", 1)
       for overdrive in OVERDRIVES for way in ("up", "down")),
 )
+
+
+SHOWN = tuple(name for name, _, _ in TABLE)
+HAND = ("td_hand_100mv_up_ps", "td_hand_100mv_down_ps", "id_100mv_up_ua", "id_100mv_down_ua")
 
 
 def plots(root="."):

@@ -5,7 +5,6 @@ import os
 import pytest
 from liberty.parser import parse_liberty
 
-from elvane import build
 from elvane import characterise as ch
 from elvane import liberty
 
@@ -142,10 +141,8 @@ def test_disable_delay_against_the_pull_by_hand():
 
 
 def test_specify_delays_are_the_typical_table_points():
-    table = build.cell_table(ROOT)
     figures = json.loads((ROOT / "build" / "char" / "tt" / "elv_inv_1.json").read_text())
     arc = figures["timing"][0]
     text = (ROOT / "verilog" / "elv_inv_1.v").read_text()
     i, j = ch.SPECIFY_POINT
     assert f"(A => Y) = ({arc['cell_rise'][i][j]:.3f}, {arc['cell_fall'][i][j]:.3f});" in text
-    assert "elv_inv_1" in table

@@ -62,3 +62,20 @@ def test_decision_time_at_100mv_is_the_hand_relation(tmp_path):
         assert run[f"td_100mv_{way}_ps"] == pytest.approx(run[f"td_hand_100mv_{way}_ps"], rel=0.35)
     assert run["td_hand_100mv_up_ps"] < run["td_hand_100mv_down_ps"]
     assert run["td_100mv_up_ps"] < run["td_100mv_down_ps"]
+
+
+def test_missing_kit_run_names_the_neighbour(tmp_path):
+    report = tmp_path / "build" / "signoff" / "slices" / "report.json"
+    report.parent.mkdir(parents=True)
+    report.write_text(json.dumps({"checks": {"spec": {"items": []}}}))
+    kit = tmp_path / "build" / "quantizer" / "kit.json"
+    kit.parent.mkdir(parents=True)
+    kit.write_text(json.dumps({}))
+    with pytest.raises(q.QuantizerError, match="has no run of sg13g2_inv_1 at tt"):
+        q.study_page(tmp_path, made_at="abc1234")
+
+
+def test_kit_run_without_a_shown_figure_names_it(tmp_path):
+    run = {name: 1.0 for name in q.FIGURES + q.SHOWN if name != "threshold_down_mv"}
+    with pytest.raises(q.QuantizerError, match="no threshold_down_mv was printed"):
+        q.required(run, "kit.json", q.FIGURES + q.SHOWN)

@@ -38,8 +38,8 @@ The library fits its 12 core-minutes, and every slice but elv_muxi2_1 fits the 2
 slice. elv_mux2_1 spends about 50 s proving two 3.84 um placements unroutable before its first
 4.32 um placement routes. elv_muxi2_1 does not fit: its one candidate spends about 9 units finding a
 first routing and about 15 units in its polish neighbourhoods, each of which loads the whole model of
-64 thousand variables again. A profile of one solve outside CI put 134 of its 155 s in the CP-SAT
-solves and about 20 s in building the models in Python. The row `elvane:ci_budget:cells` in
+64 thousand variables again. A profile of one solve outside CI, at commit 2505b5d, put 134 of its 155 s in
+the CP-SAT solves and about 20 s in building the models in Python. The row `elvane:ci_budget:cells` in
 signoff/pending holds it open with these figures.
 
 The CPU time of one slice moves with the load on the machine, at the same deterministic work and the
@@ -49,13 +49,15 @@ same layout. elv_muxi2_1 took 120.2, 162.5, 175.3, 147.8, 185.9 and 152.1 s in t
 ## Routed block
 
 The flow does not fit its 6 core-minutes. Most of its time is pin access, which global routing and
-detailed routing each run once: in this run the global route step took 117 s and the detailed route
-step 186 s of the 314 s in the flow's steps. A run of pin access alone on the block's clock-tree
-database, outside CI, with one master kept at a time, took 107 s for the elv_mux2_1 instances
+detailed routing each run once: in this run the global route step took 117 s of wall time and the detailed route
+step 186 s of the 314 s in the flow's steps. A run of pin access alone on the clock-tree database
+of the first netlist (two elv_mux2_1 a bit, with the slices of commit 0cdb287), outside CI, with one
+master kept at a time, took 107 s for the elv_mux2_1 instances
 (then 64 of them), 17 s for 32 elv_ebufn_1, 6 s for 32 elv_muxi2_1, 4 s for 32 elv_einvn_1 and 27 s
 for all 170 kit instances. The Metal2 straps of elv_mux2_1, whose obstructions run nearly the full
 height of the cell, are the likely cause and are not confirmed as such. Halving the elv_mux2_1
-instances to one a bit brought the flow from 796 to 672 core-s outside CI. The row
+instances to one a bit brought the flow from 796 core-s (that first netlist) to 672 core-s (the
+netlist of commit f7b09f2), both on two cores outside CI. The row
 `elvane:ci_budget:block` in signoff/pending holds it open.
 
 ## Faults
