@@ -39,7 +39,9 @@ First review
      - Two tri-state drivers on one net stop Yosys in the flow's check.
      - high
      - The routed block is a structural netlist given through SYNTH_NETLIST_FILES.
-     - Not built: ``slices:routed``.
+     - block/chain.v, given to the flow through SYNTH_NETLIST_FILES (block/config.mk), drives a
+       shared bus from two tri-state slices, and the routed check of
+       ``signoff run signoff/slices.toml`` passes on it in CI.
    * - R5
      - A contact-to-gate spacing loosened in placement alone leaves no contact site, so every slice
        fails to build instead of failing DRC.
@@ -69,7 +71,8 @@ First review
      - One contacted pitch for every gap makes elv_muxi2_1 wider than the kit's mux.
      - medium
      - Contacted and uncontacted gaps take their own pitches from the rules (0.51 and 0.31 um).
-     - tests/test_constraints.py; the inverting mux itself waits on ``elvane:elv_muxi2_1``.
+     - tests/test_constraints.py. elv_muxi2_1 is built at 5.76 um, 1.20 times the area of
+       sg13g2_mux2_1 (doc/cells.md), so the two pitches did not bring it to the kit mux's width.
    * - R10
      - The 1.41 sizing cannot match the kit inverter's rising delay at equal area.
      - medium
@@ -171,3 +174,63 @@ flip-flop's construction.
        solver status at the whole cell's deterministic limit, with the construction recorded in
        doc/cells.md.
      - Not built: ``elvane:elv_dfxtp_1``.
+
+Third review
+------------
+
+Findings of the review of the plan for pin access, written views, the energy and disable-arc
+definitions, the comparison with the kit, the rings, the search for sequential cells and the CI budget.
+The severities are our own reading of each failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - A latch run through the generator found its one routable placement as candidate 32, at
+       6.24 um, after 24 narrower placements had each been proved unroutable. Even with the routing
+       model built once for each width, those proofs cost about 408 s, 3.4 times the budget of a
+       slice, before the routable candidate's own stages.
+     - high
+     - An entry in cells/cells.toml may name a cell's construction and the width at which its search
+       starts. ``make search`` proves the narrower widths unroutable outside CI and records the
+       commit, the candidates and the proofs in doc/cells.md, and CI builds the same layout from the
+       schematic and the entry. The latch may take 2 core-minutes and the flip-flop 4.
+     - Not built: ``elvane:elv_dlhq_1`` and ``elvane:elv_dfxtp_1``.
+   * - R17
+     - CI at bb4826a used 40 core-minutes in 24.9 minutes of wall time, 0.80 of two cores, so the
+       100 core-minutes of the first budget would take about 62 minutes.
+     - high
+     - Each stage has a budget in wall minutes on two cores beside its core-minutes, and the whole is
+       held to 50 minutes. The comparison with the kit runs outside CI as ``make compare``.
+     - doc/ci_budget.md, from the CI run that it names; ``make compare`` is not built
+       (``elvane:kit_comparison``).
+   * - R18
+     - A ring's divider built from elv_dfxtp_1 cannot be preset with .ic, because Q lies outside the
+       loop and the inner nodes have no names in the extracted netlist. From an arbitrary count only
+       10 of 32 start states toggle the divided output within ten ring periods.
+     - high
+     - The divider is a count-down ripple chain of sg13g2_dfrbp_1. Its reset state is one count before
+       roll-under, and the testbench pulses RESET_B while the ring is disabled.
+     - Not built: ``elvane:rings``.
+   * - R19
+     - A cells configuration without a routed block fails the sign-off, so a rings configuration
+       written that way would fail from the day it lands, and landing the rings before the flip-flop
+       would rebuild all nine rings when their dividers changed.
+     - medium
+     - The rings' configuration lists blocks only, so it needs no routed block, and the dividers keep
+       the kit's flip-flop, so the flip-flop rebuilds no ring.
+     - Not built: ``elvane:rings``.
+   * - R20
+     - A tri-state buffer ring with one extra inverting stage has two inversions with its enable gate,
+       so it settles and never oscillates.
+     - high
+     - Neither buffer ring has an extra stage, since the enable gate is the one inversion. Every kit
+       reference ring has exactly the stages of the ring that it is compared with, and the ring
+       generator refuses a loop with an even number of inversions.
+     - Not built: ``elvane:rings``.
