@@ -11,6 +11,7 @@ BLOCK := build/block/results/ihp-sg13g2/chain/base
 
 .PHONY: all venv cells lef lib views block benches study docs budget pictures signoff test unit clean
 .SECONDARY:
+.DELETE_ON_ERROR:
 
 all: cells signoff
 
@@ -63,7 +64,7 @@ $(BLOCK)/6_final.odb: block/chain.v block/config.mk block/chain.sdc $(wildcard b
 	rm -rf build/block
 	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(CORES)
 
-build/chain.v: block/chain.py
+build/chain.v: block/chain.py elvane/files.py
 	mkdir -p build
 	python3 block/chain.py $@
 
@@ -78,14 +79,12 @@ build/benches/stamp: elvane/quantizer.py | .venv/installed
 # the kit neighbours through the same benches, then the page and its pictures from the last sign-off
 study: | .venv/installed
 	$(PYTHON) -m elvane quantizer -j $(CORES)
-	$(PYTHON) -m elvane study > doc/quantizer.md.new
-	mv doc/quantizer.md.new doc/quantizer.md
+	$(PYTHON) -m elvane study --output doc/quantizer.md
 	.venv/bin/pip install --quiet -e '.[study]'
 	$(PYTHON) -m elvane plots
 
 docs: cells | .venv/installed
-	$(PYTHON) -m elvane report > doc/cells.md.new
-	mv doc/cells.md.new doc/cells.md
+	$(PYTHON) -m elvane report --output doc/cells.md
 
 # each slice's CPU time on one core, from the reports of the run that built it
 budget: cells | .venv/installed

@@ -1,5 +1,10 @@
+import argparse
 import sys
 from pathlib import Path
+
+# the Makefile runs this on the system Python, where the project's package is not installed
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from elvane.files import WriteError, write_text  # noqa: E402
 
 BITS = 32
 GROUP_BITS = 3
@@ -92,6 +97,22 @@ def netlist():
     return "\n".join(lines) + "\n"
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"elvane: {self.prog}: {message} (see {self.prog} --help)\n")
+
+
+def main(argv=None):
+    parser = Parser(prog="block/chain.py", description="Write the structural netlist of the routed block.")
+    parser.add_argument("output", type=Path, help="the Verilog file to write (block/chain.v is the committed one)")
+    arguments = parser.parse_args(argv)
+    try:
+        write_text(arguments.output, netlist())
+    except WriteError as error:
+        print(f"elvane: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 if __name__ == "__main__":
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("chain.v")
-    target.write_text(netlist())
+    sys.exit(main())

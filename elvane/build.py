@@ -3,7 +3,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import devices, layout, lef, place, route
+from . import devices, files, layout, lef, place, route
 from .place import PlacementError
 from . import rules as kit_rules
 from . import schematic as schematics
@@ -14,6 +14,8 @@ CANDIDATES = 12
 EXTRA_SITES = 3
 PLACEMENT_LIMITS = {"width": 20.0, "wiring": 5.0, "order": 5.0, "flips": 5.0, "spread": 5.0}
 ROUTING_LIMITS = {"first": 30.0, "polish": 0.5, "whole": 2.0}
+SOLUTION_KEYS = ("placement", "used", "wire_length", "report")
+PLACEMENT_KEYS = ("cell", "width", "gate_length", "columns", "xs", "flips", "gaps", "spread")
 
 
 class BuildError(Exception):
@@ -21,9 +23,43 @@ class BuildError(Exception):
 
 
 def cell_table(root="."):
+    """The cells of cells/cells.toml, each held to the shape that the views read."""
     path = Path(root) / "cells" / "cells.toml"
-    with open(path, "rb") as handle:
-        return tomllib.load(handle)
+    if not path.is_file():
+        raise BuildError(f"{path} is missing")
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except ValueError as error:
+        raise BuildError(f"{path}: {error}") from None
+    if not table:
+        raise BuildError(f"{path} names no cell")
+    for name, entry in table.items():
+        if not isinstance(entry, dict):
+            raise BuildError(f"{path}: {name} is not a table")
+        if not isinstance(entry.get("neighbour"), str):
+            raise BuildError(f"{path}: {name} names no kit neighbour")
+        functions, enables = entry.get("function"), entry.get("three_state", {})
+        if not isinstance(functions, dict) or not functions:
+            raise BuildError(f"{path}: {name} has no function table")
+        if not isinstance(enables, dict):
+            raise BuildError(f"{path}: {name} gives a three_state that is no table")
+        for key, texts in (("function", functions), ("three_state", enables)):
+            for output, text in texts.items():
+                if not isinstance(text, str):
+                    raise BuildError(f"{path}: {name} gives the {key} of {output} as {text!r}, which is no text")
+        for output in enables:
+            if output not in functions:
+                raise BuildError(f"{path}: {name} gives a three_state for {output}, which has no function")
+    return table
+
+
+def chosen(table, names):
+    """The cells named on a command line, or every cell of the table."""
+    for name in names:
+        if name not in table:
+            raise BuildError(f"{name} is not in cells/cells.toml")
+    return list(names) or list(table)
 
 
 def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trace=None):
@@ -173,23 +209,33 @@ def make_report(schematic, placement, frame, routing, tried, model):
 
 def write_solution(name, solution, root="."):
     folder = Path(root) / "build" / "solution"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.json").write_text(json.dumps(solution, indent=1, sort_keys=True) + "\n")
+    files.make_folder(folder)
+    files.write_text(folder / f"{name}.json", json.dumps(solution, indent=1, sort_keys=True) + "\n")
 
 
 def read_solution(name, root="."):
     path = Path(root) / "build" / "solution" / f"{name}.json"
     if not path.is_file():
         raise BuildError(f"{path} is missing; solve the slice first")
-    return json.loads(path.read_text())
+    try:
+        solution = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        raise BuildError(f"{path} is not valid JSON; solve the slice again") from None
+    if not isinstance(solution, dict) or not isinstance(solution.get("placement"), dict):
+        raise BuildError(f"{path} has no placement; solve the slice again")
+    missing = [key for key in SOLUTION_KEYS if key not in solution]
+    missing += [f"placement {key}" for key in PLACEMENT_KEYS if key not in solution["placement"]]
+    if missing:
+        raise BuildError(f"{path} has no {missing[0]}; solve the slice again")
+    return solution
 
 
 def write_views(name, cell, solution, rules, root=".", out=None):
     root = Path(root)
     out = Path(out) if out is not None else root / "build"
     for folder in ("gds", "lef", "report"):
-        (out / folder).mkdir(parents=True, exist_ok=True)
+        files.make_folder(out / folder)
     layout.write_gds(cell, rules, out / "gds" / f"{name}.gds")
     schematic = schematics.parse(root / "cells" / f"{name}.spice", name)
     lef.write_lef(cell, schematic, out / "lef" / f"{name}.lef", COMMAND)
-    (out / "report" / f"{name}.json").write_text(json.dumps(solution["report"], indent=1, sort_keys=True) + "\n")
+    files.write_text(out / "report" / f"{name}.json", json.dumps(solution["report"], indent=1, sort_keys=True) + "\n")

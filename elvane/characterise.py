@@ -9,6 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import files
 from .rules import kit_root
 from .schematic import SUPPLIES, parse
 from .views import CORNERS
@@ -506,8 +507,14 @@ def assemble(plan_, results, slews, loads):
 
 
 def characterise(table, names, corner_names, root=".", out=None, workers=None):
+    from .liberty import check_functions
     root = Path(root)
     out = Path(out) if out else root / "build" / "char"
+    for name in corner_names:
+        if name not in CORNERS:
+            raise CharacteriseError(f"no corner {name!r}; the corners are {', '.join(CORNERS)}")
+    for name in names:
+        check_functions(name, table[name], parse(root / "cells" / f"{name}.spice", name))
     slews, loads = kit_index()
     chosen = [corner for corner in corners() if corner.name in corner_names]
     plans = [plan(name, table[name], corner, root, out, slews, loads) for corner in chosen for name in names]
@@ -517,6 +524,6 @@ def characterise(table, names, corner_names, root=".", out=None, workers=None):
     for item in plans:
         figures = assemble(item, results, slews, loads)
         path = out / item.corner.name / f"{item.cell}.json"
-        path.write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
+        files.write_text(path, json.dumps(figures, indent=1, sort_keys=True) + "\n")
         written.append(path)
     return written

@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from . import files
 from .geometry import Rect
 
 
@@ -99,4 +100,4 @@ def write_gds(cell, rules, path):
     options.format = "GDS2"
     options.gds2_write_timestamps = False
     options.gds2_libname = "elvane"
-    layout.write(str(path), options)
+    files.write_gds(layout, path, options)

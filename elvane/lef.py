@@ -1,5 +1,6 @@
 import klayout.db as db
 
+from . import files
 from .place import input_nets
 
 
@@ -103,4 +104,4 @@ def write_lef(cell, schematic, path, command):
                 lines.append(f"      RECT {um(x1)} {um(y1)} {um(x2)} {um(y2)} ;")
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
-    path.write_text("\n".join(lines))
+    files.write_text(path, "\n".join(lines))

@@ -1,13 +1,17 @@
+import ast
 import json
 from pathlib import Path
 
-from .characterise import PULL, SPECIFY_POINT, CharacteriseError, kit_index
+from . import files
+from .characterise import PULL, SPECIFY_POINT, CharacteriseError, expression, kit_index
+from .place import input_nets
 from .schematic import SUPPLIES, parse
 from .views import CORNERS, lef_size, verilog_expression
 
 COMMAND = "make lib"
 TEMPLATE = "delay_7x7"
 POWER = "energy_7x7"
+FIGURES = ("index_1", "index_2", "timing", "internal_power", "pins", "leakage", "cell_leakage_power")
 
 
 def numbers(values):
@@ -21,28 +25,66 @@ def table_lines(name, template, table, indent):
            [rows[-1] + " \\", f"{pad}  ) ;", f"{pad}}}"]
 
 
+def check_functions(name, entry, schematic):
+    """A cell's functions and enables, read as the characteriser reads them and held to its schematic."""
+    where = f"cells/cells.toml, {name}"
+    ports = schematic.signal_ports()
+    outputs = [port for port in ports if port not in input_nets(schematic)]
+    for output in entry["function"]:
+        if output not in outputs:
+            raise CharacteriseError(f"{where}: {output} is no output of {schematic.path}")
+    for output in outputs:
+        if output not in entry["function"]:
+            raise CharacteriseError(f"{where}: output {output} of {schematic.path} has no function")
+    inputs = [port for port in ports if port not in outputs]
+    for key in ("function", "three_state"):
+        for output, text in entry.get(key, {}).items():
+            try:
+                tree = expression(text)
+            except CharacteriseError:
+                raise CharacteriseError(f"{where}: cannot read the {key} of {output}, {text!r}") from None
+            for node in ast.walk(tree):
+                if isinstance(node, ast.Name) and node.id not in inputs:
+                    raise CharacteriseError(f"{where}: the {key} of {output} names {node.id}, "
+                                            f"which is no input of {schematic.path}")
+
+
 def read_figures(folder, corner, name):
     path = Path(folder) / corner / f"{name}.json"
     if not path.is_file():
         raise CharacteriseError(f"{path} is missing; run make lib")
-    return json.loads(path.read_text())
+    try:
+        figures = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        raise CharacteriseError(f"{path} is not valid JSON; run make lib again") from None
+    if not isinstance(figures, dict):
+        raise CharacteriseError(f"{path} holds no figures; run make lib again")
+    for key in FIGURES:
+        if key not in figures:
+            raise CharacteriseError(f"{path} has no {key}; run make lib again")
+    return figures
 
 
 def write_all(table, root=".", folder=None, out=None):
-    """The Liberty files of every corner and the Verilog models, from the figures in build/char."""
+    """The Liberty files of every corner and the Verilog models, from the figures in build/char.
+
+    Every file is made before the first is written, so that a fault leaves the views as they were."""
     root = Path(root)
     folder = Path(folder) if folder else root / "build" / "char"
     out = Path(out) if out else root / "build"
-    (out / "lib").mkdir(parents=True, exist_ok=True)
-    (out / "verilog").mkdir(parents=True, exist_ok=True)
-    for corner, (suffix, _, _) in CORNERS.items():
-        write_liberty(corner, table, root, folder, out / "lib" / f"elvane_{suffix}.lib")
+    schematics = {name: parse(root / "cells" / f"{name}.spice", name) for name in table}
     for name, entry in table.items():
-        schematic = parse(root / "cells" / f"{name}.spice", name)
-        write_verilog(name, entry, schematic, read_figures(folder, "tt", name), out / "verilog" / f"{name}.v")
+        check_functions(name, entry, schematics[name])
+    texts = {out / "lib" / f"elvane_{suffix}.lib": liberty_text(corner, table, root, folder)
+             for corner, (suffix, _, _) in CORNERS.items()}
+    for name, entry in table.items():
+        texts[out / "verilog" / f"{name}.v"] = verilog_text(name, entry, schematics[name], read_figures(folder, "tt", name))
+    for path, text in texts.items():
+        files.make_folder(path.parent)
+        files.write_text(path, text)
 
 
-def write_liberty(corner, table, root, folder, path):
+def liberty_text(corner, table, root, folder):
     suffix, vdd, temperature = CORNERS[corner]
     library = f"elvane_{suffix}"
     slews, loads = kit_index()
@@ -98,10 +140,16 @@ def write_liberty(corner, table, root, folder, path):
         if figures["index_1"] != slews or figures["index_2"] != loads:
             raise CharacteriseError(f"{name} at {corner} was characterised on another index")
         schematic = parse(Path(root) / "cells" / f"{name}.spice", name)
-        width, height = lef_size(Path(root) / "lef" / f"{name}.lef")
+        lef = Path(root) / "lef" / f"{name}.lef"
+        if not lef.is_file():
+            raise CharacteriseError(f"{lef} is missing; run make lef")
+        try:
+            width, height = lef_size(lef)
+        except ValueError as error:
+            raise CharacteriseError(str(error)) from None
         lines += cell_lines(name, entry, schematic, width * height, figures)
     lines += ["}", ""]
-    Path(path).write_text("\n".join(lines))
+    return "\n".join(lines)
 
 
 def cell_lines(name, entry, schematic, area, figures):
@@ -184,7 +232,7 @@ def table_value(table, slews, loads, slew, load):
             + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
 
 
-def write_verilog(name, entry, schematic, figures, path):
+def verilog_text(name, entry, schematic, figures):
     """The function model, with specify delays read from the typical tables at one slew and load."""
     slews, loads = figures["index_1"], figures["index_2"]
     slew, load = slews[SPECIFY_POINT[0]], loads[SPECIFY_POINT[1]]
@@ -223,4 +271,4 @@ def write_verilog(name, entry, schematic, figures, path):
                       off["cell_fall"], values["cell_fall"])
             lines.append(f"    ({pin} => {output}) = ({', '.join(f'{value:.3f}' for value in delays)});")
     lines += ["  endspecify", "", "endmodule", ""]
-    Path(path).write_text("\n".join(lines))
+    return "\n".join(lines)

@@ -1,6 +1,8 @@
 import klayout.db as db
 import klayout.lay as lay
 
+from . import files
+
 COLOURS = {
     "Activ.drawing": 0x00ff00,
     "GatPoly.drawing": 0xff0000,
@@ -46,4 +48,5 @@ def draw(gds, png, rules, pixels_per_um=200):
     view.zoom_box(box)
     width = int(box.width() * pixels_per_um)
     height = int(box.height() * pixels_per_um)
-    view.save_image(str(png), width, height)
+    with files.replacing(png) as temporary:
+        view.save_image(str(temporary), width, height)

@@ -6,6 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import files
 from .characterise import MODELS, SECTIONS, CharacteriseError, ngspice
 from .rules import kit_root
 from .views import CORNERS
@@ -185,9 +186,9 @@ def bench(item, cell=None):
 
 def write_benches(root=".", folder=None):
     folder = Path(folder) if folder else Path(root) / "benches"
-    folder.mkdir(parents=True, exist_ok=True)
+    files.make_folder(folder)
     for item in SLICES:
-        (folder / f"quantizer_{item.key}.sp").write_text(bench(item))
+        files.write_text(folder / f"quantizer_{item.key}.sp", bench(item))
 
 
 # RUNS OF OUR OWN
@@ -271,8 +272,8 @@ def run_kit(root=".", workers=None):
         raise QuantizerError(f"{' '.join(command)} failed: {error.stderr.strip() or error.stdout.strip()}") from None
     results = run_cells(cells, list(CORNERS), root, workers=workers)
     path = root / "build" / "quantizer" / "kit.json"
-    path.write_text(json.dumps({f"{key}/{corner}": {"cell": cell, **values}
-                                for (key, cell, corner), values in results.items()}, indent=1, sort_keys=True) + "\n")
+    files.write_text(path, json.dumps({f"{key}/{corner}": {"cell": cell, **values}
+                                       for (key, cell, corner), values in results.items()}, indent=1, sort_keys=True) + "\n")
     return path
 
 
@@ -314,7 +315,12 @@ def study_page(root=".", made_at=None):
     kit_path = root / "build" / "quantizer" / "kit.json"
     if not kit_path.is_file():
         raise QuantizerError(f"{kit_path} is missing; run python -m elvane quantizer")
-    kit = json.loads(kit_path.read_text())
+    try:
+        kit = json.loads(kit_path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        raise QuantizerError(f"{kit_path} is not valid JSON; run python -m elvane quantizer again") from None
+    if not isinstance(kit, dict):
+        raise QuantizerError(f"{kit_path} holds no runs; run python -m elvane quantizer again")
     for item in SLICES:
         if item.key != "muxi2":
             for corner in CORNERS:
@@ -414,7 +420,7 @@ def plots(root="."):
     import matplotlib.pyplot as plt
     root = Path(root)
     out = root / "build" / "quantizer" / "png"
-    out.mkdir(parents=True, exist_ok=True)
+    files.make_folder(out)
     for item in SLICES:
         folder = root / "build" / "signoff" / "slices" / "spec" / f"quantizer_{item.key}" / "tt"
         figure, (left, right) = plt.subplots(1, 2, figsize=(10, 4))
@@ -428,7 +434,8 @@ def plots(root="."):
         right.set(xlabel="time (ns)", ylabel=f"{item.output} (V)", title="decision steps into 10 fF")
         right.legend(fontsize=7)
         figure.tight_layout()
-        figure.savefig(out / f"quantizer_{item.key}.png", dpi=100)
+        with files.replacing(out / f"quantizer_{item.key}.png") as temporary:
+            figure.savefig(temporary, dpi=100)
         plt.close(figure)
     return out
 

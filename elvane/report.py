@@ -46,6 +46,31 @@ from its objective to its bound, as a share of the objective.
 """
 
 
+PAGE_KEYS = ("width_nm", "height_nm", "transistors", "metal2_nm", "vias", "candidate", "candidates_tried", "layers",
+             "cpu_seconds", "columns", "gate_x_nm", "wire_length_nm", "switching_nets", "tried")
+BUDGET_KEYS = ("cpu_seconds", "candidates_tried")
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_report(root, name, keys):
+    path = Path(root) / "build" / "report" / f"{name}.json"
+    if not path.is_file():
+        raise ReportError(f"{path} is missing; run make cells")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        raise ReportError(f"{path} is not valid JSON; run make cells again") from None
+    if not isinstance(report, dict):
+        raise ReportError(f"{path} holds no report; run make cells again")
+    for key in keys:
+        if key not in report:
+            raise ReportError(f"{path} has no {key}; run make cells again")
+    return report
+
+
 def sizes(schematic):
     rows = []
     for device in schematic.devices:
@@ -98,8 +123,10 @@ def commit(root):
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
         changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "elvane", "cells"],
                                  cwd=root, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RuntimeError(f"cannot name the commit of {root}: {error}") from None
+    except OSError as error:
+        raise ReportError(f"cannot name the commit of {root}: {error}") from None
+    except subprocess.CalledProcessError as error:
+        raise ReportError(f"cannot name the commit of {root}: {error.stderr.strip() or error}") from None
     return head.stdout.strip() + (" with uncommitted changes to the generator" if changed.stdout.strip() else "")
 
 
@@ -111,19 +138,15 @@ def areas(report, neighbour):
 
 def cells_page(table, root="."):
     root = Path(root)
+    reports = {name: read_report(root, name, PAGE_KEYS) for name in table}
     limits = ", ".join(f"{value:g} ({stage})" for stage, value in ROUTING_LIMITS.items())
     lines = [HEADER.format(weight=SWITCHING_WEIGHT, version=ortools.__version__, placement=", ".join(f"{value:g} ({stage})" for stage, value in PLACEMENT_LIMITS.items()),
                            routing=limits, strap=STRAP_WEIGHT, via=f"{VIA_COST * 5 / 1000:g}", commit=commit(root))]
     lines += ["| slice | width (um) | area (um2) | transistors | Metal2 (um) | Via1 | kit neighbour | its area (um2) | "
               "area ratio | candidate kept | layers | generation (s) |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    reports = {}
     for name, entry in table.items():
-        path = root / "build" / "report" / f"{name}.json"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} is missing; run make cells")
-        report = json.loads(path.read_text())
-        reports[name] = report
+        report = reports[name]
         area, kit_area = areas(report, entry["neighbour"])
         lines.append(f"| {name} | {report['width_nm'] / 1000:.2f} | {area:.4f} | {report['transistors']} | "
                      f"{sum(report['metal2_nm'].values()) / 1000:.3f} | {report['vias']} | {entry['neighbour']} | "
@@ -154,15 +177,12 @@ LIBRARY_BUDGET = 720       # core-seconds for the whole library
 def budget_table(table, root=".", made_at=None):
     """Each slice's generation time on one core, from its build report, against the plan's budget."""
     root = Path(root)
+    reports = {name: read_report(root, name, BUDGET_KEYS) for name in table}
     made_at = made_at or commit(root)
     lines = [f"Generation on one core, from build/report at commit {made_at}:", "",
              "| slice | candidates tried | CPU (s) | budget (s) | |", "|---|---|---|---|---|"]
     total = 0.0
-    for name in table:
-        path = root / "build" / "report" / f"{name}.json"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} is missing; run make cells")
-        report = json.loads(path.read_text())
+    for name, report in reports.items():
         seconds = report["cpu_seconds"]
         total += seconds
         verdict = "within" if seconds <= CELL_BUDGET else "over"

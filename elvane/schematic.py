@@ -57,7 +57,7 @@ def to_nm(text, line_number, path):
     return int(round(nm))
 
 
-def logical_lines(text):
+def logical_lines(text, path):
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         stripped = raw.split(";")[0].rstrip()
@@ -65,7 +65,7 @@ def logical_lines(text):
             continue
         if stripped.lstrip().startswith("+"):
             if not lines:
-                raise SchematicError(f"line {number}: continuation with nothing before it")
+                raise SchematicError(f"{path}:{number}: continuation with nothing before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped.lstrip()[1:])
         else:
             lines.append((number, stripped.strip()))
@@ -76,7 +76,11 @@ def parse(path, name=None):
     path = Path(path)
     if not path.is_file():
         raise SchematicError(f"schematic {path} is missing")
-    lines = logical_lines(path.read_text())
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise SchematicError(f"schematic {path} is not text") from None
+    lines = logical_lines(text, path)
     subckt = None
     ports = ()
     devices = []
@@ -111,9 +115,10 @@ def parse(path, name=None):
         if supply not in ports:
             raise SchematicError(f"{path}: {subckt} has no {supply} port")
 
+    # a port that only ties a body counts as unused
     used = set()
     for device in devices:
-        used.update((device.drain, device.gate, device.source, device.bulk))
+        used.update((device.drain, device.gate, device.source))
     for port in ports:
         if port not in used:
             raise SchematicError(f"{path}: port {port} of {subckt} is used by no device")
@@ -144,6 +149,8 @@ def parse_device(fields, number, path):
     kind = DEVICE_KINDS.get(model)
     if kind is None:
         raise SchematicError(f"{path}:{number}: unknown device model {model} in {name}")
+    if drain == source:
+        raise SchematicError(f"{path}:{number}: {name} has its drain and source both on {drain}")
     expected_bulk = "VSS" if kind == "n" else "VDD"
     if bulk != expected_bulk:
         raise SchematicError(f"{path}:{number}: {name} has its body on {bulk}, not {expected_bulk}")

@@ -37,21 +37,21 @@ def test_the_library_just_past_its_budget_is_over(tmp_path):
 
 def test_a_missing_report_fails(tmp_path):
     write_reports(tmp_path, {"elv_a": 10})
-    with pytest.raises(FileNotFoundError, match="elv_b.json is missing"):
+    with pytest.raises(report.ReportError, match="elv_b.json is missing"):
         report.budget_table({"elv_a": {}, "elv_b": {}}, tmp_path, "abc1234")
 
 
 def test_a_garbled_report_fails(tmp_path):
     write_reports(tmp_path, {"elv_a": 10})
     (tmp_path / "build" / "report" / "elv_a.json").write_text("{\"cpu_seconds\": ")
-    with pytest.raises(json.JSONDecodeError):
+    with pytest.raises(report.ReportError, match="elv_a.json is not valid JSON"):
         report.budget_table({"elv_a": {}}, tmp_path, "abc1234")
 
 
 def test_a_report_without_its_time_fails(tmp_path):
     write_reports(tmp_path, {"elv_a": 10})
     (tmp_path / "build" / "report" / "elv_a.json").write_text("{\"candidates_tried\": 1}")
-    with pytest.raises(KeyError):
+    with pytest.raises(report.ReportError, match="elv_a.json has no cpu_seconds"):
         report.budget_table({"elv_a": {}}, tmp_path, "abc1234")
 
 

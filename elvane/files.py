@@ -1,0 +1,63 @@
+import os
+import uuid
+from contextlib import contextmanager
+from pathlib import Path
+
+
+class WriteError(Exception):
+    pass
+
+
+def make_folder(path):
+    path = Path(path)
+    if path.exists() and not path.is_dir():
+        raise WriteError(f"{path} is not a folder")
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise WriteError(f"cannot make the folder {path}: {error.strerror or error}") from None
+
+
+@contextmanager
+def replacing(path):
+    """A temporary path beside path, renamed over it once the block ends without an error.
+
+    The temporary name keeps the target's suffix, for writers that choose a format by it."""
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.{uuid.uuid4().hex[:8]}.tmp{path.suffix}")
+    try:
+        yield temporary
+        os.replace(temporary, path)
+    except OSError as error:
+        raise WriteError(f"cannot write {path}: {error.strerror or error}") from None
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def write_text(path, text):
+    with replacing(path) as temporary:
+        with open(temporary, "x") as handle:
+            handle.write(text)
+            handle.flush()
+            os.fsync(handle.fileno())
+
+
+def shape_count(layout):
+    return sum(cell.shapes(layer).size() for cell in layout.each_cell() for layer in layout.layer_indexes())
+
+
+def write_gds(layout, path, options):
+    # KLayout's Layout.write returns normally when the disk is full or a file-size limit cuts the
+    # file short, so the file is read back and held to the layout before it replaces the target.
+    import klayout.db as db
+    with replacing(path) as temporary:
+        layout.write(str(temporary), options)
+        written = db.Layout()
+        try:
+            written.read(str(temporary))
+        except RuntimeError as error:
+            reason = str(error).split(", in file")[0]
+            raise WriteError(f"cannot write {path}: the written GDS does not read back ({reason})") from None
+        if shape_count(written) != shape_count(layout):
+            raise WriteError(f"cannot write {path}: the written GDS holds {shape_count(written)} of "
+                             f"{shape_count(layout)} shapes")

@@ -1,0 +1,264 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from contextlib import chdir
+
+import pytest
+
+from elvane.__main__ import main
+
+from .conftest import CASES, ROOT
+
+INVERTER = '[elv_inv_1]\nneighbour = "sg13g2_inv_1"\nfunction = { Y = "!A" }\n'
+BAD_CELL = '[elv_bad_1]\nneighbour = "sg13g2_inv_1"\nfunction = { Y = "!A" }\n'
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A copy of the cells, the committed views and the pages, for a test to spoil."""
+    for folder in ("cells", "lef", "doc"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    return tmp_path
+
+
+def put(root, relative, text):
+    path = root / relative
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def files_of(root):
+    return {path.relative_to(root): path.read_bytes() for path in sorted(root.rglob("*")) if path.is_file()}
+
+
+def refused(capsys, root, *arguments):
+    """elvane run in root: it must fail with one line on stderr and leave every file as it was."""
+    before = files_of(root)
+    with chdir(root):
+        try:
+            status = main(list(arguments))
+        except SystemExit as exit:
+            status = exit.code
+    errors = capsys.readouterr().err.splitlines()
+    assert status not in (0, None)
+    assert len(errors) == 1 and errors[0].startswith("elvane: "), errors
+    assert files_of(root) == before
+    return errors[0]
+
+
+def limited(command, cwd, kilobytes=4):
+    """A shell command under a file-size limit, as a full disk would cut a file short."""
+    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+    return subprocess.run(["bash", "-c", f"ulimit -f {kilobytes}; {command}"], cwd=cwd, env=environment,
+                          capture_output=True, text=True)
+
+
+# FILE-SIZE LIMIT
+def test_gds_cut_short_by_the_file_size_limit_is_no_target(tmp_path):
+    solution = ROOT / "build" / "solution" / "elv_inv_1.json"
+    assert solution.is_file(), "make cells first"
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    shutil.copytree(ROOT / "elvane", tmp_path / "elvane", ignore=shutil.ignore_patterns("__pycache__"))
+    put(tmp_path, ".venv/installed", "")
+    put(tmp_path, "build/solution/elv_inv_1.json", solution.read_text())
+    result = limited(f"make PYTHON={sys.executable} build/gds/elv_inv_1.gds", tmp_path)
+    assert result.returncode != 0
+    assert "elvane: cannot write build/gds/elv_inv_1.gds" in result.stderr
+    assert list((tmp_path / "build" / "gds").iterdir()) == []
+    assert subprocess.run(["make", "-q", "build/gds/elv_inv_1.gds"], cwd=tmp_path).returncode != 0
+
+
+def test_chain_cut_short_by_the_file_size_limit_is_no_target(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    put(tmp_path, "cells/cells.toml", INVERTER)
+    put(tmp_path, "block/chain.py", (ROOT / "block" / "chain.py").read_text())
+    for name in ("__init__.py", "files.py"):
+        put(tmp_path, f"elvane/{name}", (ROOT / "elvane" / name).read_text())
+    result = limited("make build/chain.v", tmp_path)
+    assert result.returncode != 0
+    assert "elvane: cannot write build/chain.v: File too large" in result.stderr.splitlines()
+    assert list((tmp_path / "build").iterdir()) == []
+    assert subprocess.run(["make", "-q", "build/chain.v"], cwd=tmp_path).returncode != 0
+
+
+def test_make_deletes_the_target_of_a_failed_rule():
+    assert re.search(r"^\.DELETE_ON_ERROR:$", (ROOT / "Makefile").read_text(), re.M)
+
+
+@pytest.mark.parametrize("view", ["text", "gds"])
+def test_a_write_cut_short_keeps_the_old_file(tmp_path, view):
+    target = tmp_path / f"old.{view}"
+    target.write_text("old")
+    script = {"text": f"from elvane import files; files.write_text({str(target)!r}, 'x' * 10000)",
+              "gds": ("import klayout.db as db; from elvane import files\n"
+                      "layout = db.Layout(); top = layout.create_cell('T'); layer = layout.layer(1, 0)\n"
+                      "for i in range(500): top.shapes(layer).insert(db.Box(10 * i, 0, 10 * i + 5, 5))\n"
+                      f"files.write_gds(layout, {str(target)!r}, db.SaveLayoutOptions())")}[view]
+    result = limited(f"{sys.executable} -c \"{script}\"", ROOT)
+    assert result.returncode != 0
+    assert f"WriteError: cannot write {target}" in result.stderr
+    assert [path.name for path in tmp_path.iterdir()] == [target.name]
+    assert target.read_text() == "old"
+
+
+# BLOCK NETLIST
+def chain(cwd, *arguments):
+    return subprocess.run([sys.executable, str(ROOT / "block" / "chain.py"), *arguments], cwd=cwd,
+                          capture_output=True, text=True)
+
+
+def test_chain_help_writes_no_file(tmp_path):
+    result = chain(tmp_path, "--help")
+    assert result.returncode == 0 and result.stdout.startswith("usage: block/chain.py")
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("arguments, status, message", [
+    ((), 2, r"the following arguments are required: output"),
+    (("one.v", "two.v"), 2, r"unrecognized arguments: two.v"),
+    (("missing/chain.v",), 1, r"cannot write missing/chain.v: No such file or directory"),
+    (("/sys/chain.v",), 1, r"cannot write /sys/chain.v: "),
+])
+def test_chain_refuses_a_bad_output(tmp_path, arguments, status, message):
+    result = chain(tmp_path, *arguments)
+    assert result.returncode == status
+    assert len(result.stderr.splitlines()) == 1 and re.match(rf"elvane: .*{message}", result.stderr)
+    assert list(tmp_path.iterdir()) == []
+
+
+# SCHEMATICS
+@pytest.mark.parametrize("case, message", [
+    ("drain_is_source", r"cells/elv_bad_1.spice:4: XMP has its drain and source both on Y"),
+    ("body_only_port", r"cells/elv_bad_1.spice: port VDD of elv_bad_1 is used by no device"),
+])
+def test_schematic_fault_is_refused_before_solving(project, capsys, case, message):
+    put(project, "cells/cells.toml", BAD_CELL)
+    put(project, "cells/elv_bad_1.spice", (CASES / f"{case}.spice").read_text())
+    assert re.search(message, refused(capsys, project, "solve", "elv_bad_1"))
+
+
+def test_schematic_that_is_not_text_is_refused(project, capsys):
+    (project / "cells" / "elv_inv_1.spice").write_bytes(b"\xff\xfe.subckt")
+    assert "schematic cells/elv_inv_1.spice is not text" in refused(capsys, project, "solve", "elv_inv_1")
+
+
+# CELL TABLE
+@pytest.mark.parametrize("text, message", [
+    ('[elv_inv_1]\nneighbour = "sg13g2_inv_1"\nfunction = { Y = "!A" \n', r"cells/cells.toml: .*\(at line 3"),
+    ('[elv_inv_1]\nneighbour = "sg13g2_inv_1"\n', r"cells/cells.toml: elv_inv_1 has no function table"),
+    ('[elv_inv_1]\nneighbour = "sg13g2_inv_1"\nfunction = { Y = 1 }\n', r"gives the function of Y as 1, which is no text"),
+    (INVERTER + 'three_state = { Z = "TE_B" }\n', r"gives a three_state for Z, which has no function"),
+    ('elv_inv_1 = 3\n', r"cells/cells.toml: elv_inv_1 is not a table"),
+    ('', r"cells/cells.toml names no cell"),
+])
+@pytest.mark.parametrize("command", ["solve", "liberty", "budget"])
+def test_cell_table_fault_is_refused(project, capsys, text, message, command):
+    put(project, "cells/cells.toml", text)
+    assert re.search(message, refused(capsys, project, command))
+
+
+def test_missing_cell_table_is_refused(project, capsys):
+    (project / "cells" / "cells.toml").unlink()
+    assert refused(capsys, project, "report") == "elvane: cells/cells.toml is missing"
+
+
+# FUNCTIONS
+@pytest.mark.parametrize("entry, message", [
+    ('function = { Y = "!(A" }', r"cells/cells.toml, elv_inv_1: cannot read the function of Y, '!\(A'"),
+    ('function = { Y = "!B" }', r"the function of Y names B, which is no input of cells/elv_inv_1.spice"),
+    ('function = { Y = "!Y" }', r"the function of Y names Y, which is no input"),
+    ('function = { Q = "!A" }', r"Q is no output of cells/elv_inv_1.spice"),
+    ('function = { Y = "!A", Q = "A" }', r"Q is no output of cells/elv_inv_1.spice"),
+    ('function = { Y = "!A" }\nthree_state = { Y = "EN" }', r"the three_state of Y names EN"),
+    ('function = { Y = "!A" }\nthree_state = { Y = "A &" }', r"cannot read the three_state of Y, 'A &'"),
+])
+@pytest.mark.parametrize("command", ["liberty", "characterise"])
+def test_function_fault_is_refused_before_anything_runs(project, capsys, entry, message, command):
+    put(project, "cells/cells.toml", f'[elv_inv_1]\nneighbour = "sg13g2_inv_1"\n{entry}\n')
+    put(project, "build/lib/elvane_typ_1p20V_25C.lib", "old")
+    put(project, "build/verilog/elv_inv_1.v", "old")
+    assert re.search(message, refused(capsys, project, command))
+
+
+def test_output_without_a_function_is_refused(project, capsys):
+    put(project, "cells/cells.toml", INVERTER)
+    put(project, "cells/elv_inv_1.spice", (CASES / "two_outputs.spice").read_text())
+    assert "output Z of cells/elv_inv_1.spice has no function" in refused(capsys, project, "liberty")
+
+
+# CHARACTERISATION
+@pytest.mark.parametrize("arguments, message", [
+    (("--corners", "xx"), r"no corner 'xx'; the corners are tt, ss, ff"),
+    (("--corners", "tt,xx"), r"no corner 'xx'"),
+    (("--corners", ""), r"no corner ''"),
+    (("elv_nosuch_1",), r"elv_nosuch_1 is not in cells/cells.toml"),
+    (("-j", "0"), r"argument -j/--jobs: '0' is no count of runs"),
+])
+def test_characterise_refuses_before_anything_runs(project, capsys, arguments, message):
+    assert re.search(message, refused(capsys, project, "characterise", *arguments))
+
+
+@pytest.mark.parametrize("command", ["characterise", "liberty"])
+def test_missing_kit_is_refused(project, capsys, monkeypatch, command):
+    monkeypatch.setenv("PDK_ROOT", str(project / "nokit"))
+    assert re.search(r"kit ihp-sg13g2 is not under .*nokit$", refused(capsys, project, command))
+    monkeypatch.delenv("PDK_ROOT")
+    assert refused(capsys, project, command) == "elvane: PDK_ROOT is not set"
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"cell": "elv_inv_1", "index_1": [0.0', r"build/char/tt/elv_inv_1.json is not valid JSON"),
+    ('{"cell": "elv_inv_1", "index_1": [], "index_2": []}', r"build/char/tt/elv_inv_1.json has no timing"),
+    ('[]', r"build/char/tt/elv_inv_1.json holds no figures"),
+])
+def test_broken_characterisation_result_is_refused(project, capsys, text, message):
+    put(project, "build/char/tt/elv_inv_1.json", text)
+    put(project, "build/lib/elvane_typ_1p20V_25C.lib", "old")
+    assert re.search(message, refused(capsys, project, "liberty"))
+
+
+# SOLUTIONS
+@pytest.mark.parametrize("text, message", [
+    ('{"placement": {"cell": "elv_inv_1", "col', r"build/solution/elv_inv_1.json is not valid JSON"),
+    ('{"placement": {"cell": "elv_inv_1"}, "used": [], "wire_length": {}, "report": {}}',
+     r"build/solution/elv_inv_1.json has no placement width"),
+    ('{"used": [], "wire_length": {}, "report": {}}', r"build/solution/elv_inv_1.json has no placement"),
+])
+def test_broken_solution_is_refused_before_drawing(project, capsys, text, message):
+    put(project, "build/solution/elv_inv_1.json", text)
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    assert re.search(message, refused(capsys, project, "draw", "elv_inv_1"))
+
+
+# PAGES AND PICTURES
+def test_study_refuses_a_truncated_report_and_kit_run(project, capsys):
+    put(project, "build/signoff/slices/report.json", '{"checks": {"spec": ')
+    message = refused(capsys, project, "study", "--output", "doc/quantizer.md")
+    assert message == "elvane: build/signoff/slices/report.json is not valid JSON"
+    put(project, "build/signoff/slices/report.json", '{"checks": {"spec": {"items": []}}}')
+    put(project, "build/quantizer/kit.json", '{"inv/tt": {"cell": "sg13g2_inv_1", ')
+    message = refused(capsys, project, "study", "--output", "doc/quantizer.md")
+    assert message.startswith("elvane: build/quantizer/kit.json is not valid JSON")
+
+
+@pytest.mark.parametrize("arguments", [("report", "--output", "doc/cells.md"), ("budget",)])
+def test_pages_without_a_build_are_refused(project, capsys, arguments):
+    message = refused(capsys, project, *arguments)
+    assert message == "elvane: build/report/elv_inv_1.json is missing; run make cells"
+
+
+def test_benches_refuse_a_file_for_their_folder(project, capsys):
+    put(project, "notes.txt", "keep")
+    assert refused(capsys, project, "benches", "notes.txt") == "elvane: notes.txt is not a folder"
+
+
+def test_pictures_without_a_gds_are_refused(project, capsys):
+    message = refused(capsys, project, "pictures", "elv_inv_1")
+    assert message == "elvane: build/gds/elv_inv_1.gds is missing; run make cells"
+
+
+def test_unknown_cell_is_refused(project, capsys):
+    assert refused(capsys, project, "draw", "elv_nosuch_1") == "elvane: elv_nosuch_1 is not in cells/cells.toml"

@@ -17,6 +17,12 @@ build/verilog), `make views` (copies those over the committed Liberty and Verilo
 (doc/cells.md), `make block` (the routed block in build/block), `make study` (doc/quantizer.md), `make budget` (each slice's generation
 time on one core against its budget) and `make pictures` (a PNG of each slice in build/png/).
 
+Every view, page and result file is written beside its target under a temporary name and renamed over
+it once complete, and a GDS is read back first. A command given bad input (a schematic, the cell table,
+a truncated solution or result file, a missing kit) ends with a non-zero status and one line on stderr that
+starts with `elvane:` and names the file or item at fault, and the files it would have written are left
+as they were. The Makefile deletes the target of a rule that fails.
+
 ## Characterisation
 
 `make lib` runs `signoff extract` and simulates the extracted netlists in ngspice with the kit's models,
