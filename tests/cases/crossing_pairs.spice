@@ -16,5 +16,5 @@ XMY5 D5 G VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMY6 D6 G VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMY7 D7 G VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMY8 D8 G VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMP VDD G VDD VDD sg13_lv_pmos w=0.705u l=0.13u
+XMP DP G VDD VDD sg13_lv_pmos w=0.705u l=0.13u
 .ends elv_crossing_1
