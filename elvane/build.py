@@ -215,18 +215,11 @@ def write_solution(name, solution, root="."):
 
 def read_solution(name, root="."):
     path = Path(root) / "build" / "solution" / f"{name}.json"
-    if not path.is_file():
-        raise BuildError(f"{path} is missing; solve the slice first")
-    try:
-        solution = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError):
-        raise BuildError(f"{path} is not valid JSON; solve the slice again") from None
-    if not isinstance(solution, dict) or not isinstance(solution.get("placement"), dict):
-        raise BuildError(f"{path} has no placement; solve the slice again")
-    missing = [key for key in SOLUTION_KEYS if key not in solution]
-    missing += [f"placement {key}" for key in PLACEMENT_KEYS if key not in solution["placement"]]
-    if missing:
-        raise BuildError(f"{path} has no {missing[0]}; solve the slice again")
+    solution = files.read_json(path, BuildError, "solve the slice", SOLUTION_KEYS)
+    record = solution["placement"]
+    for key in PLACEMENT_KEYS:
+        if not isinstance(record, dict) or key not in record:
+            raise BuildError(f"{path} has no placement {key}; solve the slice")
     return solution
 
 

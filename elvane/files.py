@@ -1,3 +1,4 @@
+import json
 import os
 import uuid
 from contextlib import contextmanager
@@ -6,6 +7,23 @@ from pathlib import Path
 
 class WriteError(Exception):
     pass
+
+
+def read_json(path, error, hint, keys=()):
+    """The JSON object that an earlier step wrote to path, with every key named; a fault raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing; {hint}")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        raise error(f"{path} is not valid JSON; {hint}") from None
+    if not isinstance(data, dict):
+        raise error(f"{path} holds no JSON object; {hint}")
+    for key in keys:
+        if key not in data:
+            raise error(f"{path} has no {key}; {hint}")
+    return data
 
 
 def make_folder(path):

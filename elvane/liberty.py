@@ -1,5 +1,4 @@
 import ast
-import json
 from pathlib import Path
 
 from . import files
@@ -50,19 +49,7 @@ def check_functions(name, entry, schematic):
 
 
 def read_figures(folder, corner, name):
-    path = Path(folder) / corner / f"{name}.json"
-    if not path.is_file():
-        raise CharacteriseError(f"{path} is missing; run make lib")
-    try:
-        figures = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError):
-        raise CharacteriseError(f"{path} is not valid JSON; run make lib again") from None
-    if not isinstance(figures, dict):
-        raise CharacteriseError(f"{path} holds no figures; run make lib again")
-    for key in FIGURES:
-        if key not in figures:
-            raise CharacteriseError(f"{path} has no {key}; run make lib again")
-    return figures
+    return files.read_json(Path(folder) / corner / f"{name}.json", CharacteriseError, "run make lib", FIGURES)
 
 
 def write_all(table, root=".", folder=None, out=None):

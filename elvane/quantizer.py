@@ -281,12 +281,7 @@ def run_kit(root=".", workers=None):
 def spec_rows(report_path):
     """The verdict of each spec row in signoff's report.json."""
     path = Path(report_path)
-    if not path.is_file():
-        raise QuantizerError(f"{path} is missing; run make signoff")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError:
-        raise QuantizerError(f"{path} is not valid JSON") from None
+    report = files.read_json(path, QuantizerError, "run make signoff")
     spec = report.get("checks", {}).get("spec")
     if spec is None:
         raise QuantizerError(f"{path} has no spec section")
@@ -313,14 +308,7 @@ def study_page(root=".", made_at=None):
     root = Path(root)
     rows = spec_rows(root / "build" / "signoff" / "slices" / "report.json")
     kit_path = root / "build" / "quantizer" / "kit.json"
-    if not kit_path.is_file():
-        raise QuantizerError(f"{kit_path} is missing; run python -m elvane quantizer")
-    try:
-        kit = json.loads(kit_path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError):
-        raise QuantizerError(f"{kit_path} is not valid JSON; run python -m elvane quantizer again") from None
-    if not isinstance(kit, dict):
-        raise QuantizerError(f"{kit_path} holds no runs; run python -m elvane quantizer again")
+    kit = files.read_json(kit_path, QuantizerError, "run python -m elvane quantizer")
     for item in SLICES:
         if item.key != "muxi2":
             for corner in CORNERS:

@@ -1,10 +1,10 @@
-import json
 import subprocess
 from pathlib import Path
 
 import ortools
 
 from .build import PLACEMENT_LIMITS, ROUTING_LIMITS
+from .files import read_json
 from .place import SWITCHING_WEIGHT
 from .route.model import STRAP_WEIGHT, VIA_COST
 from .rules import kit_cell_size
@@ -56,19 +56,7 @@ class ReportError(Exception):
 
 
 def read_report(root, name, keys):
-    path = Path(root) / "build" / "report" / f"{name}.json"
-    if not path.is_file():
-        raise ReportError(f"{path} is missing; run make cells")
-    try:
-        report = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError):
-        raise ReportError(f"{path} is not valid JSON; run make cells again") from None
-    if not isinstance(report, dict):
-        raise ReportError(f"{path} holds no report; run make cells again")
-    for key in keys:
-        if key not in report:
-            raise ReportError(f"{path} has no {key}; run make cells again")
-    return report
+    return read_json(Path(root) / "build" / "report" / f"{name}.json", ReportError, "run make cells", keys)
 
 
 def sizes(schematic):

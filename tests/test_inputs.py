@@ -212,7 +212,7 @@ def test_missing_kit_is_refused(project, capsys, monkeypatch, command):
 @pytest.mark.parametrize("text, message", [
     ('{"cell": "elv_inv_1", "index_1": [0.0', r"build/char/tt/elv_inv_1.json is not valid JSON"),
     ('{"cell": "elv_inv_1", "index_1": [], "index_2": []}', r"build/char/tt/elv_inv_1.json has no timing"),
-    ('[]', r"build/char/tt/elv_inv_1.json holds no figures"),
+    ('[]', r"build/char/tt/elv_inv_1.json holds no JSON object"),
 ])
 def test_broken_characterisation_result_is_refused(project, capsys, text, message):
     put(project, "build/char/tt/elv_inv_1.json", text)
@@ -237,7 +237,7 @@ def test_broken_solution_is_refused_before_drawing(project, capsys, text, messag
 def test_study_refuses_a_truncated_report_and_kit_run(project, capsys):
     put(project, "build/signoff/slices/report.json", '{"checks": {"spec": ')
     message = refused(capsys, project, "study", "--output", "doc/quantizer.md")
-    assert message == "elvane: build/signoff/slices/report.json is not valid JSON"
+    assert message == "elvane: build/signoff/slices/report.json is not valid JSON; run make signoff"
     put(project, "build/signoff/slices/report.json", '{"checks": {"spec": {"items": []}}}')
     put(project, "build/quantizer/kit.json", '{"inv/tt": {"cell": "sg13g2_inv_1", ')
     message = refused(capsys, project, "study", "--output", "doc/quantizer.md")
