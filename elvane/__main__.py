@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import build, files, liberty, picture, quantizer
 from .characterise import CharacteriseError, characterise
+from .lef import AntennaError
 from .views import CORNERS
 from .report import ReportError, budget_table, cells_page
 from . import rules as kit_rules
@@ -16,7 +17,7 @@ from .rules import RuleError
 from .schematic import SchematicError
 
 # faults of the input or the setting; anything else is a fault of ours and keeps its traceback
-REFUSED = (build.BuildError, CharacteriseError, files.WriteError, PlacementError, quantizer.QuantizerError, ReportError,
+REFUSED = (AntennaError, build.BuildError, CharacteriseError, files.WriteError, PlacementError, quantizer.QuantizerError, ReportError,
            RoutingError, RuleError, SchematicError)
 
 

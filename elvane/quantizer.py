@@ -285,7 +285,10 @@ def spec_rows(report_path):
     spec = report.get("checks", {}).get("spec")
     if spec is None:
         raise QuantizerError(f"{path} has no spec section")
-    return {item["name"]: item for item in spec["items"] if not item["name"].startswith("pending")}
+    items = spec.get("items")
+    if not isinstance(items, list) or not all(isinstance(item, dict) and isinstance(item.get("name"), str) for item in items):
+        raise QuantizerError(f"{path} has a spec item without a name")
+    return {item["name"]: item for item in items if not item["name"].startswith("pending")}
 
 
 def signoff_runs(folder, key):

@@ -244,6 +244,25 @@ def test_study_refuses_a_truncated_report_and_kit_run(project, capsys):
     assert message.startswith("elvane: build/quantizer/kit.json is not valid JSON")
 
 
+
+def test_study_refuses_a_spec_item_without_a_name(project, capsys):
+    put(project, "build/signoff/slices/report.json", '{"checks": {"spec": {"items": [{"verdict": "pass"}]}}}')
+    message = refused(capsys, project, "study", "--output", "doc/quantizer.md")
+    assert message == "elvane: build/signoff/slices/report.json has a spec item without a name"
+
+
+def test_antenna_fault_is_one_line(project, capsys, monkeypatch):
+    from elvane import build, lef
+
+    def no_gate(*arguments, **keywords):
+        raise lef.AntennaError("elv_inv_1: input A reaches no drawn gate")
+
+    monkeypatch.setattr(build, "write_views", no_gate)
+    put(project, "build/solution/elv_inv_1.json", (ROOT / "build/solution/elv_inv_1.json").read_text())
+    message = refused(capsys, project, "draw", "elv_inv_1")
+    assert message == "elvane: elv_inv_1: input A reaches no drawn gate"
+
+
 @pytest.mark.parametrize("arguments", [("report", "--output", "doc/cells.md"), ("budget",)])
 def test_pages_without_a_build_are_refused(project, capsys, arguments):
     message = refused(capsys, project, *arguments)
