@@ -22,7 +22,9 @@ START = 100e-12                   # s, input edge start
 OPTIONS = "noinit klu method=gear reltol=1e-5 trtol=1"
 SPECIFY_POINT = (1, 1)            # slew and load index of the Verilog specify delays
 STEPS = 5                         # time steps in the input ramp, at most
-PULL = 100e3                      # ohm, towards the other rail when an output is disabled
+OFF = 0.1                         # share of its on current below which a disabled driver is off
+FLOATING = 0.01                   # share of its on current that a disabled driver may still carry at the end
+OFF_WINDOW = 2e-9                 # s, simulated after the enable ramp of a disable arc
 
 
 class CharacteriseError(Exception):
@@ -171,26 +173,28 @@ def transition_run(cell, ports, corner, netlist, folder, pin, output, state, edg
     """Edges of one input at every slew and load, in one ngspice process.
 
     Each edge is (input rising, output before, output after). An output that starts floating is set
-    to its level before the edge, and a disabled output is drawn towards the other rail by a pull
-    resistor from the start of the edge."""
+    to its level before the edge. A disabled output is held at half the supply by a source, whose
+    current is the driver's; the load then plays no part, so a disable run takes one load."""
     vdd = corner.vdd
     node = output.lower()
+    disable = kind == "three_state_disable"
     lines = header(f"{cell} {pin} to {output} at {corner.name}, {condition(state) or 'no side input'}",
                    corner, netlist, cell, ports)
-    lines[3] = f".param vdd={vdd} slew=1e-10 load=1e-15 v0=0 v1={vdd} preset=0 towards=0 level=0 sign=1"
+    lines[3] = f".param vdd={vdd} slew=1e-10 load=1e-15 v0=0 v1={vdd} preset=0 level=0 sign=1"
     lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {{v0}} {START} {{v0}} '{START}+slew/0.6' {{v1}})")
     for side, value in state.items():
         lines.append(f"v{side.lower()} {side.lower()} 0 {level(value, vdd)}")
-    lines.append(f"cload {node} 0 {{load}}")
-    # high once the input edge is over and the output has settled, to end the run
-    lines.append(f"bsettled settled 0 v='(time > {START} + slew / 0.6) * (sign * (v({node}) - level) > 0)'")
+    if disable:
+        lines.append(f"vhold {node} 0 {vdd / 2}")
+    else:
+        lines.append(f"cload {node} 0 {{load}}")
+        # high once the input edge is over and the output has settled, to end the run
+        lines.append(f"bsettled settled 0 v='(time > {START} + slew / 0.6) * (sign * (v({node}) - level) > 0)'")
     if kind == "three_state_enable":
         lines.append(f".ic v({node})={{preset}}")
-    if kind == "three_state_disable":
-        # the pull holds the driven level until the input edge starts, so that it sets no offset
-        lines += [f"rpull {node} pull {PULL}", f"vpull pull 0 pwl(0 {{preset}} {START} {{preset}} {START + 1e-12} {{towards}})"]
     lines += [f".option {OPTIONS}", ".control"]
     half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    probe = "i(vhold)" if disable else f"v({node})"
     for rising, before, after in edges:
         v0, v1 = (0, vdd) if rising else (vdd, 0)
         edge = "rise" if rising else "fall"
@@ -198,33 +202,36 @@ def transition_run(cell, ports, corner, netlist, folder, pin, output, state, edg
         for slew in slews:
             for load in loads:
                 ramp = slew * 1e-9 / 0.6
-                stop = START + ramp + 5e-9 + 100e-9 * load / vdd
+                stop = START + ramp + (OFF_WINDOW if disable else 5e-9 + 100e-9 * load / vdd)
                 settled = 0.95 if after else 0.05
-                if kind == "three_state_disable":
-                    stop += PULL * load * 1e-12
-                    settled = 0.2 if after else 0.8
                 step = ramp / STEPS
                 lines += [f"alterparam slew = {slew * 1e-9:.6e}", f"alterparam load = {load * 1e-12:.6e}",
                           f"alterparam v0 = {v0}", f"alterparam v1 = {v1}",
-                          f"alterparam preset = {vdd if before else 0}", f"alterparam towards = {vdd if after else 0}",
+                          f"alterparam preset = {vdd if before else 0}",
                           f"alterparam level = {settled * vdd:.4f}", f"alterparam sign = {1 if after else -1}",
-                          "reset",
-                          # the run stops once the output has settled, so its end is read from the data
-                          "stop when v(settled) > 0.5",
-                          f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                          "reset"]
+                if not disable:
+                    # the run stops once the output has settled, so its end is read from the data
+                    lines.append("stop when v(settled) > 0.5")
+                lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
                           "let last = length(time) - 1",
                           "let finish = time[last]",
                           f"meas tran start find i(vvdd) at={START / 2:.4e}",
-                          "meas tran charge integ i(vvdd) from=0 to=$&finish"]
-                if kind == "three_state_disable":
-                    target = 0.1 * vdd if after else 0.9 * vdd
-                    lines += [f"meas tran delay trig v({pin.lower()}) val={half} {edge}=1 targ v({node}) val={target:.4f} {out_edge}=1",
+                          "meas tran charge integ i(vvdd) from=0 to=$&finish",
+                          f"meas tran ground_start find i(vvss) at={START / 2:.4e}",
+                          "meas tran ground integ i(vvss) from=0 to=$&finish",
+                          f"meas tran first find {probe} at={START / 2:.4e}",
+                          f"let final = {probe}[last]"]
+                if disable:
+                    # the last crossing, since the enable edge first kicks the current through the gate overlap
+                    lines += [f"let threshold = {OFF} * first",
+                              f"meas tran delay trig v({pin.lower()}) val={half} {edge}=1 targ i(vhold) val=$&threshold cross=last",
                               "let transition = 0"]
                 else:
                     first, second = (low, high) if after else (high, low)
                     lines += [f"meas tran delay trig v({pin.lower()}) val={half} {edge}=1 targ v({node}) val={half} {out_edge}=1",
                               f"meas tran transition trig v({node}) val={first:.4f} {out_edge}=1 targ v({node}) val={second:.4f} {out_edge}=1"]
-                lines += [f"echo POINT {int(rising)} {slew} {load} $&finish $&delay $&transition $&charge $&start",
+                lines += [f"echo POINT {int(rising)} {slew} {load} $&finish $&delay $&transition $&charge $&start $&ground $&ground_start $&first $&final",
                           "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     info = {"pin": pin, "output": output, "state": state, "edges": [list(edge) for edge in edges], "kind": kind,
@@ -311,18 +318,22 @@ def read(run, output):
         for line in output.splitlines():
             if line.startswith("POINT"):
                 words = line.split()
-                if len(words) != 9:
+                if len(words) != 13:
                     raise CharacteriseError(f"{run.folder}: cannot read {line!r}")
                 rising, slew, load = int(words[1]), number(words[2], run, line), number(words[3], run, line)
-                stop, delay, transition, charge, start = (number(word, run, line) for word in words[4:])
-                points[rising, slew, load] = {"delay": delay, "transition": transition, "charge": charge,
-                                              "start": start, "stop": stop}
+                figures = [number(word, run, line) for word in words[4:]]
+                # first and final are the output's voltage before the edge and at the end of the run, or for
+                # a disable run the driver's current
+                points[rising, slew, load] = dict(zip(("stop", "delay", "transition", "charge", "start", "ground",
+                                                       "ground_start", "first", "final"), figures))
         wanted = [(int(edge[0]), slew, load) for edge in run.info["edges"] for slew in run.info["slews"]
                   for load in run.info["loads"]]
         missing = [key for key in wanted if key not in points]
         if missing:
             raise CharacteriseError(f"{run.folder}: {len(missing)} of {len(wanted)} points are missing, "
                                     f"the first at edge {'rise' if missing[0][0] else 'fall'}, slew {missing[0][1]} ns, load {missing[0][2]} pF")
+        if run.info.get("kind") == "three_state_disable":
+            released(run, points)
         return {"points": points}
     if run.kind == "capacitance":
         lines = [line for line in output.splitlines() if line.startswith("CHARGE")]
@@ -341,6 +352,20 @@ def read(run, output):
     if len(states) != wanted:
         raise CharacteriseError(f"{run.folder}: {len(states)} of {wanted} input states were printed")
     return {"states": states}
+
+
+def released(run, points):
+    """Every disabled point must have driven its held output before the edge and carry almost nothing after it."""
+    driven = {int(edge[0]): edge[1] for edge in run.info["edges"]}
+    for (rising, slew, load), point in sorted(points.items()):
+        where = f"{run.folder}: at slew {slew} ns"
+        # a driver that holds its output high pushes current into the holding source
+        if (point["first"] > 0) != bool(driven[rising]) or point["first"] == 0:
+            raise CharacteriseError(f"{where} the output did not drive {'high' if driven[rising] else 'low'} "
+                                    f"before the edge ({point['first']:.3g} A)")
+        if abs(point["final"]) > FLOATING * abs(point["first"]):
+            raise CharacteriseError(f"{where} the output is still driven after the edge: {point['final']:.3g} A "
+                                    f"against {point['first']:.3g} A before it")
 
 
 def run_all(runs, workers):
@@ -417,7 +442,8 @@ def plan(name, entry, corner, root, out, slews, loads):
                 continue
             label = f"{arc.pin.lower()}_{arc.kind.split('_')[-1]}_" + ("".join(str(v) for _, v in sorted(state.items())) or "x")
             runs[key] = transition_run(name, ports, corner, netlist, folder / label, arc.pin, arc.output, state,
-                                       edges_of(arc, function, enable, state), slews, loads, arc.kind)
+                                       edges_of(arc, function, enable, state), slews,
+                                       loads[:1] if arc.kind == "three_state_disable" else loads, arc.kind)
     capacitance = {}
     for pin in inputs:
         arc = next(arc for arc in arcs if arc.pin == pin)
@@ -448,6 +474,17 @@ def slowest(tables):
     return [[max(table[i][j] for table in tables) for j in range(columns)] for i in range(rows)]
 
 
+def internal_energy(point, vdd, load):
+    """One edge's energy in pJ: the supply times the mean of the charge that VDD gave and VSS took over
+    the run, each less the leakage of the state before the edge, once the load's own charge in the same
+    run is taken out. A rising input pushes gate charge back into VDD, so VDD alone would give a falling
+    output a negative energy."""
+    supplied = -point["charge"] + point["start"] * point["stop"]
+    returned = point["ground"] - point["ground_start"] * point["stop"]
+    loaded = load * 1e-12 * abs(point["final"] - point["first"])
+    return vdd * (supplied + returned - loaded) / 2 * 1e12
+
+
 def assemble(plan_, results, slews, loads):
     """Liberty figures of one cell at one corner, in ns, pF, pJ and pW."""
     vdd = plan_.corner.vdd
@@ -458,19 +495,19 @@ def assemble(plan_, results, slews, loads):
         for state in arc.states:
             run = plan_.runs[arc.output, arc.pin, arc.kind, tuple(sorted(state.items()))]
             points = results[run.folder]["points"]
+            simulated = run.info["loads"]
             for rising, before, after in run.info["edges"]:
                 way = "rise" if after else "fall"
                 delay, transition, energy = [], [], []
                 for slew in slews:
                     delay.append([]), transition.append([]), energy.append([])
                     for load in loads:
-                        point = points[int(rising), slew, load]
+                        # a disabled output is held, so its one simulated load stands for every load
+                        point = points[int(rising), slew, load if len(simulated) > 1 else simulated[0]]
                         delay[-1].append(point["delay"] * 1e9)
                         transition[-1].append(point["transition"] * 1e9)
-                        # less the leakage of the state before the edge
-                        supplied = -vdd * point["charge"] + vdd * point["start"] * point["stop"]
-                        stored = load * 1e-12 * vdd * vdd if after and arc.kind != "three_state_disable" else 0
-                        energy[-1].append((supplied - stored) * 1e12)
+                        if arc.kind != "three_state_disable":
+                            energy[-1].append(internal_energy(point, vdd, load))
                 tables[f"cell_{way}"].append(delay)
                 tables[f"{way}_transition"].append(transition)
                 tables[f"{way}_power"].append(energy)
@@ -486,8 +523,13 @@ def assemble(plan_, results, slews, loads):
                     entry[f"{way}_transition"] = entry[f"cell_{way}"]
         timing.append(entry)
         if arc.kind != "three_state_disable" and arc.sense != "non_unate":
-            power.append({"output": arc.output, "pin": arc.pin, "when": arc.when,
-                          **{key: slowest(tables[key]) for key in ("rise_power", "fall_power") if tables[key]}})
+            energies = {key: slowest(tables[key]) for key in ("rise_power", "fall_power") if tables[key]}
+            for key, table in energies.items():
+                least = min(min(row) for row in table)
+                if least < 0:
+                    raise CharacteriseError(f"{plan_.cell} at {plan_.corner.name}: {key} of {arc.pin} to {arc.output} "
+                                            f"is {least:.4g} pJ, below zero")
+            power.append({"output": arc.output, "pin": arc.pin, "when": arc.when, **energies})
     pins = {}
     for pin, run in plan_.capacitance.items():
         charge = results[run.folder]

@@ -1,14 +1,16 @@
 import json
-import math
 import os
+import subprocess
 
+import numpy
 import pytest
 from liberty.parser import parse_liberty
 
 from elvane import characterise as ch
 from elvane import liberty
+from elvane.rules import kit_root
 
-from .conftest import ROOT
+from .conftest import CASES, ROOT
 
 
 def transition(tmp_path, slews=(0.1,), loads=(0.01,)):
@@ -16,8 +18,17 @@ def transition(tmp_path, slews=(0.1,), loads=(0.01,)):
                   info={"edges": [[True, 1, 0], [False, 0, 1]], "slews": list(slews), "loads": list(loads)})
 
 
-POINTS = ("POINT 1 0.1 0.01 2.1E-10 3.5E-11 4.1E-11 -2.2E-15 -3.6E-11\n"
-          "POINT 0 0.1 0.01 2.3E-10 4.4E-11 5.2E-11 -3.1E-15 -3.6E-11\n")
+def disable(tmp_path):
+    return ch.Run(name="te_b_disable_0", folder=tmp_path / "te_b_disable_0", deck="", kind="transition",
+                  info={"edges": [[True, 1, 0]], "slews": [0.1], "loads": [0.001], "kind": "three_state_disable"})
+
+
+POINTS = ("POINT 1 0.1 0.01 2.1E-10 3.5E-11 4.1E-11 -2.2E-15 -3.6E-11 1.9E-15 3.1E-11 1.2 1.1E-3\n"
+          "POINT 0 0.1 0.01 2.3E-10 4.4E-11 5.2E-11 -3.1E-15 -3.6E-11 9.0E-16 3.1E-11 2.0E-6 1.19\n")
+
+
+def released(first, final):
+    return f"POINT 1 0.1 0.001 4.0E-10 3.0E-11 0 -1.0E-15 -3.6E-11 1.0E-15 3.1E-11 {first} {final}\n"
 
 
 # READING NGSPICE
@@ -49,10 +60,121 @@ def test_failed_measure_names_the_run(tmp_path):
         ch.read(transition(tmp_path), failed)
 
 
+def test_short_point_line_fails(tmp_path):
+    short = POINTS.replace(" 1.2 1.1E-3", " 1.2")
+    with pytest.raises(ch.CharacteriseError, match=r"a_combinational_x: cannot read 'POINT 1 0.1"):
+        ch.read(transition(tmp_path), short)
+
+
 def test_missing_ngspice_names_the_run(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ch.CharacteriseError, match="a_combinational_x: ngspice is not on PATH"):
         ch.execute(transition(tmp_path))
+
+
+# DISABLED OUTPUTS
+def test_disabled_driver_just_under_the_floating_share_is_read(tmp_path):
+    points = ch.read(disable(tmp_path), released("2.0E-4", "1.99E-6"))["points"]
+    assert points[1, 0.1, 0.001]["final"] == pytest.approx(1.99e-6)
+
+
+def test_disabled_driver_just_over_the_floating_share_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="te_b_disable_0: at slew 0.1 ns the output is still driven"):
+        ch.read(disable(tmp_path), released("2.0E-4", "2.01E-6"))
+    with pytest.raises(ch.CharacteriseError, match="still driven"):
+        ch.read(disable(tmp_path), released("2.0E-4", "-2.01E-6"))
+
+
+def test_disabled_output_that_was_driven_the_other_way_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="did not drive high before the edge"):
+        ch.read(disable(tmp_path), released("-2.0E-4", "1.0E-9"))
+    with pytest.raises(ch.CharacteriseError, match="did not drive high before the edge"):
+        ch.read(disable(tmp_path), released("0", "0"))
+
+
+# ENERGY OF AN EDGE
+def edge(load_pf, swing, internal_supply, internal_ground, leakage=0.0, stop=1e-9, rising=True):
+    """A point of an ideal edge: the load takes or gives C times swing, and each rail its internal charge."""
+    load = load_pf * 1e-12 * swing
+    return {"charge": -(internal_supply + (load if rising else 0)) - leakage * stop, "start": -leakage,
+            "ground": internal_ground + (0 if rising else load) + leakage * stop, "ground_start": leakage,
+            "stop": stop, "first": 0.0 if rising else swing, "final": swing if rising else 0.0}
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_energy_does_not_move_with_the_end_of_the_run(rising):
+    whole = ch.internal_energy(edge(0.3, 1.2, 3e-15, 1e-15, rising=rising), 1.2, 0.3)
+    early = ch.internal_energy(edge(0.3, 0.95 * 1.2, 3e-15, 1e-15, rising=rising), 1.2, 0.3)
+    assert whole == pytest.approx(1.2 * 2e-15 * 1e12)
+    assert early == pytest.approx(whole)
+
+
+def test_leakage_over_the_run_is_left_out():
+    short = ch.internal_energy(edge(0.039, 1.2, 2e-15, 2e-15, leakage=3e-11, stop=1e-9), 1.2, 0.039)
+    long = ch.internal_energy(edge(0.039, 1.2, 2e-15, 2e-15, leakage=3e-11, stop=9e-9), 1.2, 0.039)
+    assert short == pytest.approx(long) == pytest.approx(1.2 * 2e-15 * 1e12)
+
+
+def test_charge_returned_to_the_supply_is_shared_with_ground():
+    # a rising input pushes gate charge back into VDD and on into VSS
+    assert ch.internal_energy(edge(0.001, 1.2, -1e-15, 3e-15, rising=False), 1.2, 0.001) == pytest.approx(1.2e-3)
+
+
+SLEWS, LOADS = [0.0186, 2.5074], [0.001, 0.3]
+
+
+def synthetic(tmp_path, entry, inputs, charge=lambda rising, slew, load: (2e-15, 1e-15)):
+    """A plan and its ngspice results for a cell, every figure made up; charge gives each point's internal
+    charge from VDD and into VSS."""
+    outputs = {output: ch.expression(text) for output, text in entry["function"].items()}
+    enables = {output: ch.expression(text) for output, text in entry.get("three_state", {}).items()}
+    arcs = ch.arcs_of(entry, inputs)
+    runs, results = {}, {}
+    for arc in arcs:
+        for state in arc.states:
+            edges = ch.edges_of(arc, outputs[arc.output], enables.get(arc.output), state)
+            loads = LOADS[:1] if arc.kind == "three_state_disable" else LOADS
+            folder = tmp_path / f"run_{len(runs)}"
+            runs[arc.output, arc.pin, arc.kind, tuple(sorted(state.items()))] = ch.Run(
+                folder.name, folder, "", "transition", {"edges": [list(one) for one in edges], "loads": loads})
+            points = {}
+            for rising, _, after in edges:
+                for slew in SLEWS:
+                    for load in loads:
+                        point = edge(load, 1.2, *charge(rising, slew, load), rising=bool(after))
+                        points[int(rising), slew, load] = point | {"delay": slew * 1e-10, "transition": slew * 2e-10}
+            results[folder] = {"points": points, "cpu_seconds": 1.0}
+    capacitance = {}
+    for pin in inputs:
+        folder = tmp_path / f"cap_{pin}"
+        capacitance[pin] = ch.Run(folder.name, folder, "", "capacitance")
+        results[folder] = {"rise": 2e-15, "fall": -2e-15, "cpu_seconds": 1.0}
+    folder = tmp_path / "leakage"
+    leakage = ch.Run(folder.name, folder, "", "leakage", {"inputs": inputs})
+    results[folder] = {"states": {format(code, f"0{len(inputs)}b"): -1e-11 for code in range(2 ** len(inputs))},
+                       "cpu_seconds": 1.0}
+    plan = ch.Plan("elv_cell", ch.corners()[0], arcs, runs, capacitance, leakage, inputs, outputs)
+    return ch.assemble(plan, results, SLEWS, LOADS)
+
+
+def test_energy_just_below_zero_fails(tmp_path):
+    def charge(rising, slew, load):
+        return (-1e-18, 0.0) if (rising, slew, load) == (False, 2.5074, 0.3) else (2e-15, 1e-15)
+    with pytest.raises(ch.CharacteriseError, match="elv_cell at tt: rise_power of A to Y is -6e-07 pJ, below zero"):
+        synthetic(tmp_path, {"function": {"Y": "!A"}}, ["A"], charge)
+
+
+def test_energy_of_zero_is_kept(tmp_path):
+    figures = synthetic(tmp_path, {"function": {"Y": "!A"}}, ["A"], lambda rising, slew, load: (0.0, 0.0))
+    power, = figures["internal_power"]
+    assert power["rise_power"] == power["fall_power"] == [[0.0, 0.0], [0.0, 0.0]]
+
+
+def test_disable_tables_take_their_one_load_across_the_row(tmp_path):
+    figures = synthetic(tmp_path, {"function": {"Z": "!A"}, "three_state": {"Z": "TE_B"}}, ["A", "TE_B"])
+    off = next(arc for arc in figures["timing"] if arc["kind"] == "three_state_disable")
+    assert off["cell_rise"] == off["rise_transition"] == [[pytest.approx(slew * 0.1)] * 2 for slew in SLEWS]
+    assert [power["pin"] for power in figures["internal_power"]] == ["A", "TE_B"]
 
 
 # SIDE STATES AND INDEX
@@ -128,16 +250,84 @@ def test_liberty_reads_back_as_written():
             assert list(row) == pytest.approx(expected, rel=1e-5)
 
 
-def test_disable_delay_against_the_pull_by_hand():
-    """The output leaves its rail as the pull charges the load: 10 % of the supply takes R C ln(1/0.9).
+def test_no_energy_is_negative():
+    paths = sorted((ROOT / "build" / "lib").glob("*.lib"))
+    assert len(paths) == 3
+    for path in paths:
+        library = parse_liberty(path.read_text())
+        tables = 0
+        for cell in library.get_groups("cell"):
+            for pin in cell.get_groups("pin"):
+                for power in pin.get_groups("internal_power"):
+                    for key in ("rise_power", "fall_power"):
+                        values = power.get_group(key).get_array("values")
+                        assert values.min() >= 0, (path.name, cell.args[0], key)
+                        tables += 1
+        assert tables >= 2 * 5, path.name
 
-    At the largest load that is 100 kohm * 0.3 pF * 0.105 = 3.16 ns; the driver's own turn-off adds
-    tens of picoseconds."""
-    figures = json.loads((ROOT / "build" / "char" / "tt" / "elv_einvn_1.json").read_text())
-    disable = next(arc for arc in figures["timing"] if arc["kind"] == "three_state_disable")
-    by_hand = ch.PULL * figures["index_2"][-1] * 1e-12 * math.log(1 / 0.9) * 1e9
-    for way in ("cell_rise", "cell_fall"):
-        assert disable[way][0][-1] == pytest.approx(by_hand, rel=0.1)
+
+# SECOND SIMULATIONS
+def second_deck(folder, case, cell, **values):
+    """One of the hand-written decks in tests/cases on an extracted slice; the columns that it wrote."""
+    text = (CASES / case).read_text()
+    values = {"MODELS": kit_root() / ch.MODELS, "NETLIST": ROOT / "build" / "extracted" / f"{cell}.spice",
+              "OUT": "waves.txt", **values}
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{kit_root() / path}'\n" for path in ch.OSDI))
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, check=True, timeout=600,
+                   env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    return numpy.loadtxt(folder / "waves.txt").T
+
+
+def table_at(library, cell, pin, group, kind, key, slew, load):
+    for found in library.get_group("cell", cell).get_group("pin", pin).get_groups(group):
+        if kind is None or str(found["timing_type"]) == kind:
+            return float(found.get_group(key).get_array("values")[slew][load])
+    raise AssertionError(f"{cell} has no {group} {kind}")
+
+
+def test_inverter_energy_at_the_largest_load_against_a_second_deck(tmp_path):
+    """Both rails integrated over 20 ns, far past the output's settling, with the leakage before the edge
+    taken out. The Liberty's energy is the mean of VDD's and VSS's share less half the load's C V^2; VDD's
+    share alone less C V^2 on the rising output must give the same rise plus fall."""
+    vdd, load = 1.2, 0.3e-12
+    switched = load * vdd * vdd
+    library = parse_liberty((ROOT / "build" / "lib" / "elvane_typ_1p20V_25C.lib").read_text())
+    energies = {}
+    for way, (start, end) in (("rise", (vdd, 0)), ("fall", (0, vdd))):
+        time, supply, ground, output = second_deck(tmp_path / way, "inverter_edge_energy.sp", "elv_inv_1",
+                                                   FROM=start, TO=end)
+        before = time < 0.1e-9
+        supplied = -numpy.trapezoid(supply, time) * vdd + supply[before].mean() * vdd * time[-1]
+        returned = numpy.trapezoid(ground, time) * vdd - ground[before].mean() * vdd * time[-1]
+        assert abs(output[-1] - start) < 1e-3 * vdd
+        energies[way] = supplied, returned
+        by_hand = (supplied + returned - switched) / 2 * 1e12
+        assert table_at(library, "elv_inv_1", "Y", "internal_power", None, f"{way}_power", 2, 6) == \
+            pytest.approx(by_hand, abs=0.001 * switched * 1e12)
+    supply_only = (energies["rise"][0] - switched + energies["fall"][0]) * 1e12
+    listed = sum(table_at(library, "elv_inv_1", "Y", "internal_power", None, f"{way}_power", 2, 6)
+                 for way in ("rise", "fall"))
+    assert listed == pytest.approx(supply_only, abs=0.001 * switched * 1e12)
+
+
+@pytest.mark.parametrize("data, way", [(0, "cell_fall"), (1.2, "cell_rise")])
+def test_disable_delay_against_a_second_deck(tmp_path, data, way):
+    """The driver's current into Z held at 0.6 V, through a meter in series, against TE_B at half the supply."""
+    time, enable, current = second_deck(tmp_path, "einvn_driver_off.sp", "elv_einvn_1", DATA=data)
+    on = current[time < 0.1e-9].mean()
+    crossing = numpy.interp(0.6, enable[time < 0.4e-9], time[time < 0.4e-9])
+    last = numpy.nonzero(numpy.abs(current) > ch.OFF * abs(on))[0][-1]
+    off = numpy.interp(ch.OFF * abs(on), numpy.abs(current[[last + 1, last]]), time[[last + 1, last]])
+    assert abs(current[-1]) < ch.FLOATING * abs(on)
+    library = parse_liberty((ROOT / "build" / "lib" / "elvane_typ_1p20V_25C.lib").read_text())
+    delay = (off - crossing) * 1e9
+    for load in (0, 6):
+        listed = table_at(library, "elv_einvn_1", "Z", "timing", "three_state_disable", way, 2, load)
+        assert listed == pytest.approx(delay, rel=0.05, abs=0.002)
 
 
 def test_specify_delays_are_the_typical_table_points():

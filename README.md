@@ -25,11 +25,37 @@ ngspice process that sweeps the kit's 7 by 7 index of input slew and load (TIMIN
 kit's typical Liberty) with alterparam, for a straight input ramp, and stops each point once the output
 has settled. Delays are timed at half the supply and transitions from 20 to 80 %. A table whose arc
 has several side states holds the slowest of them at each point. Three-state outputs get enable and
-disable arcs. A disable arc is timed to the output moving 10 % of the supply towards a 100 kohm pull to
-the other rail, and its transition is given as that delay. Pin capacitance is charge over swing (a
-three-state output's with its driver off), leakage is given for every input state, and internal energy
-leaves out the leakage and the load's C V^2. The Verilog models take their specify delays from the
-typical tables at 0.0966 ns and 0.0234 pF.
+disable arcs, and an enabled output starts at its level before the edge. Pin capacitance is charge over
+swing (a three-state output's with its driver off), and leakage is given for every input state. The
+Verilog models take their specify delays from the typical tables at 0.0966 ns and 0.0234 pF.
+
+### Disable arcs
+
+A disable arc describes the driver turning off. During its run the output is held at half the supply
+by a source, so the current through that source is the driver's own. The arc is timed from the enable
+input crossing half the supply to the last time that the driver's current falls through 10 % of its
+value before the edge, and its transition is given as that delay, as the kit does. Because the output
+is held, the load plays no part: each slew is simulated at one load, and its value fills the row.
+
+The run goes on for 2 ns after the enable ramp. The characteriser fails if the output was not driven
+to its level before the edge, or if the driver still carries more than 1 % of its current before the
+edge at the end. Holding the output between the rails means that neither stack may conduct, so this is
+the check that a disabled output floats.
+
+### Switching energy
+
+The energy of an edge is taken over the run of its point, from before the input edge until the output
+has settled (95 % of its swing, and never before the input ramp has ended). Over that window we take
+the charge that VDD gives and the charge that VSS takes, each less the leakage of the state before the
+edge over the same time, and less the charge that the load took or gave (C times the output's move
+within the window). The energy is the mean of the two rails' charge times the supply. The load's share
+is its own charge in the same window, so it does not depend on how near its rail the output is when
+the run stops.
+
+We take the mean of the rails because a rising input pushes part of its gate charge back into VDD. By
+VDD alone, less C V^2 on a rising output, a falling output comes out below zero at fast input slews.
+A rise and a fall add up to the same energy either way (VDD's charge over the pair, less C V^2). The
+characteriser fails on an energy below zero.
 
 | corner | models | supply (V) | temperature (C) | Liberty file |
 |---|---|---|---|---|
