@@ -29,6 +29,12 @@ disable arcs, and an enabled output starts at its level before the edge. Pin cap
 swing (a three-state output's with its driver off), and leakage is given for every input state. The
 Verilog models take their specify delays from the typical tables at 0.0966 ns and 0.0234 pF.
 
+| corner | models | supply (V) | temperature (C) | Liberty file |
+|---|---|---|---|---|
+| tt | mos_tt | 1.20 | 25 | lib/elvane_typ_1p20V_25C.lib |
+| ss | mos_ss | 1.08 | 125 | lib/elvane_slow_1p08V_125C.lib |
+| ff | mos_ff | 1.32 | -40 | lib/elvane_fast_1p32V_m40C.lib |
+
 ### Disable arcs
 
 A disable arc describes the driver turning off. During its run the output is held at half the supply
@@ -47,21 +53,16 @@ the check that a disabled output floats.
 The energy of an edge is taken over the run of its point, from before the input edge until the output
 has settled (95 % of its swing, and never before the input ramp has ended). Over that window we take
 the charge that VDD gives and the charge that VSS takes, each less the leakage of the state before the
-edge over the same time, and less the charge that the load took or gave (C times the output's move
-within the window). The energy is the mean of the two rails' charge times the supply. The load's share
-is its own charge in the same window, so it does not depend on how near its rail the output is when
-the run stops.
+edge over the same time. Their sum, less the charge that the load took or gave (C times the output's
+move within the window), times half the supply, is the energy of the edge. The load's share is its own
+charge in the same window, so it does not depend on how near its rail the output is when the run stops.
 
 We take the mean of the rails because a rising input pushes part of its gate charge back into VDD. By
-VDD alone, less C V^2 on a rising output, a falling output comes out below zero at fast input slews.
-A rise and a fall add up to the same energy either way (VDD's charge over the pair, less C V^2). The
+VDD alone, less C V^2 on a rising output, a falling output comes out below zero. For elv_inv_1 at tt,
+0.174 ns and 0.3 pF, a second deck run 20 ns past the edge gives the falling output -0.00018 pJ by VDD
+alone and 0.00201 pJ by the mean of the rails, against 0.00192 pJ in the Liberty of commit 102b2c4. A
+rise and a fall add up to the same energy either way (VDD's charge over the pair, less C V^2). The
 characteriser fails on an energy below zero.
-
-| corner | models | supply (V) | temperature (C) | Liberty file |
-|---|---|---|---|---|
-| tt | mos_tt | 1.20 | 25 | lib/elvane_typ_1p20V_25C.lib |
-| ss | mos_ss | 1.08 | 125 | lib/elvane_slow_1p08V_125C.lib |
-| ff | mos_ff | 1.32 | -40 | lib/elvane_fast_1p32V_m40C.lib |
 
 ## Tools
 
@@ -118,6 +119,21 @@ and an elv_inv_1 reads the bus out. `make block` takes the netlist through the f
 Yosys never reads the bus, adds our LEF, Liberty and GDS, and writes build/block. The floorplan would
 remove the bus drivers as dead logic, so they are held with set_dont_touch through the floorplan
 only. signoff/slices.toml names the routed database and GDS as its [routed] block.
+
+The flow times the block with the typical Liberty against a 10 ns clock, with 2 ns of input and output
+delay. Its worst setup path, from the flow's final report, moved as follows when the disable arcs were
+timed to the driver turning off. Both runs used the same slices and netlist, but the flow places and
+buffers afresh, so the instances on the path differ.
+
+| Liberty | start | end | slack (ns) | arc that sets it |
+|---|---|---|---|---|
+| commit 2e1cac5 | sel[0] | bus_out | +0.719 | bus_buf_23 (elv_ebufn_1), TE_B rising to Z, a disable arc: 4.42 ns at 0.41 pF |
+| commit 102b2c4 | view | bus_out | +3.072 | bus_buf_28 (elv_ebufn_1), A rising to Z: 1.40 ns at 0.42 pF |
+
+Before the change the disable arc set the worst path. The bus carries 0.41 pF, past the last load of
+the index (0.3 pF), so the timer extrapolated the pull's R C beyond the table. After it, the path goes
+through the data input of a bus driver, behind the input buffer of `view`, which drives 32 select pins
+(0.80 ns).
 
 ## Layout
 
