@@ -130,3 +130,43 @@ def test_poly_carries_gate_nets_only(rules):
         if "GatPoly" in element.shapes:
             assert set(element.nets) <= gate_nets, element.key
     assert any("Metal2" in element.shapes and "Y" in element.nets for element in model.elements)
+
+
+def test_a_group_is_proved_optimal_only_inside_one_group_so_proved():
+    assert stages.proved_optimal(("A",), [("Y", "A")])
+    assert stages.proved_optimal(("A", "Y"), [("Y", "A")])
+    assert not stages.proved_optimal(("A", "Y"), [("A",), ("Y",)])
+    assert not stages.proved_optimal(("A", "B"), [("A", "Y"), ("B", "Y")])
+    assert not stages.proved_optimal(("A",), [])
+
+
+def polished_inverter(rules):
+    model = inverter_model(rules)
+    model.build()
+    solver, report = stages.search(model, model.wire, LIMITS["first"], 0, dict(first=True, polish=True), "first")
+    found = stages.Values(solver.ResponseProto().solution)
+    cost = model.cost_scale * report["objective"] - sum(found.Value(use) for use in model.contact_uses)
+    found, report = stages.polish(model, found, cost, LIMITS["polish"])
+    return model, found, report["objective"]
+
+
+def test_a_net_inside_a_pair_proved_optimal_is_not_solved_again(rules, monkeypatch):
+    model, found, cost = polished_inverter(rules)
+    # single nets after the pairs, on a routing that the pairs cannot improve
+    monkeypatch.setattr(stages, "POLISH_ROUNDS", ("pair", "single", "single"))
+    routing, report = stages.polish(model, found, cost, LIMITS["polish"])
+    assert report["improved"] == 0 and report["skipped"] == len(model.routed)
+
+    monkeypatch.setattr(stages, "proved_optimal", lambda group, settled: False)
+    solved, again = stages.polish(model, found, cost, LIMITS["polish"])
+    assert again["skipped"] == 0 and again["neighbourhoods"] == report["neighbourhoods"] + len(model.routed)
+    assert solved.values == routing.values and again["objective"] == report["objective"] == cost
+
+
+def test_a_pair_that_is_not_proved_optimal_leaves_its_nets_to_be_solved(rules, monkeypatch):
+    model, found, cost = polished_inverter(rules)
+    monkeypatch.setattr(stages, "POLISH_ROUNDS", ("pair", "single", "single"))
+    # a limit of nothing proves nothing, so every single net is solved again
+    routing, report = stages.polish(model, found, cost, 0.0)
+    assert report["skipped"] == 0 and report["neighbourhoods"] == 1 + len(model.routed)
+    assert routing.values == found.values

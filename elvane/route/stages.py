@@ -97,13 +97,16 @@ def polish(model, found, cost, limit):
     """Route each signal net again with every other net held, then each pair of them, then each net again.
 
     A neighbourhood's routing is kept only when it costs less and leaves no small piece. The last round
-    runs only when the pairs kept something, since the single nets were tried on the same routing.
+    runs only when the pairs kept something, since the single nets were tried on the same routing. A
+    group inside one that was proved optimal since the last change is not solved, because its routings
+    are among those of the larger group and none of them costs less.
     """
     signals = [net for net in model.routed]
     signals.sort(key=lambda net: (net not in model.switching, net))
     neighbourhoods = {"single": [(net,) for net in signals],
                       "pair": [(a, b) for i, a in enumerate(signals) for b in signals[i + 1:]]}
-    spent, tried, improved, before = 0.0, 0, 0, 0
+    spent, tried, improved, before, skipped = 0.0, 0, 0, 0, 0
+    settled = []                 # groups proved optimal on the routing found
     part = model.model.Clone()
     part.Minimize(model.routing_cost)
     variables = part.Proto().variables
@@ -114,6 +117,9 @@ def polish(model, found, cost, limit):
             break
         before = improved
         for group in neighbourhoods[kind]:
+            if proved_optimal(group, settled):
+                skipped += 1
+                continue
             # every other net's elements are held at the routing found, by their domains
             for index, net in held:
                 domain = (0, 1) if net in group else (found.values[index],) * 2
@@ -130,7 +136,13 @@ def polish(model, found, cost, limit):
             status = solver.Solve(part)
             spent += solver.deterministic_time
             tried += 1
-            if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE) or solver.ObjectiveValue() >= cost:
+            if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                continue
+            # The objective comes back as a float, which can lie a hair under the cost of an equal routing.
+            value = int(round(solver.ObjectiveValue()))
+            if value >= cost:
+                if status == cp_model.OPTIMAL:
+                    settled.append(group)
                 continue
             if cut_small_pieces(model, solver):
                 # the cut went into the whole model, so the copy is taken again with it
@@ -140,10 +152,16 @@ def polish(model, found, cost, limit):
                 domains = {index: (0, 1) for index, _ in held}
                 continue
             found = Values(solver.ResponseProto().solution)
-            cost = int(round(solver.ObjectiveValue()))
+            cost = value
             improved += 1
+            settled = []
     return found, {"stage": "polish", "status": "FEASIBLE", "time": round(spent, 3), "objective": cost,
-                   "neighbourhoods": tried, "improved": improved}
+                   "neighbourhoods": tried, "improved": improved, "skipped": skipped}
+
+
+def proved_optimal(group, settled):
+    """True when a group is inside one already proved optimal, so that its own routing cannot cost less."""
+    return any(set(group) <= set(other) for other in settled)
 
 
 def cut_small_pieces(model, solver):
