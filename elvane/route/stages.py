@@ -58,7 +58,10 @@ def solve(model, limits):
     stages.append(report)
     model.model.Add(model.routing_cost <= report["objective"])
     hint(model, found)
-    solver, report = search(model, model.routing_cost, limits["whole"], LINEARIZATION, dict(polish=True), "whole")
+    # Presolve of the whole model took 22 of the 26 s of this stage in elv_muxi2_1 and left 0.2 units to
+    # the search, so the stage starts from the complete hint without it.
+    solver, report = search(model, model.routing_cost, limits["whole"], LINEARIZATION, dict(polish=True, presolve=False),
+                            "whole")
     stages.append(report)
     if report["status"] in FOUND:
         found = Values(solver.ResponseProto().solution)
