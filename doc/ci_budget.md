@@ -36,11 +36,35 @@ same run:
 
 The library fits its 12 core-minutes, and every slice but elv_muxi2_1 fits the 2 core-minutes of a
 slice. elv_mux2_1 spends about 50 s proving two 3.84 um placements unroutable before its first
-4.32 um placement routes. elv_muxi2_1 does not fit: its one candidate spends about 9 units finding a
-first routing and about 15 units in its polish neighbourhoods, each of which loads the whole model of
-64 thousand variables again. A profile of one solve outside CI, at commit 2505b5d, put 134 of its 155 s in
-the CP-SAT solves and about 20 s in building the models in Python. The row `elvane:ci_budget:cells` in
-signoff/pending holds it open with these figures.
+4.32 um placement routes. elv_muxi2_1 does not fit. A profile of one solve outside CI, at commit
+2505b5d, put 134 of its 155 s in the CP-SAT solves and about 20 s in building the models in Python. The
+row `elvane:ci_budget:cells` in signoff/pending holds it open with these figures.
+
+We profiled it again outside CI, at commits 2e1cac5 and 35a1f1b, one solve on each of two cores at the
+same time while the machine's other cores ran other work, so the seconds are longer than in CI. Both
+give the same placement and routing.
+
+| step | units at 35a1f1b | CPU (s) at 2e1cac5 | CPU (s) at 35a1f1b |
+|---|---|---|---|
+| placement, seven stages | 25.2 | 77.0 | 78.0 |
+| routing model, built in Python | | 16.0 | 16.3 |
+| first routing | 8.7 | 59.5 | 59.1 |
+| polish | 15.1 | 108.2 | 106.0 |
+| one stage over the whole model | 2.2 | 31.9 | 16.9 |
+| the slice | | 293.1 | 276.8 |
+
+- Loading the whole model is not what makes the polish slow. At commit 833e3b5 a polish held to 0 units
+  took 19.7 s for its 45 neighbourhoods, about 0.44 s each. The rest is search, at about 5 s a unit, in
+  the 26 neighbourhoods that run to their 0.5-unit limit.
+- A trial on top of commit 2e1cac5, not committed, cut each neighbourhood's model down to the nets of the
+  group, with the other nets fixed and propagated in Python. It proved 51 of 54 neighbourhoods optimal in
+  5.3 units instead of 15.3, but building the models took as long as the search that they saved, and the
+  routing cost came out 204 higher, so the polish does not use them.
+- At commit 833e3b5, presolve of the whole model took 22 of the 26 s of the last stage and left it 0.2
+  units of search. That stage now runs without presolve. It keeps the layout of every slice but elv_inv_1, which takes another
+  routing of the same cost, and its bound is weaker (599770 against 788002 for elv_muxi2_1).
+- The wiring stage, both row orders and the spread stage of the placement each run to their 5-unit
+  limits, and placement is now the largest step after the polish.
 
 The CPU time of one slice moves with the load on the machine, at the same deterministic work and the
 same layout. elv_muxi2_1 took 120.2, 162.5, 175.3, 147.8, 185.9 and 152.1 s in the CI runs of commits
