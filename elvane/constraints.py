@@ -1,3 +1,6 @@
+import math
+
+
 def contact_to_gate(rules):
     return rules["Cnt_f"]
 
@@ -137,6 +140,36 @@ def pin_access_blocked(rules, site, strap):
     """True when a strap's Metal2 leaves no room for the router's Via1 on this pin site."""
     near = abs((site.x1 + site.x2) - (strap.x1 + strap.x2)) < 2 * pin_access_keepout(rules)
     return near and min(site.y2, strap.y2) > max(site.y1, strap.y1)
+
+
+def obstruction_margin(rules):
+    """Least distance from the cell side to Metal1 that an OBS adds, so that it blocks no Via1 on a neighbour's pin.
+
+    The router's Via1 may stand anywhere on a pin, so its pad reaches half its long side past the pin.
+    """
+    return spacing(rules, "Metal1") + rules.via1_metal1_long // 2
+
+
+METAL2_TRACKS = (0, 420)          # offset and pitch of the block's vertical Metal2 tracks, in nm
+
+
+def track_offsets(site):
+    """Cell-relative x of the first Metal2 track, one for each placement class of a cell on sites of this width."""
+    offset, pitch = METAL2_TRACKS
+    step = math.gcd(site, pitch)
+    return sorted((offset + k * step) % pitch for k in range(pitch // step))
+
+
+def track_site_blocked(rules, x, y, strap):
+    """True when Metal2 of another net leaves no room for the Metal2 pad of a Via1 centred at (x, y).
+
+    The spacing holds across the corners too, so a strap that ends just short of the pad can still block it.
+    """
+    half_across = rules.via1_metal2_short // 2
+    half_along = strap_pad(rules)[1] // 2
+    dx = max(0, strap.x1 - (x + half_across), (x - half_across) - strap.x2)
+    dy = max(0, strap.y1 - (y + half_along), (y - half_along) - strap.y2)
+    return dx * dx + dy * dy < spacing(rules, "Metal2") ** 2
 
 
 def crossing_capacity(template, contacted_rows):

@@ -2,14 +2,17 @@ import json
 
 import pytest
 
-from elvane import build, devices, place, route
+from elvane import access, build, devices, place, route
+from elvane import constraints as rule
 from elvane import schematic as schematics
 from elvane import template as templates
+from elvane.geometry import Rect
 from elvane.route import stages
 
 from .conftest import ROOT
 
 LIMITS = build.ROUTING_LIMITS
+ACCESS_COST = route.model.ACCESS_COST
 
 
 def inverter_model(rules):
@@ -35,9 +38,12 @@ def test_a_polish_that_finds_nothing_keeps_the_first_routing(rules):
     routing, report = model.solve(dict(LIMITS, polish=0.0, whole=0.0))
     assert report[1]["improved"] == 0 and report[1]["neighbourhoods"] > 0
     assert report[2]["kept"] == "the routing of the stage before"
-    # the routing is the first one: its wire length is the first stage's objective, weighted as the model weights it
-    assert sum(model.cost(model.by_key[key]) * (10 if net in model.switching else 1)
-               for key, net in routing.used.items() if model.cost(model.by_key[key])) == report[0]["objective"]
+    # the routing is the first one: its wire length is the first stage's objective, weighted as the model weights it,
+    # less the cost of its blocked tracks, which the first stage may count more than once
+    wire = sum(model.cost(model.by_key[key]) * (10 if net in model.switching else 1)
+               for key, net in routing.used.items() if model.cost(model.by_key[key]))
+    misses, rest = divmod(report[0]["objective"] - wire, ACCESS_COST)
+    assert rest == 0 and misses >= len(model.blocked_offsets(routing.used))
 
 
 def test_no_first_routing_ends_the_candidate(rules):
@@ -130,3 +136,41 @@ def test_poly_carries_gate_nets_only(rules):
         if "GatPoly" in element.shapes:
             assert set(element.nets) <= gate_nets, element.key
     assert any("Metal2" in element.shapes and "Y" in element.nets for element in model.elements)
+
+
+# TRACKS OVER THE INPUT PINS
+def test_track_offsets_are_the_seven_classes_of_the_site():
+    assert rule.track_offsets(480) == [0, 60, 120, 180, 240, 300, 360]
+    assert rule.track_offsets(840) == [0]
+
+
+def test_track_pitch_is_the_flow_s():
+    assert rule.METAL2_TRACKS == access.metal2_tracks(access.FLOW_HOME / access.TRACKS)
+
+
+@pytest.mark.parametrize("gap, blocked", [(210, False), (209, True)])
+def test_strap_beside_a_track_site_blocks_it_from_the_spacing_in(rules, gap, blocked):
+    # the pad is 200 nm across
+    for strap in (Rect(1100 + gap, 0, 1300 + gap, 3000), Rect(700 - gap, 0, 900 - gap, 3000)):
+        assert rule.track_site_blocked(rules, 1000, 1500, strap) is blocked
+
+
+@pytest.mark.parametrize("gap, blocked", [(173, False), (172, True)])
+def test_strap_across_a_corner_of_a_track_site_blocks_by_the_diagonal(rules, gap, blocked):
+    # 120 nm apart in x, so the pad needs 173 nm in y; the pad is 290 nm along the track
+    below = Rect(1220, 0, 1420, 1500 - 145 - gap)
+    above = Rect(1220, 1500 + 145 + gap, 1420, 3000)
+    assert rule.track_site_blocked(rules, 1000, 1500, below) is blocked
+    assert rule.track_site_blocked(rules, 1000, 1500, above) is blocked
+
+
+def test_strap_of_another_net_over_an_input_blocks_its_track(rules):
+    model = inverter_model(rules)
+    routing, _ = model.solve(LIMITS)
+    before = model.blocked_offsets(routing.used)
+    pin = next(model.by_key[key] for key, net in routing.used.items() if key[0] == "pin" and net == "A")
+    x = (pin.shapes["Metal1"].x1 + pin.shapes["Metal1"].x2) // 2
+    straps = [e for e in model.metal2 if e.kind == "strap" and "Y" in e.nets and abs(e.key[1] - x) < 300]
+    assert straps, "no strap of Y beside the pin of A"
+    used = {**routing.used, **{e.key: "Y" for e in straps}}
+    assert len(model.blocked_offsets(used)) > len(before)

@@ -4,7 +4,7 @@ from ortools.sat.python import cp_model
 
 from .. import constraints as rule
 from ..geometry import centred
-from ..place import SWITCHING_WEIGHT, switching_nets
+from ..place import SWITCHING_WEIGHT, input_nets, switching_nets
 from ..schematic import SUPPLIES
 from . import stages
 from .elements import Candidates, RoutingError
@@ -15,6 +15,7 @@ LEAVES = ("diffusion contact",)
 FREE = ("diffusion contact", "strip wire", "drop")
 STRAP_WEIGHT = 4                 # Metal2 length against Metal1 length
 VIA_COST = 100                   # each Via1, in 5 nm steps of Metal1
+ACCESS_COST = 2000               # each track offset at which an input pin has no free Via1 site
 
 
 class RoutingModel(Candidates):
@@ -23,6 +24,9 @@ class RoutingModel(Candidates):
     def __init__(self, schematic, placement, frame, template, rules):
         super().__init__(schematic, placement, frame, template, rules)
         self.switching = switching_nets(schematic)
+        self.metal2 = [e for e in self.elements if "Metal2" in e.shapes]
+        self.near_track = {}
+        self.site_blockers = {}
 
     def analyse(self):
         self.relations = Relations(self.elements, self.fixed, self.rules)
@@ -53,6 +57,7 @@ class RoutingModel(Candidates):
         self.add_pins()
         self.add_trees()
         self.add_pin_access()
+        self.add_track_access()
         self.objectives()
 
     def used(self, element):
@@ -265,6 +270,77 @@ class RoutingModel(Candidates):
                 model.Add(self.used(pin) <= sum(keeps))
                 self.hinted += keeps
 
+    # TRACKS OVER THE INPUT PINS
+    def beside(self, x):
+        """Metal2 candidates close enough to the track at x to block a Via1 on it."""
+        if x not in self.near_track:
+            reach = self.rules.via1_metal2_short // 2 + rule.spacing(self.rules, "Metal2")
+            self.near_track[x] = [e for e in self.metal2
+                                  if e.shapes["Metal2"].x1 - reach < x < e.shapes["Metal2"].x2 + reach]
+        return self.near_track[x]
+
+    def track_sites(self, net):
+        """Via1 sites where the block's Metal2 tracks cross the routing rows over Metal1 that may carry net.
+
+        Returns {offset: {(x, y): elements whose Metal1 holds the site}}.
+        """
+        offsets = rule.track_offsets(self.template.site)
+        pitch = rule.METAL2_TRACKS[1]
+        sites = {offset: defaultdict(list) for offset in offsets}
+        for element in self.elements:
+            rect = element.shapes.get("Metal1")
+            if rect is None or net not in element.nets:
+                continue
+            for offset in offsets:
+                for x in range(offset + -(-(rect.x1 - offset) // pitch) * pitch, rect.x2 + 1, pitch):
+                    for y in self.template.rows:
+                        if rect.y1 <= y <= rect.y2:
+                            sites[offset][x, y].append(element)
+        return sites
+
+    def blockers(self, x, y):
+        if (x, y) not in self.site_blockers:
+            self.site_blockers[x, y] = [e for e in self.beside(x)
+                                        if rule.track_site_blocked(self.rules, x, y, e.shapes["Metal2"])]
+        return self.site_blockers[x, y]
+
+    def add_track_access(self):
+        """A cost for each track offset at which an input net's Metal1 has no Via1 site clear of other nets' Metal2."""
+        model = self.model
+        self.access_misses = []
+        for net in sorted(input_nets(self.schematic)):
+            for offset, sites in self.track_sites(net).items():
+                usable = []
+                for (x, y), elements in sorted(sites.items()):
+                    holders = [self.use[e.key, net] for e in elements if (e.key, net) in self.use]
+                    if not holders:
+                        continue
+                    site = model.NewBoolVar("")
+                    model.Add(site <= sum(holders))
+                    for element in self.blockers(x, y):
+                        if any(other != net and (element.key, other) in self.use for other in element.nets):
+                            model.Add(site + self.used(element) - self.use.get((element.key, net), 0) <= 1)
+                    usable.append(site)
+                if not usable:
+                    continue
+                miss = model.NewBoolVar("")
+                model.Add(miss + sum(usable) >= 1)
+                self.access_misses.append(miss)
+                self.hinted += usable
+        self.hinted += self.access_misses
+
+    def blocked_offsets(self, used):
+        """The track offsets at which a routing leaves an input net no Via1 site clear of other nets: (net, offset)."""
+        blocked = []
+        for net in sorted(input_nets(self.schematic)):
+            for offset, sites in self.track_sites(net).items():
+                if sites and not any(
+                        any(used.get(e.key) == net for e in elements)
+                        and not any(used.get(e.key) not in (None, net) for e in self.blockers(x, y))
+                        for (x, y), elements in sites.items()):
+                    blocked.append((net, offset))
+        return blocked
+
     # OBJECTIVES
     def cost(self, element):
         if element.kind == "via":
@@ -277,6 +353,7 @@ class RoutingModel(Candidates):
         weight = {net: SWITCHING_WEIGHT if net in self.switching else 1 for net in self.nets}
         self.wire = sum(weight[net] * self.cost(self.by_key[key]) * use
                         for (key, net), use in self.use.items() if self.cost(self.by_key[key]))
+        self.wire += ACCESS_COST * sum(self.access_misses)
         contacts = [use for (key, net), use in self.use.items() if self.by_key[key].kind == "diffusion contact"]
         self.contacts = -sum(contacts)
         # wire first, then contacts: one unit of wire outweighs every contact together

@@ -67,6 +67,20 @@ The kit has no sg13g2_einvn_1, so sg13g2_einvn_2 is the reference for the tri-st
 Each LEF gives antenna data as the kit's LEF does: ANTENNAGATEAREA on every input pin, the drawn
 GatPoly over Activ on its net, and ANTENNADIFFAREA on every output pin, the drawn Activ beside the
 gates that its contacts join to that net.
+
+A pin in the LEF is all of its net's metal: the Metal1, and any Metal2 strap of the net with the Via1
+at each end, in one PORT as the kit writes it. OBS covers the Metal1 and Metal2 of the other nets with
+the fewest rectangles, which a CP-SAT set cover proves least. A Metal1 rectangle may reach past the
+metal into empty space, which gives the block's router a simpler obstruction, but only where it blocks
+no Via1 on a pin that is legal now, comes no nearer a pin than the metal does and keeps 0.325 um from
+the cell's sides. The Via1 sites are every point of the 5 nm grid on a signal pin, and every place
+inside a rail, with the router's pad upright and across. Metal2 rectangles keep to the straps, so
+that the block keeps its Metal2 tracks over the cell.
+
+The block's Metal2 tracks have a pitch of 0.42 um and the site is 0.48 um wide, so a slice meets
+them at seven offsets. The routing model adds a cost for each offset at which an input net's Metal1
+has no Via1 site clear of the other nets' Metal2. `python -m elvane.access lef/NAME.lef` counts, from
+the LEF, the usable tracks over each input pin at each offset.
 Sizes, widths and solver results are in doc/cells.md, and the findings of the design review in
 doc/design_review.rst.
 
