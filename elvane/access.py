@@ -4,13 +4,13 @@ import re
 import sys
 from pathlib import Path
 
+from . import constraints as rule
+from . import rules as kit_rules
 from .lef import LefError, read_lef
+from .rules import RuleError
 
 FLOW_HOME = Path("/opt/orfs/flow")
 TRACKS = "platforms/ihp-sg13g2/make_tracks.tcl"
-SPACING = {"Metal1": 180, "Metal2": 210}
-# the router's Via1 that stands on a Metal2 track: Metal1 pad upright or across, Metal2 pad along the track
-VIAS = ({"Metal1": (105, 145), "Metal2": (100, 145)}, {"Metal1": (145, 105), "Metal2": (100, 145)})
 
 
 class AccessError(Exception):
@@ -56,13 +56,21 @@ def free_on(low, high, spans):
     return y <= high
 
 
-def usable(abstract, pin, x):
+def router_vias(rules):
+    """Half sizes of the pads of the router's Via1 on a Metal2 track, with the Metal1 pad upright or across."""
+    short, long = rule.pin_via_site(rules)
+    metal2 = (rules.via1_metal2_short // 2, rule.strap_pad(rules)[1] // 2)
+    return ({"Metal1": (short // 2, long // 2), "Metal2": metal2}, {"Metal1": (long // 2, short // 2), "Metal2": metal2})
+
+
+def usable(abstract, pin, x, rules):
     """True when the router can land a Via1 on the pin under the Metal2 track at x, clear of every other net."""
     shapes = abstract["pins"][pin]
-    others = {layer: list(abstract["obstructions"].get(layer, [])) for layer in SPACING}
+    spacing = {layer: rule.spacing(rules, layer) for layer in ("Metal1", "Metal2")}
+    others = {layer: list(abstract["obstructions"].get(layer, [])) for layer in spacing}
     for name, layers in abstract["pins"].items():
         if name != pin:
-            for layer in SPACING:
+            for layer in spacing:
                 others[layer] += layers.get(layer, [])
     # a track along the pin's own Metal2 reaches it with no via
     if any(x1 <= x <= x2 for x1, _, x2, _ in shapes.get("Metal2", [])):
@@ -70,16 +78,16 @@ def usable(abstract, pin, x):
     for x1, y1, x2, y2 in shapes.get("Metal1", []):
         if not x1 <= x <= x2:
             continue
-        for via in VIAS:
+        for via in router_vias(rules):
             spans = []
             for layer, half in via.items():
-                spans += blocked_spans(x, half, others[layer], SPACING[layer])
+                spans += blocked_spans(x, half, others[layer], spacing[layer])
             if free_on(y1, y2, spans):
                 return True
     return False
 
 
-def track_table(abstract, offsets, pitch):
+def track_table(abstract, offsets, pitch, rules):
     """For each input pin and each cell-relative x of the first track: (tracks over the pin, usable tracks)."""
     width = abstract["size"][0]
     inputs = sorted(pin for pin, direction in abstract["directions"].items() if direction == "INPUT")
@@ -93,7 +101,7 @@ def track_table(abstract, offsets, pitch):
         counts = []
         for first in offsets:
             over = [x for x in range(first, width + 1, pitch) if any(x1 <= x <= x2 for x1, _, x2, _ in shapes)]
-            counts.append((len(over), sum(1 for x in over if usable(abstract, pin, x))))
+            counts.append((len(over), sum(1 for x in over if usable(abstract, pin, x, rules))))
         table[pin] = counts
     return table
 
@@ -117,20 +125,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elvane.access",
                                      description="usable Metal2 tracks over each input pin of a LEF abstract")
     parser.add_argument("lefs", nargs="+")
-    parser.add_argument("--site", type=int, default=480, help="site width in nm")
     parser.add_argument("--tracks", default=str(FLOW_HOME / TRACKS), help="the flow's track script")
     arguments = parser.parse_args(argv)
     try:
+        rules = kit_rules.load()
         offset, pitch = metal2_tracks(arguments.tracks)
-        offsets = offsets_on_sites(offset, pitch, arguments.site)
+        offsets = offsets_on_sites(offset, pitch, rules.site_width)
         for path in arguments.lefs:
-            table = track_table(read_lef(Path(path).read_text()), offsets, pitch)
+            table = track_table(read_lef(Path(path).read_text()), offsets, pitch, rules)
             print(f"{Path(path).stem}: usable and all Metal2 tracks over each input pin, by the x of the first track in nm")
             print("  pin  " + " ".join(f"{first:>5}" for first in offsets) + "  blocked")
             for pin, counts in table.items():
                 print(f"  {pin:4} " + " ".join(f"{used:>3}/{over}" for over, used in counts)
                       + f"  {len(blocked(counts))}")
-    except (AccessError, LefError, OSError) as error:
+    except (AccessError, LefError, RuleError, OSError) as error:
         print(f"elvane.access: {error}", file=sys.stderr)
         return 1
     return 0

@@ -18,17 +18,17 @@ def abstract(strap_x=None, strap_y=(0, 3780)):
 
 
 @pytest.mark.parametrize("apart, free", [(410, True), (409, False)])
-def test_strap_beside_the_track_blocks_it_from_the_spacing_in(apart, free):
-    assert usable(abstract(1200 + apart), "A", 1200) is free
-    assert usable(abstract(1200 - apart), "A", 1200) is free
+def test_strap_beside_the_track_blocks_it_from_the_spacing_in(rules, apart, free):
+    assert usable(abstract(1200 + apart), "A", 1200, rules) is free
+    assert usable(abstract(1200 - apart), "A", 1200, rules) is free
 
 
 @pytest.mark.parametrize("below, free", [(173, True), (172, False)])
-def test_strap_across_a_corner_blocks_by_the_diagonal(below, free):
+def test_strap_across_a_corner_blocks_by_the_diagonal(rules, below, free):
     # 120 nm apart in x, so the pad needs 173 nm in y: the strap ends that far below the highest pad
     strap = abstract(1200 + 320, (0, 1361 - 145 - below))
     strap["pins"]["A"]["Metal1"] = [(1095, 1360, 1305, 1361)]
-    assert usable(strap, "A", 1200) is free
+    assert usable(strap, "A", 1200, rules) is free
 
 
 def test_free_span_is_found_in_any_order():
@@ -39,14 +39,14 @@ def test_free_span_is_found_in_any_order():
     assert blocked_spans(1200, (100, 145), [(1730, 0, 1930, 100)], 210) == []
 
 
-def test_table_counts_the_tracks_over_each_input_at_each_offset():
+def test_table_counts_the_tracks_over_each_input_at_each_offset(rules):
     offsets = offsets_on_sites(0, 420, 480)
     assert offsets == [0, 60, 120, 180, 240, 300, 360]
     # the strip from 1095 to 1305 nm holds the tracks at 1260 (offset 0), 1140 (300) and 1200 (360)
-    table = track_table(abstract(), offsets, 420)
+    table = track_table(abstract(), offsets, 420, rules)
     assert table == {"A": [(1, 1), (0, 0), (0, 0), (0, 0), (0, 0), (1, 1), (1, 1)]}
-    assert track_table(abstract(1260 + 410), offsets, 420)["A"][0] == (1, 1)
-    assert track_table(abstract(1260 + 409), offsets, 420)["A"][0] == (1, 0)
+    assert track_table(abstract(1260 + 410), offsets, 420, rules)["A"][0] == (1, 1)
+    assert track_table(abstract(1260 + 409), offsets, 420, rules)["A"][0] == (1, 0)
 
 
 def test_blocked_offsets_have_tracks_and_none_usable():
@@ -54,15 +54,15 @@ def test_blocked_offsets_have_tracks_and_none_usable():
     assert blocked([]) == []
 
 
-def test_table_without_an_input_or_its_metal_fails():
+def test_table_without_an_input_or_its_metal_fails(rules):
     cell = abstract()
     cell["directions"]["A"] = "OUTPUT"
     with pytest.raises(AccessError, match="no input pin"):
-        track_table(cell, [0], 420)
+        track_table(cell, [0], 420, rules)
     cell = abstract()
     cell["pins"]["A"] = {"Via1": [(1105, 1400, 1295, 1590)]}
     with pytest.raises(AccessError, match="pin A has no metal"):
-        track_table(cell, [0], 420)
+        track_table(cell, [0], 420, rules)
 
 
 def test_track_script_of_the_flow_is_read_and_a_bad_one_fails(tmp_path):

@@ -108,14 +108,17 @@ def region_of(boxes):
 
 
 @pytest.mark.parametrize("name", list(build.cell_table(ROOT)))
-def test_lef_obstruction_is_the_drawn_metal2(name, rules):
+def test_lef_metal2_is_the_drawn_metal2(name, rules):
+    # a strap on a port's net is written in its pin, every other strap in OBS
     paths = built(name)
-    _, obstruction = lef_rects(paths["lef"].read_text(), "Metal2")
+    pins, obstruction = lef_rects(paths["lef"].read_text(), "Metal2")
+    written = obstruction + [box for boxes in pins.values() for box in boxes]
     layout, cell = measure.read_cell(paths["gds"], name)
     index = layout.find_layer(*rules.layers["Metal2.drawing"])
     drawn = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
-    assert (region_of(obstruction) ^ drawn).is_empty()
-    assert len(obstruction) >= drawn.count()
+    assert (region_of(written) ^ drawn).is_empty()
+    assert (region_of(obstruction) & region_of([box for boxes in pins.values() for box in boxes])).is_empty()
+    assert len(written) >= drawn.count()
 
 
 @pytest.mark.parametrize("name", list(build.cell_table(ROOT)))

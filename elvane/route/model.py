@@ -15,7 +15,7 @@ LEAVES = ("diffusion contact",)
 FREE = ("diffusion contact", "strip wire", "drop")
 STRAP_WEIGHT = 4                 # Metal2 length against Metal1 length
 VIA_COST = 100                   # each Via1, in 5 nm steps of Metal1
-ACCESS_COST = 2000               # each track offset at which an input pin has no free Via1 site
+ACCESS_COST = 2000               # each track offset over an input pin's strip with no free Via1 site
 
 
 class RoutingModel(Candidates):
@@ -304,12 +304,24 @@ class RoutingModel(Candidates):
                                         if rule.track_site_blocked(self.rules, x, y, e.shapes["Metal2"])]
         return self.site_blockers[x, y]
 
+    def strip_offsets(self, pin):
+        """The track offsets at which a Metal2 track crosses a pin strip."""
+        rect = pin.shapes["Metal1"]
+        pitch = rule.METAL2_TRACKS[1]
+        return [offset for offset in rule.track_offsets(self.template.site)
+                if offset + -(-(rect.x1 - offset) // pitch) * pitch <= rect.x2]
+
     def add_track_access(self):
-        """A cost for each track offset at which an input net's Metal1 has no Via1 site clear of other nets' Metal2."""
+        """A cost for each track offset at which a track crosses an input pin's strip but the net's Metal1 has
+        no Via1 site clear of the other nets' Metal2."""
         model = self.model
         self.access_misses = []
         for net in sorted(input_nets(self.schematic)):
+            pins = [e for e in self.elements if e.kind == "pin" and e.key[1] == net and (e.key, net) in self.use]
             for offset, sites in self.track_sites(net).items():
+                crossed = [self.use[pin.key, net] for pin in pins if offset in self.strip_offsets(pin)]
+                if not crossed:
+                    continue
                 usable = []
                 for (x, y), elements in sorted(sites.items()):
                     holders = [self.use[e.key, net] for e in elements if (e.key, net) in self.use]
@@ -321,23 +333,24 @@ class RoutingModel(Candidates):
                         if any(other != net and (element.key, other) in self.use for other in element.nets):
                             model.Add(site + self.used(element) - self.use.get((element.key, net), 0) <= 1)
                     usable.append(site)
-                if not usable:
-                    continue
                 miss = model.NewBoolVar("")
-                model.Add(miss + sum(usable) >= 1)
+                model.Add(miss + sum(usable) >= sum(crossed))
                 self.access_misses.append(miss)
                 self.hinted += usable
         self.hinted += self.access_misses
 
     def blocked_offsets(self, used):
-        """The track offsets at which a routing leaves an input net no Via1 site clear of other nets: (net, offset)."""
+        """The track offsets at which a track crosses the strip of an input pin but the routing leaves the net
+        no Via1 site clear of the other nets: (net, offset)."""
         blocked = []
         for net in sorted(input_nets(self.schematic)):
+            pins = [self.by_key[key] for key, owner in used.items() if owner == net and self.by_key[key].kind == "pin"]
             for offset, sites in self.track_sites(net).items():
-                if sites and not any(
-                        any(used.get(e.key) == net for e in elements)
-                        and not any(used.get(e.key) not in (None, net) for e in self.blockers(x, y))
-                        for (x, y), elements in sites.items()):
+                if not any(offset in self.strip_offsets(pin) for pin in pins):
+                    continue
+                if not any(any(used.get(e.key) == net for e in elements)
+                           and not any(used.get(e.key) not in (None, net) for e in self.blockers(x, y))
+                           for (x, y), elements in sites.items()):
                     blocked.append((net, offset))
         return blocked
 
