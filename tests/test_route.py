@@ -7,6 +7,7 @@ from elvane import constraints as rule
 from elvane import schematic as schematics
 from elvane import template as templates
 from elvane.geometry import Rect
+from elvane.route.elements import Element
 from elvane.route import stages
 
 from .conftest import ROOT
@@ -162,6 +163,18 @@ def test_strap_across_a_corner_of_a_track_site_blocks_by_the_diagonal(rules, gap
     above = Rect(1220, 1500 + 145 + gap, 1420, 3000)
     assert rule.track_site_blocked(rules, 1000, 1500, below) is blocked
     assert rule.track_site_blocked(rules, 1000, 1500, above) is blocked
+
+
+def test_strip_holds_the_tracks_on_its_edges(rules):
+    model = inverter_model(rules)
+
+    def strip(x1, x2):
+        return Element(("pin", "A", x1, 0, 1), "pin", {"Metal1": Rect(x1, 0, x2, 500)}, ("A",))
+
+    # tracks at 1140 (offset 300), 1200 (360) and 1260 (0)
+    assert model.strip_offsets(strip(1140, 1260)) == [0, 300, 360]
+    assert model.strip_offsets(strip(1141, 1259)) == [360]
+    assert model.strip_offsets(strip(1261, 1319)) == []
 
 
 def test_strap_of_another_net_over_an_input_blocks_its_track(rules):

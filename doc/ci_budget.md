@@ -60,6 +60,96 @@ instances to one a bit brought the flow from 796 core-s (that first netlist) to 
 netlist of commit f7b09f2), both on two cores outside CI. The row
 `elvane:ci_budget:block` in signoff/pending holds it open.
 
+### Pin access
+
+The slices' abstracts made pin access cost far more than the kit's. Each LEF now writes a strap on a
+pin's own net as part of that pin, with its Via1, and gives each OBS the fewest rectangles that cover
+the metal of the other nets. A Metal1 rectangle reaches past the metal only where it blocks no Via1
+that the router could place on a pin today, so no pin loses access. The routing model also pays for
+each offset of the Metal2 tracks at which a track crosses the strip of an input pin but the net has
+no Via1 site clear of the other nets' straps. The project README gives the rules of both, under
+Slices.
+
+We measured pin access alone with block/probe/pin_access.tcl, which places 64 instances of one master,
+eight abutted in each of eight rows (R0 and MX), so that all seven track offsets occur, gives each pin
+a net of its own and runs `pin_access` on one thread:
+
+```
+FLOW_HOME=/opt/orfs/flow PROBE_MASTER=elv_mux2_1 PROBE_LEFS=lef/elv_mux2_1.lef \
+    openroad -exit -no_init block/probe/pin_access.tcl
+```
+
+These runs, and the block runs below, were made outside CI on two cores of a shared machine with
+other solvers running beside them. There the flow of commit 2e1cac5, whose slices are those of
+bb4826a, took 824 core-s against 573 s in CI, so the figures compare with each other and not with
+the table at the top. Commit e434ae0 counted the track cost at every offset, including those at
+which no track crosses the pin, and 5388eb9 counts it only where a track crosses the pin's strip.
+The first lengthened the input of elv_inv_1 and gave it a strap to reach more offsets, so it was
+replaced.
+
+| abstract | elv_mux2_1 (s) | elv_ebufn_1 (s) | elv_muxi2_1 (s) |
+|---|---|---|---|
+| 2e1cac5, as committed | 396 | 125 | |
+| 2e1cac5 routing, the strap on X in the pin of X, OBS as before | 289 | | |
+| 2e1cac5 routing, and Metal1 OBS as the fewest rectangles that block no legal Via1 | 103 | | |
+| e434ae0, as committed | 75 | 113 | 93 |
+| 5388eb9, as committed | 116 to 134 | 89 | 110 |
+| the kit's sg13g2_mux2_1 | 25 to 29 | | |
+
+Two runs of the same abstract differed by up to 16 % with the load on the machine. Without any
+Metal1 OBS (an abstract that hides metal, so a diagnosis only) the probe took 44 s for elv_mux2_1
+and 27 s for elv_ebufn_1. It takes 157 s for the kit's sg13g2_dfrbp_1, of which the block has 32.
+The Metal1 OBS of elv_ebufn_1 at e434ae0 cost 96 s instead of 113 s when written as non-overlapping
+rectangles of the same area, so the router pays for overlaps, but the fewest rectangles overlap.
+Choosing, among the fewest, those of least area gave 110 s and was not kept. The routing of a slice
+moves these figures as much as its abstract does.
+
+The flow of the block, with its CPU time summed from its logs:
+
+| commit | flow (core-s) | global route step | detailed route step | pins without access point |
+|---|---|---|---|---|
+| 2e1cac5 | 824 | 305 | 496 | 0 |
+| e434ae0 | 674 | 254 | 390 | 0 |
+| 5388eb9 | 588 | 237 | 324 | 0 |
+
+Pin access in the global route step took 300, 249 and 232 CPU-s. Scaled by 573/824, the ratio of
+CI to this machine for the same slices, 588 core-s would be about 410 core-s in CI, so the block
+still does not fit its 6 core-minutes. In the probe, the kit's flip-flop now costs more than any of
+our slices.
+
+For each input pin, `python -m elvane.access` counts the offsets, of seven, at which at least one
+Metal2 track over the pin is usable:
+
+| slice | pin | 2e1cac5 | 5388eb9 |
+|---|---|---|---|
+| elv_inv_1 | A | 4 | 4 |
+| elv_einvn_1 | A, TE_B | 3, 4 | 4, 5 |
+| elv_ebufn_1 | A, TE_B | 4, 4 | 4, 4 |
+| elv_mux2_1 | A0, A1, S | 6, 3, 7 | 6, 3, 7 |
+| elv_muxi2_1 | A0, A1, S | 4, 5, 4 | 4, 5, 3 |
+
+S of elv_mux2_1 keeps one usable track at each offset, now of three or four tracks over it instead of
+five or six. A1 has none at four offsets in either routing, since the straps of A1N and X stand less
+than 0.41 um, centre to centre, from every track over its Metal1 at those offsets.
+
+No slice got wider, and no slice's switching nets got longer. The wire lengths (nm) from the build
+reports of 2e1cac5 and 5388eb9:
+
+| slice | switching nets | input nets |
+|---|---|---|
+| elv_inv_1 | 1840, 1840 | A 1630, 1630 |
+| elv_einvn_1 | 11210, 11125 | A 3005, 2785; TE_B 3925, 4395 |
+| elv_ebufn_1 | 20680, 20575 | A 2340, 2380; TE_B 3500, 3500 |
+| elv_mux2_1 | 21915, 20415 | A0 2425, 2425; A1 2210, 2340; S 5875, 5610 |
+| elv_muxi2_1 | 24065, 23895 | A0 2870, 2870; A1 2870, 2870; S 4520, 4700 |
+
+The Liberty files were characterised from the layouts of 2e1cac5 and do not yet hold these.
+
+The track cost makes the routing model about 12 % larger in constraints (151943 to 170818 for
+elv_mux2_1). Solved side by side on this machine with the model of e434ae0, which has the same size,
+elv_mux2_1 took 159.1 s at 2e1cac5 and 179.8 s, and elv_muxi2_1 248.5 s and 252.6 s. Scaled by its CI
+figure of 103.4 s, elv_mux2_1 would take about 117 s of its 120 s.
+
 ## Faults
 
 Each fault rebuilds only the slice that it targets. The spacing fault solves and draws elv_inv_1
