@@ -8,7 +8,7 @@ module elv_inv_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.120, 0.103);
+    (A => Y) = (0.121, 0.103);
   endspecify
 
 endmodule

@@ -10,9 +10,9 @@ module elv_muxi2_1 (Y, A0, A1, S);
   assign Y = ~((S&A1)|(~S&A0));
 
   specify
-    (A0 => Y) = (0.145, 0.111);
+    (A0 => Y) = (0.145, 0.112);
     (A1 => Y) = (0.144, 0.112);
-    (S => Y) = (0.195, 0.173);
+    (S => Y) = (0.194, 0.172);
   endspecify
 
 endmodule
