@@ -112,8 +112,10 @@ that the block keeps its Metal2 tracks over the cell.
 
 The block's Metal2 tracks have a pitch of 0.42 um and the site is 0.48 um wide, so a slice meets
 them at seven offsets. The routing model adds a cost for each offset at which a track crosses the
-strip of an input pin but the net's Metal1 has no Via1 site clear of the other nets' Metal2. `python -m elvane.access lef/NAME.lef` counts, from
-the LEF, the usable tracks over each input pin at each offset.
+strip of an input pin but the net's Metal1 has no Via1 site clear of the other nets' Metal2.
+`python -m elvane.access lef/NAME.lef` counts, from the LEF, the usable tracks over each input pin at
+each offset.
+
 Sizes, widths and solver results are in doc/cells.md, and the findings of the design review in
 doc/design_review.rst.
 
