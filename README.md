@@ -151,8 +151,10 @@ buffers afresh, so the instances on the path differ.
 |---|---|---|---|---|
 | commit 2e1cac5 | sel[0] | bus_out | +0.719 | bus_buf_23 (elv_ebufn_1), TE_B rising to Z, a disable arc: 4.42 ns at 0.41 pF |
 | commit 102b2c4 | view | bus_out | +3.072 | bus_buf_28 (elv_ebufn_1), A rising to Z: 1.40 ns at 0.42 pF |
+| CI run of commit 2511429 | sel[1] | bus_out | +3.43 | bus_inv_21 (elv_einvn_1), TE_B falling to Z rising, an enable arc: 1.30 ns at 0.42 pF |
 
-Before the change the disable arc set the worst path. The bus carries 0.41 pF, past the last load of
+The third row is the block of the CI run named in doc/ci_budget.md, with the abstracts of the pin-access
+changes. Before the change the disable arc set the worst path. The bus carries 0.41 pF, past the last load of
 the index (0.3 pF), so the timer extrapolated the pull's R C beyond the table. After it, the path goes
 through the data input of a bus driver, behind the input buffer of `view`, which drives 32 select pins
 (0.80 ns).

@@ -1,24 +1,37 @@
 # CI budget
 
-CI must finish within 60 minutes on a 2-core machine, and the plan gives each stage a budget in
-core-minutes. The figures below come from one run of `.ci/run` on a fresh clone of commit bb4826a, with
-an empty HOME and the work pinned to two cores (`taskset -c 0,1`), while the machine ran no other
-solver. `.ci/run` builds two targets at a time (`make -j2`), the characteriser runs two ngspice
-processes at once, the flow runs on two threads, and the sign-off runs with `-j 2`.
+CI must finish within 60 minutes on a 2-core machine. Each stage has a budget in wall minutes on two
+cores beside the core-minutes that it may use, and the whole is held to 50 minutes to leave room for
+a slower machine. The figures below come from one run of `.ci/run` on a fresh clone of commit
+2511429, with an empty HOME and the work pinned to two cores (`taskset -c 0,1`). `.ci/run` builds two
+targets at a time (`make -j2`), the characteriser runs two ngspice processes at once, the flow runs
+on two threads, and the sign-off runs with `-j 2`. The run ended rc 0 with SIGNOFF PASS.
 
-| step | command | measured | budget (core-minutes) |
-|---|---|---|---|
-| the whole of CI | `.ci/run` | 1496 s wall (at most 49.9 core-minutes), rc 0, SIGNOFF PASS | 100 |
-| generate slices | `make -j2 cells` | 461.4 core-s (7.7 core-minutes), the sum of the slices below | 12, and 2 for any one slice |
-| characterise, three corners | `make lib` | 576.4 core-s of ngspice (9.6 core-minutes), 290.2 s wall | 15 |
-| routed block | `make block` | 573 core-s (9.6 core-minutes), the sum of the CPU times in the flow's logs; 314 s in its steps | 6 |
-| unit tests | `pytest -q` | 200 s wall, as pytest reports it; two of its tests solve a slice again (elv_einvn_1, and elv_mux2_1 with S and A0 swapped) | 6 with the environment |
-| sign-off of the slices, with faults and benches | `signoff run -j 2 signoff/slices.toml` | its longest checks, which ran two at a time: spec 193 s, arcs 186 s, logic 126 s, faults 118 s, abutment 70 s, routed 66 s, drc 58 s | 25 |
+| stage | command | budget, wall minutes on two cores | budget, core-minutes | measured wall (min) | measured core-minutes | |
+|---|---|---|---|---|---|---|
+| installation and unit tests | make venv, pytest | 5 | 6 | 7.0 (1.2 and 5.9) | not measured | over |
+| generate slices | make cells | 6 | 12, at most 2 a slice | 7.9 | 13.1 | over |
+| characterise, three corners | make lib | 7 | 14 | 6.0 | 11.8 | within |
+| routed block | make block | 4 | 6 | 8.6 | 12.3 | over |
+| sign-off of the slices, with faults and benches | signoff run -j 2 signoff/slices.toml | 9 | 16 | 10.0 | not measured | over |
+| rings | make rings, signoff run signoff/rings.toml | 10 | 18 | not built | | |
+| chip top | make chip, signoff run signoff/chip.toml | 9 | 12 | not built | | |
+| all | .ci/run | 50 | 84 | 39.8 | at most 79.6 | within |
 
-The characterisation time is the CPU time of the ngspice processes as `make lib` printed it. The
-environment and the sign-off were not timed on their own in this run; their share is what is left of
-the whole run after the steps above. The faults check solves elv_mux2_1 again from the patched
-schematic of its schematic fault.
+The wall time of each stage is read from the times at which its last file was written, counted from
+the start of the run: .venv/installed at 69 s, the last GDS at 542 s, build/char/stamp at 915 s, the
+first flow log at 1274 s, the final database at 1789 s and the sign-off's report at 2389 s. The unit
+tests ran between the Liberty and the flow, and pytest reported 352 s. The core-minutes of the slices
+are the sum of their CPU times below, those of the characterisation the ngspice CPU time that
+`make lib` printed (710.5 s), and those of the block the sum of the CPU times in the flow's logs
+(740 s). The sign-off's checks took 1470 s in all by their own times, two at a time, of which spec
+361 s, arcs 347 s, logic 226 s, faults 220 s, abutment 111 s, drc 100 s and routed 84 s.
+
+This machine ran more slowly on the day of this run than on that of bb4826a, at the same code. The
+generator of commit bb4826a, run on a third core of the same machine during this run, took
+139.3 s for elv_einvn_1 against 78.7 s in the CI run of bb4826a, 1.77 times as long. Divided by that
+factor, this run would have taken 22.5 minutes of wall time, the slices 7.4 core-minutes and the
+block 7.0, which still does not fit its 6.
 
 ## Slices
 
@@ -27,18 +40,17 @@ same run:
 
 | slice | candidates tried | CPU (s) | budget (s) | |
 |---|---|---|---|---|
-| elv_inv_1 | 1 | 2.3 | 120 | within |
-| elv_einvn_1 | 2 | 78.7 | 120 | within |
-| elv_ebufn_1 | 2 | 92.6 | 120 | within |
-| elv_mux2_1 | 3 | 103.4 | 120 | within |
-| elv_muxi2_1 | 1 | 184.4 | 120 | over |
-| library | | 461.4 | 720 | within |
+| elv_inv_1 | 1 | 5.0 | 120 | within |
+| elv_einvn_1 | 2 | 137.8 | 120 | over |
+| elv_ebufn_1 | 2 | 158.4 | 120 | over |
+| elv_mux2_1 | 3 | 183.8 | 120 | over |
+| elv_muxi2_1 | 1 | 298.9 | 120 | over |
+| library | | 783.9 | 720 | over |
 
-The library fits its 12 core-minutes, and every slice but elv_muxi2_1 fits the 2 core-minutes of a
-slice. elv_mux2_1 spends about 50 s proving two 3.84 um placements unroutable before its first
-4.32 um placement routes. elv_muxi2_1 does not fit. A profile of one solve outside CI, at commit
-2505b5d, put 134 of its 155 s in the CP-SAT solves and about 20 s in building the models in Python. The
-row `elvane:ci_budget:cells` in signoff/pending holds it open with these figures.
+Only elv_muxi2_1 is over its budget once the speed of the machine is taken out (298.9 s over 1.77 is
+about 169 s). elv_mux2_1 (about 104 s) spends a good part of its time proving two 3.84 um placements
+unroutable before its first 4.32 um placement routes. The row `elvane:ci_budget:cells` in
+signoff/pending holds the slices open with these figures.
 
 We profiled it again outside CI, at commits 2e1cac5 and 35a1f1b, one solve on each of two cores at the
 same time while the machine's other cores ran other work, so the seconds are longer than in CI. Both
@@ -72,17 +84,11 @@ same layout. elv_muxi2_1 took 120.2, 162.5, 175.3, 147.8, 185.9 and 152.1 s in t
 
 ## Routed block
 
-The flow does not fit its 6 core-minutes. Most of its time is pin access, which global routing and
-detailed routing each run once: in this run the global route step took 117 s of wall time and the detailed route
-step 186 s of the 314 s in the flow's steps. A run of pin access alone on the clock-tree database
-of the first netlist (two elv_mux2_1 a bit, with the slices of commit 0cdb287), outside CI, with one
-master kept at a time, took 107 s for the elv_mux2_1 instances
-(then 64 of them), 17 s for 32 elv_ebufn_1, 6 s for 32 elv_muxi2_1, 4 s for 32 elv_einvn_1 and 27 s
-for all 170 kit instances. The Metal2 straps of elv_mux2_1, whose obstructions run nearly the full
-height of the cell, are the likely cause and are not confirmed as such. Halving the elv_mux2_1
-instances to one a bit brought the flow from 796 core-s (that first netlist) to 672 core-s (the
-netlist of commit f7b09f2), both on two cores outside CI. The row
-`elvane:ci_budget:block` in signoff/pending holds it open.
+The flow does not fit its 6 core-minutes. In the CI run of 2511429 it took 740 core-s, of which the
+global route step took 241 s and the detailed route step 468 s, and most of both is pin access. The
+flow's logs warn of no pin without an access point (DRT-0073). In the CI run of bb4826a, with the abstracts before the changes
+below, it had taken 573 core-s on the faster machine of that day, which by the factor above would be
+about 1010 core-s on this one. The row `elvane:ci_budget:block` in signoff/pending holds it open.
 
 ### Pin access
 
