@@ -142,9 +142,9 @@ The flow of the block, with its CPU time summed from its logs:
 | e434ae0 | 674 | 254 | 390 | 0 |
 | 5388eb9 | 588 | 237 | 324 | 0 |
 
-Pin access in the global route step took 300, 249 and 232 CPU-s. Scaled by 573/824, the ratio of
-CI to this machine for the same slices, 588 core-s would be about 410 core-s in CI, so the block
-still does not fit its 6 core-minutes. In the probe, the kit's flip-flop now costs more than any of
+Pin access in the global route step took 300, 249 and 232 CPU-s. With the slices of both changes
+merged, the flow took 740 core-s in the CI run of 2511429 (first section), so the block still does
+not fit its 6 core-minutes. In the probe, the kit's flip-flop now costs more than any of
 our slices.
 
 For each input pin, `python -m elvane.access` counts the offsets, of seven, at which at least one
@@ -173,12 +173,12 @@ reports of 2e1cac5 and 5388eb9:
 | elv_mux2_1 | 21915, 20415 | A0 2425, 2425; A1 2210, 2340; S 5875, 5610 |
 | elv_muxi2_1 | 24065, 23895 | A0 2870, 2870; A1 2870, 2870; S 4520, 4700 |
 
-The Liberty files were characterised from the layouts of 2e1cac5 and do not yet hold these.
+The Liberty files of commit 2511429 were characterised from the merged layouts.
 
 The track cost makes the routing model about 12 % larger in constraints (151943 to 170818 for
 elv_mux2_1). Solved side by side on this machine with the model of e434ae0, which has the same size,
-elv_mux2_1 took 159.1 s at 2e1cac5 and 179.8 s, and elv_muxi2_1 248.5 s and 252.6 s. Scaled by its CI
-figure of 103.4 s, elv_mux2_1 would take about 117 s of its 120 s.
+elv_mux2_1 took 159.1 s at 2e1cac5 and 179.8 s, and elv_muxi2_1 248.5 s and 252.6 s. In the CI run
+of 2511429, elv_mux2_1 took 183.8 s, about 104 s at the speed of the CI run of bb4826a.
 
 ## Faults
 
