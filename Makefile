@@ -9,7 +9,7 @@ SIGNOFF := signoff run -j $(CORES) signoff/slices.toml
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block/results/ihp-sg13g2/chain/base
 
-.PHONY: all venv cells lef lib views block benches study docs budget pictures signoff test unit clean
+.PHONY: all venv cells lef lib views block benches study compare docs budget pictures signoff test unit clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -45,6 +45,10 @@ lib: build/lib/stamp
 build/extracted/stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=cells/%.spice) signoff/slices.toml
 	signoff extract signoff/slices.toml $(CELLS)
 	touch $@
+
+# a kit cell for the tests that set a slice beside its neighbour
+build/extracted/sg13g2_%.spice: signoff/slices.toml
+	signoff extract signoff/slices.toml sg13g2_$*
 
 build/char/stamp: build/extracted/stamp cells/cells.toml $(CHARACTERISER) | .venv/installed
 	$(PYTHON) -m elvane characterise -j $(CORES)
@@ -83,6 +87,12 @@ study: | .venv/installed
 	.venv/bin/pip install --quiet -e '.[study]'
 	$(PYTHON) -m elvane plots
 
+# KIT COMPARISON
+# the kit neighbours through our own characteriser, outside CI, then the page
+compare: lib | .venv/installed
+	$(PYTHON) -m elvane kit -j $(CORES)
+	$(PYTHON) -m elvane compare --output doc/kit_comparison.md
+
 docs: cells | .venv/installed
 	$(PYTHON) -m elvane report --output doc/cells.md
 
@@ -98,7 +108,7 @@ signoff: cells lib block build/benches/stamp
 	@cat signoff/pending
 	$(SIGNOFF)
 
-unit: cells lib | .venv/installed
+unit: cells lib build/extracted/sg13g2_inv_1.spice | .venv/installed
 	$(PYTHON) -m pytest -q
 
 test: unit

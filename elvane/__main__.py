@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import build, files, liberty, picture, quantizer
+from . import build, compare, files, liberty, picture, quantizer
 from .characterise import CharacteriseError, characterise
 from .lef import AntennaError
 from .views import CORNERS
@@ -17,7 +17,7 @@ from .rules import RuleError
 from .schematic import SchematicError
 
 # faults of the input or the setting; anything else is a fault of ours and keeps its traceback
-REFUSED = (AntennaError, build.BuildError, CharacteriseError, files.WriteError, PlacementError, quantizer.QuantizerError, ReportError,
+REFUSED = (AntennaError, build.BuildError, CharacteriseError, compare.CompareError, files.WriteError, PlacementError, quantizer.QuantizerError, ReportError,
            RoutingError, RuleError, SchematicError)
 
 
@@ -51,6 +51,10 @@ def main(argv=None):
     running.add_argument("--corners", default=",".join(CORNERS))
     running.add_argument("-j", "--jobs", type=count, default=os.cpu_count())
     commands.add_parser("liberty", help="write build/lib and build/verilog from build/char")
+    kit_cells = commands.add_parser("kit", help="extract the kit neighbours and characterise them into build/compare/char")
+    kit_cells.add_argument("-j", "--jobs", type=count, default=os.cpu_count())
+    comparing = commands.add_parser("compare", help="print doc/kit_comparison.md from build/char and build/compare/char")
+    comparing.add_argument("-o", "--output", type=Path, help="write the page to this file instead")
     writing = commands.add_parser("benches", help="write the quantizer benches")
     writing.add_argument("folder", nargs="?", default="benches")
     kit = commands.add_parser("quantizer", help="run the quantizer benches on the kit neighbours into build/quantizer")
@@ -110,6 +114,14 @@ def run(arguments):
               f"{time.time() - started:.1f} s wall with {arguments.jobs} runs at once")
     elif command == "liberty":
         liberty.write_all(table)
+    elif command == "kit":
+        started = time.time()
+        written = compare.run(table, workers=arguments.jobs)
+        seconds = sum(json.loads(path.read_text())["cpu_seconds"] for path in written)
+        print(f"characterised {len(written)} kit cells and corners: {seconds:.1f} s of ngspice CPU time, "
+              f"{time.time() - started:.1f} s wall with {arguments.jobs} runs at once")
+    elif command == "compare":
+        page(compare.page(table), arguments.output)
     elif command == "report":
         page(cells_page(table), arguments.output)
     elif command == "budget":

@@ -422,9 +422,9 @@ class Plan:
     outputs: dict
 
 
-def plan(name, entry, corner, root, out, slews, loads):
+def plan(name, entry, corner, root, out, slews, loads, schematic=None):
     root, out = Path(root), Path(out)
-    schematic = parse(root / "cells" / f"{name}.spice", name)
+    schematic = parse(schematic or root / "cells" / f"{name}.spice", name)
     netlist = (root / "build" / "extracted" / f"{name}.spice").resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist} is missing; run signoff extract first")
@@ -548,18 +548,24 @@ def assemble(plan_, results, slews, loads):
             "leakage": leakage, "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage)}
 
 
-def characterise(table, names, corner_names, root=".", out=None, workers=None):
+def characterise(table, names, corner_names, root=".", out=None, workers=None, schematics=None,
+                 source="cells/cells.toml"):
+    """Each cell's figures at each corner into OUT/CORNER/CELL.json. A cell is read from cells/CELL.spice
+    unless schematics gives another file, as for the kit's cells."""
     from .liberty import check_functions
     root = Path(root)
     out = Path(out) if out else root / "build" / "char"
     for name in corner_names:
         if name not in CORNERS:
             raise CharacteriseError(f"no corner {name!r}; the corners are {', '.join(CORNERS)}")
+    schematics = {name: Path(schematics[name]) if schematics and name in schematics else root / "cells" / f"{name}.spice"
+                  for name in names}
     for name in names:
-        check_functions(name, table[name], parse(root / "cells" / f"{name}.spice", name))
+        check_functions(name, table[name], parse(schematics[name], name), source)
     slews, loads = kit_index()
     chosen = [corner for corner in corners() if corner.name in corner_names]
-    plans = [plan(name, table[name], corner, root, out, slews, loads) for corner in chosen for name in names]
+    plans = [plan(name, table[name], corner, root, out, slews, loads, schematics[name])
+             for corner in chosen for name in names]
     runs = [run for item in plans for run in (*item.runs.values(), *item.capacitance.values(), item.leakage)]
     results = run_all(runs, workers or os.cpu_count())
     written = []

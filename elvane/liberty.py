@@ -24,9 +24,9 @@ def table_lines(name, template, table, indent):
            [rows[-1] + " \\", f"{pad}  ) ;", f"{pad}}}"]
 
 
-def check_functions(name, entry, schematic):
+def check_functions(name, entry, schematic, source="cells/cells.toml"):
     """A cell's functions and enables, read as the characteriser reads them and held to its schematic."""
-    where = f"cells/cells.toml, {name}"
+    where = f"{source}, {name}"
     ports = schematic.signal_ports()
     outputs = [port for port in ports if port not in input_nets(schematic)]
     for output in entry["function"]:

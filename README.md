@@ -14,8 +14,9 @@ extraction and models then judge every slice through `signoff`.
 Other targets: `make cells` (GDS, LEF and reports in build/), `make lef` (copies the rebuilt LEF over the
 committed ones), `make lib` (characterises the extracted slices at tt, ss and ff into build/lib and
 build/verilog), `make views` (copies those over the committed Liberty and Verilog files), `make docs`
-(doc/cells.md), `make block` (the routed block in build/block), `make study` (doc/quantizer.md), `make budget` (each slice's generation
-time on one core against its budget) and `make pictures` (a PNG of each slice in build/png/).
+(doc/cells.md), `make block` (the routed block in build/block), `make study` (doc/quantizer.md), `make compare`
+(doc/kit_comparison.md), `make budget` (each slice's generation time on one core against its budget) and
+`make pictures` (a PNG of each slice in build/png/). `make study` and `make compare` run outside CI.
 
 Every view, page and result file is written beside its target under a temporary name and renamed over
 it once complete, and a GDS is read back first. A command given bad input (a schematic, the cell table,
@@ -128,6 +129,17 @@ and 300 mV past each threshold into 10 fF, all in one ngspice run. `signoff run`
 spec rows of signoff/slices.limits.toml at tt, ss and ff on the extracted slices. `make study` runs
 the same benches on the kit neighbours with our own runner and writes doc/quantizer.md from the last
 sign-off, with a transfer curve and the decision steps of each slice in build/quantizer/png/.
+
+## Comparison with the kit
+
+`make compare` extracts the kit neighbours with `signoff extract`, takes each one's function from the
+kit's Liberty and its schematic from the kit's CDL, and runs our characteriser on them at tt, ss and ff
+(about 7 core-minutes) into build/compare/char. It then writes doc/kit_comparison.md from those runs,
+build/char and the kit's Liberty files. Both sides of every ratio come from the same characteriser on
+netlists extracted the same way, because the kit's Liberty does not agree with its own extracted
+netlists. The page also gives each figure at equal input capacitance, and sets the kit's Liberty beside
+the simulation of its extracted cells as a second source. A unit test holds the page's middle point for
+elv_inv_1 against sg13g2_inv_1 at tt to a second simulation of both extracted netlists, within 2 %.
 
 ## Routed block
 
