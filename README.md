@@ -141,6 +141,12 @@ netlists. The page also gives each figure at equal input capacitance, and sets t
 the simulation of its extracted cells as a second source. A unit test holds the page's middle point for
 elv_inv_1 against sg13g2_inv_1 at tt to a second simulation of both extracted netlists, within 2 %.
 
+In the run of d98acff the median delay ratio at tt (elvane over kit, the median over each slice's arcs)
+was 1.024 for elv_inv_1, 0.993 for elv_einvn_1, 1.079 for elv_ebufn_1, 1.005 for elv_mux2_1 and 0.947
+for elv_muxi2_1. At the middle point the kit's Liberty gives sg13g2_inv_1 a fall delay 1.137 times
+that of its extracted netlist, and leakage 1.377 times, so the same ratios read from the two Liberty
+files would favour our slices by about that much.
+
 ## Routed block
 
 block/chain.py writes block/chain.v, a structural netlist of a 32-bit shift register with a tri-state
