@@ -245,6 +245,17 @@ def test_study_refuses_a_truncated_report_and_kit_run(project, capsys):
 
 
 
+def test_compare_refuses_a_missing_or_truncated_kit_run(project, capsys):
+    for corner in ("tt", "ss", "ff"):
+        put(project, f"build/char/{corner}/elv_inv_1.json", (ROOT / "build" / "char" / corner / "elv_inv_1.json").read_text())
+    put(project, "cells/cells.toml", INVERTER)
+    message = refused(capsys, project, "compare", "--output", "doc/kit_comparison.md")
+    assert message.startswith("elvane: kit sg13g2_inv_1 at tt: build/compare/char/tt/sg13g2_inv_1.json is missing")
+    put(project, "build/compare/char/tt/sg13g2_inv_1.json", '{"index_1": [0.0186, ')
+    message = refused(capsys, project, "compare", "--output", "doc/kit_comparison.md")
+    assert message == "elvane: kit sg13g2_inv_1 at tt: build/compare/char/tt/sg13g2_inv_1.json is not valid JSON"
+
+
 def test_study_refuses_a_spec_item_without_a_name(project, capsys):
     put(project, "build/signoff/slices/report.json", '{"checks": {"spec": {"items": [{"verdict": "pass"}]}}}')
     message = refused(capsys, project, "study", "--output", "doc/quantizer.md")
