@@ -77,7 +77,9 @@ First review
      - The 1.41 sizing cannot match the kit inverter's rising delay at equal area.
      - medium
      - Delay, area and power are reported as ratios to the kit neighbour, with no pass bar.
-     - Not built: ``elvane:kit_comparison``.
+     - doc/kit_comparison.md, from ``make compare`` at d98acff. At equal area (ratio 1.000),
+       elv_inv_1's rising delay at tt is 1.043 times sg13g2_inv_1's at the middle point (1.034 to
+       1.148 over the index), on both cells' extracted netlists.
    * - R11
      - The hand relation for the decision time is off by up to 2 at 20 mV.
      - medium
@@ -208,8 +210,8 @@ The severities are our own reading of each failing case.
      - high
      - Each stage has a budget in wall minutes on two cores beside its core-minutes, and the whole is
        held to 50 minutes. The comparison with the kit runs outside CI as ``make compare``.
-     - doc/ci_budget.md, from the CI run that it names; ``make compare`` is not built
-       (``elvane:kit_comparison``).
+     - doc/ci_budget.md, from the CI run that it names. ``make compare`` at d98acff took 422 s of
+       ngspice CPU time for the kit neighbours (doc/kit_comparison.md).
    * - R18
      - A ring's divider built from elv_dfxtp_1 cannot be preset with .ic, because Q lies outside the
        loop and the inner nodes have no names in the extracted netlist. From an arbitrary count only
