@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import subprocess
@@ -17,7 +18,7 @@ STEP_FROM = 0.4                   # V, start of a decision step on the other sid
 DECIDED = 0.4                     # V, input past a threshold in a decided state
 OVERDRIVES = (20, 100, 300)       # mV past a threshold
 FIGURES = ("vm_frac", "hysteresis_mv", "level_error_mv", "decided_current_na",
-           *(f"td_{overdrive}mv_ps" for overdrive in OVERDRIVES))
+           *(f"td_{overdrive}mv_ps" for overdrive in OVERDRIVES), "gain", "transition_width_mv")
 
 
 class QuantizerError(Exception):
@@ -59,6 +60,23 @@ def larger(name, first, second):
     """Control lines that print the larger of two values under a name."""
     return [f"let {name} = {first}", f"if {second} > {first}", f"  let {name} = {second}", "end",
             f"echo {name} = $&{name}"]
+
+
+def transfer_gain(data, out):
+    """Control lines that print the steepest slope of the up sweep and the span between its unit-gain points."""
+    return [
+        f"let slope = deriv(v({out})) / deriv(v({data}))",
+        "meas tran slope_min min slope from=0 to=10u",
+        "meas tran slope_max max slope from=0 to=10u",
+        "* one expression, so that a failed measure leaves no gain to print",
+        "let gain = (abs(slope_min) gt abs(slope_max)) * slope_min + (abs(slope_min) le abs(slope_max)) * slope_max",
+        "echo gain = $&gain",
+        "let gain_size = abs(slope)",
+        f"meas tran unity_low find v({data}) when gain_size=1 rise=1 from=0 to=10u",
+        f"meas tran unity_high find v({data}) when gain_size=1 fall=last from=0 to=10u",
+        "let transition_width_mv = (unity_high - unity_low) * 1000",
+        "echo transition_width_mv = $&transition_width_mv",
+    ]
 
 
 def bench(item, cell=None):
@@ -108,6 +126,10 @@ def bench(item, cell=None):
         "echo threshold_down_mv = $&down_mv",
         "echo vm_frac = $&vm_frac",
         "echo hysteresis_mv = $&hysteresis_mv",
+        "",
+        "* GAIN AT THE SWITCHING POINT",
+        *transfer_gain(data, out),
+        "",
         f"let high = up + {DECIDED}",
         f"let low = down - {DECIDED}",
         "set high = $&high",
@@ -193,7 +215,7 @@ def write_benches(root=".", folder=None):
 
 # RUNS OF OUR OWN
 def figures(text, source):
-    """Every 'name = number' that a bench printed; a garbled value fails and names it."""
+    """Every 'name = number' that a bench printed; a garbled or infinite value fails and names it."""
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"\s*([a-z][a-z0-9_]*) = (\S+)\s*", line)
@@ -201,9 +223,12 @@ def figures(text, source):
             continue
         name, value = match.groups()
         try:
-            found[name] = float(value)
+            parsed = float(value)
         except ValueError:
-            raise QuantizerError(f"{source}: {name} is printed as {value!r}, which is no number") from None
+            parsed = math.nan
+        if not math.isfinite(parsed):
+            raise QuantizerError(f"{source}: {name} is printed as {value!r}, which is no number")
+        found[name] = parsed
     return found
 
 

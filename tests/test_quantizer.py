@@ -1,11 +1,13 @@
 import json
+import math
 import subprocess
 
 import pytest
 
 from elvane import quantizer as q
+from elvane.characterise import ngspice
 
-from .conftest import ROOT
+from .conftest import CASES, ROOT
 
 
 # FIGURES PRINTED
@@ -62,6 +64,62 @@ def test_decision_time_at_100mv_is_the_hand_relation(tmp_path):
         assert run[f"td_100mv_{way}_ps"] == pytest.approx(run[f"td_hand_100mv_{way}_ps"], rel=0.35)
     assert run["td_hand_100mv_up_ps"] < run["td_hand_100mv_down_ps"]
     assert run["td_100mv_up_ps"] < run["td_100mv_down_ps"]
+
+
+# GAIN LINES ON A KNOWN CURVE
+def transfer(rise, fall, out="y"):
+    """The gain lines on 0.6 + 0.3 tanh(rise (V_a - 0.4)) - 0.3 tanh(fall (V_a - 0.8))."""
+    deck = [(CASES / "transfer_curve.sp").read_text(), f".param rise={rise} fall={fall}", ".control",
+            "tran 1n 20u 0 1n", *q.transfer_gain("a", out), "quit", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+@pytest.mark.parametrize("fall", [40, 3.5])
+def test_gain_and_width_of_a_known_curve(tmp_path, monkeypatch, fall):
+    """Slope -0.3 fall at the step, and unit gain acosh(sqrt(0.3 fall)) / fall either side of it."""
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    output, _ = ngspice(tmp_path, transfer(0, fall))
+    found = q.figures(output, "run.log")
+    assert found["gain"] == pytest.approx(-0.3 * fall, rel=1e-3)
+    assert found["transition_width_mv"] == pytest.approx(2000 * math.acosh(math.sqrt(0.3 * fall)) / fall, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise, fall, gain", [(40, 30, 12), (30, 40, -12)])
+def test_steeper_slope_wins_in_either_order(tmp_path, monkeypatch, rise, fall, gain):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    output, _ = ngspice(tmp_path, transfer(rise, fall))
+    assert q.figures(output, "run.log")["gain"] == pytest.approx(gain, rel=1e-3)
+
+
+def test_curve_without_unit_gain_fails(tmp_path, monkeypatch):
+    """A peak slope of 0.9 has no unit-gain points: the run fails and no width is printed."""
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    with pytest.raises(q.QuantizerError, match="ngspice failed"):
+        q.execute(q.Job(tmp_path, transfer(0, 3)))
+    found = q.figures((tmp_path / "run.log").read_text(), "run.log")
+    assert found["gain"] == pytest.approx(-0.9, rel=1e-3)
+    assert "transition_width_mv" not in found
+
+
+def test_failed_slope_prints_no_gain(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    with pytest.raises(q.QuantizerError, match="ngspice failed"):
+        q.execute(q.Job(tmp_path, transfer(0, 40, out="missing")))
+    found = q.figures((tmp_path / "run.log").read_text(), "run.log")
+    assert "gain" not in found and "transition_width_mv" not in found
+
+
+@pytest.mark.parametrize("name", ["gain", "transition_width_mv"])
+def test_missing_gain_figure_names_it(name):
+    found = {other: 1.0 for other in q.FIGURES if other != name}
+    with pytest.raises(q.QuantizerError, match=f"run.log: no {name} was printed"):
+        q.required(found, "run.log")
+
+
+@pytest.mark.parametrize("value", ["-17.3x", "nan", "inf"])
+def test_garbled_gain_names_it(value):
+    with pytest.raises(q.QuantizerError, match=f"run.log: gain is printed as '{value}'"):
+        q.figures(f"hysteresis_mv = 0.19\ngain = {value}\n", "run.log")
 
 
 def test_missing_kit_run_names_the_neighbour(tmp_path):
