@@ -5,9 +5,20 @@ import subprocess
 import pytest
 
 from elvane import quantizer as q
-from elvane.characterise import ngspice
+from elvane.characterise import MODELS, SECTIONS, ngspice
+from elvane.rules import kit_root
+from elvane.views import CORNERS
 
 from .conftest import CASES, ROOT
+
+
+@pytest.fixture(scope="module")
+def inverter_at_tt(tmp_path_factory):
+    """The bench of elv_inv_1 at tt on its extracted netlist, by our own runner."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("PDK", "ihp-sg13g2")
+        out = tmp_path_factory.mktemp("bench")
+        return q.run_cells({"inv": "elv_inv_1"}, ["tt"], root=ROOT, out=out, workers=1)[("inv", "elv_inv_1", "tt")]
 
 
 # FIGURES PRINTED
@@ -57,13 +68,28 @@ def test_slower_direction_in_either_order(tmp_path, up, down):
 
 
 # THE NOTE'S HAND RELATION
-def test_decision_time_at_100mv_is_the_hand_relation(tmp_path):
+def test_decision_time_at_100mv_is_the_hand_relation(inverter_at_tt):
     """t_d = C_L (V_DD/2) / I_D at tt within 35 %, each way: a factor of 2 or a swapped edge falls outside."""
-    run = q.run_cells({"inv": "elv_inv_1"}, ["tt"], root=ROOT, out=tmp_path)[("inv", "elv_inv_1", "tt")]
+    run = inverter_at_tt
     for way in ("up", "down"):
         assert run[f"td_100mv_{way}_ps"] == pytest.approx(run[f"td_hand_100mv_{way}_ps"], rel=0.35)
     assert run["td_hand_100mv_up_ps"] < run["td_hand_100mv_down_ps"]
     assert run["td_100mv_up_ps"] < run["td_100mv_down_ps"]
+
+
+def test_gain_is_the_hand_relation(tmp_path, monkeypatch, inverter_at_tt):
+    """The bench's gain against (g_mn + g_mp) / (g_dsn + g_dsp) of the schematic at V_M, within 20 %."""
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    switching = (inverter_at_tt["threshold_up_mv"] + inverter_at_tt["threshold_down_mv"]) / 2000
+    _, vdd, temperature = CORNERS["tt"]
+    title, *body = (CASES / "inverter_switching_point.sp").read_text().splitlines()
+    header = [f".lib {kit_root() / MODELS} {SECTIONS['tt']}", f".include {ROOT / 'cells' / 'elv_inv_1.spice'}",
+              f".param vdd={vdd} vm={switching}", f".temp {temperature}"]
+    output, _ = ngspice(tmp_path, "\n".join([title, *header, *body]) + "\n")
+    point = q.required(q.figures(output, "run.log"), "run.log", ("gm_n", "gds_n", "gm_p", "gds_p"))
+    relation = (point["gm_n"] + point["gm_p"]) / (point["gds_n"] + point["gds_p"])
+    assert inverter_at_tt["gain"] < 0
+    assert -inverter_at_tt["gain"] == pytest.approx(relation, rel=0.2)
 
 
 # GAIN LINES ON A KNOWN CURVE
