@@ -364,6 +364,15 @@ def study_page(root=".", made_at=None):
         "Up is the threshold that the rising input crosses and down the one that the falling input",
         "crosses. Levels are the output in mV with the input high and low, currents the supply current.",
         "",
+        "The gain is the steepest slope dV_out/dV_in of the up sweep, negative for an inverting slice. The",
+        "transition width is the input span between the two points of the up sweep where the magnitude of",
+        "that slope is 1. At its switching point an inverter works as a complementary transconductor with",
+        "gain (g_mn + g_mp)(r_on || r_op), as given in \"Inverter-Based (an amplifier design note)\", section",
+        "\"Core design formulas\". The unit tests hold the gain of elv_inv_1 at tt to that relation within",
+        "20 %, with g_m and g_ds of both devices from an operating point of the schematic at V_M. In",
+        "elv_ebufn_1 and elv_mux2_1 the data input passes two inverting stages, so their gain is close to",
+        "the square of one stage's and their transition is far narrower.",
+        "",
     ]
     for item in SLICES:
         runs = signoff_runs(root / "build" / "signoff" / "slices" / "spec", item.key)
@@ -416,6 +425,8 @@ TABLE = (
     ("threshold_up_mv", "threshold up (mV)", 1),
     ("threshold_down_mv", "threshold down (mV)", 1),
     ("hysteresis_mv", "hysteresis (mV)", 3),
+    ("gain", "gain at the switching point", 1),
+    ("transition_width_mv", "transition width (mV)", 1),
     ("out_high_in_mv", "output, input high (mV)", 3),
     ("out_low_in_mv", "output, input low (mV)", 3),
     ("decided_current_high_in_na", "current, input high (nA)", 2),
