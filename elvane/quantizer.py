@@ -2,13 +2,13 @@ import json
 import math
 import os
 import re
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import files
 from .characterise import MODELS, SECTIONS, CharacteriseError, ngspice
+from .compare import CompareError, extract
 from .rules import kit_root
 from .views import CORNERS
 
@@ -288,13 +288,10 @@ def run_kit(root=".", workers=None):
     """The benches on the kit neighbours, extracted as our slices are, at every corner."""
     root = Path(root)
     cells = {item.key: item.neighbour for item in SLICES if item.key != "muxi2"}
-    command = ["signoff", "extract", "signoff/slices.toml", *sorted(set(cells.values()))]
     try:
-        subprocess.run(command, cwd=root, check=True, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise QuantizerError("signoff is not on PATH") from None
-    except subprocess.CalledProcessError as error:
-        raise QuantizerError(f"{' '.join(command)} failed: {error.stderr.strip() or error.stdout.strip()}") from None
+        extract(sorted(set(cells.values())), root)
+    except CompareError as error:
+        raise QuantizerError(str(error)) from None
     results = run_cells(cells, list(CORNERS), root, workers=workers)
     path = root / "build" / "quantizer" / "kit.json"
     files.write_text(path, json.dumps({f"{key}/{corner}": {"cell": cell, **values}

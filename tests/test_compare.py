@@ -284,3 +284,15 @@ def test_middle_point_of_the_inverters_against_a_second_simulation(tmp_path):
                         ("fall_transition", "fall_transition")):
         simulated = measured[f"ours_{name}"] / measured[f"kit_{name}"]
         assert page_value(page, "elv_inv_1", "A to Y", table, "tt") == pytest.approx(simulated, rel=0.02), table
+
+
+# EXTRACTION
+def test_extraction_without_signoff_fails(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises(cmp.CompareError, match="signoff is not on PATH"):
+        cmp.extract(["sg13g2_inv_1"], ROOT)
+
+
+def test_extraction_of_an_unknown_cell_fails():
+    with pytest.raises(cmp.CompareError, match="signoff extract signoff/slices.toml nokit_inv_1 failed"):
+        cmp.extract(["nokit_inv_1"], ROOT)

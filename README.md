@@ -125,7 +125,9 @@ doc/design_review.rst.
 Each slice's data input drives an inverter, so each slice also serves as a one-bit quantizer. The
 benches in benches/ (written by `make benches` from elvane/quantizer.py) find both switching points
 with a slow sweep, then measure the decided states and the decision times after steps of 20, 100
-and 300 mV past each threshold into 10 fF, all in one ngspice run. `signoff run` holds them to the
+and 300 mV past each threshold into 10 fF, all in one ngspice run. From the up sweep they also print
+the gain at the switching point (the steepest slope, with its sign) and the transition width (the input
+span between the two points of unit gain), which have no spec limit. `signoff run` holds them to the
 spec rows of signoff/slices.limits.toml at tt, ss and ff on the extracted slices. `make study` runs
 the same benches on the kit neighbours with our own runner and writes doc/quantizer.md from the last
 sign-off, with a transfer curve and the decision steps of each slice in build/quantizer/png/.
