@@ -1,6 +1,5 @@
 import functools
 import itertools
-import json
 import re
 import statistics
 import subprocess
@@ -132,17 +131,11 @@ def run(table, root=".", workers=None):
 # FIGURES
 def figures(folder, cell, corner, role):
     """A cell's characterised figures at a corner; missing or cut short, it fails naming both."""
-    path = Path(folder) / corner / f"{cell}.json"
-    if not path.is_file():
-        raise CompareError(f"{role} {cell} at {corner}: {path} is missing; run {COMMAND if role == 'kit' else 'make lib'}")
+    hint = f"run {COMMAND if role == 'kit' else 'make lib'}"
     try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError:
-        raise CompareError(f"{role} {cell} at {corner}: {path} is not valid JSON") from None
-    missing = [key for key in CHARACTERISED if key not in data]
-    if missing:
-        raise CompareError(f"{role} {cell} at {corner}: {path} has no {', '.join(missing)}")
-    return data
+        return files.read_json(Path(folder) / corner / f"{cell}.json", CompareError, hint, CHARACTERISED)
+    except CompareError as error:
+        raise CompareError(f"{role} {cell} at {corner}: {error}") from None
 
 
 def summary(values, where):

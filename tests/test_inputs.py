@@ -253,7 +253,8 @@ def test_compare_refuses_a_missing_or_truncated_kit_run(project, capsys):
     assert message.startswith("elvane: kit sg13g2_inv_1 at tt: build/compare/char/tt/sg13g2_inv_1.json is missing")
     put(project, "build/compare/char/tt/sg13g2_inv_1.json", '{"index_1": [0.0186, ')
     message = refused(capsys, project, "compare", "--output", "doc/kit_comparison.md")
-    assert message == "elvane: kit sg13g2_inv_1 at tt: build/compare/char/tt/sg13g2_inv_1.json is not valid JSON"
+    assert message == ("elvane: kit sg13g2_inv_1 at tt: build/compare/char/tt/sg13g2_inv_1.json is not valid JSON; "
+                       "run make compare")
 
 
 def test_study_refuses_a_spec_item_without_a_name(project, capsys):
