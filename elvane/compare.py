@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 
 from . import files
 from .characterise import KIT_LIBERTY, CharacteriseError, characterise, evaluate, expression
+from .liberty import table_value
 from .rules import kit_cell_size, kit_root
 from .views import CORNERS, lef_size
 
@@ -260,6 +261,8 @@ def energy_rows(ours, theirs, where):
     for mine, kit in paired(ours, theirs, "internal_power", where):
         for table in ENERGIES:
             if table not in mine or table not in kit:
+                if (table in mine) != (table in kit):
+                    raise CompareError(f"{where}: {label(mine)} has {table} on one side only")
                 continue
             at = f"{where}, {label(mine)}, {table}"
             rows.append({"arc": label(mine), "table": table, "ours": point(ours, mine[table], at),
@@ -290,10 +293,8 @@ def leakage_rows(ours, theirs, where):
 # EQUAL INPUT CAPACITANCE
 def along_load(table, slews, loads, slew, load, where):
     """A table read at one index slew and any load inside the index, linear between points."""
-    try:
-        row = table[slews.index(slew)]
-    except ValueError:
-        raise CompareError(f"{where}: {slew} ns is no point of the index") from None
+    if slew not in slews:
+        raise CompareError(f"{where}: {slew} ns is no point of the index")
     # the kit writes its index to six digits, so a load that it offsets may miss an end by that much
     if loads[0] - ROUNDING <= load < loads[0]:
         load = loads[0]
@@ -301,11 +302,7 @@ def along_load(table, slews, loads, slew, load, where):
         load = loads[-1]
     if not loads[0] <= load <= loads[-1]:
         raise CompareError(f"{where}: {load:.6g} pF lies outside the index, {loads[0]} to {loads[-1]} pF")
-    for j in range(len(loads) - 1):
-        if loads[j] <= load <= loads[j + 1]:
-            share = (load - loads[j]) / (loads[j + 1] - loads[j])
-            return row[j] + share * (row[j + 1] - row[j])
-    raise CompareError(f"{where}: {load:.4g} pF lies outside the index")
+    return table_value(table, slews, loads, slew, load)
 
 
 def equal_effort_rows(ours, theirs, where):
@@ -408,6 +405,8 @@ def liberty_rows(ours, kit, liberty, where):
     index = (kit["index_1"], kit["index_2"])
     extracted = {arc_key(entry, inputs_of(kit), where): entry for entry in kit["timing"]}
     mine = {arc_key(entry, inputs_of(ours), where): entry for entry in ours["timing"]}
+    listed = {arc_key(entry, sorted(liberty["pins"]), where) for entry in liberty["timing"]}
+    absent += [(label(entry), "timing group") for key, entry in extracted.items() if key not in listed]
     for entry in liberty["timing"]:
         key = arc_key(entry, sorted(liberty["pins"]), where)
         if key not in extracted:

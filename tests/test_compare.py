@@ -109,6 +109,23 @@ def test_liberty_without_a_fall_table_is_named():
     assert absent == [("A to Y", "cell_fall"), ("A to Y", "rise_transition"), ("A to Y", "fall_transition")]
 
 
+def test_energy_table_on_one_side_only_fails():
+    kit = cell()
+    del kit["internal_power"][0]["fall_power"]
+    with pytest.raises(cmp.CompareError, match="here: A to Y has fall_power on one side only"):
+        cmp.energy_rows(cell(), kit, "here")
+
+
+def test_arc_missing_from_the_liberty_is_named():
+    kit = cell()
+    kit["timing"].append({**kit["timing"][0], "pin": "A", "kind": "three_state_enable"})
+    arc = {"output": "Y", "pin": "A", "kind": "combinational", "when": "",
+           **{table: {"index_1": SLEWS, "index_2": LOADS, "values": grid(0.1)} for table in cmp.DELAYS}}
+    liberty = {"timing": [arc], "pins": {"A": {"capacitance": 0.003}}, "offsets": {"rise": 0, "fall": 0}}
+    _, _, absent = cmp.liberty_rows(cell(), kit, liberty, "here")
+    assert absent == [("A to Y, enable", "timing group")]
+
+
 # PAIRING
 def mux(when_style):
     arcs = []
