@@ -9,11 +9,16 @@ SIGNOFF := signoff run -j $(CORES) signoff/slices.toml
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block/results/ihp-sg13g2/chain/base
 
-.PHONY: all venv cells lef lib views block benches study compare docs budget pictures signoff test unit clean
+RINGS := $(shell sed -n 's/^    Ring."\(elv_ring_[a-z0-9_]*\)".*/\1/p' rings/ring.py)
+RING_FLOW := build/rings/flow/results/ihp-sg13g2
+RING_SOURCES := rings/config.mk rings/ring.sdc rings/pdn.tcl rings/hold.tcl rings/release.tcl
+
+.PHONY: all venv cells lef lib views block rings ring-page benches study compare docs budget pictures signoff \
+        signoff-rings test unit clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
-all: cells signoff
+all: cells signoff signoff-rings
 
 venv: .venv/installed
 
@@ -72,9 +77,53 @@ build/chain.v: block/chain.py elvane/files.py
 	mkdir -p build
 	python3 block/chain.py $@
 
+# RING OSCILLATORS
+# One flow run for each ring, from the Verilog that rings/ring.py writes beside its schematic.
+rings: $(RINGS:%=build/rings/gds/%.gds) $(RINGS:%=build/rings/lef/%.lef) $(RINGS:%=build/rings/%.spice) \
+       $(RINGS:%=build/rings/verilog/%.v) build/benches/rings.stamp
+
+build/rings/%.v: rings/ring.py
+	python3 rings/ring.py verilog $* $@
+
+build/rings/verilog/%.v: rings/ring.py
+	python3 rings/ring.py model $* $@
+
+build/rings/%.spice: rings/ring.py $(CELLS:%=cells/%.spice)
+	python3 rings/ring.py spice $* $@
+
+# the flow's log goes to a file, and its tail to the terminal when it fails
+$(RING_FLOW)/%/base/6_final.odb: build/rings/%.v $(RING_SOURCES) $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) \
+                                  $(wildcard lib/*.lib)
+	rm -rf build/rings/flow/*/ihp-sg13g2/$*
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/rings/config.mk RING=$* generate_abstract \
+	    > build/rings/$*.flow.log 2>&1 || { tail -40 build/rings/$*.flow.log; exit 1; }
+
+build/rings/gds/%.gds: $(RING_FLOW)/%/base/6_final.odb rings/ring_nodes.py rings/ring.py | .venv/installed
+	openroad -python -exit rings/ring_nodes.py $< build/rings/$*.nodes > build/rings/$*.nodes.log 2>&1 \
+	    || { cat build/rings/$*.nodes.log; exit 1; }
+	$(PYTHON) rings/ring.py label $* $(RING_FLOW)/$*/base/6_final.gds build/rings/$*.nodes $@
+
+build/rings/lef/%.lef: $(RING_FLOW)/%/base/6_final.odb
+	mkdir -p $(@D)
+	cp $(RING_FLOW)/$*/base/$*.lef $@
+
+# the ring for the energy test, as the sign-off extracts it
+build/extracted/elv_ring_%.spice: build/rings/gds/elv_ring_%.gds build/rings/elv_ring_%.spice signoff/rings.toml
+	signoff extract signoff/rings.toml elv_ring_$*
+
+# doc/rings.md from the sign-off of the rings in the checkout RUN, such as a clean clone that ran CI
+RUN ?= .
+ring-page:
+	python3 rings/page.py --run $(RUN) --output doc/rings.md
+
+build/benches/rings.stamp: rings/ring.py
+	python3 rings/ring.py benches build/benches
+	touch $@
+
 # QUANTIZER STUDY
 benches: | .venv/installed
 	$(PYTHON) -m elvane benches
+	python3 rings/ring.py benches benches
 
 build/benches/stamp: elvane/quantizer.py | .venv/installed
 	$(PYTHON) -m elvane benches build/benches
@@ -108,11 +157,15 @@ signoff: cells lib block build/benches/stamp
 	@cat signoff/pending
 	$(SIGNOFF)
 
-unit: cells lib build/extracted/sg13g2_inv_1.spice | .venv/installed
+signoff-rings: rings
+	signoff run -j $(CORES) signoff/rings.toml
+
+unit: cells lib rings build/extracted/sg13g2_inv_1.spice build/extracted/elv_ring_inv.spice | .venv/installed
 	$(PYTHON) -m pytest -q
 
 test: unit
 	$(MAKE) signoff
+	$(MAKE) signoff-rings
 
 clean:
 	rm -rf build

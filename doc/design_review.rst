@@ -28,7 +28,9 @@ First review
      - A ring testbench that waits for the divided output runs about 11 minutes a ring.
      - high
      - Read the ring node over about ten periods and preset the divider one count before roll-over.
-     - Not built: ``elvane:rings``.
+     - benches/ring_*.sp in ``signoff run signoff/rings.toml`` at tt and ss. The preset became a
+       RESET_B pulse (R18), and three periods are read after the first, which is within 0.1 % of the
+       later ones. doc/ci_budget.md gives the testbenches' time.
    * - R3
      - The chip top has no fast-corner Liberty of our cells for hold.
      - high
@@ -60,7 +62,8 @@ First review
      - A tri-state ring stopped through TE_B floats near mid-rail and draws 10.7 uA.
      - medium
      - TE_B is tied low inside the rings, which stop only through their enable gate.
-     - Not built: ``elvane:rings``.
+     - tests/test_rings.py (every tied pin goes to a kit tie cell), and the spec rows of the four
+       tri-state rings in ``signoff run signoff/rings.toml`` at tt and ss.
    * - R8
      - A decision-time step set from the typical switching point lands on the wrong side at ss.
      - medium
@@ -219,7 +222,8 @@ The severities are our own reading of each failing case.
      - high
      - The divider is a count-down ripple chain of sg13g2_dfrbp_1. Its reset state is one count before
        roll-under, and the testbench pulses RESET_B while the ring is disabled.
-     - Not built: ``elvane:rings``.
+     - tests/test_rings.py (the divider's depth and clocking), and the first-stage and output-edge rows
+       of all nine rings in ``signoff run signoff/rings.toml`` at tt and ss.
    * - R19
      - A cells configuration without a routed block fails the sign-off, so a rings configuration
        written that way would fail from the day it lands, and landing the rings before the flip-flop
@@ -227,7 +231,8 @@ The severities are our own reading of each failing case.
      - medium
      - The rings' configuration lists blocks only, so it needs no routed block, and the dividers keep
        the kit's flip-flop, so the flip-flop rebuilds no ring.
-     - Not built: ``elvane:rings``.
+     - signoff/rings.toml, whose run in CI finds the routed, abutment, liberty and arcs checks not
+       applicable and passes the others.
    * - R20
      - A tri-state buffer ring with one extra inverting stage has two inversions with its enable gate,
        so it settles and never oscillates.
@@ -235,4 +240,5 @@ The severities are our own reading of each failing case.
      - Neither buffer ring has an extra stage, since the enable gate is the one inversion. Every kit
        reference ring has exactly the stages of the ring that it is compared with, and the ring
        generator refuses a loop with an even number of inversions.
-     - Not built: ``elvane:rings``.
+     - tests/test_rings.py (an even loop is refused, and each kit ring has the stages of its
+       neighbour), and the ebufn rings' spec rows in ``signoff run signoff/rings.toml`` at tt and ss.

@@ -1,0 +1,340 @@
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "rings"))
+from elvane.files import WriteError, read_json, write_text  # noqa: E402
+import ring  # noqa: E402
+
+COMMAND = "make ring-page"
+FIGURES = ("freq_mhz", "first_stage_ratio", "output_toggles", "swing_frac", "supply_ua", "ring_supply_ua")
+CORNERS = ("tt", "ss")
+PLOTTED = ("elv_ring_inv", "tt")
+PLOT_PERIODS = 3
+PLOT_SIZE = (72, 12)              # characters across and rows down
+
+
+class PageError(Exception):
+    pass
+
+
+# RUN
+def short_name(name):
+    return name.removeprefix("elv_ring_")
+
+
+def supplies(root=ROOT):
+    limits = tomllib.loads((Path(root) / "signoff" / "rings.limits.toml").read_text())
+    return {corner["name"]: corner["vdd"] for corner in limits["corner"]}
+
+
+def printed(text, source):
+    """Every figure that a run printed as 'name = number'; a figure printed twice or garbled fails."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1) not in FIGURES:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise PageError(f"{source}: {name} is {value!r}, not a number") from None
+        if not math.isfinite(number):
+            raise PageError(f"{source}: {name} is {value}")
+        if name in found:
+            raise PageError(f"{source}: {name} is printed twice")
+        found[name] = number
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise PageError(f"{source} gives no {', '.join(missing)}")
+    return found
+
+
+def runs(folder):
+    """Each ring's figures at each corner, from the sign-off's runs of its testbench."""
+    folder = Path(folder)
+    report = read_json(folder / "report.json", PageError, "run make signoff-rings",
+                       keys=("verdict", "checks"))
+    spec = report["checks"].get("spec")
+    if not isinstance(spec, dict) or spec.get("status") != "pass":
+        raise PageError(f"{folder / 'report.json'}: the spec check did not pass")
+    found = {}
+    for name in ring.RINGS:
+        for corner in CORNERS:
+            log = folder / "spec" / ring.bench_name(ring.RINGS[name]).removesuffix(".sp") / corner / "run.log"
+            if not log.is_file():
+                raise PageError(f"{log} is missing: the sign-off ran no testbench of {name} at {corner}")
+            found[name, corner] = printed(log.read_text(), log)
+    return report, found
+
+
+# FIGURES
+def loop_stages(entry):
+    return entry.stages + 1
+
+
+def stage_delay_ps(entry, freq_mhz):
+    if freq_mhz <= 0:
+        raise PageError(f"{entry.name} has a frequency of {freq_mhz} MHz")
+    return 1e6 / (2 * loop_stages(entry) * freq_mhz)
+
+
+def energy_fj(entry, supply_v, supply_ua, freq_mhz):
+    """Energy drawn for each stage of the loop and each ring cycle."""
+    if freq_mhz <= 0:
+        raise PageError(f"{entry.name} has a frequency of {freq_mhz} MHz")
+    return supply_v * supply_ua / freq_mhz / loop_stages(entry) * 1e3
+
+
+def ratio(ours, theirs, what):
+    if theirs <= 0 or ours <= 0:
+        raise PageError(f"{what}: cannot set {ours} against {theirs}")
+    return ours / theirs
+
+
+# HAND CALCULATION
+# Zero-bias junction capacitance of the kit's thin-oxide devices (CJORBOT per area, CJORSTI per
+# length of perimeter), from the typical model cards.
+JUNCTION = {"sg13_lv_nmos": (0.97636e-3, 2.5279e-11), "sg13_lv_pmos": (0.86306e-3, 3.1915e-11)}
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text, where):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise PageError(f"{where}: {text!r} is no value")
+    return float(match.group(1)) * SI.get(match.group(2), 1.0)
+
+
+def net_of(node):
+    return node.split("__")[0]
+
+
+def node_capacitance(netlist, nets):
+    """Capacitance on each named net of an extracted netlist, in F: every capacitor on a piece of
+    the net, with coupling to other nets taken whole, and the junctions of the drains and sources
+    on it at zero bias."""
+    wanted = set(nets)
+    total = dict.fromkeys(wanted, 0.0)
+    seen = False
+    for number, line in enumerate(netlist.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0].startswith("."):
+            continue
+        where = f"line {number}"
+        if fields[0][0] in "Cc":
+            if len(fields) < 4:
+                raise PageError(f"{where}: a capacitor needs two nodes and a value")
+            seen = True
+            for node in {net_of(fields[1]), net_of(fields[2])} & wanted:
+                total[node] += value(fields[3], where)
+        elif fields[0][0] in "Xx" and len(fields) > 5 and fields[5] in JUNCTION:
+            area, perimeter = JUNCTION[fields[5]]
+            parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            for terminal, prefix in ((fields[1], "d"), (fields[3], "s")):
+                if net_of(terminal) in wanted:
+                    try:
+                        total[net_of(terminal)] += (value(parameters[f"a{prefix}"], where) * area
+                                                    + value(parameters[f"p{prefix}"], where) * perimeter)
+                    except KeyError as missing:
+                        raise PageError(f"{where}: the device gives no {missing.args[0]}") from None
+    if not seen:
+        raise PageError("the netlist holds no capacitor")
+    return total
+
+
+def pin_capacitance(liberty, cell, pin):
+    """A pin's capacitance in F from a Liberty file in pF."""
+    match = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)(.*?)(?=\n\s*cell\s*\(|\Z)", liberty, re.S)
+    if not match:
+        raise PageError(f"the Liberty file has no cell {cell}")
+    found = re.search(rf"\bpin\s*\(\s*\"?{re.escape(pin)}\"?\s*\)\s*\{{[^}}]*?\bcapacitance\s*:\s*([\d.eE+-]+)", match.group(1), re.S)
+    if not found:
+        raise PageError(f"{cell} has no capacitance on pin {pin}")
+    return float(found.group(1)) * 1e-12
+
+
+def hand_energy_fj(entry, netlist, gate_loads, supply_v):
+    """C V^2 of every net that switches once in each ring cycle (the loop's nodes and the divider's
+    clock), over the loop's stages. gate_loads gives the input capacitance that each net drives."""
+    wiring = node_capacitance(netlist, gate_loads)
+    switched = sum(wiring[net] + gate_loads[net] for net in gate_loads)
+    return switched * supply_v ** 2 / loop_stages(entry) * 1e15
+
+
+# PLOT
+def read_wave(path):
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        try:
+            rows.append((float(fields[0]), float(fields[1])))
+        except (IndexError, ValueError):
+            raise PageError(f"{path}:{number}: expected a time and a voltage") from None
+    if len(rows) < 2:
+        raise PageError(f"{path} holds no waveform")
+    return rows
+
+
+def text_plot(rows, start, stop, supply):
+    width, height = PLOT_SIZE
+    grid = [[" "] * width for _ in range(height)]
+    for time, volts in rows:
+        if start <= time <= stop:
+            column = min(width - 1, int((time - start) / (stop - start) * width))
+            row = min(height - 1, max(0, int(round((1 - volts / supply) * (height - 1)))))
+            grid[row][column] = "*"
+    lines = [f"{supply * (1 - index / (height - 1)):5.2f} V |" + "".join(cells).rstrip()
+             for index, cells in enumerate(grid)]
+    lines.append("        +" + "-" * width)
+    lines.append(f"         {start * 1e9:.2f} ns" + " " * (width - 20) + f"{stop * 1e9:.2f} ns")
+    return lines
+
+
+# PAGE
+def number(value, digits=1):
+    return f"{value:.{digits}f}"
+
+
+def commit(root):
+    try:
+        result = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        raise PageError(f"{root} is no git checkout, so the run cannot be named") from None
+    return result.stdout.strip()
+
+
+def page(root):
+    root = Path(root)
+    folder = root / "build" / "signoff" / "rings"
+    report, found = runs(folder)
+    made_at = commit(root)
+    volts = supplies(root)
+    rings = ring.RINGS
+    lines = [
+        "# Ring oscillators",
+        "",
+        f"Generated by `{COMMAND}` from rings/page.py. The figures come from `signoff run signoff/rings.toml`",
+        f"in the CI run of commit {made_at} (report.json and the runs of each testbench beside it), on the",
+        "extracted netlists with wire resistance. The verdict of that run was "
+        f"SIGNOFF {report['verdict']}.",
+        "",
+        "Each ring is an sg13g2_nand2_1 enable gate and a chain of stages, and the ring node (the gate's",
+        "output) clocks a divide-by-64 ripple chain of sg13g2_dfrbp_1 through an sg13g2_buf_1. Stage delay is",
+        "1/(2 N f), where N counts the enable gate with the stages. The kit rings have exactly the stages of",
+        "the rings that they are set beside.",
+        "",
+        "## Frequency",
+        "",
+        "| ring | stages | tt (MHz) | ss (MHz) | over the kit ring, tt | over the kit ring, ss | stage delay, tt (ps) | stage delay, ss (ps) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, entry in rings.items():
+        tt, ss = (found[name, corner]["freq_mhz"] for corner in CORNERS)
+        kit = entry.compared_with
+        if kit:
+            over = [number(ratio(found[name, corner]["freq_mhz"], found[kit, corner]["freq_mhz"], name), 3)
+                    for corner in CORNERS]
+        else:
+            over = ["", ""]
+        delays = [number(stage_delay_ps(entry, found[name, corner]["freq_mhz"])) for corner in CORNERS]
+        lines.append(f"| {name} | {entry.stages} × {entry.stage.cell} | {number(tt)} | {number(ss)} | "
+                     f"{over[0]} | {over[1]} | {delays[0]} | {delays[1]} |")
+    muxi2 = rings["elv_ring_muxi2"]
+    kit_mux2 = rings["elv_ring_kit_mux2"]
+    delay_ratios = [number(ratio(stage_delay_ps(muxi2, found[muxi2.name, corner]["freq_mhz"]),
+                                 stage_delay_ps(kit_mux2, found[kit_mux2.name, corner]["freq_mhz"]), "muxi2"), 3)
+                    for corner in CORNERS]
+    lines += [
+        "",
+        "The ratio is our frequency over that of the kit ring. elv_ring_muxi2 has no kit ring of its parity,",
+        "because the kit has no inverting mux, so it is set beside elv_ring_kit_mux2 by stage delay: its stage",
+        f"delay is {delay_ratios[0]} times that of elv_ring_kit_mux2 at tt and {delay_ratios[1]} times at ss.",
+        "",
+        "## Supply current and energy",
+        "",
+        "The supply current of the whole structure is the mean over the periods that set the frequency.",
+        "The testbench then resets the divider again, and the ring's own current is the mean over one more",
+        "period, with the enable gate and the clock buffer. The energy is the ring's current times the",
+        "supply, over the frequency and the N stages of the loop.",
+        "",
+        "| ring | supply, tt (uA) | supply, ss (uA) | ring alone, tt (uA) | ring alone, ss (uA) | energy per stage and cycle, tt (fJ) | energy per stage and cycle, ss (fJ) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name, entry in rings.items():
+        values = [found[name, corner] for corner in CORNERS]
+        energies = [energy_fj(entry, volts[corner], found[name, corner]["ring_supply_ua"], found[name, corner]["freq_mhz"])
+                    for corner in CORNERS]
+        lines.append(f"| {name} | {number(values[0]['supply_ua'])} | {number(values[1]['supply_ua'])} | "
+                     f"{number(values[0]['ring_supply_ua'])} | {number(values[1]['ring_supply_ua'])} | "
+                     f"{number(energies[0], 2)} | {number(energies[1], 2)} |")
+    lines += [
+        "",
+        "## Divider and swing",
+        "",
+        "The divider is reset while the enable gate holds the ring, so the first rising clock edge rolls it",
+        "under and the divided output rises within the first period. The first stage's period over the ring",
+        "period is 2 when the divider keeps up.",
+        "",
+        "| ring | first stage, tt | first stage, ss | output edges, tt | output edges, ss | swing over supply, tt | swing over supply, ss |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name in rings:
+        values = [found[name, corner] for corner in CORNERS]
+        lines.append(f"| {name} | {number(values[0]['first_stage_ratio'], 4)} | {number(values[1]['first_stage_ratio'], 4)} | "
+                     f"{values[0]['output_toggles']:.0f} | {values[1]['output_toggles']:.0f} | "
+                     f"{number(values[0]['swing_frac'], 3)} | {number(values[1]['swing_frac'], 3)} |")
+    lines += [
+        "",
+        "The swing is more than the supply, because the ring node overshoots both rails by its coupling to",
+        "the next stages.",
+        "",
+    ]
+
+    # ring node
+    name, corner = PLOTTED
+    wave = read_wave(folder / "spec" / ring.bench_name(rings[name]).removesuffix(".sp") / corner / "ring.txt")
+    freq = found[name, corner]["freq_mhz"]
+    start = next(time for time, volts in wave if time > ring.ENABLE_NS * 1e-9)
+    stop = start + PLOT_PERIODS / (freq * 1e6)
+    lines += [
+        "## Ring node",
+        "",
+        f"v(ring) of {name} at {corner} over the first {PLOT_PERIODS} ring periods after the enable rises,",
+        "one point for each simulated time step.",
+        "",
+        "```",
+        *text_plot(wave, start, stop, volts[corner]),
+        "```",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="page.py")
+    parser.add_argument("--run", type=Path, default=ROOT, help="the checkout whose sign-off of the rings is read")
+    parser.add_argument("-o", "--output", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        text = page(arguments.run)
+        if arguments.output:
+            write_text(arguments.output, text)
+        else:
+            sys.stdout.write(text)
+    except (PageError, WriteError) as error:
+        print(f"page.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,15 @@
+# GLOBAL CONNECTIONS
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+# GRID
+# The platform's TopMetal straps need a wider core than a ring's, so the rails end on a narrow
+# ring of Metal4 and Metal5 around the core.
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {Metal5}
+add_pdn_ring -grid {grid} -layers {Metal5 Metal4} -widths {1.0} -spacings {0.6} -core_offsets {0.6}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins \
+  -extend_to_core_ring
+add_pdn_connect -grid {grid} -layers {Metal1 Metal4}
+add_pdn_connect -grid {grid} -layers {Metal4 Metal5}

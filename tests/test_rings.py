@@ -1,0 +1,344 @@
+import dataclasses
+import re
+import sys
+import tomllib
+
+import pytest
+
+from .conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "rings"))
+import ring  # noqa: E402
+
+FLOW = ROOT / "build" / "rings" / "flow" / "results" / "ihp-sg13g2"
+
+
+def pins_of(found, cell):
+    return [instance.pins for instance in found if instance.cell == cell]
+
+
+def verilog_instances(text):
+    found = {}
+    for cell, name, pins in re.findall(r"^\s*(\w+)\s+(\w+)\s*\((.*?)\);", text, re.M | re.S):
+        found[name] = (cell, dict(re.findall(r"\.(\w+)\(\s*([^)\s]*)\s*\)", pins)))
+    return found
+
+
+# LOOP
+def test_every_ring_has_an_odd_number_of_inversions():
+    for entry in ring.RINGS.values():
+        assert ring.inversions(entry) % 2 == 1
+        ring.instances(entry)
+
+
+def test_an_even_loop_is_refused():
+    even = dataclasses.replace(ring.RINGS["elv_ring_inv"], stages=21)
+    with pytest.raises(ring.RingError, match="22 inversions"):
+        ring.instances(even)
+    odd = dataclasses.replace(even, stages=20)
+    assert len(pins_of(ring.instances(odd), "elv_inv_1")) == 20
+
+
+def test_a_ring_of_buffers_takes_any_count():
+    for stages in (1, 2, 7):
+        entry = dataclasses.replace(ring.RINGS["elv_ring_ebufn"], stages=stages)
+        assert ring.inversions(entry) == 1
+        ring.instances(entry)
+
+
+def test_a_ring_without_stages_is_refused():
+    with pytest.raises(ring.RingError, match="no stage"):
+        ring.instances(dataclasses.replace(ring.RINGS["elv_ring_mux2"], stages=0))
+
+
+def test_the_enable_gate_closes_the_loop():
+    for entry in ring.RINGS.values():
+        found = ring.instances(entry)
+        (gate,) = pins_of(found, "sg13g2_nand2_1")
+        assert gate == {"A": f"s{entry.stages}", "B": "EN", "Y": ring.RING_NODE}
+        stages = pins_of(found, entry.stage.cell)
+        assert stages[0][entry.stage.data] == ring.RING_NODE
+        for before, after in zip(stages, stages[1:]):
+            assert after[entry.stage.data] == before[entry.stage.output]
+
+
+def test_tied_inputs_go_through_the_kit_tie_cells():
+    for entry in ring.RINGS.values():
+        found = ring.instances(entry)
+        drivers = {pins.get("L_LO") for pins in pins_of(found, "sg13g2_tielo")} | \
+                  {pins.get("L_HI") for pins in pins_of(found, "sg13g2_tiehi")}
+        for pins in pins_of(found, entry.stage.cell):
+            for pin, level in entry.stage.ties:
+                assert pins[pin] == f"tie_{level}" and pins[pin] in drivers
+
+
+def test_the_rings_of_inverters_have_no_tie_cell():
+    found = ring.instances(ring.RINGS["elv_ring_inv"])
+    assert not pins_of(found, "sg13g2_tielo") and not pins_of(found, "sg13g2_tiehi")
+
+
+# DIVIDER
+def test_the_divider_counts_down_by_64():
+    for entry in ring.RINGS.values():
+        found = ring.instances(entry)
+        (buffer,) = [pins for pins in pins_of(found, "sg13g2_buf_1")]
+        assert buffer == {"A": ring.RING_NODE, "X": "clock"}
+        flops = pins_of(found, "sg13g2_dfrbp_1")
+        assert len(flops) == 6 and 2 ** len(flops) == 64
+        assert flops[0]["CLK"] == "clock" and flops[0]["Q"] == ring.FIRST_STAGE
+        for index, pins in enumerate(flops):
+            assert pins["D"] == pins["Q_N"] and pins["RESET_B"] == "RESET_B"
+            if index:
+                assert pins["CLK"] == flops[index - 1]["Q"]
+        (output,) = pins_of(found, "sg13g2_buf_2")
+        assert output == {"A": flops[-1]["Q"], "X": "DIV"}
+
+
+# KIT REFERENCES
+def test_a_kit_ring_has_exactly_the_stages_of_its_neighbour():
+    table = tomllib.loads((ROOT / "cells" / "cells.toml").read_text())
+    compared = [entry for entry in ring.RINGS.values() if entry.compared_with]
+    assert len(compared) == 4
+    for entry in compared:
+        kit = ring.RINGS[entry.compared_with]
+        assert kit.stage.cell == table[entry.stage.cell]["neighbour"]
+        assert kit.stages == entry.stages
+        assert (kit.stage.data, kit.stage.output, kit.stage.inverting, kit.stage.ties) == \
+               (entry.stage.data, entry.stage.output, entry.stage.inverting, entry.stage.ties)
+    assert not ring.RINGS["elv_ring_muxi2"].compared_with
+
+
+# VIEWS
+def test_verilog_and_schematic_carry_the_same_instances():
+    entry = ring.RINGS["elv_ring_mux2"]
+    verilog = verilog_instances(ring.verilog(entry))
+    schematic = ring.schematic(entry, ring.kit_root())
+    for instance in ring.instances(entry):
+        assert verilog[instance.name] == (instance.cell, instance.pins)
+        assert re.search(rf"^x{instance.name} .* {instance.cell}$", schematic, re.M)
+    for cell in ("elv_mux2_1", "sg13g2_dfrbp_1", "sg13g2_tielo"):
+        assert re.search(rf"^\.subckt {cell} ", schematic, re.M | re.I)
+    assert not re.search(r"^M", schematic, re.M)
+
+
+def test_a_pin_that_the_subcircuit_lacks_is_refused(monkeypatch):
+    real = ring.instances
+
+    def spoiled(entry):
+        found = real(entry)
+        found[0].pins["C"] = "EN"
+        return found
+
+    monkeypatch.setattr(ring, "instances", spoiled)
+    with pytest.raises(ring.RingError, match=r"names \['C'\]"):
+        ring.schematic(ring.RINGS["elv_ring_inv"], ring.kit_root())
+
+
+def test_a_missing_kit_netlist_is_refused(tmp_path):
+    with pytest.raises(ring.RingError, match="netlist .* is missing"):
+        ring.schematic(ring.RINGS["elv_ring_kit_inv"], tmp_path / "nokit")
+
+
+def test_an_unknown_ring_is_refused(capsys, tmp_path):
+    assert ring.main(["verilog", "nokit_ring", str(tmp_path / "x.v")]) == 1
+    assert "no ring nokit_ring" in capsys.readouterr().err
+    assert not (tmp_path / "x.v").exists()
+
+
+@pytest.mark.parametrize("name", sorted(ring.RINGS))
+def test_the_flow_kept_the_ring_as_written(name):
+    final = FLOW / name / "base" / "6_final.v"
+    assert final.is_file(), f"{final} is missing; run make rings"
+    written = verilog_instances(ring.verilog(ring.RINGS[name]))
+    placed = {key: value for key, value in verilog_instances(final.read_text()).items()
+              if not value[0].startswith("sg13g2_fill_")}
+    assert placed == written
+
+
+# LABELS
+def nodes_file(tmp_path, text):
+    path = tmp_path / "ring.nodes"
+    path.write_text(text)
+    return path
+
+
+def test_a_nodes_file_gives_each_probed_net(tmp_path):
+    nodes = ring.read_nodes(nodes_file(tmp_path, "ring Metal1 11040 28130\nq0 Metal2 -5 7\n"))
+    assert nodes == {"ring": ("Metal1", 11040, 28130), "q0": ("Metal2", -5, 7)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("ring Metal1 11040 28130\n", "no point on q0"),
+    ("ring Metal1 11040\nq0 Metal1 1 2\n", "expected a net"),
+    ("ring Poly 1 2\nq0 Metal1 1 2\n", "expected a net"),
+    ("ring Metal1 1.5 2\nq0 Metal1 1 2\n", "expected a net"),
+])
+def test_a_garbled_nodes_file_is_refused(tmp_path, text, message):
+    with pytest.raises(ring.RingError, match=message):
+        ring.read_nodes(nodes_file(tmp_path, text))
+
+
+def test_a_missing_nodes_file_is_refused(tmp_path):
+    with pytest.raises(ring.RingError, match="is missing"):
+        ring.read_nodes(tmp_path / "none.nodes")
+
+
+def test_labels_go_on_the_top_cell(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    top = layout.create_cell("elv_ring_inv")
+    top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    source = tmp_path / "in.gds"
+    layout.write(str(source))
+    target = tmp_path / "out.gds"
+    ring.label("elv_ring_inv", source, nodes_file(tmp_path, "ring Metal1 100 200\nq0 Metal3 300 400\n"), target)
+    written = db.Layout()
+    written.read(str(target))
+    texts = {(written.get_info(layer).layer, written.get_info(layer).datatype, shape.text.string,
+              shape.text.x, shape.text.y)
+             for layer in written.layer_indexes() for shape in written.top_cell().shapes(layer).each()
+             if shape.is_text()}
+    assert texts == {(8, 25, "ring", 100, 200), (30, 25, "q0", 300, 400)}
+
+
+def test_a_layout_of_another_ring_is_refused(tmp_path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.create_cell("elv_ring_kit_inv")
+    source = tmp_path / "in.gds"
+    layout.write(str(source))
+    with pytest.raises(ring.RingError, match="not elv_ring_inv alone"):
+        ring.label("elv_ring_inv", source, nodes_file(tmp_path, "ring Metal1 1 2\nq0 Metal1 3 4\n"),
+                   tmp_path / "out.gds")
+
+
+# PAGE
+import page  # noqa: E402
+
+LOG = "\n".join(f"{name} = {value}" for name, value in (
+    ("freq_mhz", 734.05), ("first_stage_ratio", 2.0003), ("output_toggles", 1), ("swing_frac", 1.1037),
+    ("supply_ua", 207.17), ("ring_supply_ua", 151.64))) + "\n"
+
+
+def test_a_run_log_gives_every_figure():
+    assert page.printed("ring_inv tt\n" + LOG, "log")["ring_supply_ua"] == 151.64
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOG.replace("ring_supply_ua = 151.64\n", ""), "gives no ring_supply_ua"),
+    (LOG.replace("734.05", "nan"), "freq_mhz is nan"),
+    (LOG.replace("734.05", "7x"), "not a number"),
+    (LOG + "swing_frac = 1.1\n", "printed twice"),
+    ("", "gives no freq_mhz"),
+])
+def test_a_garbled_run_log_is_refused(text, message):
+    with pytest.raises(page.PageError, match=message):
+        page.printed(text, "log")
+
+
+def test_stage_delay_counts_the_enable_gate():
+    entry = ring.RINGS["elv_ring_inv"]
+    assert page.stage_delay_ps(entry, 1000) == pytest.approx(1e6 / (2 * 23 * 1000))
+    with pytest.raises(page.PageError):
+        page.stage_delay_ps(entry, 0)
+
+
+def test_energy_is_current_times_supply_over_frequency_and_stages():
+    entry = ring.RINGS["elv_ring_ebufn"]
+    assert page.energy_fj(entry, 1.2, 100, 500) == pytest.approx(1.2 * 100e-6 / 500e6 / 9 * 1e15)
+    with pytest.raises(page.PageError):
+        page.energy_fj(entry, 1.2, 100, -1)
+
+
+def test_a_ratio_is_ours_over_the_kit_in_either_order():
+    assert page.ratio(600, 750, "x") == pytest.approx(0.8)
+    assert page.ratio(750, 600, "x") == pytest.approx(1.25)
+    with pytest.raises(page.PageError):
+        page.ratio(600, 0, "x")
+
+
+NETLIST = """.subckt r ring s1 VDD VSS
+X0 s1__a_1 ring VSS VSS sg13_lv_nmos ad=0.25p pd=2u as=0.25p ps=2u w=0.74u l=0.13u
+X1 VDD ring s1 VDD sg13_lv_pmos ad=0.35p pd=3u as=0.35p ps=3u w=1u l=0.13u
+C0 s1__a_1 VSS 1f
+C1 s1 ring 0.5f
+C2 ring VDD 2e-15
+.ends r
+"""
+
+
+def test_node_capacitance_takes_wires_couplings_and_junctions():
+    found = page.node_capacitance(NETLIST, ["s1", "ring"])
+    nmos, pmos = page.JUNCTION["sg13_lv_nmos"], page.JUNCTION["sg13_lv_pmos"]
+    junctions = 0.25e-12 * nmos[0] + 2e-6 * nmos[1] + 0.35e-12 * pmos[0] + 3e-6 * pmos[1]
+    assert found["s1"] == pytest.approx(1.5e-15 + junctions)
+    assert found["ring"] == pytest.approx(2.5e-15)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (NETLIST.replace("ad=0.25p ", ""), "gives no ad"),
+    (NETLIST.replace("1f", "one"), "no value"),
+    ("X0 a b c d sg13_lv_nmos ad=1p pd=1u as=1p ps=1u\n", "no capacitor"),
+])
+def test_a_garbled_netlist_is_refused(netlist, message):
+    with pytest.raises(page.PageError, match=message):
+        page.node_capacitance(netlist, ["s1"])
+
+
+def test_a_missing_pin_capacitance_is_refused():
+    liberty = 'cell ("a") {\n pin ("A") {\n capacitance : 0.003;\n }\n}\n'
+    assert page.pin_capacitance(liberty, "a", "A") == pytest.approx(3e-15)
+    with pytest.raises(page.PageError, match="no cell nokit_inv_1"):
+        page.pin_capacitance(liberty, "nokit_inv_1", "A")
+    with pytest.raises(page.PageError, match="no capacitance on pin B"):
+        page.pin_capacitance(liberty, "a", "B")
+
+
+def test_a_garbled_waveform_is_refused(tmp_path):
+    path = tmp_path / "ring.txt"
+    path.write_text("0 1.2\n1e-10 x\n")
+    with pytest.raises(page.PageError, match="expected a time"):
+        page.read_wave(path)
+
+
+def test_a_run_without_its_logs_is_refused(tmp_path):
+    folder = tmp_path / "rings"
+    folder.mkdir()
+    (folder / "report.json").write_text('{"verdict": "PASS", "checks": {"spec": {"status": "pass"}}}')
+    with pytest.raises(page.PageError, match="ran no testbench of elv_ring_inv at tt"):
+        page.runs(folder)
+    (folder / "report.json").write_text('{"verdict": "FAIL", "checks": {"spec": {"status": "fail"}}}')
+    with pytest.raises(page.PageError, match="spec check did not pass"):
+        page.runs(folder)
+
+
+def page_figure(name, column):
+    """A figure of the committed doc/rings.md, by ring and column heading."""
+    text = (ROOT / "doc" / "rings.md").read_text()
+    for block in text.split("\n\n"):
+        rows = [line for line in block.splitlines() if line.startswith("|")]
+        if rows and column in [cell.strip() for cell in rows[0].strip("|").split("|")]:
+            heading = [cell.strip() for cell in rows[0].strip("|").split("|")]
+            for row in rows[2:]:
+                cells = [cell.strip() for cell in row.strip("|").split("|")]
+                if cells[0] == name:
+                    return float(cells[heading.index(column)])
+    raise AssertionError(f"doc/rings.md has no {column} of {name}")
+
+
+def test_energy_per_stage_is_near_c_v_squared():
+    # The hand figure leaves out the current through both devices while a stage switches, the
+    # gate-drain overlap of each driving stage and the clock buffer's inner node.
+    entry = ring.RINGS["elv_ring_inv"]
+    extracted = ROOT / "build" / "extracted" / "elv_ring_inv.spice"
+    assert extracted.is_file(), f"{extracted} is missing; run make build/extracted/elv_ring_inv.spice"
+    ours = (ROOT / "lib" / "elvane_typ_1p20V_25C.lib").read_text()
+    kit = (ring.kit_root() / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    stage_input = page.pin_capacitance(ours, "elv_inv_1", "A")
+    loads = {f"s{index}": stage_input for index in range(1, entry.stages)}
+    loads[f"s{entry.stages}"] = page.pin_capacitance(kit, "sg13g2_nand2_1", "A")
+    loads[ring.RING_NODE] = stage_input + page.pin_capacitance(kit, "sg13g2_buf_1", "A")
+    loads["clock"] = page.pin_capacitance(kit, "sg13g2_dfrbp_1", "CLK")
+    hand = page.hand_energy_fj(entry, extracted.read_text(), loads, 1.2)
+    simulated = page_figure("elv_ring_inv", "energy per stage and cycle, tt (fJ)")
+    assert 0.8 < simulated / hand < 1.7, (simulated, hand)

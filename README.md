@@ -8,15 +8,17 @@ extraction and models then judge every slice through `signoff`.
 
 ## Commands
 
-    make          # build the slices and run the sign-off
-    make test     # unit tests, then signoff run signoff/slices.toml; fails when either fails
+    make          # build the slices and the rings and run both sign-offs
+    make test     # unit tests, then signoff run on signoff/slices.toml and signoff/rings.toml; fails when any fails
 
 Other targets: `make cells` (GDS, LEF and reports in build/), `make lef` (copies the rebuilt LEF over the
 committed ones), `make lib` (characterises the extracted slices at tt, ss and ff into build/lib and
 build/verilog), `make views` (copies those over the committed Liberty and Verilog files), `make docs`
 (doc/cells.md), `make block` (the routed block in build/block), `make study` (doc/quantizer.md), `make compare`
 (doc/kit_comparison.md), `make budget` (each slice's generation time on one core against its budget) and
-`make pictures` (a PNG of each slice in build/png/). `make study` and `make compare` run outside CI.
+`make pictures` (a PNG of each slice in build/png/), `make rings` (the ring oscillators in build/rings),
+`make signoff-rings` and `make ring-page RUN=checkout` (doc/rings.md from the sign-off of the rings in
+that checkout). `make study`, `make compare` and `make ring-page` run outside CI.
 
 Every view, page and result file is written beside its target under a temporary name and renamed over
 it once complete, and a GDS is read back first. A command given bad input (a schematic, the cell table,
@@ -179,14 +181,59 @@ the index (0.3 pF), so the timer extrapolated the pull's R C beyond the table. A
 through the data input of a bus driver, behind the input buffer of `view`, which drives 32 select pins
 (0.80 ns).
 
+## Ring oscillators
+
+The shuttle's ring oscillators time the slices after layout. Each ring is an sg13g2_nand2_1 enable
+gate (EN) and a chain of stages, and its output, the ring node, clocks a divide-by-64 ripple chain of
+sg13g2_dfrbp_1 through an sg13g2_buf_1. Each divider stage is clocked by the Q of the one before, so
+the chain counts down from its reset state (RESET_B low) and rolls under on the first clock edge. An
+sg13g2_buf_2 drives the divided output DIV. Inputs that a ring ties go through sg13g2_tielo and
+sg13g2_tiehi, and the tri-state stages stay enabled. The enable gate is the one inversion of the buffer
+and transmission-gate mux rings.
+
+| ring | stages | loop through | tied | kit ring beside it |
+|---|---|---|---|---|
+| elv_ring_inv | 22 elv_inv_1 | A | | elv_ring_kit_inv (sg13g2_inv_1) |
+| elv_ring_einvn | 14 elv_einvn_1 | A | TE_B low | elv_ring_kit_einvn (sg13g2_einvn_2) |
+| elv_ring_ebufn | 8 elv_ebufn_1 | A | TE_B low | elv_ring_kit_ebufn (sg13g2_ebufn_2) |
+| elv_ring_mux2 | 6 elv_mux2_1 | S | A0 low, A1 high | elv_ring_kit_mux2 (sg13g2_mux2_1) |
+| elv_ring_muxi2 | 8 elv_muxi2_1 | S | A0 low, A1 high | none; set beside elv_ring_kit_mux2 by stage delay |
+
+The stage counts are chosen to hold every ring between 200 MHz and 1 GHz at tt. rings/ring.py keeps one list of
+instances for each ring and writes from it the structural Verilog for the flow, the SPICE schematic
+for sign-off (the slices' schematics and the kit's CDL as subcircuits), a black-box Verilog model and
+the testbench. It refuses a loop with an even number of inversions.
+
+`make rings` runs the flow in $FLOW_HOME once for each ring with rings/config.mk. Left alone, the flow
+changed a probe's ring: timing-driven placement removed its output buffer and port buffering added two.
+So rings/hold.tcl holds every instance and signal net with set_dont_touch from before the
+floorplan, and rings/release.tcl frees the instances for power hookup only, which skips held instances.
+Port buffering, tie splitting and the repair steps are switched off. The platform's power grid does not
+fit a core this small, so rings/pdn.tcl draws Metal1 rails and a Metal4/Metal5 ring around the core.
+Fill uses sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells hold transistors that
+the schematic lacks. After the flow, rings/ring_nodes.py finds the pins that drive the ring node and
+the first divider stage in the database, and ring.py labels both nets on that metal in the top cell.
+A unit test holds each ring's final netlist, fill aside, to the written one.
+
+Each testbench (benches/ring_NAME.sp) holds the ring with EN low and RESET_B low, raises EN at 1 ns,
+and reads v(ring) over three periods after the first. It prints the frequency, the first divider
+stage's period over the ring period, the edges of DIV, the swing at the ring node and the supply
+current. It then resets the divider again and prints the ring's own current over one more period. The
+run's length and time step follow each ring's expected period at the corner, which the deck picks by
+its supply. The step is a 140th of the period (10 ps at tt), which read the frequency of the extracted
+elv_ring_inv at tt 0.6 % low against a 2 ps step. `make signoff-rings` runs `signoff run signoff/rings.toml`, where each ring is a block (row =
+false) with wire resistance (parasitics = "rc") and its testbench in place of the logic check, at tt
+and ss. doc/rings.md gives the figures of a named CI run.
+
 ## Layout
 
 | path | holds |
 |---|---|
-| benches/ | the quantizer benches, generated |
+| benches/ | the quantizer and ring testbenches, generated |
 | block/ | the routed block: netlist generator, netlist and flow configuration |
 | cells/ | hand-written schematics and the cell table (function, kit neighbour) |
 | elvane/ | the generator |
 | lef/, verilog/, lib/ | committed views, generated (LEF by `make cells`, Liberty and Verilog by `make lib`) |
+| rings/ | the ring oscillators: instance lists, flow configuration, labelling and the page generator |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, test inputs (cases/), files taken from elsewhere (fixtures/) and fault patches (faults/) |
