@@ -242,3 +242,82 @@ The severities are our own reading of each failing case.
        generator refuses a loop with an even number of inversions.
      - tests/test_rings.py (an even loop is refused, and each kit ring has the stages of its
        neighbour), and the ebufn rings' spec rows in ``signoff run signoff/rings.toml`` at tt and ss.
+
+Review of the rings
+-------------------
+
+Findings of a review of the rings as built, from the requirements and a description of the
+testbench. The reviewer simulated variants of the committed testbench on copies of the extracted
+netlists of elv_ring_inv and elv_ring_mux2 with ngspice, outside the sign-off, at commit cf56458.
+Findings R27 and R28 were reasoned out where the table says so. The severities are our own reading
+of each failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The testbench timed the divider's second reset and the end of the run from the ring's expected
+       frequency with 10 % to spare. With the slow models at 1.2 V and 125 C, which the deck takes for
+       the typical corner, elv_ring_inv ran at 575.8 MHz and every row failed for want of a measure,
+       although the frequency met its limits.
+     - high
+     - The run leaves room for a ring 1.35 times slower than expected at each corner. A ring slower
+       still fails loudly, and its expected frequency must then be set again in rings/ring.py.
+     - tests/test_rings.py (the timeline of every ring at both corners). The foreign corner itself is
+       not run in CI.
+   * - R22
+     - Nothing checked that the enable gate holds the ring. With EN high from the start, every row
+       passed with the same figures.
+     - medium
+     - The testbench prints the lowest level of the ring node while EN is low, and each ring has a
+       row of its own that holds it to 0.95 of the supply.
+     - The rows ``*_disabled_frac`` of signoff/rings.toml. The testbench that added them, run outside
+       CI with EN tied high, read 0.0006 on elv_ring_inv at tt. No [[fault]] entry plants it.
+   * - R23
+     - doc/rings.md came from a sign-off run of earlier testbenches than the committed ones, and
+       named a commit without rings.
+     - medium
+     - page.py refuses a report.json whose input hashes differ from the testbenches of the checkout,
+       and the page is written from the CI run that it names.
+     - tests/test_rings.py (a report made with another testbench) and doc/rings.md.
+   * - R24
+     - The ring's own current still holds the clock buffer and the first flip-flop's clock inverters,
+       41.8 fJ a cycle in both rings with the buffer's input held low, while the hand figure of the
+       energy test left them out.
+       Both sides of the test divided by the same stage count.
+     - medium
+     - The hand figure adds the clock buffer's nets and the flip-flop's two clock nets, with gates at
+       their oxide capacitance, and the test counts the stages from the extracted netlist. The page
+       says what the ring's current holds.
+     - tests/test_rings.py (the energy of elv_ring_inv at tt within 0.75 to 1.33 of C V^2).
+   * - R25
+     - The rings use more than their 18 core-minutes in CI.
+     - medium
+     - The enable fault runs the typical row alone. The rest stands as measured.
+     - doc/ci_budget.md and the row ``elvane:ci_budget:rings`` in signoff/pending.
+   * - R26
+     - The time step, a 140th of the period, reads the frequency 0.6 % low against 2 ps at tt and ss.
+     - low
+     - None. The bias is common to our rings and the kit rings, and doc/rings.md states it.
+     - doc/rings.md (Accuracy).
+   * - R27
+     - The extracted wire resistance has no temperature coefficient, so the ss runs take it at room
+       temperature. A scale of 1.38, assumed rather than read from the kit, took elv_ring_inv at ss
+       0.35 % lower.
+     - low
+     - None. doc/rings.md states the omission.
+     - doc/rings.md (Accuracy).
+   * - R28
+     - The locked row on the divided output's edges has no maximum, so an output taken from the first
+       stage would pass (reasoned). The locked swing row is read at the enable gate's output, which
+       overshoots the rails, so it cannot see a weak stage.
+     - low
+     - Each ring has a row of its own that allows one edge at most. The swing row is left as locked.
+       The reviewer measured the mux2 ring's inner nodes at 1.04 to 1.06 of the supply.
+     - The rows ``*_one_output_edge`` of signoff/rings.toml.

@@ -1,4 +1,5 @@
 import argparse
+import hashlib
 import math
 import re
 import subprocess
@@ -13,7 +14,8 @@ from elvane.files import WriteError, read_json, write_text  # noqa: E402
 import ring  # noqa: E402
 
 COMMAND = "make ring-page"
-FIGURES = ("freq_mhz", "first_stage_ratio", "output_toggles", "swing_frac", "supply_ua", "ring_supply_ua")
+FIGURES = ("freq_mhz", "first_stage_ratio", "output_toggles", "swing_frac", "supply_ua", "ring_supply_ua",
+           "disabled_frac")
 CORNERS = ("tt", "ss")
 PLOTTED = ("elv_ring_inv", "tt")
 PLOT_PERIODS = 3
@@ -57,14 +59,22 @@ def printed(text, source):
     return found
 
 
-def runs(folder):
-    """Each ring's figures at each corner, from the sign-off's runs of its testbench."""
+def runs(folder, benches):
+    """Each ring's figures at each corner, from the sign-off's runs of its testbench. The run must
+    have used the testbenches in the folder benches."""
     folder = Path(folder)
     report = read_json(folder / "report.json", PageError, "run make signoff-rings",
-                       keys=("verdict", "checks"))
+                       keys=("verdict", "checks", "inputs"))
     spec = report["checks"].get("spec")
     if not isinstance(spec, dict) or spec.get("status") != "pass":
         raise PageError(f"{folder / 'report.json'}: the spec check did not pass")
+    for entry in ring.RINGS.values():
+        name = ring.bench_name(entry)
+        path = Path(benches) / name
+        if not path.is_file():
+            raise PageError(f"{path} is missing")
+        if report["inputs"].get(f"benches/{name}") != hashlib.sha256(path.read_bytes()).hexdigest():
+            raise PageError(f"{folder / 'report.json'} was made with another benches/{name}")
     found = {}
     for name in ring.RINGS:
         for corner in CORNERS:
@@ -100,10 +110,14 @@ def ratio(ours, theirs, what):
 
 
 # HAND CALCULATION
-# Zero-bias junction capacitance of the kit's thin-oxide devices (CJORBOT per area, CJORSTI per
-# length of perimeter), from the typical model cards.
+# Zero-bias junction capacitance (CJORBOT per area, CJORSTI per length of perimeter) and oxide
+# thickness (TOXO) of the kit's thin-oxide devices, from the typical model cards.
 JUNCTION = {"sg13_lv_nmos": (0.97636e-3, 2.5279e-11), "sg13_lv_pmos": (0.86306e-3, 3.1915e-11)}
+OXIDE = {"sg13_lv_nmos": 3.9 * 8.854e-12 / 2.2404e-9, "sg13_lv_pmos": 3.9 * 8.854e-12 / 1.9704e-9}
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+# Besides the loop, the clock buffer's inner node, its output and the first flip-flop's two clock
+# inverters switch once in every cycle, in reset too.
+CLOCK_NETS = ("xclock_buffer_net1", "clock", "xdivider_0_clkneg", "xdivider_0_clkpos")
 
 
 def value(text, where):
@@ -119,8 +133,8 @@ def net_of(node):
 
 def node_capacitance(netlist, nets):
     """Capacitance on each named net of an extracted netlist, in F: every capacitor on a piece of
-    the net, with coupling to other nets taken whole, and the junctions of the drains and sources
-    on it at zero bias."""
+    the net, with coupling to other nets taken whole, the junctions of the drains and sources on it
+    at zero bias, and the oxide of the gates on it."""
     wanted = set(nets)
     total = dict.fromkeys(wanted, 0.0)
     seen = False
@@ -138,35 +152,24 @@ def node_capacitance(netlist, nets):
         elif fields[0][0] in "Xx" and len(fields) > 5 and fields[5] in JUNCTION:
             area, perimeter = JUNCTION[fields[5]]
             parameters = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-            for terminal, prefix in ((fields[1], "d"), (fields[3], "s")):
-                if net_of(terminal) in wanted:
-                    try:
+            try:
+                for terminal, prefix in ((fields[1], "d"), (fields[3], "s")):
+                    if net_of(terminal) in wanted:
                         total[net_of(terminal)] += (value(parameters[f"a{prefix}"], where) * area
                                                     + value(parameters[f"p{prefix}"], where) * perimeter)
-                    except KeyError as missing:
-                        raise PageError(f"{where}: the device gives no {missing.args[0]}") from None
+                if net_of(fields[2]) in wanted:
+                    total[net_of(fields[2])] += (value(parameters["w"], where) * value(parameters["l"], where)
+                                                 * OXIDE[fields[5]])
+            except KeyError as missing:
+                raise PageError(f"{where}: the device gives no {missing.args[0]}") from None
     if not seen:
         raise PageError("the netlist holds no capacitor")
     return total
 
 
-def pin_capacitance(liberty, cell, pin):
-    """A pin's capacitance in F from a Liberty file in pF."""
-    match = re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)(.*?)(?=\n\s*cell\s*\(|\Z)", liberty, re.S)
-    if not match:
-        raise PageError(f"the Liberty file has no cell {cell}")
-    found = re.search(rf"\bpin\s*\(\s*\"?{re.escape(pin)}\"?\s*\)\s*\{{[^}}]*?\bcapacitance\s*:\s*([\d.eE+-]+)", match.group(1), re.S)
-    if not found:
-        raise PageError(f"{cell} has no capacitance on pin {pin}")
-    return float(found.group(1)) * 1e-12
-
-
-def hand_energy_fj(entry, netlist, gate_loads, supply_v):
-    """C V^2 of every net that switches once in each ring cycle (the loop's nodes and the divider's
-    clock), over the loop's stages. gate_loads gives the input capacitance that each net drives."""
-    wiring = node_capacitance(netlist, gate_loads)
-    switched = sum(wiring[net] + gate_loads[net] for net in gate_loads)
-    return switched * supply_v ** 2 / loop_stages(entry) * 1e15
+def switched_fj(netlist, nets, supply_v):
+    """C V^2 of nets that each switch once in a cycle, in fJ."""
+    return sum(node_capacitance(netlist, nets).values()) * supply_v ** 2 * 1e15
 
 
 # PLOT
@@ -215,7 +218,7 @@ def commit(root):
 def page(root):
     root = Path(root)
     folder = root / "build" / "signoff" / "rings"
-    report, found = runs(folder)
+    report, found = runs(folder, root / "benches")
     made_at = commit(root)
     volts = supplies(root)
     rings = ring.RINGS
@@ -263,8 +266,9 @@ def page(root):
         "",
         "The supply current of the whole structure is the mean over the periods that set the frequency.",
         "The testbench then resets the divider again, and the ring's own current is the mean over one more",
-        "period, with the enable gate and the clock buffer. The energy is the ring's current times the",
-        "supply, over the frequency and the N stages of the loop.",
+        "period. It still holds the clock buffer and the clock inverters of the first flip-flop, which",
+        "switch once in each cycle in reset too. The energy is the ring's current times the supply, over the",
+        "frequency and the N stages of the loop.",
         "",
         "| ring | supply, tt (uA) | supply, ss (uA) | ring alone, tt (uA) | ring alone, ss (uA) | energy per stage and cycle, tt (fJ) | energy per stage and cycle, ss (fJ) |",
         "|---|---|---|---|---|---|---|",
@@ -284,18 +288,29 @@ def page(root):
         "under and the divided output rises within the first period. The first stage's period over the ring",
         "period is 2 when the divider keeps up.",
         "",
-        "| ring | first stage, tt | first stage, ss | output edges, tt | output edges, ss | swing over supply, tt | swing over supply, ss |",
-        "|---|---|---|---|---|---|---|",
+        "| ring | first stage, tt | first stage, ss | output edges, tt | output edges, ss | swing over supply, tt | swing over supply, ss | held level, tt | held level, ss |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for name in rings:
         values = [found[name, corner] for corner in CORNERS]
         lines.append(f"| {name} | {number(values[0]['first_stage_ratio'], 4)} | {number(values[1]['first_stage_ratio'], 4)} | "
                      f"{values[0]['output_toggles']:.0f} | {values[1]['output_toggles']:.0f} | "
-                     f"{number(values[0]['swing_frac'], 3)} | {number(values[1]['swing_frac'], 3)} |")
+                     f"{number(values[0]['swing_frac'], 3)} | {number(values[1]['swing_frac'], 3)} | "
+                     f"{number(values[0]['disabled_frac'], 3)} | {number(values[1]['disabled_frac'], 3)} |")
     lines += [
         "",
         "The swing is more than the supply, because the ring node overshoots both rails by its coupling to",
-        "the next stages.",
+        "the next stages. The held level is the lowest level of the ring node, over the supply, while EN is",
+        "low before the start.",
+        "",
+        "## Accuracy",
+        "",
+        "The time step is a 140th of the expected period. Against a 2 ps step, it read the frequency of",
+        "elv_ring_inv 0.6 % low at tt and at ss in runs outside CI at commit cf56458. The bias is common to",
+        "our rings and the kit rings, so it largely cancels in the ratios. The extracted wire resistance has",
+        "no temperature coefficient, so the ss runs take it at its room temperature value. Scaled by 1.38, a",
+        "typical coefficient of aluminium over 100 K that we did not find in the kit, it took elv_ring_inv",
+        "at ss 0.35 % lower in the same runs.",
         "",
     ]
 
@@ -331,7 +346,7 @@ def main(argv=None):
         else:
             sys.stdout.write(text)
     except (PageError, WriteError) as error:
-        print(f"page.py: {error}", file=sys.stderr)
+        print(f"elvane: {error}", file=sys.stderr)
         return 1
     return 0
 

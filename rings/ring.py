@@ -145,8 +145,9 @@ ENABLE_NS = 1.0
 MEASURED = 3
 STEPS_PER_PERIOD = 140            # 10 ps at tt reads 0.6 % slow against 2 ps, in a third of the time
 SLOW_SUPPLY = 1.14                # V, below which the slow corner's expected period is taken
-HOLD_PERIODS = 5.5                # after the enable: the first stage's third rise, 10 % late
-STOP_PERIODS = 8.2                # two periods at 10 % late after the held window starts
+SLOWER = 1.35                     # how much slower than expected a ring may run and still be read
+HOLD_PERIODS = 5.0 * SLOWER       # after the enable: past the first stage's third rise
+STOP_PERIODS = HOLD_PERIODS + 0.5 + 2 * SLOWER
 
 
 def timeline(ring, corner):
@@ -189,6 +190,11 @@ def bench(ring):
         *runs[4:],
         "end",
         f"wrdata ring.txt v(xdut.{RING_NODE}) v(div)",
+        "",
+        "* HELD BY THE ENABLE GATE",
+        f"meas tran disabled_low min v(xdut.{RING_NODE}) from=0.1n to={ENABLE_NS:g}n",
+        "let disabled_frac = disabled_low / $supply",
+        "echo disabled_frac = $&disabled_frac",
         "",
         "* RING NODE",
         f"meas tran ring_start when v(xdut.{RING_NODE})=$half rise=2",
@@ -409,7 +415,7 @@ def main(argv=None):
                 make_folder(arguments.output.parent)
                 write_text(arguments.output, text)
     except (RingError, WriteError) as error:
-        print(f"ring.py: {error}", file=sys.stderr)
+        print(f"elvane: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -13,10 +13,10 @@ lines = []
 for net, instance, pin in DRIVERS:
     found = block.findInst(instance)
     if found is None:
-        sys.exit(f"ring_nodes.py: {sys.argv[1]} has no instance {instance}")
+        sys.exit(f"elvane: {sys.argv[1]} has no instance {instance}")
     terminal = found.findITerm(pin)
     if terminal is None or terminal.getNet() is None or terminal.getNet().getName() != net:
-        sys.exit(f"ring_nodes.py: {instance}/{pin} is not on the net {net}")
+        sys.exit(f"elvane: {instance}/{pin} is not on the net {net}")
     layer, rect = max(terminal.getGeometries(), key=lambda shape: shape[1].area())
     lines.append(f"{net} {layer.getName()} {(rect.xMin() + rect.xMax()) // 2} {(rect.yMin() + rect.yMax()) // 2}\n")
 with open(sys.argv[2], "w") as handle:

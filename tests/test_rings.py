@@ -1,4 +1,6 @@
 import dataclasses
+import hashlib
+import json
 import re
 import sys
 import tomllib
@@ -106,6 +108,26 @@ def test_a_kit_ring_has_exactly_the_stages_of_its_neighbour():
         assert (kit.stage.data, kit.stage.output, kit.stage.inverting, kit.stage.ties) == \
                (entry.stage.data, entry.stage.output, entry.stage.inverting, entry.stage.ties)
     assert not ring.RINGS["elv_ring_muxi2"].compared_with
+
+
+# TESTBENCH
+def test_the_run_reads_a_ring_slower_than_expected():
+    for entry in ring.RINGS.values():
+        for corner in (0, 1):
+            hold, held, stop, step = ring.timeline(entry, corner)
+            period = 1e-6 / entry.expected_mhz[corner] * ring.SLOWER
+            enable = ring.ENABLE_NS * 1e-9
+            # the first stage's third rise comes near the ring's fifth, about five periods in
+            assert hold >= enable + 5 * period - 1e-15
+            assert stop >= held + 2 * period - 1e-15
+            assert step == pytest.approx(period / ring.SLOWER / 140)
+
+
+def test_each_corner_takes_its_own_timeline():
+    text = ring.bench(ring.RINGS["elv_ring_kit_mux2"])
+    slow, typical = re.findall(r"^  tran (\S+) (\S+)$", text, re.M)
+    assert float(slow[1]) > float(typical[1]) and float(slow[0]) > float(typical[0])
+    assert text.index(f"if $supply < {ring.SLOW_SUPPLY}") < text.index(f"  tran {slow[0]}")
 
 
 # VIEWS
@@ -217,7 +239,7 @@ import page  # noqa: E402
 
 LOG = "\n".join(f"{name} = {value}" for name, value in (
     ("freq_mhz", 734.05), ("first_stage_ratio", 2.0003), ("output_toggles", 1), ("swing_frac", 1.1037),
-    ("supply_ua", 207.17), ("ring_supply_ua", 151.64))) + "\n"
+    ("supply_ua", 207.17), ("ring_supply_ua", 151.64), ("disabled_frac", 1.0))) + "\n"
 
 
 def test_a_run_log_gives_every_figure():
@@ -267,31 +289,25 @@ C2 ring VDD 2e-15
 """
 
 
-def test_node_capacitance_takes_wires_couplings_and_junctions():
+def test_node_capacitance_takes_wires_couplings_junctions_and_gates():
     found = page.node_capacitance(NETLIST, ["s1", "ring"])
     nmos, pmos = page.JUNCTION["sg13_lv_nmos"], page.JUNCTION["sg13_lv_pmos"]
     junctions = 0.25e-12 * nmos[0] + 2e-6 * nmos[1] + 0.35e-12 * pmos[0] + 3e-6 * pmos[1]
+    gates = 0.74e-6 * 0.13e-6 * page.OXIDE["sg13_lv_nmos"] + 1e-6 * 0.13e-6 * page.OXIDE["sg13_lv_pmos"]
     assert found["s1"] == pytest.approx(1.5e-15 + junctions)
-    assert found["ring"] == pytest.approx(2.5e-15)
+    assert found["ring"] == pytest.approx(2.5e-15 + gates)
+    assert page.switched_fj(NETLIST, ["s1", "ring"], 1.2) == pytest.approx((found["s1"] + found["ring"]) * 1.44e15)
 
 
 @pytest.mark.parametrize("netlist, message", [
     (NETLIST.replace("ad=0.25p ", ""), "gives no ad"),
+    (NETLIST.replace("w=1u ", ""), "gives no w"),
     (NETLIST.replace("1f", "one"), "no value"),
-    ("X0 a b c d sg13_lv_nmos ad=1p pd=1u as=1p ps=1u\n", "no capacitor"),
+    ("X0 a b c d sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=1u\n", "no capacitor"),
 ])
 def test_a_garbled_netlist_is_refused(netlist, message):
     with pytest.raises(page.PageError, match=message):
-        page.node_capacitance(netlist, ["s1"])
-
-
-def test_a_missing_pin_capacitance_is_refused():
-    liberty = 'cell ("a") {\n pin ("A") {\n capacitance : 0.003;\n }\n}\n'
-    assert page.pin_capacitance(liberty, "a", "A") == pytest.approx(3e-15)
-    with pytest.raises(page.PageError, match="no cell nokit_inv_1"):
-        page.pin_capacitance(liberty, "nokit_inv_1", "A")
-    with pytest.raises(page.PageError, match="no capacitance on pin B"):
-        page.pin_capacitance(liberty, "a", "B")
+        page.node_capacitance(netlist, ["s1", "ring"])
 
 
 def test_a_garbled_waveform_is_refused(tmp_path):
@@ -304,12 +320,19 @@ def test_a_garbled_waveform_is_refused(tmp_path):
 def test_a_run_without_its_logs_is_refused(tmp_path):
     folder = tmp_path / "rings"
     folder.mkdir()
-    (folder / "report.json").write_text('{"verdict": "PASS", "checks": {"spec": {"status": "pass"}}}')
+    report = {"verdict": "PASS", "checks": {"spec": {"status": "pass"}}, "inputs": {}}
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(page.PageError, match="made with another benches/ring_inv.sp"):
+        page.runs(folder, ROOT / "benches")
+    report["inputs"] = {f"benches/{ring.bench_name(entry)}": hashlib.sha256(
+        (ROOT / "benches" / ring.bench_name(entry)).read_bytes()).hexdigest() for entry in ring.RINGS.values()}
+    (folder / "report.json").write_text(json.dumps(report))
     with pytest.raises(page.PageError, match="ran no testbench of elv_ring_inv at tt"):
-        page.runs(folder)
-    (folder / "report.json").write_text('{"verdict": "FAIL", "checks": {"spec": {"status": "fail"}}}')
+        page.runs(folder, ROOT / "benches")
+    report["checks"]["spec"]["status"] = "fail"
+    (folder / "report.json").write_text(json.dumps(report))
     with pytest.raises(page.PageError, match="spec check did not pass"):
-        page.runs(folder)
+        page.runs(folder, ROOT / "benches")
 
 
 def page_figure(name, column):
@@ -327,18 +350,13 @@ def page_figure(name, column):
 
 
 def test_energy_per_stage_is_near_c_v_squared():
-    # The hand figure leaves out the current through both devices while a stage switches, the
-    # gate-drain overlap of each driving stage and the clock buffer's inner node.
-    entry = ring.RINGS["elv_ring_inv"]
+    # Every net of the loop and of the clock switches once in each cycle. The stages are counted
+    # from the extracted netlist, not from the ring's list.
     extracted = ROOT / "build" / "extracted" / "elv_ring_inv.spice"
     assert extracted.is_file(), f"{extracted} is missing; run make build/extracted/elv_ring_inv.spice"
-    ours = (ROOT / "lib" / "elvane_typ_1p20V_25C.lib").read_text()
-    kit = (ring.kit_root() / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
-    stage_input = page.pin_capacitance(ours, "elv_inv_1", "A")
-    loads = {f"s{index}": stage_input for index in range(1, entry.stages)}
-    loads[f"s{entry.stages}"] = page.pin_capacitance(kit, "sg13g2_nand2_1", "A")
-    loads[ring.RING_NODE] = stage_input + page.pin_capacitance(kit, "sg13g2_buf_1", "A")
-    loads["clock"] = page.pin_capacitance(kit, "sg13g2_dfrbp_1", "CLK")
-    hand = page.hand_energy_fj(entry, extracted.read_text(), loads, 1.2)
-    simulated = page_figure("elv_ring_inv", "energy per stage and cycle, tt (fJ)")
-    assert 0.8 < simulated / hand < 1.7, (simulated, hand)
+    netlist = extracted.read_text()
+    loop = sorted({page.net_of(node) for node in re.findall(r"\b(s\d+)(?:__\w+)?\b", netlist)})
+    assert len(loop) == 22
+    hand = page.switched_fj(netlist, [ring.RING_NODE, *loop, *page.CLOCK_NETS], 1.2)
+    simulated = page_figure("elv_ring_inv", "energy per stage and cycle, tt (fJ)") * (len(loop) + 1)
+    assert 0.75 < simulated / hand < 1.33, (simulated, hand)

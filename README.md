@@ -216,11 +216,13 @@ the first divider stage in the database, and ring.py labels both nets on that me
 A unit test holds each ring's final netlist, fill aside, to the written one.
 
 Each testbench (benches/ring_NAME.sp) holds the ring with EN low and RESET_B low, raises EN at 1 ns,
-and reads v(ring) over three periods after the first. It prints the frequency, the first divider
-stage's period over the ring period, the edges of DIV, the swing at the ring node and the supply
-current. It then resets the divider again and prints the ring's own current over one more period. The
-run's length and time step follow each ring's expected period at the corner, which the deck picks by
-its supply. The step is a 140th of the period (10 ps at tt), which read the frequency of the extracted
+and reads v(ring) over three periods after the first. It prints the level at which the enable gate
+held the ring node, the frequency, the first divider stage's period over the ring period, the edges
+of DIV, the swing at the ring node and the supply current. It then resets the divider again and prints
+the ring's own current over one more period. The run's length and time step follow each ring's
+expected period at the corner, which the deck picks by its supply, and leave room for a ring 1.35
+times slower. Besides the locked rows, signoff/rings.toml holds the held level to 0.95 of the supply
+and the edges of DIV to one. The step is a 140th of the period (10 ps at tt), which read the frequency of the extracted
 elv_ring_inv at tt 0.6 % low against a 2 ps step. `make signoff-rings` runs `signoff run signoff/rings.toml`, where each ring is a block (row =
 false) with wire resistance (parasitics = "rc") and its testbench in place of the logic check, at tt
 and ss. doc/rings.md gives the figures of a named CI run.
