@@ -14,7 +14,7 @@ RING_FLOW := build/rings/flow/results/ihp-sg13g2
 RING_SOURCES := rings/config.mk rings/ring.sdc rings/pdn.tcl rings/hold.tcl rings/release.tcl
 
 .PHONY: all venv cells lef lib views block rings ring-page benches study compare docs budget pictures signoff \
-        signoff-rings test unit clean
+        signoff-rings test unit unit-rings clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -160,10 +160,15 @@ signoff: cells lib block build/benches/stamp
 signoff-rings: rings
 	signoff run -j $(CORES) signoff/rings.toml
 
-unit: cells lib rings build/extracted/sg13g2_inv_1.spice build/extracted/elv_ring_inv.spice | .venv/installed
-	$(PYTHON) -m pytest -q
+unit: cells lib build/extracted/sg13g2_inv_1.spice | .venv/installed
+	$(PYTHON) -m pytest -q --ignore=tests/test_ring_build.py
 
-test: unit
+# The tests of the rings' flow results run on their own, so that the flows share the cores with the
+# other tests instead of holding them up.
+unit-rings: rings build/extracted/elv_ring_inv.spice | .venv/installed
+	$(PYTHON) -m pytest -q tests/test_ring_build.py
+
+test: unit unit-rings
 	$(MAKE) signoff
 	$(MAKE) signoff-rings
 
