@@ -168,7 +168,9 @@ unit: cells lib build/extracted/sg13g2_inv_1.spice | .venv/installed
 unit-rings: rings build/extracted/elv_ring_inv.spice | .venv/installed
 	$(PYTHON) -m pytest -q tests/test_ring_build.py
 
-test: unit unit-rings
+# The slices and their Liberty come first on every core. The tests, the rings' flows and the block's
+# then share the cores, ahead of the two sign-offs.
+test: lib .WAIT unit unit-rings block
 	$(MAKE) signoff
 	$(MAKE) signoff-rings
 

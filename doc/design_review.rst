@@ -247,9 +247,10 @@ Review of the rings
 -------------------
 
 Findings of a review of the rings as built, from the requirements and a description of the
-testbench. The reviewer simulated variants of the committed testbench on copies of the extracted
-netlists of elv_ring_inv and elv_ring_mux2 with ngspice, outside the sign-off, at commit cf56458.
-Findings R27 and R28 were reasoned out where the table says so. The severities are our own reading
+testbench. The reviewer simulated variants of the testbench as it stood between commits cf56458 and
+3706409 (three periods read, a step of a 140th of the period, the divider reset again 5.5 expected
+periods after the enable) on copies of the extracted netlists of elv_ring_inv and elv_ring_mux2 with
+ngspice, outside the sign-off. R28 was partly reasoned out, as the table says. The severities are our own reading
 of each failing case.
 
 .. list-table::

@@ -3,52 +3,69 @@
 CI must finish within 60 minutes on a 2-core machine. Each stage has a budget in wall minutes on two
 cores beside the core-minutes that it may use, and the whole is held to 50 minutes to leave room for
 a slower machine. The figures below come from one run of `.ci/run` on a fresh clone of commit
-2511429, with an empty HOME and the work pinned to two cores (`taskset -c 0,1`). `.ci/run` builds two
-targets at a time (`make -j2`), the characteriser runs two ngspice processes at once, the flow runs
-on two threads, and the sign-off runs with `-j 2`. The run ended rc 0 with SIGNOFF PASS.
+c4834c4, with an empty HOME and the work pinned to two cores (`taskset -c 0,1`). `.ci/run` builds two
+targets at a time (`make -j2`), the characteriser runs two ngspice processes at once, the flows run
+on one thread each for the rings and two for the block, and both sign-offs run with `-j 2`. The run
+ended rc 0 in 52.6 minutes, with SIGNOFF PASS for the slices and for the rings. During its first 25
+minutes another CI run and our own probes ran on other cores of the same machine.
 
 | stage | command | budget, wall minutes on two cores | budget, core-minutes | measured wall (min) | measured core-minutes | |
 |---|---|---|---|---|---|---|
-| installation and unit tests | make venv, pytest | 5 | 6 | 7.0 (1.2 and 5.9) | not measured | over |
-| generate slices | make cells | 6 | 12, at most 2 a slice | 7.9 | 13.1 | over |
-| characterise, three corners | make lib | 7 | 14 | 6.0 | 11.8 | within |
-| routed block | make block | 4 | 6 | 8.6 | 12.3 | over |
-| sign-off of the slices, with faults and benches | signoff run -j 2 signoff/slices.toml | 9 | 16 | 10.0 | not measured | over |
-| rings | make rings, signoff run signoff/rings.toml | 10 | 18 | not built | | |
+| installation and unit tests | make venv, pytest | 5 | 6 | 6.4 (0.8 and 5.6) | not measured | over |
+| generate slices | make cells | 6 | 12, at most 2 a slice | 5.8 | 9.6 | within |
+| characterise, three corners | make lib | 7 | 14 | 6.0 | 10.3 | within |
+| routed block | make block | 4 | 6 | 6.6 | 9.5 | over |
+| sign-off of the slices, with faults and benches | signoff run -j 2 signoff/slices.toml | 9 | 16 | 7.7 | not measured | within |
+| rings: nine flow runs, their checks and testbenches | make rings, signoff run -j 2 signoff/rings.toml | 10 | 18 | 8.8 and 12.0 | about 17.5 and at most 24 | over |
 | chip top | make chip, signoff run signoff/chip.toml | 9 | 12 | not built | | |
-| all | .ci/run | 50 | 84 | 39.8 | at most 79.6 | within |
+| all | .ci/run | 50 | 84 | 52.6 | 88.6 | over |
 
-The wall time of each stage is read from the times at which its last file was written, counted from
-the start of the run: .venv/installed at 69 s, the last GDS at 542 s, build/char/stamp at 915 s, the
-first flow log at 1274 s, the final database at 1789 s and the sign-off's report at 2389 s. The unit
-tests ran between the Liberty and the flow, and pytest reported 352 s. The core-minutes of the slices
-are the sum of their CPU times below, those of the characterisation the ngspice CPU time that
-`make lib` printed (710.5 s), and those of the block the sum of the CPU times in the flow's logs
-(740 s). The sign-off's checks took 1470 s in all by their own times, two at a time, of which spec
-361 s, arcs 347 s, logic 226 s, faults 220 s, abutment 111 s, drc 100 s and routed 84 s.
+The wall time of each stage is read from the times at which its files were written, counted from
+the start of the run: .venv/installed at 47 s, the last GDS at 395 s, the first ring flow's log at
+495 s, the last ring GDS at 1026 s, build/char/stamp at 1236 s, the block's first log at 1577 s, its
+final database at 1973 s, the slices' sign-off report at 2435 s and the rings' at 3157 s. The ring
+flows shared the cores with the characterisation, which printed 357.6 s of wall time for 618.4 s of
+ngspice CPU time and finished 6 minutes after the flows. The unit tests ran between the Liberty and
+the block, and pytest reported 334 s. The core-minutes of the slices are the sum of their CPU times
+below, and those of the block the sum of the CPU times in its flow's logs (571 s). The run as a whole
+took 88.6 CPU-minutes by `time`.
 
-This machine ran more slowly on the day of this run than on that of bb4826a, at the same code. The
-generator of commit bb4826a, run on a third core of the same machine during this run, took
+The nine ring flows logged 655 CPU-s in their steps, of which detailed routing took 238 s, global
+routing 226 s (most of it pin access), CTS 53 s with no clock to build, the GDS merge 37 s and the
+final report 23 s. The steps do not log the flow's own make, Yosys canonicalisation and the start of
+each OpenROAD run. Outside CI, the same nine flows took 1134 CPU-s by `time` against 707 s in their
+logs, about 1.6 times as much, hence about 17.5 core-minutes here. In the rings' sign-off, the 18
+testbench runs took 1110 s by their own times, two at a time, which is 62 s a run against about 45 s
+for one run alone on the machine. pex took 169 s, lvs 102 s and drc 46 s by their own times, and the
+enable fault, which reruns one flow and one testbench, 137 s.
+
+After this run, `make test` waits for the Liberty before it starts the unit tests, the ring flows and
+the block (GNU make's .WAIT), so that the flows share the cores with the unit tests, which use one,
+instead of with the characterisation.
+
+In the CI run of commit 2511429, the machine ran more slowly than on the day of bb4826a, at the same
+code. The generator of commit bb4826a, run on a third core of the same machine during that run, took
 139.3 s for elv_einvn_1 against 78.7 s in the CI run of bb4826a, 1.77 times as long. Divided by that
-factor, this run would have taken 22.5 minutes of wall time, the slices 7.4 core-minutes and the
+factor, that run would have taken 22.5 minutes of wall time, the slices 7.4 core-minutes and the
 block 7.0, which still does not fit its 6.
 
 ## Slices
 
 Each slice is solved by one process on one core. `make budget` printed, from the build reports of the
-same run:
+CI runs of c4834c4 and 2511429:
 
-| slice | candidates tried | CPU (s) | budget (s) | |
-|---|---|---|---|---|
-| elv_inv_1 | 1 | 5.0 | 120 | within |
-| elv_einvn_1 | 2 | 137.8 | 120 | over |
-| elv_ebufn_1 | 2 | 158.4 | 120 | over |
-| elv_mux2_1 | 3 | 183.8 | 120 | over |
-| elv_muxi2_1 | 1 | 298.9 | 120 | over |
-| library | | 783.9 | 720 | over |
+| slice | candidates tried | CPU (s), c4834c4 | CPU (s), 2511429 | budget (s) | |
+|---|---|---|---|---|---|
+| elv_inv_1 | 1 | 3.6 | 5.0 | 120 | within |
+| elv_einvn_1 | 2 | 102.9 | 137.8 | 120 | within |
+| elv_ebufn_1 | 2 | 130.0 | 158.4 | 120 | over |
+| elv_mux2_1 | 3 | 131.6 | 183.8 | 120 | over |
+| elv_muxi2_1 | 1 | 205.4 | 298.9 | 120 | over |
+| library | | 573.5 | 783.9 | 720 | within |
 
-Only elv_muxi2_1 is over its budget once the speed of the machine is taken out (298.9 s over 1.77 is
-about 169 s). elv_mux2_1 (about 104 s) spends a good part of its time proving two 3.84 um placements
+The slices are the same in both runs, and the machine was slower on the day of 2511429. In the run of
+2511429 only elv_muxi2_1 was over its budget once the speed of the machine was taken out (298.9 s over
+1.77 is about 169 s). elv_mux2_1 spends a good part of its time proving two 3.84 um placements
 unroutable before its first 4.32 um placement routes. The row `elvane:ci_budget:cells` in
 signoff/pending holds the slices open with these figures.
 
