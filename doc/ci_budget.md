@@ -3,45 +3,46 @@
 CI must finish within 60 minutes on a 2-core machine. Each stage has a budget in wall minutes on two
 cores beside the core-minutes that it may use, and the whole is held to 50 minutes to leave room for
 a slower machine. The figures below come from one run of `.ci/run` on a fresh clone of commit
-c4834c4, with an empty HOME and the work pinned to two cores (`taskset -c 0,1`). `.ci/run` builds two
+b3dfc70, with an empty HOME and the work pinned to two cores (`taskset -c 0,1`). `.ci/run` builds two
 targets at a time (`make -j2`), the characteriser runs two ngspice processes at once, the flows run
 on one thread each for the rings and two for the block, and both sign-offs run with `-j 2`. The run
-ended rc 0 in 52.6 minutes, with SIGNOFF PASS for the slices and for the rings. During its first 25
-minutes another CI run and our own probes ran on other cores of the same machine.
+ended rc 0 in 43.8 minutes, with SIGNOFF PASS for the slices and for the rings.
 
 | stage | command | budget, wall minutes on two cores | budget, core-minutes | measured wall (min) | measured core-minutes | |
 |---|---|---|---|---|---|---|
-| installation and unit tests | make venv, pytest | 5 | 6 | 6.4 (0.8 and 5.6) | not measured | over |
-| generate slices | make cells | 6 | 12, at most 2 a slice | 5.8 | 9.6 | within |
-| characterise, three corners | make lib | 7 | 14 | 6.0 | 10.3 | within |
-| routed block | make block | 4 | 6 | 6.6 | 9.5 | over |
-| sign-off of the slices, with faults and benches | signoff run -j 2 signoff/slices.toml | 9 | 16 | 7.7 | not measured | within |
-| rings: nine flow runs, their checks and testbenches | make rings, signoff run -j 2 signoff/rings.toml | 10 | 18 | 8.8 and 12.0 | about 17.5 and at most 24 | over |
+| installation and unit tests | make venv, pytest | 5 | 6 | 1.3, and 5.6 beside the flows | not measured | over |
+| generate slices | make cells | 6 | 12, at most 2 a slice | 6.7 | 11.1 | over |
+| characterise, three corners | make lib | 7 | 14 | 5.4 | 10.3 | within |
+| routed block | make block | 4 | 6 | 7.3, beside the ring flows | 8.1 | over |
+| sign-off of the slices, with faults and benches | signoff run -j 2 signoff/slices.toml | 9 | 16 | 6.3 | not measured | within |
+| rings: nine flow runs, their checks and testbenches | make rings, signoff run -j 2 signoff/rings.toml | 10 | 18 | 12.8 beside the tests and the block, and 9.1 | about 17.5 and at most 18.2 | over |
 | chip top | make chip, signoff run signoff/chip.toml | 9 | 12 | not built | | |
-| all | .ci/run | 50 | 84 | 52.6 | 88.6 | over |
+| all | .ci/run | 50 | 84 | 43.8 | 79.0 | within |
 
 The wall time of each stage is read from the times at which its files were written, counted from
-the start of the run: .venv/installed at 47 s, the last GDS at 395 s, the first ring flow's log at
-495 s, the last ring GDS at 1026 s, build/char/stamp at 1236 s, the block's first log at 1577 s, its
-final database at 1973 s, the slices' sign-off report at 2435 s and the rings' at 3157 s. The ring
-flows shared the cores with the characterisation, which printed 357.6 s of wall time for 618.4 s of
-ngspice CPU time and finished 6 minutes after the flows. The unit tests ran between the Liberty and
-the block, and pytest reported 334 s. The core-minutes of the slices are the sum of their CPU times
-below, and those of the block the sum of the CPU times in its flow's logs (571 s). The run as a whole
-took 88.6 CPU-minutes by `time`.
+the start of the run: .venv/installed at 79 s, the last GDS at 481 s, build/char/stamp at 801 s, the
+first ring flow's log at 922 s, the block's first log at 1285 s, the last ring GDS at 1690 s, the
+block's final database at 1720 s, the slices' sign-off report at 2100 s and the rings' at 2648 s.
+`make test` waits for the Liberty (GNU make's .WAIT) and then runs the unit tests, the ring flows and
+the block two at a time, so the flows share the cores with the tests, which use one, and then with
+the block. pytest reported 337 s. The core-minutes of the slices are the sum of their CPU times
+below, those of the characterisation the ngspice CPU time that `make lib` printed (615.6 s), and
+those of the block the sum of the CPU times in its flow's logs (487 s). The run as a whole took 79.0
+CPU-minutes by `time`.
 
-The nine ring flows logged 655 CPU-s in their steps, of which detailed routing took 238 s, global
-routing 226 s (most of it pin access), CTS 53 s with no clock to build, the GDS merge 37 s and the
-final report 23 s. The steps do not log the flow's own make, Yosys canonicalisation and the start of
-each OpenROAD run. Outside CI, the same nine flows took 1134 CPU-s by `time` against 707 s in their
-logs, about 1.6 times as much, hence about 17.5 core-minutes here. In the rings' sign-off, the 18
-testbench runs took 1110 s by their own times, two at a time, which is 62 s a run against about 45 s
-for one run alone on the machine. pex took 169 s, lvs 102 s and drc 46 s by their own times, and the
-enable fault, which reruns one flow and one testbench, 137 s.
+The nine ring flows logged 655 CPU-s in their steps. In the CI run of c4834c4, the same flows logged
+655 s, of which detailed routing took 238 s, global routing 226 s (most of it pin access), CTS 53 s
+with no clock to build, the GDS merge 37 s and the final report 23 s. The steps do not log the
+flow's own make, Yosys canonicalisation and the start of each OpenROAD run. Outside CI, the same nine
+flows took 1134 CPU-s by `time` against 707 s in their logs, about 1.6 times as much, hence about
+17.5 core-minutes here. In the rings' sign-off, the 18 testbench runs took 786 s by their own times,
+two at a time. pex took 139 s, lvs 85 s and drc 40 s by their own times, and the enable fault, which
+reruns one flow and one testbench, 122 s.
 
-After this run, `make test` waits for the Liberty before it starts the unit tests, the ring flows and
-the block (GNU make's .WAIT), so that the flows share the cores with the unit tests, which use one,
-instead of with the characterisation.
+The CI run of c4834c4, before `make test` waited for the Liberty, took 52.6 minutes. There the ring
+flows shared the cores with the characterisation, which ended 20.6 minutes into the run instead of
+13.4, and pytest then ran with one core idle. During its first 25 minutes another CI run and our own
+probes ran on other cores of the machine.
 
 In the CI run of commit 2511429, the machine ran more slowly than on the day of bb4826a, at the same
 code. The generator of commit bb4826a, run on a third core of the same machine during that run, took
@@ -52,18 +53,18 @@ block 7.0, which still does not fit its 6.
 ## Slices
 
 Each slice is solved by one process on one core. `make budget` printed, from the build reports of the
-CI runs of c4834c4 and 2511429:
+CI runs of b3dfc70, c4834c4 and 2511429:
 
-| slice | candidates tried | CPU (s), c4834c4 | CPU (s), 2511429 | budget (s) | |
-|---|---|---|---|---|---|
-| elv_inv_1 | 1 | 3.6 | 5.0 | 120 | within |
-| elv_einvn_1 | 2 | 102.9 | 137.8 | 120 | within |
-| elv_ebufn_1 | 2 | 130.0 | 158.4 | 120 | over |
-| elv_mux2_1 | 3 | 131.6 | 183.8 | 120 | over |
-| elv_muxi2_1 | 1 | 205.4 | 298.9 | 120 | over |
-| library | | 573.5 | 783.9 | 720 | within |
+| slice | candidates tried | CPU (s), b3dfc70 | CPU (s), c4834c4 | CPU (s), 2511429 | budget (s) | |
+|---|---|---|---|---|---|---|
+| elv_inv_1 | 1 | 5.8 | 3.6 | 5.0 | 120 | within |
+| elv_einvn_1 | 2 | 118.6 | 102.9 | 137.8 | 120 | within |
+| elv_ebufn_1 | 2 | 138.4 | 130.0 | 158.4 | 120 | over |
+| elv_mux2_1 | 3 | 157.0 | 131.6 | 183.8 | 120 | over |
+| elv_muxi2_1 | 1 | 245.9 | 205.4 | 298.9 | 120 | over |
+| library | | 665.7 | 573.5 | 783.9 | 720 | within |
 
-The slices are the same in both runs, and the machine was slower on the day of 2511429. In the run of
+The slices are the same in all three runs, and the machine was slower on the day of 2511429. In the run of
 2511429 only elv_muxi2_1 was over its budget once the speed of the machine was taken out (298.9 s over
 1.77 is about 169 s). elv_mux2_1 spends a good part of its time proving two 3.84 um placements
 unroutable before its first 4.32 um placement routes. The row `elvane:ci_budget:cells` in
