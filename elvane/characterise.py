@@ -10,63 +10,28 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import files
+from .functions import (KIT_LIBERTY, OFF, SPECIFY_POINT, CharacteriseError, check_functions, evaluate,
+                        expression, kit_index)
 from .rules import kit_root
 from .schematic import SUPPLIES, parse
 from .views import CORNERS
 
-KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = ("libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/ngspice/osdi/psp103_nqs.osdi")
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 START = 100e-12                   # s, input edge start
 OPTIONS = "noinit klu method=gear reltol=1e-5 trtol=1"
-SPECIFY_POINT = (1, 1)            # slew and load index of the Verilog specify delays
 STEPS = 5                         # time steps in the input ramp, at most
-OFF = 0.1                         # share of its on current below which a disabled driver is off
 FLOATING = 0.01                   # share of its on current that a disabled driver may still carry at the end
 OFF_WINDOW = 2e-9                 # s, simulated after the enable ramp of a disable arc
 
 
-class CharacteriseError(Exception):
-    pass
-
-
-# BOOLEAN FUNCTIONS
-def expression(text):
-    """A Liberty function as a Python expression tree over pin names."""
-    python = text.replace("!", " not ").replace("&", " and ").replace("*", " and ").replace("|", " or ").replace("+", " or ")
-    try:
-        tree = ast.parse(python.strip(), mode="eval")
-    except SyntaxError:
-        raise CharacteriseError(f"cannot read the function {text!r}") from None
-    for node in ast.walk(tree):
-        if not isinstance(node, (ast.Expression, ast.BoolOp, ast.UnaryOp, ast.Not, ast.And, ast.Or, ast.Name, ast.Load)):
-            raise CharacteriseError(f"cannot read the function {text!r}")
-    return tree
-
-
-def evaluate(tree, values):
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Name):
-            if node.id not in values:
-                raise CharacteriseError(f"the function names {node.id}, which is no input")
-            return bool(values[node.id])
-        if isinstance(node, ast.UnaryOp):
-            return not walk(node.operand)
-        parts = [walk(value) for value in node.values]
-        return all(parts) if isinstance(node.op, ast.And) else any(parts)
-    return walk(tree)
-
-
+# ARCS
 def condition(state):
     """A side state as a Liberty when."""
     return "&".join(pin if value else f"!{pin}" for pin, value in sorted(state.items()))
 
 
-# ARCS
 @dataclass
 class Arc:
     output: str
@@ -375,26 +340,6 @@ def run_all(runs, workers):
 
 
 # PLAN
-def kit_index(path=None):
-    """The slew and load index of the kit's delay tables, in ns and pF."""
-    path = Path(path or kit_root() / KIT_LIBERTY)
-    if not path.is_file():
-        raise CharacteriseError(f"Liberty {path} is missing")
-    group = re.search(rf"lu_table_template\s*\(\s*{KIT_TEMPLATE}\s*\)\s*\{{(.*?)\}}", path.read_text(), re.S)
-    if not group:
-        raise CharacteriseError(f"Liberty {path} has no template {KIT_TEMPLATE}")
-    indexes = []
-    for key in ("index_1", "index_2"):
-        match = re.search(rf"{key}\s*\(\s*\"([^\"]*)\"\s*\)", group.group(1))
-        if not match:
-            raise CharacteriseError(f"Liberty {path} gives {KIT_TEMPLATE} no {key}")
-        try:
-            indexes.append([float(value) for value in match.group(1).split(",")])
-        except ValueError:
-            raise CharacteriseError(f"Liberty {path} has an unreadable {key} in {KIT_TEMPLATE}") from None
-    return indexes
-
-
 def edges_of(arc, function, enable, state):
     """The (input rising, output before, output after) edges that an arc's state is timed on."""
     if arc.kind == "combinational":
@@ -552,7 +497,6 @@ def characterise(table, names, corner_names, root=".", out=None, workers=None, s
                  source="cells/cells.toml"):
     """Each cell's figures at each corner into OUT/CORNER/CELL.json. A cell is read from cells/CELL.spice
     unless schematics gives another file, as for the kit's cells."""
-    from .liberty import check_functions
     root = Path(root)
     out = Path(out) if out else root / "build" / "char"
     for name in corner_names:

@@ -2,13 +2,14 @@ import functools
 import itertools
 import re
 import statistics
-import subprocess
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
 from . import files
-from .characterise import KIT_LIBERTY, CharacteriseError, characterise, evaluate, expression
+from .characterise import characterise
+from .extraction import ExtractionError, extract
+from .functions import KIT_LIBERTY, CharacteriseError, evaluate, expression
 from .liberty import table_value
 from .rules import kit_cell_size, kit_root
 from .views import CORNERS, lef_size
@@ -103,23 +104,15 @@ def neighbours(table):
     return sorted({entry["neighbour"] for entry in table.values()})
 
 
-def extract(cells, root="."):
-    """Kit cells extracted by signoff into build/extracted, as our slices are."""
-    command = ["signoff", "extract", "signoff/slices.toml", *cells]
-    try:
-        subprocess.run(command, cwd=root, check=True, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise CompareError("signoff is not on PATH") from None
-    except subprocess.CalledProcessError as error:
-        raise CompareError(f"{' '.join(command)} failed: {error.stderr.strip() or error.stdout.strip()}") from None
-
-
 def run(table, root=".", workers=None):
     """Every kit neighbour extracted by signoff and characterised by our own characteriser."""
     root = Path(root)
     out = root / "build" / "compare"
     cells = neighbours(table)
-    extract(cells, root)
+    try:
+        extract(cells, root)
+    except ExtractionError as error:
+        raise CompareError(str(error)) from None
     entries = {cell: kit_entry(cell, kit_liberty("tt")) for cell in cells}
     schematics = {cell: kit_schematic(cell, out) for cell in cells}
     try:
@@ -524,6 +517,20 @@ def page(table, root=".", made_at=None):
     made_at = made_at or commit(root)
     seconds = sum(figures(Path(root) / "build" / "compare" / "char", cell, corner, "kit")["cpu_seconds"]
                   for cell in neighbours(table) for corner in CORNER_NAMES)
+    lines = overview_lines(data, made_at, seconds)
+    for name, item in data.items():
+        corners = item["corners"]
+        lines += [f"## {name} against {item['neighbour']}", ""]
+        lines += delay_lines(corners)
+        lines += capacitance_lines(name, corners)
+        lines += leakage_lines(name, corners)
+        lines += energy_lines(corners)
+        lines += effort_lines(corners)
+    lines += second_source_lines(data)
+    return "\n".join(lines)
+
+
+def overview_lines(data, made_at, seconds):
     slew, load = MIDDLE
     lines = [
         "# Comparison with the kit",
@@ -555,60 +562,75 @@ def page(table, root=".", made_at=None):
             medians.append(fixed(statistics.median(delays)))
         lines.append(f"| {name} | {item['neighbour']} | {ours_area:.4f} | {kit_area_:.4f} | "
                      f"{fixed(ratio(ours_area, kit_area_, name))} | " + " | ".join(medians) + " |")
-    lines += ["", "The median delay ratio is the median over a slice's arcs of each delay table's own median.", ""]
+    return lines + ["", "The median delay ratio is the median over a slice's arcs of each delay table's own median.", ""]
 
-    for name, item in data.items():
-        corners = item["corners"]
-        neighbour = item["neighbour"]
-        lines += [f"## {name} against {neighbour}", ""]
-        lines += ["### Delay and transition", ""]
-        lines += corner_header(["arc", "table"], ("middle", "median", "range"))
-        for (arc, table_name), rows in rows_by_key(corners, "arcs", lambda row: (row["arc"], row["table"])):
-            cells = []
-            for row in rows:
-                cells += [fixed(row["middle"]), *spread_text(row["summary"])]
-            lines.append(f"| {arc} | {table_name} | " + " | ".join(cells) + " |")
-        lines += left_out_lines(corners, "arcs")
-        lines += ["", "### Input capacitance (fF)", ""]
-        lines += corner_header(["pin"], ("elvane", "kit", "ratio"))
-        for pin in corners[CORNER_NAMES[0]]["pins"]:
-            cells = []
-            for corner in CORNER_NAMES:
-                mine, kit = corners[corner]["pins"][pin]
-                cells += [fixed(mine * 1000, 2), fixed(kit * 1000, 2), fixed(ratio(mine, kit, f"{name} {pin} at {corner}"))]
-            lines.append(f"| {pin} | " + " | ".join(cells) + " |")
-        lines += ["", "### Leakage (pW)", ""]
-        lines += corner_header(["input state"], ("elvane", "kit", "ratio"))
-        for state, rows in rows_by_key(corners, "leakage", lambda row: row["state"]):
-            cells = []
-            for row in rows:
-                cells += [fixed(row["ours"], 1), fixed(row["theirs"], 1), fixed(row["ratio"])]
-            lines.append(f"| {state} | " + " | ".join(cells) + " |")
+
+def delay_lines(corners):
+    lines = ["### Delay and transition", ""]
+    lines += corner_header(["arc", "table"], ("middle", "median", "range"))
+    for (arc, table_name), rows in rows_by_key(corners, "arcs", lambda row: (row["arc"], row["table"])):
+        cells = []
+        for row in rows:
+            cells += [fixed(row["middle"]), *spread_text(row["summary"])]
+        lines.append(f"| {arc} | {table_name} | " + " | ".join(cells) + " |")
+    return lines + left_out_lines(corners, "arcs")
+
+
+def capacitance_lines(name, corners):
+    lines = ["", "### Input capacitance (fF)", ""]
+    lines += corner_header(["pin"], ("elvane", "kit", "ratio"))
+    for pin in corners[CORNER_NAMES[0]]["pins"]:
         cells = []
         for corner in CORNER_NAMES:
-            mine, kit = corners[corner]["mean_leakage"]
-            cells += [fixed(mine, 1), fixed(kit, 1), fixed(ratio(mine, kit, f"{name} at {corner}"))]
-        lines.append("| mean | " + " | ".join(cells) + " |")
-        lines += ["", f"### Energy per transition (fJ at the middle point)", ""]
-        lines += corner_header(["arc", "table"], ("elvane", "kit", "median ratio"))
-        for (arc, table_name), rows in rows_by_key(corners, "energy", lambda row: (row["arc"], row["table"])):
-            cells = []
-            for row in rows:
-                cells += [fixed(row["ours"] * 1000, 2), fixed(row["theirs"] * 1000, 2), fixed(row["median"])]
-            lines.append(f"| {arc} | {table_name} | " + " | ".join(cells) + " |")
-        lines += ["", "### Delay at equal input capacitance", "",
-                  f"Here the kit's cell drives each load of the index and ours the same multiple of its own pin's",
-                  f"capacitance, read between index points at {slew} ns. The middle column is at the kit's {load} pF.",
-                  "Loads that would fall outside our index are left out of the median and range.", ""]
-        lines += corner_header(["arc", "table"], ("pin ratio", "middle", "median", "range"))
-        for (arc, table_name), rows in rows_by_key(corners, "effort", lambda row: (row["arc"], row["table"])):
-            cells = []
-            for row in rows:
-                cells += [fixed(row["scale"]), fixed(row["middle"]), *spread_text(row["summary"])]
-            lines.append(f"| {arc} | {table_name} | " + " | ".join(cells) + " |")
-        lines.append("")
+            mine, kit = corners[corner]["pins"][pin]
+            cells += [fixed(mine * 1000, 2), fixed(kit * 1000, 2), fixed(ratio(mine, kit, f"{name} {pin} at {corner}"))]
+        lines.append(f"| {pin} | " + " | ".join(cells) + " |")
+    return lines
 
-    lines += [
+
+def leakage_lines(name, corners):
+    lines = ["", "### Leakage (pW)", ""]
+    lines += corner_header(["input state"], ("elvane", "kit", "ratio"))
+    for state, rows in rows_by_key(corners, "leakage", lambda row: row["state"]):
+        cells = []
+        for row in rows:
+            cells += [fixed(row["ours"], 1), fixed(row["theirs"], 1), fixed(row["ratio"])]
+        lines.append(f"| {state} | " + " | ".join(cells) + " |")
+    cells = []
+    for corner in CORNER_NAMES:
+        mine, kit = corners[corner]["mean_leakage"]
+        cells += [fixed(mine, 1), fixed(kit, 1), fixed(ratio(mine, kit, f"{name} at {corner}"))]
+    return lines + ["| mean | " + " | ".join(cells) + " |"]
+
+
+def energy_lines(corners):
+    lines = ["", "### Energy per transition (fJ at the middle point)", ""]
+    lines += corner_header(["arc", "table"], ("elvane", "kit", "median ratio"))
+    for (arc, table_name), rows in rows_by_key(corners, "energy", lambda row: (row["arc"], row["table"])):
+        cells = []
+        for row in rows:
+            cells += [fixed(row["ours"] * 1000, 2), fixed(row["theirs"] * 1000, 2), fixed(row["median"])]
+        lines.append(f"| {arc} | {table_name} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def effort_lines(corners):
+    slew, load = MIDDLE
+    lines = ["", "### Delay at equal input capacitance", "",
+             "Here the kit's cell drives each load of the index and ours the same multiple of its own pin's",
+             f"capacitance, read between index points at {slew} ns. The middle column is at the kit's {load} pF.",
+             "Loads that would fall outside our index are left out of the median and range.", ""]
+    lines += corner_header(["arc", "table"], ("pin ratio", "middle", "median", "range"))
+    for (arc, table_name), rows in rows_by_key(corners, "effort", lambda row: (row["arc"], row["table"])):
+        cells = []
+        for row in rows:
+            cells += [fixed(row["scale"]), fixed(row["middle"]), *spread_text(row["summary"])]
+        lines.append(f"| {arc} | {table_name} | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def second_source_lines(data):
+    lines = [
         "## The kit's Liberty as a second source",
         "",
         "The kit's own Liberty files are set beside the simulation of its extracted netlists at the middle",
@@ -616,56 +638,68 @@ def page(table, root=".", made_at=None):
         "\"Liberty over extracted\", because our Liberty is the characterisation above.",
         "",
     ]
-    moved = sorted({item["neighbour"] for item in data.values()
-                    for corner in CORNER_NAMES if item["corners"][corner]["interpolated"]})
-    if moved:
-        lines += ["The tables of " + ", ".join(moved) + " are indexed at the load plus the output's own capacitance.",
-                  "They are read at our load plus that capacitance, linearly between their index points:", "",
-                  "| kit cell | corner | added on rising tables (fF) | added on falling tables (fF) |", "|---|---|---|---|"]
-        for cell in moved:
-            item = next(item for item in data.values() if item["neighbour"] == cell)
-            for corner in CORNER_NAMES:
-                offsets = item["corners"][corner]["offsets"]
-                lines.append(f"| {cell} | {corner} | {fixed(offsets['rise'] * 1000, 2)} | {fixed(offsets['fall'] * 1000, 2)} |")
-        lines.append("")
+    lines += offset_lines(data)
     seen = set()
     for name, item in data.items():
         cell = item["neighbour"]
-        corners = item["corners"]
         if cell not in seen:
             seen.add(cell)
-            lines += [f"### {cell}", ""]
-            lines += ["| arc | table | corner | Liberty (ns) | extracted (ns) | Liberty over extracted | "
-                      "its median and range over the index |", "|---|---|---|---|---|---|---|"]
-            for corner in CORNER_NAMES:
-                for row in corners[corner]["liberty"]:
-                    median, span = spread_text(row["spread"])
-                    lines.append(f"| {row['arc']} | {row['table']} | {corner} | {row['liberty']:.4f} | "
-                                 f"{row['extracted']:.4f} | {fixed(row['difference'])} | {median}, {span} |")
-            lines += left_out_lines(corners, "liberty")
-            absent = {}
-            for corner in CORNER_NAMES:
-                for arc, table in corners[corner]["absent"]:
-                    absent.setdefault((arc, table), []).append(corner)
-            if absent:
-                lines += [""] + [f"- The kit's Liberty has no {table} for {arc} (at {', '.join(found)})."
-                                 for (arc, table), found in absent.items()]
-            lines += ["", "| figure | corner | Liberty | extracted | Liberty over extracted |", "|---|---|---|---|---|"]
-            for corner in CORNER_NAMES:
-                listed, simulated = corners[corner]["liberty_leakage"]
-                lines.append(f"| mean leakage (pW) | {corner} | {listed:.1f} | {simulated:.1f} | "
-                             f"{fixed(ratio(listed, simulated, f'{cell} at {corner}'))} |")
-                for pin, (listed, simulated) in corners[corner]["liberty_pins"].items():
-                    lines.append(f"| {pin} capacitance (fF) | {corner} | {listed * 1000:.2f} | {simulated * 1000:.2f} | "
-                                 f"{fixed(ratio(listed, simulated, f'{cell} {pin} at {corner}'))} |")
-            lines.append("")
-        lines += [f"{name} over {cell} at the middle point, read from the two Liberty files and from the two",
-                  "simulations:", "",
-                  "| arc | table | corner | from Liberty | from the extracted netlists |", "|---|---|---|---|---|"]
+            lines += kit_liberty_lines(cell, item["corners"])
+        lines += liberty_ratio_lines(name, cell, item["corners"])
+    return lines
+
+
+def offset_lines(data):
+    moved = sorted({item["neighbour"] for item in data.values()
+                    for corner in CORNER_NAMES if item["corners"][corner]["interpolated"]})
+    if not moved:
+        return []
+    lines = ["The tables of " + ", ".join(moved) + " are indexed at the load plus the output's own capacitance.",
+             "They are read at our load plus that capacitance, linearly between their index points:", "",
+             "| kit cell | corner | added on rising tables (fF) | added on falling tables (fF) |", "|---|---|---|---|"]
+    for cell in moved:
+        item = next(item for item in data.values() if item["neighbour"] == cell)
         for corner in CORNER_NAMES:
-            for row in corners[corner]["liberty"]:
-                if "ours_over_liberty" in row:
-                    lines.append(f"| {row['arc']} | {row['table']} | {corner} | {fixed(row['ours_over_liberty'])} | "
-                                 f"{fixed(row['ours_over_extracted'])} |")
-        lines.append("")
-    return "\n".join(lines)
+            offsets = item["corners"][corner]["offsets"]
+            lines.append(f"| {cell} | {corner} | {fixed(offsets['rise'] * 1000, 2)} | {fixed(offsets['fall'] * 1000, 2)} |")
+    return lines + [""]
+
+
+def kit_liberty_lines(cell, corners):
+    lines = [f"### {cell}", ""]
+    lines += ["| arc | table | corner | Liberty (ns) | extracted (ns) | Liberty over extracted | "
+              "its median and range over the index |", "|---|---|---|---|---|---|---|"]
+    for corner in CORNER_NAMES:
+        for row in corners[corner]["liberty"]:
+            median, span = spread_text(row["spread"])
+            lines.append(f"| {row['arc']} | {row['table']} | {corner} | {row['liberty']:.4f} | "
+                         f"{row['extracted']:.4f} | {fixed(row['difference'])} | {median}, {span} |")
+    lines += left_out_lines(corners, "liberty")
+    absent = {}
+    for corner in CORNER_NAMES:
+        for arc, table in corners[corner]["absent"]:
+            absent.setdefault((arc, table), []).append(corner)
+    if absent:
+        lines += [""] + [f"- The kit's Liberty has no {table} for {arc} (at {', '.join(found)})."
+                         for (arc, table), found in absent.items()]
+    lines += ["", "| figure | corner | Liberty | extracted | Liberty over extracted |", "|---|---|---|---|---|"]
+    for corner in CORNER_NAMES:
+        listed, simulated = corners[corner]["liberty_leakage"]
+        lines.append(f"| mean leakage (pW) | {corner} | {listed:.1f} | {simulated:.1f} | "
+                     f"{fixed(ratio(listed, simulated, f'{cell} at {corner}'))} |")
+        for pin, (listed, simulated) in corners[corner]["liberty_pins"].items():
+            lines.append(f"| {pin} capacitance (fF) | {corner} | {listed * 1000:.2f} | {simulated * 1000:.2f} | "
+                         f"{fixed(ratio(listed, simulated, f'{cell} {pin} at {corner}'))} |")
+    return lines + [""]
+
+
+def liberty_ratio_lines(name, cell, corners):
+    lines = [f"{name} over {cell} at the middle point, read from the two Liberty files and from the two",
+             "simulations:", "",
+             "| arc | table | corner | from Liberty | from the extracted netlists |", "|---|---|---|---|---|"]
+    for corner in CORNER_NAMES:
+        for row in corners[corner]["liberty"]:
+            if "ours_over_liberty" in row:
+                lines.append(f"| {row['arc']} | {row['table']} | {corner} | {fixed(row['ours_over_liberty'])} | "
+                             f"{fixed(row['ours_over_extracted'])} |")
+    return lines + [""]

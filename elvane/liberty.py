@@ -1,9 +1,7 @@
-import ast
 from pathlib import Path
 
 from . import files
-from .characterise import OFF, SPECIFY_POINT, CharacteriseError, expression, kit_index
-from .place import input_nets
+from .functions import OFF, SPECIFY_POINT, CharacteriseError, check_functions, kit_index
 from .schematic import SUPPLIES, parse
 from .views import CORNERS, lef_size, verilog_expression
 
@@ -22,30 +20,6 @@ def table_lines(name, template, table, indent):
     rows = [f'{pad}  "{numbers(row)}"' for row in table]
     return [f"{pad}{name} ({template}) {{", f"{pad}  values ( \\"] + [row + ", \\" for row in rows[:-1]] + \
            [rows[-1] + " \\", f"{pad}  ) ;", f"{pad}}}"]
-
-
-def check_functions(name, entry, schematic, source="cells/cells.toml"):
-    """A cell's functions and enables, read as the characteriser reads them and held to its schematic."""
-    where = f"{source}, {name}"
-    ports = schematic.signal_ports()
-    outputs = [port for port in ports if port not in input_nets(schematic)]
-    for output in entry["function"]:
-        if output not in outputs:
-            raise CharacteriseError(f"{where}: {output} is no output of {schematic.path}")
-    for output in outputs:
-        if output not in entry["function"]:
-            raise CharacteriseError(f"{where}: output {output} of {schematic.path} has no function")
-    inputs = [port for port in ports if port not in outputs]
-    for key in ("function", "three_state"):
-        for output, text in entry.get(key, {}).items():
-            try:
-                tree = expression(text)
-            except CharacteriseError:
-                raise CharacteriseError(f"{where}: cannot read the {key} of {output}, {text!r}") from None
-            for node in ast.walk(tree):
-                if isinstance(node, ast.Name) and node.id not in inputs:
-                    raise CharacteriseError(f"{where}: the {key} of {output} names {node.id}, "
-                                            f"which is no input of {schematic.path}")
 
 
 def read_figures(folder, corner, name):

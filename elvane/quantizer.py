@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import files
 from .characterise import MODELS, SECTIONS, CharacteriseError, ngspice
-from .compare import CompareError, extract
+from .extraction import ExtractionError, extract
 from .rules import kit_root
 from .views import CORNERS
 
@@ -290,7 +290,7 @@ def run_kit(root=".", workers=None):
     cells = {item.key: item.neighbour for item in SLICES if item.key != "muxi2"}
     try:
         extract(sorted(set(cells.values())), root)
-    except CompareError as error:
+    except ExtractionError as error:
         raise QuantizerError(str(error)) from None
     results = run_cells(cells, list(CORNERS), root, workers=workers)
     path = root / "build" / "quantizer" / "kit.json"

@@ -7,6 +7,7 @@ import pytest
 
 from elvane import characterise as ch
 from elvane import compare as cmp
+from elvane.extraction import ExtractionError, extract
 from elvane.rules import kit_root
 
 from .conftest import CASES, ROOT
@@ -306,10 +307,10 @@ def test_middle_point_of_the_inverters_against_a_second_simulation(tmp_path):
 # EXTRACTION
 def test_extraction_without_signoff_fails(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
-    with pytest.raises(cmp.CompareError, match="signoff is not on PATH"):
-        cmp.extract(["sg13g2_inv_1"], ROOT)
+    with pytest.raises(ExtractionError, match="signoff is not on PATH"):
+        extract(["sg13g2_inv_1"], ROOT)
 
 
 def test_extraction_of_an_unknown_cell_fails():
-    with pytest.raises(cmp.CompareError, match="signoff extract signoff/slices.toml nokit_inv_1 failed"):
-        cmp.extract(["nokit_inv_1"], ROOT)
+    with pytest.raises(ExtractionError, match="signoff extract signoff/slices.toml nokit_inv_1 failed"):
+        extract(["nokit_inv_1"], ROOT)
