@@ -4,7 +4,7 @@ CELLS := $(shell sed -n 's/^\[\(elv_[a-z0-9_]*\)\]$$/\1/p' cells/cells.toml)
 SOLVER := elvane/rules.py elvane/template.py elvane/schematic.py elvane/constraints.py elvane/place.py \
           elvane/devices.py $(wildcard elvane/route/*.py) elvane/geometry.py elvane/build.py
 DRAWING := elvane/layout.py elvane/lef.py
-CHARACTERISER := elvane/characterise.py elvane/liberty.py elvane/views.py
+CHARACTERISER := elvane/characterise.py elvane/liberty.py elvane/views.py elvane/functions.py elvane/results.py
 SIGNOFF := signoff run -j $(CORES) signoff/slices.toml
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block/results/ihp-sg13g2/chain/base

@@ -1,12 +1,12 @@
 import argparse
-import json
 import os
 import sys
 import time
 from pathlib import Path
 
-from . import build, compare, files, liberty, picture, quantizer
+from . import build, compare, files, liberty, picture, quantizer, results
 from .characterise import CharacteriseError, characterise
+from .extraction import ExtractionError
 from .lef import AntennaError
 from .views import CORNERS
 from .report import ReportError, budget_table, cells_page
@@ -17,8 +17,8 @@ from .rules import RuleError
 from .schematic import SchematicError
 
 # faults of the input or the setting; anything else is a fault of ours and keeps its traceback
-REFUSED = (AntennaError, build.BuildError, CharacteriseError, compare.CompareError, files.WriteError, PlacementError, quantizer.QuantizerError, ReportError,
-           RoutingError, RuleError, SchematicError)
+REFUSED = (AntennaError, build.BuildError, CharacteriseError, compare.CompareError, ExtractionError, files.WriteError, PlacementError,
+           quantizer.QuantizerError, ReportError, RoutingError, RuleError, SchematicError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -37,6 +37,10 @@ def page(text, output):
         files.write_text(output, text)
     else:
         sys.stdout.write(text)
+
+
+def cpu_seconds(written, error):
+    return sum(results.read_figures(path, error, "run it again")["cpu_seconds"] for path in written)
 
 
 def main(argv=None):
@@ -109,7 +113,7 @@ def run(arguments):
     elif command == "characterise":
         started = time.time()
         written = characterise(table, names, arguments.corners.split(","), workers=arguments.jobs)
-        seconds = sum(json.loads(path.read_text())["cpu_seconds"] for path in written)
+        seconds = cpu_seconds(written, CharacteriseError)
         print(f"characterised {len(written)} cells and corners: {seconds:.1f} s of ngspice CPU time, "
               f"{time.time() - started:.1f} s wall with {arguments.jobs} runs at once")
     elif command == "liberty":
@@ -117,7 +121,7 @@ def run(arguments):
     elif command == "kit":
         started = time.time()
         written = compare.run(table, workers=arguments.jobs)
-        seconds = sum(json.loads(path.read_text())["cpu_seconds"] for path in written)
+        seconds = cpu_seconds(written, compare.CompareError)
         print(f"characterised {len(written)} kit cells and corners: {seconds:.1f} s of ngspice CPU time, "
               f"{time.time() - started:.1f} s wall with {arguments.jobs} runs at once")
     elif command == "compare":

@@ -240,24 +240,39 @@ def leakage_run(cell, ports, corner, netlist, folder, inputs):
 
 # RUNNING
 def ngspice(folder, deck, name="deck.sp"):
-    """One batch run of a deck in its own folder, on one thread; its output and its CPU time."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text(deck)
-    (folder / ".spiceinit").write_text(spice_init())
+    """One batch run of a deck in its own folder, on one thread; its output and its CPU time.
+
+    It runs in a worker process, so a fault of the disk is raised as CharacteriseError, which the
+    parent reports in one line, and not as an OSError, which would reach it as a traceback."""
+    writing(folder, lambda: folder.mkdir(parents=True, exist_ok=True))
+    writing(folder / name, lambda: (folder / name).write_text(deck))
+    writing(folder / ".spiceinit", lambda: (folder / ".spiceinit").write_text(spice_init()))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                                env=environment, timeout=1800)
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, env=environment,
+                                timeout=1800)
     except FileNotFoundError:
         raise CharacteriseError(f"{folder}: ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise CharacteriseError(f"{folder}: ngspice did not end within 30 minutes") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    log = folder / "run.log"
+    writing(log, lambda: log.write_bytes(result.stdout + result.stderr))
     if result.returncode != 0:
         raise CharacteriseError(f"{folder}: ngspice ended with {result.returncode}")
-    return result.stdout, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    try:
+        output = result.stdout.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise CharacteriseError(f"{log}: ngspice printed a byte that is not UTF-8 (at byte {error.start})") from None
+    return output, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def writing(path, write):
+    try:
+        write()
+    except OSError as error:
+        raise CharacteriseError(f"cannot write {path}: {error.strerror or error}") from None
 
 
 def execute(run):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import files
+from . import files, results
 from .characterise import characterise
 from .extraction import ExtractionError, extract
 from .functions import KIT_LIBERTY, CharacteriseError, evaluate, expression
@@ -20,7 +20,6 @@ MIDDLE = (0.174, 0.039)           # ns and pF, the point named on the page
 ROUNDING = 1e-7                   # pF, how far a load may miss an end of an index written to six digits
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGIES = ("rise_power", "fall_power")
-CHARACTERISED = ("index_1", "index_2", "timing", "internal_power", "pins", "leakage", "cell_leakage_power")
 
 
 class CompareError(Exception):
@@ -127,7 +126,7 @@ def figures(folder, cell, corner, role):
     """A cell's characterised figures at a corner; missing or cut short, it fails naming both."""
     hint = f"run {COMMAND if role == 'kit' else 'make lib'}"
     try:
-        return files.read_json(Path(folder) / corner / f"{cell}.json", CompareError, hint, CHARACTERISED)
+        return results.read_figures(Path(folder) / corner / f"{cell}.json", CompareError, hint)
     except CompareError as error:
         raise CompareError(f"{role} {cell} at {corner}: {error}") from None
 

@@ -1,7 +1,7 @@
 import json
 import os
 import uuid
-from contextlib import contextmanager
+from contextlib import ExitStack, contextmanager
 from pathlib import Path
 
 
@@ -54,10 +54,26 @@ def replacing(path):
 
 def write_text(path, text):
     with replacing(path) as temporary:
-        with open(temporary, "x") as handle:
-            handle.write(text)
-            handle.flush()
-            os.fsync(handle.fileno())
+        write_temporary(temporary, text)
+
+
+def write_temporary(temporary, text):
+    with open(temporary, "x") as handle:
+        handle.write(text)
+        handle.flush()
+        os.fsync(handle.fileno())
+
+
+def write_texts(texts):
+    """Several files, all or none: every one is written beside its target before the first is renamed."""
+    with ExitStack() as stack:
+        for path, text in texts.items():
+            make_folder(Path(path).parent)
+            temporary = stack.enter_context(replacing(path))
+            try:
+                write_temporary(temporary, text)
+            except OSError as error:
+                raise WriteError(f"cannot write {path}: {error.strerror or error}") from None
 
 
 def shape_count(layout):

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import files
+from . import files, results
 from .functions import OFF, SPECIFY_POINT, CharacteriseError, check_functions, kit_index
 from .schematic import SUPPLIES, parse
 from .views import CORNERS, lef_size, verilog_expression
@@ -8,7 +8,6 @@ from .views import CORNERS, lef_size, verilog_expression
 COMMAND = "make lib"
 TEMPLATE = "delay_7x7"
 POWER = "energy_7x7"
-FIGURES = ("index_1", "index_2", "timing", "internal_power", "pins", "leakage", "cell_leakage_power")
 
 
 def numbers(values):
@@ -23,13 +22,14 @@ def table_lines(name, template, table, indent):
 
 
 def read_figures(folder, corner, name):
-    return files.read_json(Path(folder) / corner / f"{name}.json", CharacteriseError, "run make lib", FIGURES)
+    return results.read_figures(Path(folder) / corner / f"{name}.json", CharacteriseError, "run make lib")
 
 
 def write_all(table, root=".", folder=None, out=None):
     """The Liberty files of every corner and the Verilog models, from the figures in build/char.
 
-    Every file is made before the first is written, so that a fault leaves the views as they were."""
+    Every file is written beside its target before the first replaces it, so that a fault leaves the
+    views as they were."""
     root = Path(root)
     folder = Path(folder) if folder else root / "build" / "char"
     out = Path(out) if out else root / "build"
@@ -40,9 +40,7 @@ def write_all(table, root=".", folder=None, out=None):
              for corner, (suffix, _, _) in CORNERS.items()}
     for name, entry in table.items():
         texts[out / "verilog" / f"{name}.v"] = verilog_text(name, entry, schematics[name], read_figures(folder, "tt", name))
-    for path, text in texts.items():
-        files.make_folder(path.parent)
-        files.write_text(path, text)
+    files.write_texts(texts)
 
 
 def liberty_text(corner, table, root, folder):

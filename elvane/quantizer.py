@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import files
+from . import files, results
 from .characterise import MODELS, SECTIONS, CharacteriseError, ngspice
 from .extraction import ExtractionError, extract
 from .rules import kit_root
@@ -182,6 +182,8 @@ def bench(item, cell=None):
             "echo td_hand_100mv_down_ps = $hand_down",
             "",
         ]
+    # A step whose measure fails leaves its variable unset, so it prints no figure rather than the
+    # figure of the step before.
     lines.append("* DECISION TIME")
     for overdrive in OVERDRIVES:
         volts = overdrive / 1000
@@ -196,12 +198,16 @@ def bench(item, cell=None):
                 "alter @vin[pwl] = [ 0 $from 1n $from 1.01n $to ]",
                 "tran 1p 11n 0 1p",
                 f"wrdata step_{overdrive}mv_{way}.txt v({data}) v({out})",
+                f"unset td_{way}",
                 f"meas tran td trig v({data}) val={threshold} {edge}=1 targ v({out}) val=$half {out_edge}=1",
                 f"let td_{way} = td * 1e12",
                 f"set td_{way} = $&td_{way}",
-                f"echo td_{overdrive}mv_{way}_ps = $td_{way}",
+                f"if $?td_{way}",
+                f"  echo td_{overdrive}mv_{way}_ps = $td_{way}",
+                "end",
             ]
-        lines += larger(f"td_{overdrive}mv_ps", "$td_up", "$td_down")
+        lines += ["if $?td_up", "if $?td_down",
+                  *(f"  {line}" for line in larger(f"td_{overdrive}mv_ps", "$td_up", "$td_down")), "end", "end"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -228,6 +234,8 @@ def figures(text, source):
             parsed = math.nan
         if not math.isfinite(parsed):
             raise QuantizerError(f"{source}: {name} is printed as {value!r}, which is no number")
+        if name.startswith("td_") and parsed < 0:
+            raise QuantizerError(f"{source}: {name} is {parsed:g}, and a decision time below zero is no figure")
         found[name] = parsed
     return found
 
@@ -300,17 +308,38 @@ def run_kit(root=".", workers=None):
 
 
 # REPORT
+SPEC = results.Record({"items": results.Many(results.Record({key: results.Text() for key in ("name", "text", "status")},
+                                                            closed=False))}, closed=False)
+
+
+def printed():
+    """Every figure name that a bench echoes."""
+    return sorted({name for item in SLICES for name in re.findall(r"^\s*echo (\w+) = ", bench(item), re.M)})
+
+
+def kit_shape():
+    values = {name: results.Number(0 if name.startswith("td_") else -math.inf) for name in printed()}
+    run = results.Record({"cell": results.Text(), **values}, frozenset(values))
+    keys = [f"{item.key}/{corner}" for item in SLICES if item.key != "muxi2" for corner in CORNERS]
+    return results.Record({key: run for key in keys}, frozenset(keys))
+
+
 def spec_rows(report_path):
     """The verdict of each spec row in signoff's report.json."""
     path = Path(report_path)
-    report = files.read_json(path, QuantizerError, "run make signoff")
-    spec = report.get("checks", {}).get("spec")
+    report = results.read(path, results.Record({"checks": results.Mapping(results.Record({}, closed=False))}, closed=False),
+                          QuantizerError, "run make signoff")
+    spec = report["checks"].get("spec")
     if spec is None:
         raise QuantizerError(f"{path} has no spec section")
     items = spec.get("items")
-    if not isinstance(items, list) or not all(isinstance(item, dict) and isinstance(item.get("name"), str) for item in items):
+    if isinstance(items, list) and not all(isinstance(item, dict) and isinstance(item.get("name"), str) for item in items):
         raise QuantizerError(f"{path} has a spec item without a name")
-    return {item["name"]: item for item in items if not item["name"].startswith("pending")}
+    try:
+        results.check(spec, SPEC, "checks.spec")
+    except results.Refused as error:
+        raise QuantizerError(f"{path}: {error}; run make signoff") from None
+    return {item["name"]: item for item in spec["items"] if not item["name"].startswith("pending")}
 
 
 def signoff_runs(folder, key):
@@ -320,7 +349,7 @@ def signoff_runs(folder, key):
         log = Path(folder) / f"quantizer_{key}" / corner / "run.log"
         if not log.is_file():
             raise QuantizerError(f"{log} is missing: the sign-off ran no bench quantizer_{key} at {corner}")
-        runs[corner] = required(figures(log.read_text(), log), log, FIGURES + SHOWN)
+        runs[corner] = required(figures(results.read_text(log, QuantizerError), log), log, FIGURES + SHOWN)
     return runs
 
 
@@ -333,7 +362,7 @@ def study_page(root=".", made_at=None):
     root = Path(root)
     rows = spec_rows(root / "build" / "signoff" / "slices" / "report.json")
     kit_path = root / "build" / "quantizer" / "kit.json"
-    kit = files.read_json(kit_path, QuantizerError, "run python -m elvane quantizer")
+    kit = results.read(kit_path, kit_shape(), QuantizerError, "run python -m elvane quantizer")
     for item in SLICES:
         if item.key != "muxi2":
             for corner in CORNERS:
@@ -439,7 +468,11 @@ HAND = ("td_hand_100mv_up_ps", "td_hand_100mv_down_ps", "id_100mv_up_ua", "id_10
 
 def plots(root="."):
     """A transfer curve and decision-time waveforms of each slice at tt, from the sign-off's runs."""
-    import matplotlib
+    try:
+        import matplotlib
+    except ImportError:
+        raise QuantizerError("plots need matplotlib, which the package's study extra holds; "
+                             "install it with .venv/bin/pip install -e '.[study]' (make study does)") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     root = Path(root)
@@ -465,10 +498,8 @@ def plots(root="."):
 
 
 def read_columns(path):
-    if not Path(path).is_file():
-        raise QuantizerError(f"{path} is missing; run make signoff")
     columns = ([], [], [])
-    for line in Path(path).read_text().splitlines():
+    for line in results.read_text(path, QuantizerError, "run make signoff").splitlines():
         words = line.split()
         if len(words) != 3:
             continue

@@ -4,7 +4,7 @@ from pathlib import Path
 import ortools
 
 from .build import PLACEMENT_LIMITS, ROUTING_LIMITS
-from .files import read_json
+from .results import BUILD_REPORT, read
 from .place import SWITCHING_WEIGHT
 from .route.model import STRAP_WEIGHT, VIA_COST
 from .rules import kit_cell_size
@@ -46,17 +46,12 @@ from its objective to its bound, as a share of the objective.
 """
 
 
-PAGE_KEYS = ("width_nm", "height_nm", "transistors", "metal2_nm", "vias", "candidate", "candidates_tried", "layers",
-             "cpu_seconds", "columns", "gate_x_nm", "wire_length_nm", "switching_nets", "tried")
-BUDGET_KEYS = ("cpu_seconds", "candidates_tried")
-
-
 class ReportError(Exception):
     pass
 
 
-def read_report(root, name, keys):
-    return read_json(Path(root) / "build" / "report" / f"{name}.json", ReportError, "run make cells", keys)
+def read_report(root, name):
+    return read(Path(root) / "build" / "report" / f"{name}.json", BUILD_REPORT, ReportError, "run make cells")
 
 
 def sizes(schematic):
@@ -126,7 +121,7 @@ def areas(report, neighbour):
 
 def cells_page(table, root="."):
     root = Path(root)
-    reports = {name: read_report(root, name, PAGE_KEYS) for name in table}
+    reports = {name: read_report(root, name) for name in table}
     limits = ", ".join(f"{value:g} ({stage})" for stage, value in ROUTING_LIMITS.items())
     lines = [HEADER.format(weight=SWITCHING_WEIGHT, version=ortools.__version__, placement=", ".join(f"{value:g} ({stage})" for stage, value in PLACEMENT_LIMITS.items()),
                            routing=limits, strap=STRAP_WEIGHT, via=f"{VIA_COST * 5 / 1000:g}", commit=commit(root))]
@@ -165,7 +160,7 @@ LIBRARY_BUDGET = 720       # core-seconds for the whole library
 def budget_table(table, root=".", made_at=None):
     """Each slice's generation time on one core, from its build report, against the plan's budget."""
     root = Path(root)
-    reports = {name: read_report(root, name, BUDGET_KEYS) for name in table}
+    reports = {name: read_report(root, name) for name in table}
     made_at = made_at or commit(root)
     lines = [f"Generation on one core, from build/report at commit {made_at}:", "",
              "| slice | candidates tried | CPU (s) | budget (s) | |", "|---|---|---|---|---|"]

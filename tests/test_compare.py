@@ -22,14 +22,15 @@ def grid(value):
 
 def cell(delay=0.1, capacitance=0.003, leakage=(40.0, 50.0), when_order=("!A", "A"), energy=0.002):
     """Made-up figures of an inverter on the kit's index."""
-    arc = {"output": "Y", "pin": "A", "kind": "combinational", "sense": "negative_unate", "when": "",
+    arc = {"output": "Y", "pin": "A", "kind": "combinational", "sense": "negative_unate", "when": "", "states": [""],
            "cell_rise": grid(delay), "cell_fall": grid(delay), "rise_transition": grid(delay), "fall_transition": grid(delay)}
     values = dict(zip(("!A", "A"), leakage))
     return {"index_1": SLEWS, "index_2": LOADS, "timing": [arc],
             "internal_power": [{"output": "Y", "pin": "A", "when": "", "rise_power": grid(energy), "fall_power": grid(energy)}],
-            "pins": {"A": {"capacitance": capacitance}},
+            "pins": {"A": {key: capacitance for key in ("capacitance", "rise_capacitance", "fall_capacitance")}},
             "leakage": [{"when": when, "value": values[when]} for when in when_order],
-            "cell_leakage_power": sum(leakage) / 2, "cpu_seconds": 1.0}
+            "cell_leakage_power": sum(leakage) / 2, "cpu_seconds": 1.0, "cell": "sg13g2_inv_1", "corner": "tt",
+            "vdd": 1.2, "temperature": 25}
 
 
 # RATIOS AND THEIR SPREAD

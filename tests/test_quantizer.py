@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import subprocess
 
 import pytest
@@ -163,3 +164,16 @@ def test_kit_run_without_a_shown_figure_names_it(tmp_path):
     run = {name: 1.0 for name in q.FIGURES + q.SHOWN if name != "threshold_down_mv"}
     with pytest.raises(q.QuantizerError, match="no threshold_down_mv was printed"):
         q.required(run, "kit.json", q.FIGURES + q.SHOWN)
+
+
+# A FAILED DECISION-TIME MEASURE
+def test_a_step_whose_measure_fails_prints_no_figure(tmp_path):
+    """The notched inverter's output never crosses half the supply on the 20 mV step down and the 100 mV
+    step up, each after a step in the same direction that did."""
+    body = q.bench(q.SLICES[0], "notched_inverter").splitlines()
+    deck = "\n".join([body[0], f".include {CASES / 'notched_inverter.spice'}", ".param vdd=1.2", *body[1:]]) + "\n"
+    output, _ = ngspice(tmp_path, deck, "bench.sp")
+    found = q.figures(output, "bench.sp")
+    assert {"td_20mv_up_ps", "td_100mv_down_ps", "td_300mv_up_ps", "td_300mv_down_ps", "td_300mv_ps"} <= set(found)
+    for name in ("td_20mv_down_ps", "td_20mv_ps", "td_100mv_up_ps", "td_100mv_ps"):
+        assert not re.search(rf"^\s*{name} =", output, re.M), name

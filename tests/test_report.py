@@ -4,12 +4,16 @@ import pytest
 
 from elvane import report
 
+from .conftest import CASES
+
+BUILD_REPORT = json.loads((CASES / "build_report.json").read_text())
+
 
 def write_reports(root, seconds):
     folder = root / "build" / "report"
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     for name, value in seconds.items():
-        (folder / f"{name}.json").write_text(json.dumps({"cpu_seconds": value, "candidates_tried": 1}))
+        (folder / f"{name}.json").write_text(json.dumps({**BUILD_REPORT, "cpu_seconds": value}))
 
 
 def rows(text):
@@ -50,7 +54,9 @@ def test_a_garbled_report_fails(tmp_path):
 
 def test_a_report_without_its_time_fails(tmp_path):
     write_reports(tmp_path, {"elv_a": 10})
-    (tmp_path / "build" / "report" / "elv_a.json").write_text("{\"candidates_tried\": 1}")
+    spoiled = dict(BUILD_REPORT)
+    del spoiled["cpu_seconds"]
+    (tmp_path / "build" / "report" / "elv_a.json").write_text(json.dumps(spoiled))
     with pytest.raises(report.ReportError, match="elv_a.json has no cpu_seconds"):
         report.budget_table({"elv_a": {}}, tmp_path, "abc1234")
 
@@ -76,3 +82,67 @@ def test_area_against_the_kit_neighbour():
     assert (area, kit_area) == (pytest.approx(16.3296), pytest.approx(18.144))
     area, kit_area = report.areas({"width_nm": 5760, "height_nm": 3780}, "sg13g2_einvn_2")
     assert area / kit_area == pytest.approx(21.7728 / 16.3296)
+
+
+# BAD REPORTS
+@pytest.mark.parametrize("seconds, message", [
+    (-0.1, r"cpu_seconds: is -0.1, below 0"),
+    ("12", r"cpu_seconds: is a string, not a number"),
+    (True, r"cpu_seconds: is true or false, not a number"),
+])
+def test_a_time_below_zero_or_of_the_wrong_type_is_refused(tmp_path, seconds, message):
+    write_reports(tmp_path, {"elv_a": seconds})
+    with pytest.raises(report.ReportError, match=rf"elv_a.json: {message}; run make cells"):
+        report.budget_table({"elv_a": {}}, tmp_path, "abc1234")
+
+
+def test_a_time_of_zero_is_within(tmp_path):
+    write_reports(tmp_path, {"elv_a": 0})
+    assert rows(report.budget_table({"elv_a": {}}, tmp_path, "abc1234"))["elv_a"] == "within"
+
+
+@pytest.mark.parametrize("text", ["NaN", "Infinity", "-Infinity"])
+def test_a_time_that_is_no_finite_number_is_refused(tmp_path, text):
+    write_reports(tmp_path, {"elv_a": 10})
+    path = tmp_path / "build" / "report" / "elv_a.json"
+    path.write_text(path.read_text().replace('"cpu_seconds": 10', f'"cpu_seconds": {text}'))
+    with pytest.raises(report.ReportError, match=rf"elv_a.json holds {text}, which is no finite number"):
+        report.budget_table({"elv_a": {}}, tmp_path, "abc1234")
+
+
+def test_a_time_too_large_for_a_float_is_refused(tmp_path):
+    write_reports(tmp_path, {"elv_a": 10})
+    path = tmp_path / "build" / "report" / "elv_a.json"
+    path.write_text(path.read_text().replace('"cpu_seconds": 10', '"cpu_seconds": 1e999'))
+    with pytest.raises(report.ReportError, match=r"cpu_seconds: is inf, not a finite number"):
+        report.budget_table({"elv_a": {}}, tmp_path, "abc1234")
+
+
+def test_an_unknown_key_is_refused(tmp_path):
+    write_reports(tmp_path, {"elv_a": 10})
+    path = tmp_path / "build" / "report" / "elv_a.json"
+    path.write_text(json.dumps({**json.loads(path.read_text()), "cpu_second": 10}))
+    with pytest.raises(report.ReportError, match=r"elv_a.json has the unknown key 'cpu_second'"):
+        report.budget_table({"elv_a": {}}, tmp_path, "abc1234")
+
+
+def test_an_unknown_key_in_a_stage_is_refused(tmp_path):
+    spoiled = json.loads(json.dumps(BUILD_REPORT))
+    spoiled["tried"][0]["routing"][0]["gap"] = 1
+    (tmp_path / "build" / "report").mkdir(parents=True)
+    (tmp_path / "build" / "report" / "elv_a.json").write_text(json.dumps(spoiled))
+    with pytest.raises(report.ReportError, match=r"elv_a.json: tried\[0\].routing\[0\]: has the unknown key 'gap'"):
+        report.read_report(tmp_path, "elv_a")
+
+
+def test_a_report_of_non_utf8_bytes_is_refused(tmp_path):
+    write_reports(tmp_path, {"elv_a": 10})
+    (tmp_path / "build" / "report" / "elv_a.json").write_bytes(b'{"cell": "elv_\xe9"}')
+    with pytest.raises(report.ReportError, match=r"elv_a.json holds a byte that is not UTF-8 \(at byte 14\)"):
+        report.read_report(tmp_path, "elv_a")
+
+
+def test_the_build_reports_of_this_checkout_are_read():
+    from .conftest import ROOT
+    for path in sorted((ROOT / "build" / "report").glob("*.json")):
+        report.read_report(ROOT, path.stem)
