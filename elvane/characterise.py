@@ -1,6 +1,7 @@
 import ast
 import itertools
 import json
+import math
 import os
 import re
 import resource
@@ -284,9 +285,12 @@ def execute(run):
 
 def number(text, run, line):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
         raise CharacteriseError(f"{run.folder}: cannot read {text!r} in {line!r}") from None
+    if not math.isfinite(value):
+        raise CharacteriseError(f"{run.folder}: {text!r} in {line!r} is no finite number")
+    return value
 
 
 def read(run, output):

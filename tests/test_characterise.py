@@ -54,6 +54,13 @@ def test_garbled_figure_names_the_run(tmp_path):
         ch.read(transition(tmp_path), garbled)
 
 
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_figure_that_is_no_finite_number_names_the_run(tmp_path, text):
+    spoiled = POINTS.replace("4.4E-11", text)
+    with pytest.raises(ch.CharacteriseError, match=rf"a_combinational_x: '{text}' in 'POINT 0 .*' is no finite number"):
+        ch.read(transition(tmp_path), spoiled)
+
+
 def test_failed_measure_names_the_run(tmp_path):
     failed = " meas tran delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1 failed!\n" + POINTS
     with pytest.raises(ch.CharacteriseError, match="a_combinational_x: ngspice reports 'meas tran delay"):
