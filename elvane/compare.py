@@ -32,8 +32,9 @@ def library(path):
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"Liberty {path} is missing")
+    text = results.read_text(path, CompareError)
     try:
-        return parse_liberty(path.read_text())
+        return parse_liberty(text)
     except Exception as error:
         raise CompareError(f"cannot read Liberty {path}: {str(error).splitlines()[0]}") from None
 
@@ -90,7 +91,7 @@ def kit_schematic(cell, out):
     path = kit_root() / KIT_CDL
     if not path.is_file():
         raise CompareError(f"the kit's netlist {path} is missing")
-    match = re.search(rf"^\.SUBCKT {re.escape(cell)} .*?^\.ENDS\b", path.read_text(), re.S | re.M | re.I)
+    match = re.search(rf"^\.SUBCKT {re.escape(cell)} .*?^\.ENDS\b", results.read_text(path, CompareError), re.S | re.M | re.I)
     if not match:
         raise CompareError(f"{path} has no subcircuit {cell}")
     target = Path(out) / "schematic" / f"{cell}.spice"

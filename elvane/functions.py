@@ -3,6 +3,7 @@ import re
 from pathlib import Path
 
 from .place import input_nets
+from .results import read_text
 from .rules import kit_root
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -74,7 +75,8 @@ def kit_index(path=None):
     path = Path(path or kit_root() / KIT_LIBERTY)
     if not path.is_file():
         raise CharacteriseError(f"Liberty {path} is missing")
-    group = re.search(rf"lu_table_template\s*\(\s*{KIT_TEMPLATE}\s*\)\s*\{{(.*?)\}}", path.read_text(), re.S)
+    text = read_text(path, CharacteriseError)
+    group = re.search(rf"lu_table_template\s*\(\s*{KIT_TEMPLATE}\s*\)\s*\{{(.*?)\}}", text, re.S)
     if not group:
         raise CharacteriseError(f"Liberty {path} has no template {KIT_TEMPLATE}")
     indexes = []

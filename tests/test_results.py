@@ -293,3 +293,10 @@ def test_an_arc_kind_of_the_wrong_type_is_refused(tmp_path):
     put(tmp_path, "tt/elv_inv_1.json", json.dumps(data))
     with pytest.raises(ch.CharacteriseError, match=r"timing\[0\].kind: is a list, not a string"):
         liberty.read_figures(tmp_path, "tt", "elv_inv_1")
+
+
+def test_a_kit_liberty_that_is_not_utf8_names_the_file():
+    with pytest.raises(ch.CharacteriseError, match=r"liberty_latin1.lib holds a byte that is not UTF-8 \(at byte 26\)"):
+        ch.kit_index(CASES / "liberty_latin1.lib")
+    with pytest.raises(cmp.CompareError, match=r"liberty_latin1.lib holds a byte that is not UTF-8 \(at byte 26\)"):
+        cmp.library(str(CASES / "liberty_latin1.lib"))
