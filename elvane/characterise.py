@@ -548,6 +548,18 @@ def assemble(plan_, results, slews, loads):
             "leakage": leakage, "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage)}
 
 
+def cell_index(name, entry, index, source="cells/cells.toml"):
+    """A cell's slews and loads: the kit's index, with one more load where the cell drives a larger net."""
+    slews, loads = index
+    largest = entry.get("max_load")
+    if largest is None:
+        return slews, loads
+    if isinstance(largest, bool) or not isinstance(largest, (int, float)) or not largest > loads[-1]:
+        raise CharacteriseError(f"{source}, {name}: max_load must be a load in pF above {loads[-1]}, "
+                                f"the last of the kit's index, not {largest!r}")
+    return slews, [*loads, float(largest)]
+
+
 def characterise(table, names, corner_names, root=".", out=None, workers=None, schematics=None,
                  source="cells/cells.toml"):
     """Each cell's figures at each corner into OUT/CORNER/CELL.json. A cell is read from cells/CELL.spice
@@ -562,15 +574,16 @@ def characterise(table, names, corner_names, root=".", out=None, workers=None, s
                   for name in names}
     for name in names:
         check_functions(name, table[name], parse(schematics[name], name), source)
-    slews, loads = kit_index()
+    index = kit_index()
+    indexes = {name: cell_index(name, table[name], index, source) for name in names}
     chosen = [corner for corner in corners() if corner.name in corner_names]
-    plans = [plan(name, table[name], corner, root, out, slews, loads, schematics[name])
+    plans = [plan(name, table[name], corner, root, out, *indexes[name], schematics[name])
              for corner in chosen for name in names]
     runs = [run for item in plans for run in (*item.runs.values(), *item.capacitance.values(), item.leakage)]
     results = run_all(runs, workers or os.cpu_count())
     written = []
     for item in plans:
-        figures = assemble(item, results, slews, loads)
+        figures = assemble(item, results, *indexes[item.cell])
         path = out / item.corner.name / f"{item.cell}.json"
         files.write_text(path, json.dumps(figures, indent=1, sort_keys=True) + "\n")
         written.append(path)

@@ -5,10 +5,9 @@ import statistics
 import subprocess
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from . import files
 from .characterise import KIT_LIBERTY, CharacteriseError, characterise, evaluate, expression
+from .footprint import read_liberty
 from .liberty import table_value
 from .rules import kit_cell_size, kit_root
 from .views import CORNERS, lef_size
@@ -29,13 +28,7 @@ class CompareError(Exception):
 # LIBERTY
 @functools.lru_cache(maxsize=None)
 def library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"Liberty {path} is missing")
-    try:
-        return parse_liberty(path.read_text())
-    except Exception as error:
-        raise CompareError(f"cannot read Liberty {path}: {str(error).splitlines()[0]}") from None
+    return read_liberty(path, CompareError)
 
 
 def liberty_cell(path, cell):
