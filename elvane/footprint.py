@@ -80,10 +80,9 @@ def footprint(name, entry, ports, path, source="cells/cells.toml"):
         if not isinstance(own, str) or not own.isidentifier():
             raise CharacteriseError(f"{where}: footprint {own!r} is no name")
         for cell in kit.get_groups("cell"):
-            theirs = liberty_pins(cell)
             if text(cell.get("cell_footprint")) == own:
                 raise CharacteriseError(f"{where}: footprint {own} is that of {cell.args[0]} in {path}")
-            if sorted(theirs) == sorted(ours) and difference(ours, theirs) is None:
+            if sorted(liberty_pins(cell)) == sorted(ours) and compared(where, cell, ours, path) is None:
                 raise CharacteriseError(f"{where}: {cell.args[0]} in {path} has the same pins and function, "
                                         f"so its footprint is taken and {own} is refused")
         return own
@@ -92,10 +91,7 @@ def footprint(name, entry, ports, path, source="cells/cells.toml"):
     found = kit.get_groups("cell", neighbour)
     if len(found) != 1:
         raise CharacteriseError(f"{where}: {path} has {len(found) or 'no'} cell {neighbour}")
-    try:
-        reason = difference(ours, liberty_pins(found[0]))
-    except CharacteriseError as error:
-        raise CharacteriseError(f"{where}: {neighbour} in {path}: {error}") from None
+    reason = compared(where, found[0], ours, path)
     if reason:
         raise CharacteriseError(f"{where}: {neighbour} in {path} {reason}, so its footprint is refused; "
                                 "give the slice a footprint of its own")
@@ -103,6 +99,13 @@ def footprint(name, entry, ports, path, source="cells/cells.toml"):
     if not taken:
         raise CharacteriseError(f"{where}: {neighbour} in {path} has no cell_footprint")
     return taken
+
+
+def compared(where, cell, ours, path):
+    try:
+        return difference(ours, liberty_pins(cell))
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{where}: {cell.args[0]} in {path}: {error}") from None
 
 
 # WRITTEN LIBERTY
@@ -127,12 +130,16 @@ def liberty_faults(path):
             if limit is None:
                 faults.append(f"{where} has no max_capacitance")
                 continue
+            try:
+                limit = float(text(limit))
+            except ValueError:
+                raise CharacteriseError(f"Liberty {path}: {where} has max_capacitance {limit}, which is no number") from None
             ends = last_loads(pin, templates, where)
             if not ends:
                 faults.append(f"{where} has no delay table")
             for table, load in ends.items():
-                if abs(float(limit) - load) > 1e-9:
-                    faults.append(f"{where} has max_capacitance {float(limit):g}, but its {table} ends at {load:g} pF")
+                if abs(limit - load) > 1e-9:
+                    faults.append(f"{where} has max_capacitance {limit:g}, but its {table} ends at {load:g} pF")
     return faults
 
 

@@ -46,6 +46,7 @@ def test_liberty_fault_is_found(case, message):
     ("liberty_cut_short.lib", r"cannot read Liberty .*liberty_cut_short.lib"),
     ("liberty_unknown_template.lib", r"case_inv_1 pin Y: cell_rise names no template of the file"),
     ("liberty_absent.lib", r"Liberty .*liberty_absent.lib is missing"),
+    ("liberty_limit_no_number.lib", r"case_inv_1 pin Y has max_capacitance \"large\", which is no number"),
 ])
 def test_unreadable_liberty_fails(case, message):
     with pytest.raises(ch.CharacteriseError, match=message):

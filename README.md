@@ -44,6 +44,19 @@ Verilog models take their specify delays from the typical tables at 0.0966 ns an
 | ss | mos_ss | 1.08 | 125 | lib/elvane_slow_1p08V_125C.lib |
 | ff | mos_ff | 1.32 | -40 | lib/elvane_fast_1p32V_m40C.lib |
 
+The bus drivers (elv_einvn_1 and elv_ebufn_1) are also simulated at the max_load of their entry in
+cells/cells.toml (0.6 pF), because the routed block's bus carries more than the index's last load.
+Their tables have 8 loads and templates of their own (delay_7x8_600ff and energy_7x8_600ff). In two
+characterisation runs the extra load cost the two drivers 11.5 and 13.2 s of ngspice CPU time over the
+three corners, against 60.2 s on the kit's index alone, so about a fifth more. Every output's
+max_capacitance is the last load of its tables, so that a timer repairs a larger load instead of
+extrapolating.
+
+Each slice takes the cell_footprint of its kit neighbour from the kit's Liberty of the same corner,
+which lets the block's resizer swap it for a kit cell of another drive. The Liberty writer refuses a
+neighbour whose pins or functions differ. elv_muxi2_1 has no such neighbour and gives its own footprint
+(muxi2), which no kit cell may use.
+
 ### Disable arcs
 
 A disable arc describes the driver turning off. During its run the output is held at half the supply
@@ -174,12 +187,19 @@ buffers afresh, so the instances on the path differ.
 | commit 2e1cac5 | sel[0] | bus_out | +0.719 | bus_buf_23 (elv_ebufn_1), TE_B rising to Z, a disable arc: 4.42 ns at 0.41 pF |
 | commit 102b2c4 | view | bus_out | +3.072 | bus_buf_28 (elv_ebufn_1), A rising to Z: 1.40 ns at 0.42 pF |
 | CI run of commit 2511429 | sel[1] | bus_out | +3.43 | bus_inv_21 (elv_einvn_1), TE_B falling to Z rising, an enable arc: 1.30 ns at 0.42 pF |
+| commit 8706f8c, `make CORES=2 block` | sel[0] | bus_out | +3.42 | bus_buf_25 (elv_ebufn_1), TE_B falling to Z rising, an enable arc: 1.27 ns at 0.42 pF |
 
 The third row is the block of the CI run named in doc/ci_budget.md, with the abstracts of the pin-access
 changes. Before the change the disable arc set the worst path. The bus carries 0.41 pF, past the last load of
 the index (0.3 pF), so the timer extrapolated the pull's R C beyond the table. After it, the path goes
 through the data input of a bus driver, behind the input buffer of `view`, which drives 32 select pins
 (0.80 ns).
+
+The last row is the first block timed with the bus drivers characterised to 0.6 pF, so the bus (0.42 pF)
+lies inside their tables and under their max_capacitance. The flow's final report of that run gives no
+max capacitance, slew or fanout violation. Note that our Liberty states no max_transition, so the slew
+check covers the kit's pins only, and the bus reaches the input of bus_read (elv_inv_1) with a 1.85 ns
+slew. The resizer ran with the slices' footprints and kept every slice of the netlist.
 
 ## Ring oscillators
 
