@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import files
-from .functions import (KIT_LIBERTY, OFF, SPECIFY_POINT, CharacteriseError, check_functions, evaluate,
+from .functions import (KIT_LIBERTY, OFF, SPECIFY_POINT, CharacteriseError, cell_index, check_functions, evaluate,
                         expression, kit_index)
 from .rules import kit_root
 from .schematic import SUPPLIES, parse
@@ -512,6 +512,7 @@ def assemble(plan_, results, slews, loads):
             "leakage": leakage, "cell_leakage_power": sum(item["value"] for item in leakage) / len(leakage)}
 
 
+
 def characterise(table, names, corner_names, root=".", out=None, workers=None, schematics=None,
                  source="cells/cells.toml"):
     """Each cell's figures at each corner into OUT/CORNER/CELL.json. A cell is read from cells/CELL.spice
@@ -525,15 +526,16 @@ def characterise(table, names, corner_names, root=".", out=None, workers=None, s
                   for name in names}
     for name in names:
         check_functions(name, table[name], parse(schematics[name], name), source)
-    slews, loads = kit_index()
+    index = kit_index()
+    indexes = {name: cell_index(name, table[name], index, source) for name in names}
     chosen = [corner for corner in corners() if corner.name in corner_names]
-    plans = [plan(name, table[name], corner, root, out, slews, loads, schematics[name])
+    plans = [plan(name, table[name], corner, root, out, *indexes[name], schematics[name])
              for corner in chosen for name in names]
     runs = [run for item in plans for run in (*item.runs.values(), *item.capacitance.values(), item.leakage)]
     results = run_all(runs, workers or os.cpu_count())
     written = []
     for item in plans:
-        figures = assemble(item, results, slews, loads)
+        figures = assemble(item, results, *indexes[item.cell])
         path = out / item.corner.name / f"{item.cell}.json"
         files.write_text(path, json.dumps(figures, indent=1, sort_keys=True) + "\n")
         written.append(path)

@@ -89,3 +89,14 @@ def kit_index(path=None):
         except ValueError:
             raise CharacteriseError(f"Liberty {path} has an unreadable {key} in {KIT_TEMPLATE}") from None
     return indexes
+
+def cell_index(name, entry, index, source="cells/cells.toml"):
+    """A cell's slews and loads: the kit's index, with one more load where the cell drives a larger net."""
+    slews, loads = index
+    largest = entry.get("max_load")
+    if largest is None:
+        return slews, loads
+    if isinstance(largest, bool) or not isinstance(largest, (int, float)) or not largest > loads[-1]:
+        raise CharacteriseError(f"{source}, {name}: max_load must be a load in pF above {loads[-1]}, "
+                                f"the last of the kit's index, not {largest!r}")
+    return slews, [*loads, float(largest)]
