@@ -1,5 +1,7 @@
 import json
+import math
 import os
+import re
 import uuid
 from contextlib import contextmanager
 from pathlib import Path
@@ -24,6 +26,28 @@ def read_json(path, error, hint, keys=()):
         if key not in data:
             raise error(f"{path} has no {key}; {hint}")
     return data
+
+
+# Only lines in the form of ngspice's echo count. A measure pads its name before the equals sign,
+# so its own result lines never match.
+PRINTED = re.compile(r"\s*([a-z][a-z0-9_]*) = (\S+)\s*")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def read_printed(text, source, error):
+    """Every figure that a run printed as 'name = number'; a fault raises error naming source and name."""
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.fullmatch(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
+            raise error(f"{source}: {name} is printed as {value!r}, which is no finite number")
+        if name in found:
+            raise error(f"{source}: {name} is printed twice")
+        found[name] = float(value)
+    return found
 
 
 def make_folder(path):

@@ -215,21 +215,7 @@ def write_benches(root=".", folder=None):
 
 # RUNS OF OUR OWN
 def figures(text, source):
-    """Every 'name = number' that a bench printed; a garbled or infinite value fails and names it."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([a-z][a-z0-9_]*) = (\S+)\s*", line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            parsed = float(value)
-        except ValueError:
-            parsed = math.nan
-        if not math.isfinite(parsed):
-            raise QuantizerError(f"{source}: {name} is printed as {value!r}, which is no number")
-        found[name] = parsed
-    return found
+    return files.read_printed(text, source, QuantizerError)
 
 
 def required(found, source, names=FIGURES):

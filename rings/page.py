@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "rings"))
-from elvane.files import WriteError, read_json, write_text  # noqa: E402
+from elvane.files import WriteError, read_json, read_printed, write_text  # noqa: E402
 import ring  # noqa: E402
 
 COMMAND = "make ring-page"
@@ -37,25 +37,11 @@ def supplies(root=ROOT):
 
 
 def printed(text, source):
-    """Every figure that a run printed as 'name = number'; a figure printed twice or garbled fails."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise PageError(f"{source}: {name} is {value!r}, not a number") from None
-        if not math.isfinite(number):
-            raise PageError(f"{source}: {name} is {value}")
-        if name in found:
-            raise PageError(f"{source}: {name} is printed twice")
-        found[name] = number
+    """The figures that a run of a ring's testbench printed."""
+    found = read_printed(text, source, PageError)
     missing = [name for name in FIGURES if name not in found]
     if missing:
-        raise PageError(f"{source} gives no {', '.join(missing)}")
+        raise PageError(f"{source}: no {', '.join(missing)} was printed")
     return found
 
 
