@@ -100,7 +100,8 @@ $(RING_FLOW)/%/base/6_final.odb: build/rings/%.v $(RING_SOURCES) $(CELLS:%=build
 
 build/rings/gds/%.gds: $(RING_FLOW)/%/base/6_final.odb rings/ring_nodes.py rings/ring.py | .venv/installed
 	openroad -python -exit rings/ring_nodes.py $< build/rings/$*.nodes > build/rings/$*.nodes.log 2>&1 \
-	    || { cat build/rings/$*.nodes.log; exit 1; }
+	    || { grep -m1 '^elvane: ' build/rings/$*.nodes.log >&2 \
+	         || echo "elvane: rings/ring_nodes.py failed on $<, see build/rings/$*.nodes.log" >&2; exit 1; }
 	$(PYTHON) rings/ring.py label $* $(RING_FLOW)/$*/base/6_final.gds build/rings/$*.nodes $@
 
 build/rings/lef/%.lef: $(RING_FLOW)/%/base/6_final.odb

@@ -1,4 +1,3 @@
-import argparse
 import hashlib
 import math
 import re
@@ -32,8 +31,26 @@ def short_name(name):
 
 
 def supplies(root=ROOT):
-    limits = tomllib.loads((Path(root) / "signoff" / "rings.limits.toml").read_text())
-    return {corner["name"]: corner["vdd"] for corner in limits["corner"]}
+    path = Path(root) / "signoff" / "rings.limits.toml"
+    try:
+        limits = tomllib.loads(ring.read_text(path, PageError))
+    except tomllib.TOMLDecodeError as error:
+        raise PageError(f"{path} is not valid TOML: {error}") from None
+    corners = limits.get("corner")
+    if not isinstance(corners, list):
+        raise PageError(f"{path} has no list of corners")
+    found = {}
+    for corner in corners:
+        name = corner.get("name") if isinstance(corner, dict) else None
+        vdd = corner.get("vdd") if isinstance(corner, dict) else None
+        if not isinstance(name, str) or isinstance(vdd, bool) or not isinstance(vdd, (int, float)) \
+                or not 0 < vdd < math.inf:
+            raise PageError(f"{path}: a corner has no name and supply, found {corner!r}")
+        found[name] = float(vdd)
+    missing = [name for name in CORNERS if name not in found]
+    if missing:
+        raise PageError(f"{path} gives no supply at {', '.join(missing)}")
+    return found
 
 
 def printed(text, source):
@@ -49,25 +66,28 @@ def runs(folder, benches):
     """Each ring's figures at each corner, from the sign-off's runs of its testbench. The run must
     have used the testbenches in the folder benches."""
     folder = Path(folder)
-    report = read_json(folder / "report.json", PageError, "run make signoff-rings",
-                       keys=("verdict", "checks", "inputs"))
+    report_path = folder / "report.json"
+    report = read_json(report_path, PageError, "run make signoff-rings", keys=("verdict", "checks", "inputs"))
+    for key, kind in (("verdict", str), ("checks", dict), ("inputs", dict)):
+        if not isinstance(report[key], kind):
+            raise PageError(f"{report_path}: {key} is {type(report[key]).__name__}, not {kind.__name__}")
     spec = report["checks"].get("spec")
     if not isinstance(spec, dict) or spec.get("status") != "pass":
-        raise PageError(f"{folder / 'report.json'}: the spec check did not pass")
+        raise PageError(f"{report_path}: the spec check did not pass")
     for entry in ring.RINGS.values():
         name = ring.bench_name(entry)
         path = Path(benches) / name
         if not path.is_file():
             raise PageError(f"{path} is missing")
         if report["inputs"].get(f"benches/{name}") != hashlib.sha256(path.read_bytes()).hexdigest():
-            raise PageError(f"{folder / 'report.json'} was made with another benches/{name}")
+            raise PageError(f"{report_path} was made with another benches/{name}")
     found = {}
     for name in ring.RINGS:
         for corner in CORNERS:
             log = folder / "spec" / ring.bench_name(ring.RINGS[name]).removesuffix(".sp") / corner / "run.log"
             if not log.is_file():
                 raise PageError(f"{log} is missing: the sign-off ran no testbench of {name} at {corner}")
-            found[name, corner] = printed(log.read_text(), log)
+            found[name, corner] = printed(ring.read_text(log, PageError), log)
     return report, found
 
 
@@ -161,12 +181,15 @@ def switched_fj(netlist, nets, supply_v):
 # PLOT
 def read_wave(path):
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(ring.read_text(path, PageError).splitlines(), 1):
         fields = line.split()
         try:
-            rows.append((float(fields[0]), float(fields[1])))
+            row = (float(fields[0]), float(fields[1]))
         except (IndexError, ValueError):
-            raise PageError(f"{path}:{number}: expected a time and a voltage") from None
+            row = (math.nan, math.nan)
+        if not all(math.isfinite(item) for item in row):
+            raise PageError(f"{path}:{number}: expected a time and a voltage, found {line!r}")
+        rows.append(row)
     if len(rows) < 2:
         raise PageError(f"{path} holds no waveform")
     return rows
@@ -305,7 +328,9 @@ def page(root):
     name, corner = PLOTTED
     wave = read_wave(folder / "spec" / ring.bench_name(rings[name]).removesuffix(".sp") / corner / "ring.txt")
     freq = found[name, corner]["freq_mhz"]
-    start = next(time for time, volts in wave if time > ring.ENABLE_NS * 1e-9)
+    start = next((time for time, volts in wave if time > ring.ENABLE_NS * 1e-9), None)
+    if start is None:
+        raise PageError(f"the waveform of {name} at {corner} ends before the enable rises")
     stop = start + PLOT_PERIODS / (freq * 1e6)
     lines += [
         "## Ring node",
@@ -322,7 +347,7 @@ def page(root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="page.py")
+    parser = ring.Parser(prog="page.py")
     parser.add_argument("--run", type=Path, default=ROOT, help="the checkout whose sign-off of the rings is read")
     parser.add_argument("-o", "--output", type=Path)
     arguments = parser.parse_args(argv)

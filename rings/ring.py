@@ -21,6 +21,26 @@ class RingError(Exception):
     pass
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"elvane: {message} (see {self.prog} --help)\n")
+
+
+def read_text(path, error=RingError):
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing")
+    try:
+        data = path.read_bytes()
+    except OSError as fault:
+        raise error(f"cannot read {path}: {fault.strerror or fault}") from None
+    try:
+        return data.decode()
+    except UnicodeDecodeError as fault:
+        line = data[:fault.start].count(b"\n") + 1
+        raise error(f"{path}:{line}: the text is not UTF-8") from None
+
+
 @dataclass(frozen=True)
 class Stage:
     cell: str
@@ -279,15 +299,13 @@ def sources(cells, kit):
     for cell in sorted(cells):
         if cell.startswith("elv_"):
             path = ROOT / "cells" / f"{cell}.spice"
-            if not path.is_file():
-                raise RingError(f"{path} is missing")
-            found[cell] = (path.read_text(), str(path))
+            found[cell] = (read_text(path), str(path))
         else:
             if cdl is None:
                 path = Path(kit) / KIT_CDL
                 if not path.is_file():
                     raise RingError(f"the kit's netlist {path} is missing")
-                cdl = (path.read_text(), str(path))
+                cdl = (read_text(path), str(path))
             found[cell] = cdl
     return found
 
@@ -320,15 +338,17 @@ TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal
 
 def read_nodes(path):
     """The nets to label, each with its layer and a point on its metal in database units."""
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"{path} is missing")
     nodes = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(read_text(path).splitlines(), 1):
         fields = line.split()
         if len(fields) != 4 or fields[1] not in TEXT_LAYERS or not all(re.fullmatch(r"-?\d+", field) for field in fields[2:]):
             raise RingError(f"{path}:{number}: expected a net, a metal and two coordinates, found {line!r}")
-        nodes[fields[0]] = (fields[1], int(fields[2]), int(fields[3]))
+        net = fields[0]
+        if net not in (RING_NODE, FIRST_STAGE):
+            raise RingError(f"{path}:{number}: {net} is not a probed net")
+        if net in nodes:
+            raise RingError(f"{path}:{number}: {net} is named twice")
+        nodes[net] = (fields[1], int(fields[2]), int(fields[3]))
     for net in (RING_NODE, FIRST_STAGE):
         if net not in nodes:
             raise RingError(f"{path} gives no point on {net}")
@@ -350,8 +370,10 @@ def label(name, source, nodes_path, target):
     if len(top) != 1 or top[0].name != name:
         raise RingError(f"{source} has top cells {[cell.name for cell in top]}, not {name} alone")
     for net, (metal, x, y) in nodes.items():
-        layer = layout.layer(*TEXT_LAYERS[metal])
-        top[0].shapes(layer).insert(db.Text(net, db.Trans(x, y)))
+        drawn = db.Region(top[0].begin_shapes_rec(layout.layer(TEXT_LAYERS[metal][0], 0)))
+        if drawn.interacting(db.Region(db.Box(x, y, x + 1, y + 1))).is_empty():
+            raise RingError(f"{nodes_path}: the point of {net} at ({x}, {y}) is on no {metal} of {source}")
+        top[0].shapes(layout.layer(*TEXT_LAYERS[metal])).insert(db.Text(net, db.Trans(x, y)))
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     make_folder(Path(target).parent)
@@ -369,7 +391,7 @@ def bench_name(ring):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ring.py")
+    parser = Parser(prog="ring.py")
     commands = parser.add_subparsers(dest="command", required=True)
     for command in ("verilog", "model", "spice"):
         writing = commands.add_parser(command)

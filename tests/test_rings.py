@@ -2,15 +2,17 @@ import dataclasses
 import hashlib
 import json
 import re
+import shutil
 import sys
 import tomllib
 
 import pytest
 
-from .conftest import ROOT
+from .conftest import CASES, ROOT
 
 sys.path.insert(0, str(ROOT / "rings"))
 import ring  # noqa: E402
+
 
 def pins_of(found, cell):
     return [instance.pins for instance in found if instance.cell == cell]
@@ -158,6 +160,23 @@ def test_a_missing_kit_netlist_is_refused(tmp_path):
         ring.schematic(ring.RINGS["elv_ring_kit_inv"], tmp_path / "nokit")
 
 
+def test_a_kit_netlist_that_is_not_utf8_is_refused(tmp_path):
+    cdl = tmp_path / ring.KIT_CDL
+    cdl.parent.mkdir(parents=True)
+    shutil.copy(CASES / "ring_kit_latin1.cdl", cdl)
+    with pytest.raises(ring.RingError, match=rf"{re.escape(str(cdl))}:1: the text is not UTF-8"):
+        ring.schematic(ring.RINGS["elv_ring_kit_inv"], tmp_path)
+
+
+@pytest.mark.parametrize("argv", [[], ["verilog"], ["label", "elv_ring_inv"], ["draw", "elv_ring_inv", "x.v"]])
+def test_bad_arguments_end_in_one_line(capsys, argv):
+    with pytest.raises(SystemExit) as exit:
+        ring.main(argv)
+    assert exit.value.code == 2
+    error = capsys.readouterr().err
+    assert error.startswith("elvane: ") and error.count("\n") == 1
+
+
 def test_an_unknown_ring_is_refused(capsys, tmp_path):
     assert ring.main(["verilog", "nokit_ring", str(tmp_path / "x.v")]) == 1
     assert "no ring nokit_ring" in capsys.readouterr().err
@@ -192,22 +211,56 @@ def test_a_missing_nodes_file_is_refused(tmp_path):
         ring.read_nodes(tmp_path / "none.nodes")
 
 
-def test_labels_go_on_the_top_cell(tmp_path):
+def small_layout(tmp_path):
+    """A top cell with Metal1 and Metal2 over 0 to 1000 in both axes, and nothing on Metal3."""
     import klayout.db as db
     layout = db.Layout()
     top = layout.create_cell("elv_ring_inv")
-    top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    for layer in ((8, 0), (10, 0)):
+        top.shapes(layout.layer(*layer)).insert(db.Box(0, 0, 1000, 1000))
     source = tmp_path / "in.gds"
     layout.write(str(source))
+    return source
+
+
+def test_labels_go_on_the_top_cell(tmp_path):
+    import klayout.db as db
     target = tmp_path / "out.gds"
-    ring.label("elv_ring_inv", source, nodes_file(tmp_path, "ring Metal1 100 200\nq0 Metal3 300 400\n"), target)
+    ring.label("elv_ring_inv", small_layout(tmp_path), nodes_file(tmp_path, "ring Metal1 100 200\nq0 Metal2 300 400\n"),
+               target)
     written = db.Layout()
     written.read(str(target))
     texts = {(written.get_info(layer).layer, written.get_info(layer).datatype, shape.text.string,
               shape.text.x, shape.text.y)
              for layer in written.layer_indexes() for shape in written.top_cell().shapes(layer).each()
              if shape.is_text()}
-    assert texts == {(8, 25, "ring", 100, 200), (30, 25, "q0", 300, 400)}
+    assert texts == {(8, 25, "ring", 100, 200), (10, 25, "q0", 300, 400)}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ring_nodes_off_layout.nodes", r"point of q0 at \(5000, 400\) is on no Metal2"),
+    ("ring_nodes_off_metal.nodes", r"point of q0 at \(300, 400\) is on no Metal3"),
+    ("ring_nodes_twice.nodes", "ring is named twice"),
+    ("ring_nodes_unknown_net.nodes", "clock is not a probed net"),
+    ("ring_nodes_latin1.nodes", ":2: the text is not UTF-8"),
+    ("ring_nodes_empty.nodes", "gives no point on ring"),
+])
+def test_a_bad_nodes_file_writes_no_layout(tmp_path, capsys, case, message):
+    target = tmp_path / "out.gds"
+    argv = ["label", "elv_ring_inv", str(small_layout(tmp_path)), str(CASES / case), str(target)]
+    assert ring.main(argv) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"elvane: {CASES / case}") and error.count("\n") == 1
+    assert re.search(message, error)
+    assert list(tmp_path.iterdir()) == [tmp_path / "in.gds"]
+
+
+def test_a_point_on_the_edge_of_its_metal_is_taken(tmp_path):
+    ring.label("elv_ring_inv", small_layout(tmp_path), nodes_file(tmp_path, "ring Metal1 0 0\nq0 Metal2 999 999\n"),
+               tmp_path / "out.gds")
+    with pytest.raises(ring.RingError, match="on no Metal2"):
+        ring.label("elv_ring_inv", small_layout(tmp_path), nodes_file(tmp_path, "ring Metal1 0 0\nq0 Metal2 1000 1001\n"),
+                   tmp_path / "out.gds")
 
 
 def test_a_layout_of_another_ring_is_refused(tmp_path):
@@ -224,25 +277,27 @@ def test_a_layout_of_another_ring_is_refused(tmp_path):
 # PAGE
 import page  # noqa: E402
 
-LOG = "\n".join(f"{name} = {value}" for name, value in (
-    ("freq_mhz", 734.05), ("first_stage_ratio", 2.0003), ("output_toggles", 1), ("swing_frac", 1.1037),
-    ("supply_ua", 207.17), ("ring_supply_ua", 151.64), ("disabled_frac", 1.0))) + "\n"
-
-
 def test_a_run_log_gives_every_figure():
-    assert page.printed("ring_inv tt\n" + LOG, "log")["ring_supply_ua"] == 151.64
+    found = page.printed((CASES / "ring_run.out").read_text(), "log")
+    assert found["ring_supply_ua"] == 151.64 and found["freq_mhz"] == 734.05
+    assert "ring_start" not in found and "disabled_low" not in found
 
 
-@pytest.mark.parametrize("text, message", [
-    (LOG.replace("ring_supply_ua = 151.64\n", ""), "gives no ring_supply_ua"),
-    (LOG.replace("734.05", "nan"), "freq_mhz is nan"),
-    (LOG.replace("734.05", "7x"), "not a number"),
-    (LOG + "swing_frac = 1.1\n", "printed twice"),
-    ("", "gives no freq_mhz"),
+@pytest.mark.parametrize("case, message", [
+    ("ring_run_cut.out", "no first_stage_ratio, output_toggles, ring_supply_ua was printed"),
+    ("ring_run_nan.out", "freq_mhz is printed as 'nan'"),
+    ("ring_run_overflow.out", "supply_ua is printed as '2.07e999'"),
+    ("ring_run_garbled.out", "first_stage_ratio is printed as '2.00o3'"),
+    ("ring_run_twice.out", "swing_frac is printed twice"),
 ])
-def test_a_garbled_run_log_is_refused(text, message):
-    with pytest.raises(page.PageError, match=message):
-        page.printed(text, "log")
+def test_a_garbled_run_log_is_refused(case, message):
+    with pytest.raises(page.PageError, match=f"^log: {message}"):
+        page.printed((CASES / case).read_text(), "log")
+
+
+def test_an_empty_run_log_is_refused():
+    with pytest.raises(page.PageError, match="^log: no freq_mhz"):
+        page.printed("", "log")
 
 
 def test_stage_delay_counts_the_enable_gate():
@@ -297,11 +352,92 @@ def test_a_garbled_netlist_is_refused(netlist, message):
         page.node_capacitance(netlist, ["s1", "ring"])
 
 
-def test_a_garbled_waveform_is_refused(tmp_path):
+@pytest.mark.parametrize("text", ["0 1.2\n1e-10 x\n", "0 1.2\n1e-10 nan\n", "0 1.2\ninf 1.2\n"])
+def test_a_garbled_waveform_is_refused(tmp_path, text):
     path = tmp_path / "ring.txt"
-    path.write_text("0 1.2\n1e-10 x\n")
-    with pytest.raises(page.PageError, match="expected a time"):
+    path.write_text(text)
+    with pytest.raises(page.PageError, match=r"ring.txt:2: expected a time and a voltage"):
         page.read_wave(path)
+
+
+def signed_off_run(tmp_path, log):
+    """A sign-off folder of the rings that passed, with the given run log for every testbench."""
+    folder = tmp_path / "rings"
+    folder.mkdir()
+    report = {"verdict": "PASS", "checks": {"spec": {"status": "pass"}}, "inputs": {
+        f"benches/{ring.bench_name(entry)}": hashlib.sha256(
+            (ROOT / "benches" / ring.bench_name(entry)).read_bytes()).hexdigest() for entry in ring.RINGS.values()}}
+    (folder / "report.json").write_text(json.dumps(report))
+    for entry in ring.RINGS.values():
+        for corner in page.CORNERS:
+            run = folder / "spec" / ring.bench_name(entry).removesuffix(".sp") / corner
+            run.mkdir(parents=True)
+            shutil.copy(log, run / "run.log")
+    return folder
+
+
+def test_a_run_gives_every_ring_at_every_corner(tmp_path):
+    report, found = page.runs(signed_off_run(tmp_path, CASES / "ring_run.out"), ROOT / "benches")
+    assert report["verdict"] == "PASS"
+    assert set(found) == {(name, corner) for name in ring.RINGS for corner in page.CORNERS}
+
+
+def test_a_run_log_that_is_not_utf8_is_refused(tmp_path):
+    folder = signed_off_run(tmp_path, CASES / "ring_run_latin1.out")
+    with pytest.raises(page.PageError, match=r"spec/ring_inv/tt/run.log:1: the text is not UTF-8"):
+        page.runs(folder, ROOT / "benches")
+
+
+@pytest.mark.parametrize("case, message", [
+    (None, "report.json is missing; run make signoff-rings"),
+    ("ring_report_garbled.json", "report.json is not valid JSON"),
+    ("ring_report_no_inputs.json", "report.json has no inputs"),
+    ("ring_report_checks_list.json", "report.json: checks is list, not dict"),
+    ("ring_report_spec_list.json", "report.json: the spec check did not pass"),
+])
+def test_a_bad_report_is_refused(tmp_path, capsys, case, message):
+    folder = tmp_path / "build" / "signoff" / "rings"
+    folder.mkdir(parents=True)
+    if case:
+        shutil.copy(CASES / case, folder / "report.json")
+    output = tmp_path / "rings.md"
+    assert page.main(["--run", str(tmp_path), "--output", str(output)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"elvane: {folder / 'report.json'}") and error.count("\n") == 1
+    assert message in error
+    assert not output.exists()
+
+
+def test_the_supplies_come_from_the_limits(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(CASES / "ring_limits.toml", tmp_path / "signoff" / "rings.limits.toml")
+    assert page.supplies(tmp_path) == {"tt": 1.2, "ss": 1.08}
+
+
+@pytest.mark.parametrize("case, message", [
+    (None, "is missing"),
+    ("ring_limits_garbled.toml", "is not valid TOML"),
+    ("ring_limits_no_vdd.toml", "a corner has no name and supply"),
+    ("ring_limits_text_vdd.toml", "a corner has no name and supply"),
+    ("ring_limits_zero_vdd.toml", "a corner has no name and supply"),
+    ("ring_limits_no_ss.toml", "gives no supply at ss"),
+    ("ring_limits_latin1.toml", ":1: the text is not UTF-8"),
+])
+def test_bad_limits_are_refused(tmp_path, case, message):
+    (tmp_path / "signoff").mkdir()
+    limits = tmp_path / "signoff" / "rings.limits.toml"
+    if case:
+        shutil.copy(CASES / case, limits)
+    with pytest.raises(page.PageError, match=f"^{re.escape(str(limits))}.*{re.escape(message)}"):
+        page.supplies(tmp_path)
+
+
+def test_bad_page_arguments_end_in_one_line(capsys):
+    with pytest.raises(SystemExit) as exit:
+        page.main(["--run"])
+    assert exit.value.code == 2
+    error = capsys.readouterr().err
+    assert error.startswith("elvane: ") and error.count("\n") == 1
 
 
 def test_a_run_without_its_logs_is_refused(tmp_path):
@@ -309,7 +445,7 @@ def test_a_run_without_its_logs_is_refused(tmp_path):
     folder.mkdir()
     report = {"verdict": "PASS", "checks": {"spec": {"status": "pass"}}, "inputs": {}}
     (folder / "report.json").write_text(json.dumps(report))
-    with pytest.raises(page.PageError, match="made with another benches/ring_inv.sp"):
+    with pytest.raises(page.PageError, match="report.json was made with another benches/ring_inv.sp"):
         page.runs(folder, ROOT / "benches")
     report["inputs"] = {f"benches/{ring.bench_name(entry)}": hashlib.sha256(
         (ROOT / "benches" / ring.bench_name(entry)).read_bytes()).hexdigest() for entry in ring.RINGS.values()}

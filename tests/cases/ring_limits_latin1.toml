@@ -1,0 +1,12 @@
+# corners at 25 °C and 125 °C
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.08
+temp = 125

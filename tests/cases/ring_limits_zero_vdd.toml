@@ -1,0 +1,11 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 0.0
+temp = 125
