@@ -80,12 +80,13 @@ build/chain.v: block/chain.py elvane/files.py
 # RING OSCILLATORS
 # One flow run for each ring, from the Verilog that rings/ring.py writes beside its schematic.
 rings: $(RINGS:%=build/rings/gds/%.gds) $(RINGS:%=build/rings/lef/%.lef) $(RINGS:%=build/rings/%.spice) \
-       $(RINGS:%=build/rings/verilog/%.v) build/benches/rings.stamp
+       $(RINGS:%=build/ring_models/%.v) build/benches/rings.stamp
 
 build/rings/%.v: rings/ring.py
 	python3 rings/ring.py verilog $* $@
 
-build/rings/verilog/%.v: rings/ring.py
+# the black-box models live outside build/rings, where the flow's netlist rule would match them too
+build/ring_models/%.v: rings/ring.py
 	python3 rings/ring.py model $* $@
 
 build/rings/%.spice: rings/ring.py $(CELLS:%=cells/%.spice)
