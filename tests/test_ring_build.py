@@ -1,9 +1,10 @@
 import re
+import subprocess
 import sys
 
 import pytest
 
-from .conftest import ROOT
+from .conftest import CASES, ROOT
 
 sys.path.insert(0, str(ROOT / "rings"))
 import page  # noqa: E402
@@ -54,3 +55,69 @@ def test_energy_per_stage_is_near_c_v_squared():
     hand = page.switched_fj(netlist, [ring.RING_NODE, *loop, *page.CLOCK_NETS], 1.2)
     simulated = page_figure("elv_ring_inv", "energy per stage and cycle, tt (fJ)") * (len(loop) + 1)
     assert 0.75 < simulated / hand < 1.33, (simulated, hand)
+
+
+# PROBED NETS
+def run_ring_nodes(database, nodes):
+    return subprocess.run(["openroad", "-python", "-exit", str(ROOT / "rings" / "ring_nodes.py"), str(database),
+                           str(nodes)], capture_output=True, text=True, timeout=300)
+
+
+def final_database(name):
+    database = FLOW / name / "base" / "6_final.odb"
+    assert database.is_file(), f"{database} is missing; run make rings"
+    return database
+
+
+@pytest.mark.parametrize("name", sorted(ring.RINGS))
+def test_the_labels_sit_on_the_driving_pins(name):
+    import klayout.db as db
+    nodes = ring.read_nodes(ROOT / "build" / "rings" / f"{name}.nodes")
+    layout = db.Layout()
+    layout.read(str(ROOT / "build" / "rings" / "gds" / f"{name}.gds"))
+    texts = {}
+    for metal, (layer, datatype) in ring.TEXT_LAYERS.items():
+        for shape in layout.top_cell().shapes(layout.layer(layer, datatype)).each():
+            if shape.is_text() and shape.text.string in (ring.RING_NODE, ring.FIRST_STAGE):
+                texts[shape.text.string] = (metal, shape.text.x, shape.text.y)
+    assert texts == nodes
+
+
+def test_the_nodes_come_from_the_database(tmp_path):
+    result = run_ring_nodes(final_database("elv_ring_inv"), tmp_path / "ring.nodes")
+    assert result.returncode == 0, result.stderr
+    assert ring.read_nodes(tmp_path / "ring.nodes") == ring.read_nodes(ROOT / "build" / "rings" / "elv_ring_inv.nodes")
+
+
+@pytest.mark.parametrize("cut", [0.5, -10])
+def test_a_database_cut_short_ends_in_one_line(tmp_path, cut):
+    data = final_database("elv_ring_inv").read_bytes()
+    database = tmp_path / "6_final.odb"
+    database.write_bytes(data[:int(len(data) * cut)] if cut > 0 else data[:cut])
+    result = run_ring_nodes(database, tmp_path / "ring.nodes")
+    assert result.returncode == 1
+    assert result.stderr == f"elvane: {database} is cut short or garbled: OpenDB cannot read it\n"
+    assert not (tmp_path / "ring.nodes").exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ring_empty.odb", "is empty"),
+    ("ring_run.out", "is not an OpenDB database"),
+    ("none.odb", "is missing"),
+])
+def test_a_database_that_is_no_database_ends_in_one_line(tmp_path, case, message):
+    result = run_ring_nodes(CASES / case, tmp_path / "ring.nodes")
+    assert result.returncode == 1
+    assert result.stderr == f"elvane: {CASES / case} {message}\n"
+    assert not (tmp_path / "ring.nodes").exists()
+
+
+def test_a_point_off_the_metal_of_the_final_layout_is_refused(tmp_path):
+    nodes = (ROOT / "build" / "rings" / "elv_ring_inv.nodes").read_text().splitlines()
+    net, metal, x, y = nodes[1].split()
+    moved = tmp_path / "ring.nodes"
+    moved.write_text(f"{nodes[0]}\n{net} {metal} {int(x) + 10**7} {y}\n")
+    source = FLOW / "elv_ring_inv" / "base" / "6_final.gds"
+    with pytest.raises(ring.RingError, match=f"the point of {net} at .* is on no {metal}"):
+        ring.label("elv_ring_inv", source, moved, tmp_path / "out.gds")
+    assert not (tmp_path / "out.gds").exists()
