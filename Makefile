@@ -80,12 +80,13 @@ build/chain.v: block/chain.py elvane/files.py
 # RING OSCILLATORS
 # One flow run for each ring, from the Verilog that rings/ring.py writes beside its schematic.
 rings: $(RINGS:%=build/rings/gds/%.gds) $(RINGS:%=build/rings/lef/%.lef) $(RINGS:%=build/rings/%.spice) \
-       $(RINGS:%=build/rings/verilog/%.v) build/benches/rings.stamp
+       $(RINGS:%=build/ring_models/%.v) build/benches/rings.stamp
 
 build/rings/%.v: rings/ring.py
 	python3 rings/ring.py verilog $* $@
 
-build/rings/verilog/%.v: rings/ring.py
+# the black-box models live outside build/rings, where the flow's netlist rule would match them too
+build/ring_models/%.v: rings/ring.py
 	python3 rings/ring.py model $* $@
 
 build/rings/%.spice: rings/ring.py $(CELLS:%=cells/%.spice)
@@ -100,7 +101,8 @@ $(RING_FLOW)/%/base/6_final.odb: build/rings/%.v $(RING_SOURCES) $(CELLS:%=build
 
 build/rings/gds/%.gds: $(RING_FLOW)/%/base/6_final.odb rings/ring_nodes.py rings/ring.py | .venv/installed
 	openroad -python -exit rings/ring_nodes.py $< build/rings/$*.nodes > build/rings/$*.nodes.log 2>&1 \
-	    || { cat build/rings/$*.nodes.log; exit 1; }
+	    || { grep -m1 '^elvane: ' build/rings/$*.nodes.log >&2 \
+	         || echo "elvane: rings/ring_nodes.py failed on $<, see build/rings/$*.nodes.log" >&2; exit 1; }
 	$(PYTHON) rings/ring.py label $* $(RING_FLOW)/$*/base/6_final.gds build/rings/$*.nodes $@
 
 build/rings/lef/%.lef: $(RING_FLOW)/%/base/6_final.odb

@@ -221,22 +221,11 @@ def write_benches(root=".", folder=None):
 
 # RUNS OF OUR OWN
 def figures(text, source):
-    """Every 'name = number' that a bench printed; a garbled or infinite value fails and names it."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([a-z][a-z0-9_]*) = (\S+)\s*", line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            parsed = float(value)
-        except ValueError:
-            parsed = math.nan
-        if not math.isfinite(parsed):
-            raise QuantizerError(f"{source}: {name} is printed as {value!r}, which is no number")
-        if name.startswith("td_") and parsed < 0:
-            raise QuantizerError(f"{source}: {name} is {parsed:g}, and a decision time below zero is no figure")
-        found[name] = parsed
+    """Every figure that a bench printed; a decision time below zero is no figure."""
+    found = files.read_printed(text, source, QuantizerError)
+    for name, value in found.items():
+        if name.startswith("td_") and value < 0:
+            raise QuantizerError(f"{source}: {name} is {value:g}, and a decision time below zero is no figure")
     return found
 
 
