@@ -216,14 +216,14 @@ def test_a_decision_time_below_zero_in_a_log_is_refused():
 def test_a_signoff_log_that_is_not_utf8_names_the_file(tmp_path):
     log = tmp_path / "quantizer_inv" / "tt" / "run.log"
     log.parent.mkdir(parents=True)
-    shutil.copy(CASES / "run_log_latin1.log", log)
+    shutil.copy(CASES / "run_log_latin1.out", log)
     with pytest.raises(q.QuantizerError, match=r"quantizer_inv/tt/run.log holds a byte that is not UTF-8 \(at byte 41\)"):
         q.signoff_runs(tmp_path, "inv")
 
 
 def test_a_waveform_that_is_not_utf8_names_the_file(tmp_path):
-    with pytest.raises(q.QuantizerError, match=r"run_log_latin1.log holds a byte that is not UTF-8"):
-        q.read_columns(CASES / "run_log_latin1.log")
+    with pytest.raises(q.QuantizerError, match=r"run_log_latin1.out holds a byte that is not UTF-8"):
+        q.read_columns(CASES / "run_log_latin1.out")
     with pytest.raises(q.QuantizerError, match=r"vtc.txt is missing; run make signoff"):
         q.read_columns(tmp_path / "vtc.txt")
 
