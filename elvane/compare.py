@@ -96,6 +96,16 @@ def neighbours(table):
     return sorted({entry["neighbour"] for entry in table.values()})
 
 
+def shared_load(table, cell):
+    """The largest load of the slices beside a kit cell, so that both are characterised on one index."""
+    loads = {entry.get("max_load") for entry in table.values() if entry["neighbour"] == cell}
+    if len(loads) > 1:
+        raise CompareError(f"the slices beside {cell} are characterised to different largest loads "
+                           f"({', '.join(str(load) for load in sorted(loads, key=str))})")
+    load = loads.pop()
+    return {} if load is None else {"max_load": load}
+
+
 def run(table, root=".", workers=None):
     """Every kit neighbour extracted by signoff and characterised by our own characteriser."""
     root = Path(root)
@@ -105,7 +115,7 @@ def run(table, root=".", workers=None):
         extract(cells, root)
     except ExtractionError as error:
         raise CompareError(str(error)) from None
-    entries = {cell: kit_entry(cell, kit_liberty("tt")) for cell in cells}
+    entries = {cell: {**kit_entry(cell, kit_liberty("tt")), **shared_load(table, cell)} for cell in cells}
     schematics = {cell: kit_schematic(cell, out) for cell in cells}
     try:
         return characterise(entries, cells, list(CORNERS), root, out / "char", workers, schematics,

@@ -315,3 +315,17 @@ def test_extraction_without_signoff_fails(monkeypatch):
 def test_extraction_of_an_unknown_cell_fails():
     with pytest.raises(ExtractionError, match="signoff extract signoff/slices.toml nokit_inv_1 failed"):
         extract(["nokit_inv_1"], ROOT)
+
+
+def test_a_kit_cell_takes_the_largest_load_of_the_slices_beside_it():
+    table = {"elv_a": {"neighbour": "sg13g2_einvn_2", "max_load": 0.6}, "elv_b": {"neighbour": "sg13g2_inv_1"}}
+    assert cmp.shared_load(table, "sg13g2_einvn_2") == {"max_load": 0.6}
+    assert cmp.shared_load(table, "sg13g2_inv_1") == {}
+
+
+def test_slices_of_one_kit_cell_on_two_loads_are_refused():
+    for first, second in ((0.6, None), (None, 0.6), (0.5, 0.6)):
+        table = {"elv_a": {"neighbour": "sg13g2_mux2_1", "max_load": first},
+                 "elv_b": {"neighbour": "sg13g2_mux2_1", "max_load": second}}
+        with pytest.raises(cmp.CompareError, match="beside sg13g2_mux2_1 are characterised to different largest loads"):
+            cmp.shared_load(table, "sg13g2_mux2_1")
