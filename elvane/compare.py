@@ -7,7 +7,7 @@ from pathlib import Path
 from . import files, results
 from .characterise import characterise
 from .extraction import ExtractionError, extract
-from .functions import KIT_LIBERTY, CharacteriseError, evaluate, expression
+from .functions import KIT_LIBERTY, CharacteriseError, evaluate, expression, kit_index
 from .footprint import read_liberty
 from .liberty import table_value
 from .rules import kit_cell_size, kit_root
@@ -452,6 +452,24 @@ def kit_area(cell):
     return width * height / 1e6
 
 
+def on_kit_index(data, where):
+    """Figures cut to the kit's own index. A bus driver characterised past the kit's last load then
+    compares point for point, and the kit's Liberty, which ends there, can be read on every point."""
+    slews, loads = kit_index()
+    if data["index_1"] != slews or data["index_2"][:len(loads)] != loads:
+        raise CompareError(f"{where}: the figures do not begin with the kit's index")
+    if len(data["index_2"]) == len(loads):
+        return data
+
+    def cut(table):
+        return [row[:len(loads)] for row in table]
+    return {**data, "index_2": loads,
+            "timing": [{key: cut(value) if key in DELAYS else value for key, value in arc.items()}
+                       for arc in data["timing"]],
+            "internal_power": [{key: cut(value) if key in ("rise_power", "fall_power") else value
+                                for key, value in arc.items()} for arc in data["internal_power"]]}
+
+
 def comparison(table, root="."):
     """Every figure of the page, read and checked before anything is written."""
     root = Path(root)
@@ -461,8 +479,8 @@ def comparison(table, root="."):
         corners = {}
         for corner in CORNER_NAMES:
             where = f"{name} against {neighbour} at {corner}"
-            ours = figures(root / "build" / "char", name, corner, "slice")
-            kit = figures(root / "build" / "compare" / "char", neighbour, corner, "kit")
+            ours = on_kit_index(figures(root / "build" / "char", name, corner, "slice"), where)
+            kit = on_kit_index(figures(root / "build" / "compare" / "char", neighbour, corner, "kit"), where)
             if ours["index_1"] != kit["index_1"] or ours["index_2"] != kit["index_2"]:
                 raise CompareError(f"{where}: the two cells were characterised on different indexes")
             pins = {}

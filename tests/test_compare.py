@@ -8,6 +8,7 @@ import pytest
 from elvane import characterise as ch
 from elvane import compare as cmp
 from elvane.extraction import ExtractionError, extract
+from elvane.functions import kit_index
 from elvane.rules import kit_root
 
 from .conftest import CASES, ROOT
@@ -329,3 +330,23 @@ def test_slices_of_one_kit_cell_on_two_loads_are_refused():
                  "elv_b": {"neighbour": "sg13g2_mux2_1", "max_load": second}}
         with pytest.raises(cmp.CompareError, match="beside sg13g2_mux2_1 are characterised to different largest loads"):
             cmp.shared_load(table, "sg13g2_mux2_1")
+
+
+def test_figures_past_the_kit_index_are_cut_to_it():
+    slews, loads = kit_index()
+    table = [[float(j) for j in range(len(loads) + 1)] for _ in slews]
+    data = {"index_1": slews, "index_2": [*loads, 0.6], "timing": [{"pin": "A", "cell_rise": table}],
+            "internal_power": [{"pin": "A", "rise_power": table}]}
+    cut = cmp.on_kit_index(data, "here")
+    assert cut["index_2"] == loads
+    assert cut["timing"][0]["cell_rise"][0] == [float(j) for j in range(len(loads))]
+    assert cut["internal_power"][0]["rise_power"][-1][-1] == len(loads) - 1
+    assert cut["timing"][0]["pin"] == "A"
+    assert cmp.on_kit_index({**data, "index_2": loads}, "here")["index_2"] == loads
+
+
+def test_figures_on_another_index_are_refused():
+    slews, loads = kit_index()
+    for index_2 in ([0.002, *loads[1:]], loads[:-1]):
+        with pytest.raises(cmp.CompareError, match="here: the figures do not begin with the kit's index"):
+            cmp.on_kit_index({"index_1": slews, "index_2": index_2, "timing": [], "internal_power": []}, "here")
