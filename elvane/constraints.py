@@ -138,8 +138,18 @@ def pin_access_keepout(rules):
 
 def pin_access_blocked(rules, site, strap):
     """True when a strap's Metal2 leaves no room for the router's Via1 on this pin site."""
-    near = abs((site.x1 + site.x2) - (strap.x1 + strap.x2)) < 2 * pin_access_keepout(rules)
-    return near and min(site.y2, strap.y2) > max(site.y1, strap.y1)
+    return track_site_blocked(rules, (site.x1 + site.x2) // 2, (site.y1 + site.y2) // 2, strap)
+
+
+def pin_access_reach(rules, x, strap):
+    """Least distance in y from a strap's end to the centre of a Via1 site at x that it leaves free, or None."""
+    half_across = rules.via1_metal2_short // 2
+    dx = max(0, strap.x1 - (x + half_across), (x - half_across) - strap.x2)
+    space = spacing(rules, "Metal2")
+    if dx >= space:
+        return None
+    dy = math.isqrt(space * space - dx * dx - 1) + 1
+    return strap_pad(rules)[1] // 2 + dy
 
 
 def obstruction_margin(rules):

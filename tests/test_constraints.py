@@ -101,6 +101,24 @@ def test_pin_keeps_a_via_site_clear_of_straps(rules):
     site = centred(1000, 2000, across // 2, along // 2)
     for offset, blocked in ((410, False), (405, True), (-410, False), (-405, True)):
         assert rule.pin_access_blocked(rules, site, centred(1000 + offset, 2000, 100, 600)) == blocked, offset
-    # a strap that ends below the site leaves it free
-    assert not rule.pin_access_blocked(rules, site, Rect(900, 0, 1100, 2000 - along // 2))
-    assert rule.pin_access_blocked(rules, site, Rect(900, 0, 1100, 2000 - along // 2 + 5))
+
+    # a strap that ends below the site must stay the spacing away from the Metal2 pad
+    space = rule.spacing(rules, "Metal2")
+    assert not rule.pin_access_blocked(rules, site, Rect(900, 0, 1100, 2000 - along // 2 - space))
+    assert rule.pin_access_blocked(rules, site, Rect(900, 0, 1100, 2000 - along // 2 - space + 5))
+
+
+def test_pin_via_site_keeps_the_spacing_across_a_corner(rules):
+    across, along = rule.pin_via_site(rules)
+    site = centred(1000, 2000, across // 2, along // 2)
+    space = rule.spacing(rules, "Metal2")
+    pad_edge = 1000 + rules.via1_metal2_short // 2
+    # 150 nm clear in x and in y keeps 212 nm across the corner, 145 nm keeps only 205 nm
+    corner = Rect(pad_edge + 150, 0, pad_edge + 350, 2000 - along // 2 - 150)
+    assert 150 < space and 150 * 150 * 2 > space * space
+    assert not rule.pin_access_blocked(rules, site, corner)
+    nearer = Rect(pad_edge + 145, 0, pad_edge + 345, 2000 - along // 2 - 145)
+    assert 145 * 145 * 2 < space * space
+    assert rule.pin_access_blocked(rules, site, nearer)
+    assert rule.pin_access_reach(rules, 1000, nearer) == along // 2 + 152
+    assert rule.pin_access_reach(rules, 1000, Rect(pad_edge + space, 0, pad_edge + space + 200, 100)) is None

@@ -252,9 +252,14 @@ class RoutingModel(Candidates):
             near = [e for e in metal2 if abs((e.shapes["Metal2"].x1 + e.shapes["Metal2"].x2) // 2 - x) < keepout]
             # a site is free or blocked only where a strap starts or ends, so those are the sites to try
             centres = {low, high}
+            grid = rules["grid"]
             for element in near:
                 strap = element.shapes["Metal2"]
-                centres.update(y for y in (strap.y1 - along // 2, strap.y2 + along // 2) if low <= y <= high)
+                reach = rule.pin_access_reach(rules, x, strap)
+                if reach is None:
+                    continue
+                below, above = (strap.y1 - reach) // grid * grid, -(-(strap.y2 + reach) // grid) * grid
+                centres.update(y for y in (below, above) if low <= y <= high)
             keeps = []
             for y in sorted(centres):
                 site = centred(x, y, across // 2, along // 2)
