@@ -1,6 +1,5 @@
 PYTHON ?= .venv/bin/python
 CORES ?= $(shell nproc)
-CELLS := $(shell sed -n 's/^\[\(elv_[a-z0-9_]*\)\]$$/\1/p' cells/cells.toml)
 SOLVER := elvane/rules.py elvane/template.py elvane/schematic.py elvane/constraints.py elvane/place.py \
           elvane/devices.py $(wildcard elvane/route/*.py) elvane/geometry.py elvane/build.py
 DRAWING := elvane/layout.py elvane/lef.py
@@ -28,6 +27,15 @@ venv: .venv/installed
 	touch $@
 
 # SLICES
+# CELLS comes from elvane's own reading of cells/cells.toml, which refuses a cell that it cannot build.
+# The folder is a prerequisite because deleting a schematic changes its time and no file's.
+ifneq ($(if $(MAKECMDGOALS),$(filter-out clean venv,$(MAKECMDGOALS)),all),)
+include build/cells.mk
+endif
+
+build/cells.mk: cells/. cells/cells.toml elvane/build.py | .venv/installed
+	$(PYTHON) -m elvane cell-list $@
+
 cells: $(CELLS:%=build/gds/%.gds)
 
 build/solution/%.json: cells/%.spice $(SOLVER) | .venv/installed

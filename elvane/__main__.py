@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import build, compare, files, liberty, picture, quantizer
 from .characterise import CharacteriseError, characterise
-from .lef import AntennaError
+from .lef import AntennaError, CoverError
 from .views import CORNERS
 from .report import ReportError, budget_table, cells_page
 from . import rules as kit_rules
@@ -17,7 +17,7 @@ from .rules import RuleError
 from .schematic import SchematicError
 
 # faults of the input or the setting; anything else is a fault of ours and keeps its traceback
-REFUSED = (AntennaError, build.BuildError, CharacteriseError, compare.CompareError, files.WriteError, PlacementError, quantizer.QuantizerError, ReportError,
+REFUSED = (AntennaError, build.BuildError, CharacteriseError, CoverError, compare.CompareError, files.WriteError, PlacementError, quantizer.QuantizerError, ReportError,
            RoutingError, RuleError, SchematicError)
 
 
@@ -46,6 +46,8 @@ def main(argv=None):
                           ("draw", "draw the solved slices into GDS, LEF and reports")):
         parser_of = commands.add_parser(command, help=text)
         parser_of.add_argument("names", nargs="*")
+    listing = commands.add_parser("cell-list", help="write the makefile that names the slices of cells/cells.toml")
+    listing.add_argument("output", type=Path)
     running = commands.add_parser("characterise", help="simulate the extracted slices into build/char")
     running.add_argument("names", nargs="*")
     running.add_argument("--corners", default=",".join(CORNERS))
@@ -92,6 +94,10 @@ def run(arguments):
 
     table = build.cell_table()
     names = build.chosen(table, getattr(arguments, "names", []))
+    if command == "cell-list":
+        files.make_folder(arguments.output.parent)
+        build.cell_list(table, arguments.output)
+        return
     if command in ("cells", "solve", "draw"):
         rules = kit_rules.load()
         for name in names:

@@ -1,4 +1,5 @@
 import json
+import re
 import time
 import tomllib
 from pathlib import Path
@@ -14,6 +15,8 @@ CANDIDATES = 12
 EXTRA_SITES = 3
 PLACEMENT_LIMITS = {"width": 20.0, "wiring": 5.0, "order": 5.0, "flips": 5.0, "spread": 5.0}
 ROUTING_LIMITS = {"first": 30.0, "polish": 0.5, "whole": 2.0}
+CELL_KEYS = ("neighbour", "function", "three_state")      # each cell's entry in cells/cells.toml
+CELL_NAME = r"elv_[a-z0-9_]+"
 SOLUTION_KEYS = ("placement", "used", "wire_length", "report")
 PLACEMENT_KEYS = ("cell", "width", "gate_length", "columns", "xs", "flips", "gaps", "spread")
 
@@ -35,8 +38,16 @@ def cell_table(root="."):
     if not table:
         raise BuildError(f"{path} names no cell")
     for name, entry in table.items():
+        if not re.fullmatch(CELL_NAME, name):
+            raise BuildError(f"{path}: {name!r} is no slice name (elv_ and then lower-case letters, digits and underscores)")
         if not isinstance(entry, dict):
             raise BuildError(f"{path}: {name} is not a table")
+        unknown = [key for key in entry if key not in CELL_KEYS]
+        if unknown:
+            raise BuildError(f"{path}: {name} has the unknown key {unknown[0]} (known: {', '.join(CELL_KEYS)})")
+        schematic = Path(root) / "cells" / f"{name}.spice"
+        if not schematic.is_file():
+            raise BuildError(f"{path}: {name} has no schematic {schematic}")
         if not isinstance(entry.get("neighbour"), str):
             raise BuildError(f"{path}: {name} names no kit neighbour")
         functions, enables = entry.get("function"), entry.get("three_state", {})
@@ -68,7 +79,7 @@ def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trac
     root = Path(root)
     rules = rules or kit_rules.load()
     template = template or templates.sg13g2_core(rules)
-    schematic = schematics.parse(root / "cells" / f"{name}.spice", name)
+    schematic = schematics.parse(root / "cells" / f"{name}.spice", name, rules)
     tried = []
     seen = {}
     least = None
@@ -120,7 +131,7 @@ def draw(name, solution, root=".", rules=None, template=None):
     root = Path(root)
     rules = rules or kit_rules.load()
     template = template or templates.sg13g2_core(rules)
-    schematic = schematics.parse(root / "cells" / f"{name}.spice", name)
+    schematic = schematics.parse(root / "cells" / f"{name}.spice", name, rules)
     placement = place.from_record(solution["placement"], schematic, template)
     frame = devices.build_frame(placement, template, rules)
     model = route.RoutingModel(schematic, placement, frame, template, rules)
@@ -220,7 +231,16 @@ def read_solution(name, root="."):
     for key in PLACEMENT_KEYS:
         if not isinstance(record, dict) or key not in record:
             raise BuildError(f"{path} has no placement {key}; solve the slice")
+    for known, keys, where in ((SOLUTION_KEYS, solution, ""), (PLACEMENT_KEYS, record, "placement ")):
+        unknown = [key for key in keys if key not in known]
+        if unknown:
+            raise BuildError(f"{path} has the unknown {where}key {unknown[0]}; solve the slice")
     return solution
+
+
+def cell_list(table, path):
+    """The slices for make, as a makefile that sets CELLS."""
+    files.write_text(path, f"CELLS := {' '.join(table)}\n")
 
 
 def write_views(name, cell, solution, rules, root=".", out=None):
@@ -229,6 +249,6 @@ def write_views(name, cell, solution, rules, root=".", out=None):
     for folder in ("gds", "lef", "report"):
         files.make_folder(out / folder)
     layout.write_gds(cell, rules, out / "gds" / f"{name}.gds")
-    schematic = schematics.parse(root / "cells" / f"{name}.spice", name)
+    schematic = schematics.parse(root / "cells" / f"{name}.spice", name, rules)
     lef.write_lef(cell, schematic, out / "lef" / f"{name}.lef", COMMAND)
     files.write_text(out / "report" / f"{name}.json", json.dumps(solution["report"], indent=1, sort_keys=True) + "\n")

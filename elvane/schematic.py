@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import rules as kit_rules
+
 DEVICE_KINDS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SUPPLIES = ("VDD", "VSS")
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -72,12 +74,12 @@ def logical_lines(text, path):
     return lines
 
 
-def parse(path, name=None):
+def parse(path, name=None, rules=None):
     path = Path(path)
     if not path.is_file():
         raise SchematicError(f"schematic {path} is missing")
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except UnicodeDecodeError:
         raise SchematicError(f"schematic {path} is not text") from None
     lines = logical_lines(text, path)
@@ -95,6 +97,9 @@ def parse(path, name=None):
                 raise SchematicError(f"{path}:{number}: .subckt needs a name and ports")
             subckt = fields[1]
             ports = tuple(field for field in fields[2:] if "=" not in field)
+            for port in ports:
+                if ports.count(port) > 1:
+                    raise SchematicError(f"{path}:{number}: port {port} of {subckt} is named twice")
             continue
         if keyword == ".ends":
             ended = True
@@ -129,10 +134,32 @@ def parse(path, name=None):
         if device.gate not in driven:
             raise SchematicError(f"{path}:{device.line}: the gate of {device.name} is on {device.gate}, "
                                  f"which no device drives and no port brings in (a floating gate)")
+
+    # a port or a supply may reach one terminal, since the row or the block joins it outside
+    terminals = {}
+    for device in devices:
+        for terminal in ("drain", "gate", "source"):
+            terminals.setdefault(getattr(device, terminal), []).append((device, terminal))
+    for net, users in terminals.items():
+        if len(users) == 1 and net not in ports:
+            device, terminal = users[0]
+            raise SchematicError(f"{path}:{device.line}: the {terminal} of {device.name} is on {net}, "
+                                 f"which no other terminal and no port uses")
     names = [device.name for device in devices]
     for device in devices:
         if names.count(device.name) > 1:
             raise SchematicError(f"{path}:{device.line}: device {device.name} is named twice")
+
+    # kit limits
+    rules = rules or kit_rules.load()
+    least_length, least_width = rules["Gat_a"], rules["Act_a"]
+    for device in devices:
+        if device.length < least_length:
+            raise SchematicError(f"{path}:{device.line}: {device.name} has l={device.length} nm, under the kit's "
+                                 f"least gate length of {least_length} nm (Gat_a)")
+        if device.width < least_width * device.fingers:
+            raise SchematicError(f"{path}:{device.line}: {device.name} has fingers of {device.width / device.fingers:g} nm, "
+                                 f"under the kit's least width of {least_width} nm (Act_a)")
     return Schematic(name=subckt, ports=ports, devices=tuple(devices), path=str(path))
 
 

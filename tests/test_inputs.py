@@ -1,8 +1,10 @@
+import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import time
 from contextlib import chdir
 
 import pytest
@@ -56,13 +58,24 @@ def limited(command, cwd, kilobytes=4):
 
 
 # FILE-SIZE LIMIT
+def make_project(root):
+    """The Makefile, the cells and the package, with the virtual environment taken as made."""
+    shutil.copy(ROOT / "Makefile", root)
+    shutil.copytree(ROOT / "cells", root / "cells")
+    shutil.copytree(ROOT / "elvane", root / "elvane", ignore=shutil.ignore_patterns("__pycache__"))
+    put(root, ".venv/installed", "")
+
+
+def make(root, *arguments):
+    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+    return subprocess.run(["make", f"PYTHON={sys.executable}", *arguments], cwd=root, env=environment,
+                          capture_output=True, text=True)
+
+
 def test_gds_cut_short_by_the_file_size_limit_is_no_target(tmp_path):
     solution = ROOT / "build" / "solution" / "elv_inv_1.json"
     assert solution.is_file(), "make cells first"
-    shutil.copy(ROOT / "Makefile", tmp_path)
-    shutil.copytree(ROOT / "cells", tmp_path / "cells")
-    shutil.copytree(ROOT / "elvane", tmp_path / "elvane", ignore=shutil.ignore_patterns("__pycache__"))
-    put(tmp_path, ".venv/installed", "")
+    make_project(tmp_path)
     put(tmp_path, "build/solution/elv_inv_1.json", solution.read_text())
     result = limited(f"make PYTHON={sys.executable} build/gds/elv_inv_1.gds", tmp_path)
     assert result.returncode != 0
@@ -72,15 +85,12 @@ def test_gds_cut_short_by_the_file_size_limit_is_no_target(tmp_path):
 
 
 def test_chain_cut_short_by_the_file_size_limit_is_no_target(tmp_path):
-    shutil.copy(ROOT / "Makefile", tmp_path)
-    put(tmp_path, "cells/cells.toml", INVERTER)
+    make_project(tmp_path)
     put(tmp_path, "block/chain.py", (ROOT / "block" / "chain.py").read_text())
-    for name in ("__init__.py", "files.py"):
-        put(tmp_path, f"elvane/{name}", (ROOT / "elvane" / name).read_text())
-    result = limited("make build/chain.v", tmp_path)
+    result = limited(f"make PYTHON={sys.executable} build/chain.v", tmp_path)
     assert result.returncode != 0
     assert "elvane: cannot write build/chain.v: File too large" in result.stderr.splitlines()
-    assert list((tmp_path / "build").iterdir()) == []
+    assert [path.name for path in (tmp_path / "build").iterdir()] == ["cells.mk"]
     assert subprocess.run(["make", "-q", "build/chain.v"], cwd=tmp_path).returncode != 0
 
 
@@ -102,6 +112,43 @@ def test_a_write_cut_short_keeps_the_old_file(tmp_path, view):
     assert f"WriteError: cannot write {target}" in result.stderr
     assert [path.name for path in tmp_path.iterdir()] == [target.name]
     assert target.read_text() == "old"
+
+
+# CELL LIST
+def test_make_builds_every_cell_of_the_table(tmp_path):
+    make_project(tmp_path)
+    result = make(tmp_path, "-n", "cells")
+    assert result.returncode == 0, result.stderr
+    solved = re.findall(r"-m elvane solve (\S+)", result.stdout)
+    assert solved == ["elv_inv_1", "elv_einvn_1", "elv_ebufn_1", "elv_mux2_1", "elv_muxi2_1"]
+    assert (tmp_path / "build" / "cells.mk").read_text() == f"CELLS := {' '.join(solved)}\n"
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda root: (root / "cells" / "elv_mux2_1.spice").unlink(),
+     "elvane: cells/cells.toml: elv_mux2_1 has no schematic cells/elv_mux2_1.spice"),
+    (lambda root: put(root, "cells/cells.toml", (root / "cells" / "cells.toml").read_text() + BAD_CELL.replace("elv_bad_1", "elv-bad-1")),
+     "elvane: cells/cells.toml: 'elv-bad-1' is no slice name (elv_ and then lower-case letters, digits and underscores)"),
+])
+def test_make_refuses_a_cell_that_it_cannot_build(tmp_path, spoil, message):
+    make_project(tmp_path)
+    assert make(tmp_path, "build/cells.mk").returncode == 0
+    time.sleep(0.01)
+    spoil(tmp_path)
+    result = make(tmp_path, "-n", "cells")
+    assert result.returncode != 0
+    assert message in result.stderr.splitlines()
+    assert "elvane solve" not in result.stdout
+
+
+@pytest.mark.parametrize("goal", ["clean", "venv"])
+def test_clean_and_venv_need_no_cell_list(tmp_path, goal):
+    make_project(tmp_path)
+    (tmp_path / ".venv" / "installed").unlink()
+    (tmp_path / "cells" / "cells.toml").unlink()
+    result = make(tmp_path, "-n", goal)
+    assert result.returncode == 0, result.stderr
+    assert "cell-list" not in result.stdout and not (tmp_path / "build").exists()
 
 
 # BLOCK NETLIST
@@ -133,6 +180,10 @@ def test_chain_refuses_a_bad_output(tmp_path, arguments, status, message):
 @pytest.mark.parametrize("case, message", [
     ("drain_is_source", r"cells/elv_bad_1.spice:4: XMP has its drain and source both on Y"),
     ("body_only_port", r"cells/elv_bad_1.spice: port VDD of elv_bad_1 is used by no device"),
+    ("short_gate", r"cells/elv_bad_1.spice:3: XMN has l=125 nm, under the kit's least gate length"),
+    ("narrow_finger", r"cells/elv_bad_1.spice:4: XMP has fingers of 145 nm, under the kit's least width"),
+    ("dangling_net", r"cells/elv_bad_1.spice:5: the source of XMN1 is on N1, which no other terminal"),
+    ("port_twice", r"cells/elv_bad_1.spice:1: port A of elv_bad_1 is named twice"),
 ])
 def test_schematic_fault_is_refused_before_solving(project, capsys, case, message):
     put(project, "cells/cells.toml", BAD_CELL)
@@ -153,11 +204,23 @@ def test_schematic_that_is_not_text_is_refused(project, capsys):
     (INVERTER + 'three_state = { Z = "TE_B" }\n', r"gives a three_state for Z, which has no function"),
     ('elv_inv_1 = 3\n', r"cells/cells.toml: elv_inv_1 is not a table"),
     ('', r"cells/cells.toml names no cell"),
+    (INVERTER + 'footprint = "inv"\n', r"cells/cells.toml: elv_inv_1 has the unknown key footprint"),
+    (INVERTER.replace("elv_inv_1", "inv_1"), r"cells/cells.toml: 'inv_1' is no slice name"),
+    (INVERTER.replace("elv_inv_1", "elv_Inv_1"), r"cells/cells.toml: 'elv_Inv_1' is no slice name"),
+    (INVERTER + BAD_CELL, r"cells/cells.toml: elv_bad_1 has no schematic cells/elv_bad_1.spice"),
 ])
 @pytest.mark.parametrize("command", ["solve", "liberty", "budget"])
 def test_cell_table_fault_is_refused(project, capsys, text, message, command):
     put(project, "cells/cells.toml", text)
     assert re.search(message, refused(capsys, project, command))
+
+
+@pytest.mark.parametrize("command", ["liberty", "characterise", "solve"])
+def test_misspelt_cell_key_is_refused(project, capsys, command):
+    put(project, "cells/cells.toml", (CASES / "misspelt_key.toml").read_text())
+    put(project, "build/verilog/elv_einvn_1.v", "old")
+    message = refused(capsys, project, command)
+    assert message == "elvane: cells/cells.toml: elv_einvn_1 has the unknown key three_sate (known: neighbour, function, three_state)"
 
 
 def test_missing_cell_table_is_refused(project, capsys):
@@ -231,6 +294,27 @@ def test_broken_solution_is_refused_before_drawing(project, capsys, text, messag
     put(project, "build/solution/elv_inv_1.json", text)
     put(project, "build/gds/elv_inv_1.gds", "old")
     assert re.search(message, refused(capsys, project, "draw", "elv_inv_1"))
+
+
+def built_solution(name="elv_inv_1"):
+    path = ROOT / "build" / "solution" / f"{name}.json"
+    assert path.is_file(), "make cells first"
+    return json.loads(path.read_text())
+
+
+@pytest.mark.parametrize("where, key, message", [
+    ((), "route", r"build/solution/elv_inv_1.json has the unknown key route; solve the slice"),
+    (("placement",), "flip", r"build/solution/elv_inv_1.json has the unknown placement key flip; solve the slice"),
+])
+def test_solution_with_an_unknown_key_is_refused(project, capsys, where, key, message):
+    solution = built_solution()
+    entry = solution
+    for step in where:
+        entry = entry[step]
+    entry[key] = []
+    put(project, "build/solution/elv_inv_1.json", json.dumps(solution))
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    assert re.fullmatch(f"elvane: {message}", refused(capsys, project, "draw", "elv_inv_1"))
 
 
 # PAGES AND PICTURES

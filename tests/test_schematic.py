@@ -73,3 +73,36 @@ def test_floating_gate_names_its_net():
 def test_gate_driven_by_a_port_or_a_device_is_not_floating():
     buffer = schematics.parse(ROOT / "cells" / "elv_ebufn_1.spice", "elv_ebufn_1")
     assert {device.gate for device in buffer.devices} - set(buffer.ports)
+
+
+# KIT LIMITS AND CONNECTIONS
+@pytest.mark.parametrize("case, message, value, at_limit", [
+    ("short_gate", r"short_gate.spice:3: XMN has l=125 nm, under the kit's least gate length of 130 nm \(Gat_a\)",
+     "l=0.125u", "l=0.13u"),
+    ("narrow_finger", r"narrow_finger.spice:4: XMP has fingers of 145 nm, under the kit's least width of 150 nm \(Act_a\)",
+     "w=0.29u", "w=0.3u"),
+])
+def test_device_under_the_kit_minimum_fails(rules, tmp_path, case, message, value, at_limit):
+    assert (rules["Gat_a"], rules["Act_a"]) == (130, 150)
+    with pytest.raises(SchematicError, match=message):
+        schematics.parse(CASES / f"{case}.spice")
+    path = tmp_path / "elv_bad_1.spice"
+    path.write_text((CASES / f"{case}.spice").read_text().replace(value, at_limit))
+    devices = schematics.parse(path).devices
+    assert min(d.length for d in devices) == 130 and min(d.width // d.fingers for d in devices) >= 150
+
+
+def test_net_that_one_terminal_uses_names_the_device_and_the_net():
+    with pytest.raises(SchematicError, match=r"dangling_net.spice:5: the source of XMN1 is on N1, which no other terminal"):
+        schematics.parse(CASES / "dangling_net.spice")
+
+
+def test_port_or_supply_may_reach_one_terminal():
+    schematic = schematics.parse(CASES / "one_terminal_ports.spice", "elv_good_1")
+    uses = {net: sum((d.drain, d.gate, d.source).count(net) for d in schematic.devices) for net in schematic.ports}
+    assert uses == {"Y": 2, "A": 1, "B": 1, "VDD": 1, "VSS": 1}
+
+
+def test_port_named_twice_fails():
+    with pytest.raises(SchematicError, match=r"port_twice.spice:1: port A of elv_bad_1 is named twice"):
+        schematics.parse(CASES / "port_twice.spice")
