@@ -141,6 +141,9 @@ def draw(name, solution, root=".", rules=None, template=None):
         raise BuildError(f"{name}: the solution names elements that this generator does not make, such as {unknown[0]}")
     routing = route.Routing(cell=name, elements=model.elements, used=used, wire_length=solution["wire_length"], pins={})
     cell = layout.assemble(schematic, frame, routing)
+    faults = layout.connection_faults(cell, frame, schematic)
+    if faults:
+        raise BuildError(f"{faults[0]}; solve the slice again")
     check_areas(cell, rules)
     return cell
 

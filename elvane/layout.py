@@ -80,6 +80,76 @@ def assemble(schematic, frame, routing):
     return cell
 
 
+# CONNECTIVITY
+CUTS = (("Cont", ("diffusion", "GatPoly", "Metal1")), ("Via1", ("Metal1", "Metal2")))
+
+
+def terminals(cell, frame, schematic):
+    """Where each net must be reached: (net, what, layer, point)."""
+    found = []
+    for finger, rect in frame.gates:
+        found.append((finger.gate, f"the gate of {finger.name}", "GatPoly", ((rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2)))
+    for site in frame.sites:
+        found.append((site.net, f"the {site.kind.upper()}MOS diffusion at x = {site.x} nm", "diffusion", (site.x, site.rows[0])))
+    for net, rect in frame.rails.items():
+        found.append((net, f"the {net} rail", "Metal1", ((rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2)))
+    for net in schematic.signal_ports():
+        rect = cell.pins.get(net)
+        if rect is None:
+            found.append((net, f"pin {net}", "Metal1", None))
+        else:
+            found.append((net, f"pin {net}", "Metal1", ((rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2)))
+    return found
+
+
+def connection_faults(cell, frame, schematic):
+    """Each net that the drawn shapes leave open or join to another net, as a message."""
+    layers = {"diffusion": cell.region("Activ.drawing") - cell.region("GatPoly.drawing"), "GatPoly": cell.region("GatPoly.drawing"),
+              "Metal1": cell.region("Metal1.drawing"), "Metal2": cell.region("Metal2.drawing")}
+    pieces = [(layer, polygon) for layer, region in layers.items() for polygon in region.each()]
+    parent = list(range(len(pieces)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    # pieces joined through contacts and vias
+    for cut_layer, joined in CUTS:
+        for cut in cell.region(f"{cut_layer}.drawing").each():
+            cut_region = db.Region(cut)
+            touching = [index for index, (layer, polygon) in enumerate(pieces)
+                        if layer in joined and polygon.bbox().overlaps(cut.bbox()) and not (cut_region & db.Region(polygon)).is_empty()]
+            for index in touching[1:]:
+                parent[root(index)] = root(touching[0])
+
+    # the piece under each terminal
+    faults = []
+    reached = {}
+    for net, what, layer, point in terminals(cell, frame, schematic):
+        piece = None
+        if point is not None:
+            piece = next((index for index, (name, polygon) in enumerate(pieces)
+                          if name == layer and polygon.inside(db.Point(*point))), None)
+        if piece is None:
+            faults.append(f"{cell.name}: {what} of net {net} is not drawn")
+            continue
+        reached.setdefault(net, []).append((root(piece), what))
+    owners = {}
+    for net, ends in reached.items():
+        first_group, first = ends[0]
+        for group, what in ends[1:]:
+            if group != first_group:
+                faults.append(f"{cell.name}: net {net} is drawn open, {first} and {what} do not connect")
+                break
+        for group, what in ends:
+            other = owners.setdefault(group, (net, what))
+            if other[0] != net:
+                faults.append(f"{cell.name}: nets {other[0]} and {net} are drawn shorted, {other[1]} and {what} connect")
+    return faults
+
+
 def write_gds(cell, rules, path):
     layout = db.Layout()
     layout.dbu = 0.001

@@ -166,3 +166,10 @@ def test_mux_with_select_and_data_swapped_still_routes(tmp_path):
     built = json.loads((ROOT / "build" / "solution" / "elv_mux2_1.json").read_text())
     assert solution["report"]["width_nm"] == built["report"]["width_nm"]
     assert {net for _, net in solution["used"]} >= {"S", "A0", "SN", "M"}
+
+
+@pytest.mark.parametrize("name", list(build.cell_table(ROOT)))
+def test_every_net_of_the_solution_is_drawn_connected(name, rules):
+    # draw refuses a layout with a net open or two nets shorted
+    cell = build.draw(name, build.read_solution(name, ROOT), ROOT, rules)
+    assert cell.name == name

@@ -317,6 +317,18 @@ def test_solution_with_an_unknown_key_is_refused(project, capsys, where, key, me
     assert re.fullmatch(f"elvane: {message}", refused(capsys, project, "draw", "elv_inv_1"))
 
 
+@pytest.mark.parametrize("case, message", [
+    ("open_net", "elv_inv_1: net Y is drawn open, the NMOS diffusion at x = 975 nm and the PMOS diffusion at x = 975 nm "
+                 "do not connect; solve the slice again"),
+    ("shorted_nets", "elv_inv_1: nets A and Y are drawn shorted, the gate of XMN and the NMOS diffusion at x = 975 nm "
+                     "connect; solve the slice again"),
+])
+def test_solution_drawn_open_or_shorted_is_refused(project, capsys, case, message):
+    put(project, "build/solution/elv_inv_1.json", (CASES / f"{case}.json").read_text())
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    assert refused(capsys, project, "draw", "elv_inv_1") == f"elvane: {message}"
+
+
 # PAGES AND PICTURES
 def test_study_refuses_a_truncated_report_and_kit_run(project, capsys):
     put(project, "build/signoff/slices/report.json", '{"checks": {"spec": ')
