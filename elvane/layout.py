@@ -102,11 +102,12 @@ def terminals(cell, frame, schematic):
     return found
 
 
-def connection_faults(cell, frame, schematic):
-    """Each net that the drawn shapes leave open or join to another net, as a message."""
-    layers = {"diffusion": cell.region("Activ.drawing") - cell.region("GatPoly.drawing"), "GatPoly": cell.region("GatPoly.drawing"),
-              "Metal1": cell.region("Metal1.drawing"), "Metal2": cell.region("Metal2.drawing")}
-    pieces = [(layer, polygon) for layer, region in layers.items() for polygon in region.each()]
+def connected_pieces(regions, cuts):
+    """The merged polygons of each layer, (layer, polygon), and a function from a piece's index to its group.
+
+    cuts holds (cut region, layers that it joins); a cut joins every piece of those layers that it touches.
+    """
+    pieces = [(layer, polygon) for layer, region in regions.items() for polygon in region.merged().each()]
     parent = list(range(len(pieces)))
 
     def root(index):
@@ -115,14 +116,21 @@ def connection_faults(cell, frame, schematic):
             index = parent[index]
         return index
 
-    # pieces joined through contacts and vias
-    for cut_layer, joined in CUTS:
-        for cut in cell.region(f"{cut_layer}.drawing").each():
+    for region, joined in cuts:
+        for cut in region.each():
             cut_region = db.Region(cut)
             touching = [index for index, (layer, polygon) in enumerate(pieces)
                         if layer in joined and polygon.bbox().overlaps(cut.bbox()) and not (cut_region & db.Region(polygon)).is_empty()]
             for index in touching[1:]:
                 parent[root(index)] = root(touching[0])
+    return pieces, root
+
+
+def connection_faults(cell, frame, schematic):
+    """Each net that the drawn shapes leave open or join to another net, as a message."""
+    regions = {"diffusion": cell.region("Activ.drawing") - cell.region("GatPoly.drawing"), "GatPoly": cell.region("GatPoly.drawing"),
+               "Metal1": cell.region("Metal1.drawing"), "Metal2": cell.region("Metal2.drawing")}
+    pieces, root = connected_pieces(regions, [(cell.region(f"{cut}.drawing"), joined) for cut, joined in CUTS])
 
     # the piece under each terminal
     faults = []

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layout import connected_pieces
 from .schematic import SUPPLIES
 
 
@@ -45,25 +46,8 @@ def wire_lengths(gds, name, seeds, rules, by_layer=False):
         return db.Region(cell.begin_shapes_rec(index[layer])) if index[layer] is not None else db.Region()
 
     # CONNECTED PIECES
-    pieces = []
-    for layer in WIRES:
-        for polygon in drawn(layer).merged().each():
-            pieces.append((layer, polygon))
-    parent = list(range(len(pieces)))
-
-    def find(item):
-        while parent[item] != item:
-            parent[item] = parent[parent[item]]
-            item = parent[item]
-        return item
-
-    for cut_layer, layers in CUTS.items():
-        for cut in drawn(cut_layer).each():
-            joined = [number for number, (layer, polygon) in enumerate(pieces)
-                      if layer in layers and db.Region(polygon).interacting(db.Region(cut)).count()]
-            if {pieces[number][0] for number in joined} == set(layers):
-                for number in joined[1:]:
-                    parent[find(number)] = find(joined[0])
+    pieces, find = connected_pieces({layer: drawn(layer) for layer in WIRES},
+                                    [(drawn(cut), layers) for cut, layers in CUTS.items()])
 
     def piece_at(point, layers):
         for number, (layer, polygon) in enumerate(pieces):
