@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from . import build, compare, files, liberty, picture, quantizer
+from .picture import PictureError
 from .characterise import CharacteriseError, characterise
 from .lef import AntennaError, CoverError
 from .views import CORNERS
@@ -17,8 +18,8 @@ from .rules import RuleError
 from .schematic import SchematicError
 
 # faults of the input or the setting; anything else is a fault of ours and keeps its traceback
-REFUSED = (AntennaError, build.BuildError, CharacteriseError, CoverError, compare.CompareError, files.WriteError, PlacementError, quantizer.QuantizerError, ReportError,
-           RoutingError, RuleError, SchematicError)
+REFUSED = (AntennaError, build.BuildError, CharacteriseError, CoverError, compare.CompareError, files.WriteError, PictureError,
+           PlacementError, quantizer.QuantizerError, ReportError, RoutingError, RuleError, SchematicError)
 
 
 class Parser(argparse.ArgumentParser):

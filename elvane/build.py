@@ -249,9 +249,15 @@ def cell_list(table, path):
 def write_views(name, cell, solution, rules, root=".", out=None):
     root = Path(root)
     out = Path(out) if out is not None else root / "build"
+    schematic = schematics.parse(root / "cells" / f"{name}.spice", name, rules)
+    lef_text = lef.lef_text(cell, schematic, COMMAND, rules)
+    report_text = json.dumps(solution["report"], indent=1, sort_keys=True) + "\n"
     for folder in ("gds", "lef", "report"):
         files.make_folder(out / folder)
-    layout.write_gds(cell, rules, out / "gds" / f"{name}.gds")
-    schematic = schematics.parse(root / "cells" / f"{name}.spice", name, rules)
-    lef.write_lef(cell, schematic, out / "lef" / f"{name}.lef", COMMAND)
-    files.write_text(out / "report" / f"{name}.json", json.dumps(solution["report"], indent=1, sort_keys=True) + "\n")
+
+    # the LEF and the report are renamed into place only once the GDS has been
+    with files.replacing(out / "lef" / f"{name}.lef") as lef_temporary, \
+            files.replacing(out / "report" / f"{name}.json") as report_temporary:
+        lef_temporary.write_text(lef_text)
+        report_temporary.write_text(report_text)
+        layout.write_gds(cell, rules, out / "gds" / f"{name}.gds")

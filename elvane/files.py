@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import uuid
 from contextlib import contextmanager
 from pathlib import Path
@@ -64,18 +65,42 @@ def shape_count(layout):
     return sum(cell.shapes(layer).size() for cell in layout.each_cell() for layer in layout.layer_indexes())
 
 
+def klayout_reason(error):
+    """The cause in a KLayout RuntimeError, without the file and the method that it names."""
+    text = str(error)
+    number = re.search(r"\(errno=(\d+)\)", text)
+    if number:
+        return os.strerror(int(number.group(1)))
+    return re.split(r",? in file: | in \w+\.\w+$", text)[0]
+
+
+@contextmanager
+def quiet_klayout():
+    """KLayout's warnings held back, since they go to stderr ahead of its RuntimeError."""
+    import klayout.tl as tl
+    level = tl.Logger.verbosity
+    tl.Logger.set_verbosity(-1)
+    try:
+        yield
+    finally:
+        tl.Logger.set_verbosity(level)
+
+
 def write_gds(layout, path, options):
     # KLayout's Layout.write returns normally when the disk is full or a file-size limit cuts the
     # file short, so the file is read back and held to the layout before it replaces the target.
     import klayout.db as db
     with replacing(path) as temporary:
-        layout.write(str(temporary), options)
+        try:
+            layout.write(str(temporary), options)
+        except RuntimeError as error:
+            raise WriteError(f"cannot write {path}: {klayout_reason(error)}") from None
         written = db.Layout()
         try:
-            written.read(str(temporary))
+            with quiet_klayout():
+                written.read(str(temporary))
         except RuntimeError as error:
-            reason = str(error).split(", in file")[0]
-            raise WriteError(f"cannot write {path}: the written GDS does not read back ({reason})") from None
+            raise WriteError(f"cannot write {path}: the written GDS does not read back ({klayout_reason(error)})") from None
         if shape_count(written) != shape_count(layout):
             raise WriteError(f"cannot write {path}: the written GDS holds {shape_count(written)} of "
                              f"{shape_count(layout)} shapes")

@@ -244,6 +244,10 @@ def obstructions(cell, rules):
 
 
 def write_lef(cell, schematic, path, command, rules=None):
+    files.write_text(path, lef_text(cell, schematic, command, rules))
+
+
+def lef_text(cell, schematic, command, rules=None):
     rules = rules or kit_rules.load()
     inputs = input_nets(schematic)
     lines = [
@@ -289,7 +293,7 @@ def write_lef(cell, schematic, path, command, rules=None):
                 lines.append(f"      RECT {um(x1)} {um(y1)} {um(x2)} {um(y2)} ;")
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
-    files.write_text(path, "\n".join(lines))
+    return "\n".join(lines)
 
 
 # READING AN ABSTRACT BACK

@@ -1,4 +1,3 @@
-import klayout.db as db
 import klayout.lay as lay
 
 from . import files
@@ -22,12 +21,20 @@ ORDER = ["Activ.drawing", "GatPoly.drawing", "Metal1.drawing", "Cont.drawing", "
          "Metal1.text"]
 
 
+class PictureError(Exception):
+    pass
+
+
 def draw(gds, png, rules, pixels_per_um=200):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-font", "1")
-    index = view.load_layout(str(gds), False)
+    try:
+        with files.quiet_klayout():
+            index = view.load_layout(str(gds), False)
+    except RuntimeError as error:
+        raise PictureError(f"{gds} cannot be read: {files.klayout_reason(error)}; run make cells") from None
     layout = view.cellview(index).layout()
     view.clear_layers()
     for name in ORDER:
@@ -49,4 +56,7 @@ def draw(gds, png, rules, pixels_per_um=200):
     width = int(box.width() * pixels_per_um)
     height = int(box.height() * pixels_per_um)
     with files.replacing(png) as temporary:
-        view.save_image(str(temporary), width, height)
+        try:
+            view.save_image(str(temporary), width, height)
+        except RuntimeError as error:
+            raise files.WriteError(f"cannot write {png}: {files.klayout_reason(error)}") from None

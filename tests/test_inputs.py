@@ -144,11 +144,50 @@ def test_make_refuses_a_cell_that_it_cannot_build(tmp_path, spoil, message):
 @pytest.mark.parametrize("goal", ["clean", "venv"])
 def test_clean_and_venv_need_no_cell_list(tmp_path, goal):
     make_project(tmp_path)
+    shutil.copy(ROOT / "pyproject.toml", tmp_path)
     (tmp_path / ".venv" / "installed").unlink()
     (tmp_path / "cells" / "cells.toml").unlink()
     result = make(tmp_path, "-n", goal)
     assert result.returncode == 0, result.stderr
     assert "cell-list" not in result.stdout and not (tmp_path / "build").exists()
+
+
+# KLAYOUT WRITES AND READS
+def test_gds_in_a_folder_that_cannot_be_written_is_one_line(project, capsys):
+    put(project, "build/solution/elv_inv_1.json", built_solution_text())
+    (project / "build" / "gds").symlink_to("/sys", target_is_directory=True)
+    message = refused(capsys, project, "draw", "elv_inv_1")
+    assert message == "elvane: cannot write build/gds/elv_inv_1.gds: Permission denied"
+    assert list((project / "build" / "lef").iterdir()) == list((project / "build" / "report").iterdir()) == []
+
+
+def test_lef_that_fails_leaves_no_new_gds(project, rules):
+    from elvane import build, lef
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    put(project, "build/lef/elv_inv_1.lef", "old")
+    cell = build.draw("elv_inv_1", built_solution(), ROOT, rules)
+    for shape in cell.shapes:
+        if shape.layer == "GatPoly.drawing" and shape.net == "A":
+            shape.net = "B"
+    before = files_of(project)
+    with pytest.raises(lef.AntennaError, match="elv_inv_1: input A reaches no drawn gate"):
+        build.write_views("elv_inv_1", cell, built_solution(), rules, root=ROOT, out=project / "build")
+    assert files_of(project) == before
+
+
+def test_picture_in_a_folder_that_cannot_be_written_is_one_line(project, capsys):
+    put(project, "build/gds/elv_inv_1.gds", "")
+    (project / "build" / "gds" / "elv_inv_1.gds").write_bytes((ROOT / "build" / "gds" / "elv_inv_1.gds").read_bytes())
+    (project / "build" / "png").symlink_to("/sys", target_is_directory=True)
+    message = refused(capsys, project, "pictures", "elv_inv_1")
+    assert message == "elvane: cannot write build/png/elv_inv_1.png: Permission denied"
+
+
+def test_picture_of_a_garbled_gds_is_one_line(project, capsys):
+    (project / "build" / "gds").mkdir(parents=True)
+    (project / "build" / "gds" / "elv_inv_1.gds").write_bytes((CASES / "garbled.gds").read_bytes())
+    message = refused(capsys, project, "pictures", "elv_inv_1")
+    assert re.fullmatch(r"elvane: build/gds/elv_inv_1.gds cannot be read: .*; run make cells", message), message
 
 
 # BLOCK NETLIST
@@ -296,10 +335,14 @@ def test_broken_solution_is_refused_before_drawing(project, capsys, text, messag
     assert re.search(message, refused(capsys, project, "draw", "elv_inv_1"))
 
 
-def built_solution(name="elv_inv_1"):
+def built_solution_text(name="elv_inv_1"):
     path = ROOT / "build" / "solution" / f"{name}.json"
     assert path.is_file(), "make cells first"
-    return json.loads(path.read_text())
+    return path.read_text()
+
+
+def built_solution(name="elv_inv_1"):
+    return json.loads(built_solution_text(name))
 
 
 @pytest.mark.parametrize("where, key, message", [
