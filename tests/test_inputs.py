@@ -190,6 +190,37 @@ def test_picture_of_a_garbled_gds_is_one_line(project, capsys):
     assert re.fullmatch(r"elvane: build/gds/elv_inv_1.gds cannot be read: .*; run make cells", message), message
 
 
+# ENCODING
+@pytest.mark.parametrize("kit_file", ["TECH_LEF", "CELL_LEF"])
+def test_kit_lef_that_is_not_utf8_is_one_line(project, capsys, monkeypatch, kit_file):
+    from elvane import rules as kit_rules
+    kit = project / "pdk" / kit_rules.KIT
+    for name in ("RULE_FILE", "LAYER_MAP", "TECH_LEF", "CELL_LEF"):
+        relative = getattr(kit_rules, name)
+        (kit / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit_rules.kit_root() / relative, kit / relative)
+    spoilt = kit / getattr(kit_rules, kit_file)
+    spoilt.write_bytes(spoilt.read_bytes() + (CASES / "latin1_comment.lef").read_bytes())
+    monkeypatch.setenv("PDK_ROOT", str(project / "pdk"))
+    assert refused(capsys, project, "solve", "elv_inv_1") == f"elvane: {spoilt} is not UTF-8 text"
+
+
+def test_cell_lef_that_is_not_utf8_is_one_line_of_the_access_table(tmp_path, capsys):
+    from elvane import access
+    lef = tmp_path / "elv_inv_1.lef"
+    lef.write_bytes((ROOT / "lef" / "elv_inv_1.lef").read_bytes() + (CASES / "latin1_comment.lef").read_bytes())
+    assert access.main([str(lef)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"elvane.access: {lef} is not UTF-8 text"]
+    assert access.main([str(ROOT / "lef" / "elv_inv_1.lef"), "--tracks", str(lef)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"elvane.access: {lef} is not UTF-8 text"]
+
+
+def test_schematic_that_is_not_utf8_is_one_line(project, capsys):
+    path = project / "cells" / "elv_inv_1.spice"
+    path.write_bytes((CASES / "latin1_comment.lef").read_bytes().replace(b"#", b"*") + path.read_bytes())
+    assert refused(capsys, project, "solve", "elv_inv_1") == "elvane: schematic cells/elv_inv_1.spice is not text"
+
+
 # BLOCK NETLIST
 def chain(cwd, *arguments):
     return subprocess.run([sys.executable, str(ROOT / "block" / "chain.py"), *arguments], cwd=cwd,
