@@ -28,17 +28,17 @@ The area ratio is the slice's area over its kit neighbour's, whose size is read 
 `signoff run signoff/slices.toml` reports the same ratios as its goals. `make pictures` draws each slice
 from its GDS in build/gds into build/png/NAME.png with KLayout; the pictures are not committed.
 
-The reports were made at commit 2511429. Generation time is the CPU time that `build.solve` spends
+The reports were made at commit c648a44. Generation time is the CPU time that `build.solve` spends
 on the slice in `python -m elvane solve`, which runs on one core; the gap of a stage that stopped on its limit is the distance
 from its objective to its bound, as a share of the objective.
 
 | slice | width (um) | area (um2) | transistors | Metal2 (um) | Via1 | kit neighbour | its area (um2) | area ratio | candidate kept | layers | generation (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| elv_inv_1 | 1.44 | 5.4432 | 2 | 0.000 | 0 | sg13g2_inv_1 | 5.4432 | 1.000 | 1 of 1 | Cont, GatPoly, Metal1 | 5.0 |
-| elv_einvn_1 | 3.84 | 14.5152 | 6 | 1.150 | 2 | sg13g2_einvn_2 | 16.3296 | 0.889 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 137.8 |
-| elv_ebufn_1 | 4.32 | 16.3296 | 8 | 2.180 | 2 | sg13g2_ebufn_2 | 18.1440 | 0.900 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 158.4 |
-| elv_mux2_1 | 4.32 | 16.3296 | 12 | 9.070 | 10 | sg13g2_mux2_1 | 18.1440 | 0.900 | 3 of 3 | Cont, GatPoly, Metal1, Metal2, Via1 | 183.8 |
-| elv_muxi2_1 | 5.76 | 21.7728 | 10 | 1.370 | 2 | sg13g2_mux2_1 | 18.1440 | 1.200 | 1 of 1 | Cont, GatPoly, Metal1, Metal2, Via1 | 298.9 |
+| elv_inv_1 | 1.44 | 5.4432 | 2 | 0.000 | 0 | sg13g2_inv_1 | 5.4432 | 1.000 | 1 of 1 | Cont, GatPoly, Metal1 | 2.1 |
+| elv_einvn_1 | 3.84 | 14.5152 | 6 | 0.000 | 0 | sg13g2_einvn_2 | 16.3296 | 0.889 | 2 of 2 | Cont, GatPoly, Metal1 | 46.4 |
+| elv_ebufn_1 | 4.32 | 16.3296 | 8 | 2.180 | 2 | sg13g2_ebufn_2 | 18.1440 | 0.900 | 2 of 2 | Cont, GatPoly, Metal1, Metal2, Via1 | 53.7 |
+| elv_mux2_1 | 4.32 | 16.3296 | 12 | 7.700 | 8 | sg13g2_mux2_1 | 18.1440 | 0.900 | 3 of 3 | Cont, GatPoly, Metal1, Metal2, Via1 | 63.3 |
+| elv_muxi2_1 | 5.76 | 21.7728 | 10 | 0.000 | 0 | sg13g2_mux2_1 | 18.1440 | 1.200 | 1 of 1 | Cont, GatPoly, Metal1 | 95.4 |
 
 ## elv_inv_1
 
@@ -62,7 +62,7 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | first FEASIBLE in 0.326 units (objective 7200, bound 1071, gap 85.1 %), polish FEASIBLE in 0.336 units (3 neighbourhoods, 2 kept, objective 89411), whole OPTIMAL in 0.276 units | 5 |
+| 1 | 1.44 | width OPTIMAL in 0 units, wiring OPTIMAL in 0 units, order n OPTIMAL in 0 units, order p OPTIMAL in 0 units, flips OPTIMAL in 0 units, spread OPTIMAL in 0 units, spread order OPTIMAL in 0 units | first FEASIBLE in 0.319 units (objective 29648, bound 1071, gap 96.4 %), polish FEASIBLE in 0.541 units (5 neighbourhoods, 3 kept, objective 89411), whole OPTIMAL in 0.285 units | 2.1 |
 
 
 ## elv_einvn_1
@@ -89,8 +89,8 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 | A | no | 2.785 | 0.000 |
 | N1 | yes | 2.040 | 0.000 |
 | P1 | yes | 2.040 | 0.000 |
-| TE | yes | 5.205 | 1.150 |
-| TE_B | no | 4.395 | 0.000 |
+| TE | yes | 5.290 | 0.000 |
+| TE_B | no | 3.925 | 0.000 |
 | VDD | no | 1.260 | 0.000 |
 | VSS | no | 1.260 | 0.000 |
 | Z | yes | 1.840 | 0.000 |
@@ -99,9 +99,9 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.36 | width OPTIMAL in 0.0253 units, wiring OPTIMAL in 0.0748 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0009 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | first INFEASIBLE in 3.448 units | 42.5 |
+| 1 | 3.36 | width OPTIMAL in 0.0253 units, wiring OPTIMAL in 0.0748 units, order n OPTIMAL in 0.0253 units, order p OPTIMAL in 0.0009 units, flips OPTIMAL in 0.0004 units, spread OPTIMAL in 0.0005 units, spread order OPTIMAL in 0.0005 units | first INFEASIBLE in 3.404 units | 13.3 |
 | | 3.36 | no more placements: width INFEASIBLE in 0.0217 units | | 0.1 |
-| 2 | 3.84 | width OPTIMAL in 0.0236 units, wiring OPTIMAL in 0.1194 units, order n OPTIMAL in 0.0469 units, order p OPTIMAL in 0.0045 units, flips OPTIMAL in 0.0032 units, spread OPTIMAL in 0.0013 units, spread order OPTIMAL in 0.0014 units | first FEASIBLE in 3.747 units (objective 41750, bound 2583, gap 93.8 %), polish FEASIBLE in 6.357 units (27 neighbourhoods, 11 kept, objective 2084645), whole FEASIBLE in 2.364 units (objective 2084645, bound 334059, gap 84.0 %) | 95.2 |
+| 2 | 3.84 | width OPTIMAL in 0.0236 units, wiring OPTIMAL in 0.1194 units, order n OPTIMAL in 0.0469 units, order p OPTIMAL in 0.0045 units, flips OPTIMAL in 0.0032 units, spread OPTIMAL in 0.0013 units, spread order OPTIMAL in 0.0014 units | first FEASIBLE in 3.705 units (objective 47238, bound 2583, gap 94.5 %), polish FEASIBLE in 6.788 units (27 neighbourhoods, 13 kept, objective 1528734), whole FEASIBLE in 2.009 units (objective 1528734, bound 179834, gap 88.2 %) | 33.1 |
 
 
 ## elv_ebufn_1
@@ -128,11 +128,11 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | net | switching | wire length (um) | of it on Metal2 (um) |
 |---|---|---|---|
-| A | no | 2.380 | 0.000 |
+| A | no | 2.210 | 0.000 |
 | AN | yes | 6.165 | 2.180 |
-| N1 | yes | 3.660 | 0.000 |
+| N1 | yes | 4.340 | 0.000 |
 | P1 | yes | 2.040 | 0.000 |
-| TE | yes | 4.830 | 0.000 |
+| TE | yes | 4.575 | 0.000 |
 | TE_B | no | 3.500 | 0.000 |
 | VDD | no | 1.260 | 0.000 |
 | VSS | no | 1.260 | 0.000 |
@@ -142,9 +142,9 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.84 | width OPTIMAL in 0.0551 units, wiring OPTIMAL in 0.6623 units, order n OPTIMAL in 0.0669 units, order p OPTIMAL in 0.0371 units, flips OPTIMAL in 0.0238 units, spread OPTIMAL in 0.0234 units, spread order OPTIMAL in 0.0238 units | first INFEASIBLE in 3.44 units | 46.7 |
-| | 3.84 | no more placements: width INFEASIBLE in 0.0655 units | | 0.3 |
-| 2 | 4.32 | width OPTIMAL in 0.0612 units, wiring OPTIMAL in 0.7749 units, order n OPTIMAL in 0.1805 units, order p OPTIMAL in 0.1906 units, flips OPTIMAL in 0.13 units, spread OPTIMAL in 0.1618 units, spread order OPTIMAL in 0.0308 units | first FEASIBLE in 6.901 units (objective 79867, bound 4728, gap 94.1 %), polish FEASIBLE in 2.941 units (28 neighbourhoods, 7 kept, objective 3764125), whole FEASIBLE in 2.069 units (objective 3764125, bound 541548, gap 85.6 %) | 111.4 |
+| 1 | 3.84 | width OPTIMAL in 0.0551 units, wiring OPTIMAL in 0.6623 units, order n OPTIMAL in 0.0669 units, order p OPTIMAL in 0.0371 units, flips OPTIMAL in 0.0238 units, spread OPTIMAL in 0.0234 units, spread order OPTIMAL in 0.0238 units | first INFEASIBLE in 3.692 units | 16 |
+| | 3.84 | no more placements: width INFEASIBLE in 0.0655 units | | 0.1 |
+| 2 | 4.32 | width OPTIMAL in 0.0612 units, wiring OPTIMAL in 0.7749 units, order n OPTIMAL in 0.1805 units, order p OPTIMAL in 0.1906 units, flips OPTIMAL in 0.13 units, spread OPTIMAL in 0.1618 units, spread order OPTIMAL in 0.0308 units | first FEASIBLE in 4.211 units (objective 111380, bound 4728, gap 95.8 %), polish FEASIBLE in 3.754 units (35 neighbourhoods, 10 kept, objective 3817164), whole FEASIBLE in 2.009 units (objective 3817164, bound 427538, gap 88.8 %) | 37.6 |
 
 
 ## elv_mux2_1
@@ -176,24 +176,24 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 | net | switching | wire length (um) | of it on Metal2 (um) |
 |---|---|---|---|
 | A0 | no | 2.425 | 0.000 |
-| A0N | yes | 2.520 | 2.180 |
-| A1 | no | 2.340 | 0.000 |
+| A0N | yes | 2.180 | 1.840 |
+| A1 | no | 2.390 | 0.000 |
 | A1N | yes | 2.180 | 1.840 |
-| M | yes | 5.895 | 2.180 |
-| S | no | 5.610 | 0.000 |
-| SN | yes | 7.460 | 1.370 |
+| M | yes | 5.945 | 2.180 |
+| S | no | 5.875 | 0.000 |
+| SN | yes | 7.240 | 1.840 |
 | VDD | no | 1.260 | 0.000 |
 | VSS | no | 1.260 | 0.000 |
-| X | yes | 2.360 | 1.500 |
+| X | yes | 1.840 | 0.000 |
 
 Candidates tried, in order, each with the CPU time of its placement and routing on one core:
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 3.84 | width OPTIMAL in 0.0669 units, wiring OPTIMAL in 0.2539 units, order n OPTIMAL in 0.0774 units, order p OPTIMAL in 0.0927 units, flips OPTIMAL in 0.0543 units, spread OPTIMAL in 0.052 units, spread order OPTIMAL in 0.0521 units | first INFEASIBLE in 2.547 units | 45 |
-| 2 | 3.84 | width OPTIMAL in 0.0555 units, wiring OPTIMAL in 0.1658 units, order n OPTIMAL in 0.1166 units, order p OPTIMAL in 0.0966 units, flips OPTIMAL in 0.0548 units, spread OPTIMAL in 0.0769 units, spread order OPTIMAL in 0.0518 units | first INFEASIBLE in 2.559 units | 44.9 |
-| | 3.84 | no more placements: width INFEASIBLE in 0.0737 units | | 0.3 |
-| 3 | 4.32 | width OPTIMAL in 0.0528 units, wiring OPTIMAL in 0.4808 units, order n OPTIMAL in 0.1664 units, order p OPTIMAL in 0.2189 units, flips OPTIMAL in 0.0755 units, spread OPTIMAL in 0.0772 units, spread order OPTIMAL in 0.0234 units | first FEASIBLE in 5.129 units (objective 127291, bound 5906, gap 95.4 %), polish FEASIBLE in 1.577 units (36 neighbourhoods, 8 kept, objective 5161945), whole FEASIBLE in 2.009 units (objective 5161945, bound 254386, gap 95.1 %) | 93.5 |
+| 1 | 3.84 | width OPTIMAL in 0.0669 units, wiring OPTIMAL in 0.2539 units, order n OPTIMAL in 0.0774 units, order p OPTIMAL in 0.0927 units, flips OPTIMAL in 0.0543 units, spread OPTIMAL in 0.052 units, spread order OPTIMAL in 0.0521 units | first INFEASIBLE in 2.535 units | 16.2 |
+| 2 | 3.84 | width OPTIMAL in 0.0555 units, wiring OPTIMAL in 0.1658 units, order n OPTIMAL in 0.1166 units, order p OPTIMAL in 0.0966 units, flips OPTIMAL in 0.0548 units, spread OPTIMAL in 0.0769 units, spread order OPTIMAL in 0.0518 units | first INFEASIBLE in 2.735 units | 14.9 |
+| | 3.84 | no more placements: width INFEASIBLE in 0.0737 units | | 0.1 |
+| 3 | 4.32 | width OPTIMAL in 0.0528 units, wiring OPTIMAL in 0.4808 units, order n OPTIMAL in 0.1664 units, order p OPTIMAL in 0.2189 units, flips OPTIMAL in 0.0755 units, spread OPTIMAL in 0.0772 units, spread order OPTIMAL in 0.0234 units | first FEASIBLE in 4.624 units (objective 144736, bound 5906, gap 95.9 %), polish FEASIBLE in 1.238 units (36 neighbourhoods, 9 kept, objective 4493743), whole FEASIBLE in 2.032 units (objective 4493743, bound 361452, gap 92.0 %) | 32.1 |
 
 
 ## elv_muxi2_1
@@ -231,8 +231,8 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 | N1 | yes | 4.510 | 0.000 |
 | P0 | yes | 2.550 | 0.000 |
 | P1 | yes | 2.550 | 0.000 |
-| S | no | 4.700 | 0.000 |
-| SN | yes | 6.835 | 1.370 |
+| S | no | 4.520 | 0.000 |
+| SN | yes | 7.005 | 0.000 |
 | VDD | no | 1.890 | 0.000 |
 | VSS | no | 1.890 | 0.000 |
 | Y | yes | 5.920 | 0.000 |
@@ -241,4 +241,4 @@ Candidates tried, in order, each with the CPU time of its placement and routing 
 
 | candidate | width (um) | placement stages | routing stages | CPU (s) |
 |---|---|---|---|---|
-| 1 | 5.76 | width OPTIMAL in 3.0003 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1628, gap 618.5 %), order n FEASIBLE in 5.0004 units (objective 355803172, bound 5567110, gap 98.4 %), order p FEASIBLE in 5.0002 units (objective 27181444, bound 5987014, gap 78.0 %), flips OPTIMAL in 1.9876 units, spread FEASIBLE in 5.0002 units (objective 0, bound -8, gap 800.0 %), spread order OPTIMAL in 0.2214 units | first FEASIBLE in 9.162 units (objective 110639, bound 4309, gap 96.1 %), polish FEASIBLE in 15.496 units (50 neighbourhoods, 11 kept, objective 6267929), whole FEASIBLE in 2.102 units (objective 6267929, bound 636249, gap 89.8 %) | 298.9 |
+| 1 | 5.76 | width OPTIMAL in 3.0003 units, wiring FEASIBLE in 5.0002 units (objective 314, bound -1628, gap 618.5 %), order n FEASIBLE in 5.0004 units (objective 355803172, bound 5567110, gap 98.4 %), order p FEASIBLE in 5.0002 units (objective 27181444, bound 5987014, gap 78.0 %), flips OPTIMAL in 1.9876 units, spread FEASIBLE in 5.0002 units (objective 0, bound -8, gap 800.0 %), spread order OPTIMAL in 0.2214 units | first FEASIBLE in 4.318 units (objective 69637, bound 4309, gap 93.8 %), polish FEASIBLE in 15.263 units (49 neighbourhoods, 11 kept, objective 5246581), whole FEASIBLE in 2.077 units (objective 5246581, bound 590139, gap 88.8 %) | 95.4 |
