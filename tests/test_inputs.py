@@ -445,6 +445,19 @@ def test_antenna_fault_is_one_line(project, capsys, monkeypatch):
     assert message == "elvane: elv_inv_1: input A reaches no drawn gate"
 
 
+def test_cover_fault_is_one_line(project, capsys, monkeypatch):
+    from elvane import lef
+
+    def unproved(*arguments, **keywords):
+        raise lef.CoverError("the cover of 12 rectangles of metal is FEASIBLE, not proved least")
+
+    monkeypatch.setattr(lef, "obstruction_cover", unproved)
+    put(project, "build/solution/elv_inv_1.json", built_solution_text())
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    message = refused(capsys, project, "draw", "elv_inv_1")
+    assert message == "elvane: elv_inv_1: Metal1: the cover of 12 rectangles of metal is FEASIBLE, not proved least"
+
+
 @pytest.mark.parametrize("arguments", [("report", "--output", "doc/cells.md"), ("budget",)])
 def test_pages_without_a_build_are_refused(project, capsys, arguments):
     message = refused(capsys, project, *arguments)

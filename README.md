@@ -20,8 +20,15 @@ build/verilog), `make views` (copies those over the committed Liberty and Verilo
 `make signoff-rings` and `make ring-page RUN=checkout` (doc/rings.md from the sign-off of the rings in
 that checkout). `make study`, `make compare` and `make ring-page` run outside CI.
 
+The slices are the entries of cells/cells.toml. Make takes their names from build/cells.mk, which
+`python -m elvane cell-list` writes, so a cell that elvane cannot build (a name other than `elv_` and
+lower-case letters, digits and underscores, an unknown key or a missing cells/NAME.spice) stops make
+before anything is built.
+
 Every view, page and result file is written beside its target under a temporary name and renamed over
-it once complete, and a GDS is read back first. A command given bad input (a schematic, the cell table,
+it once complete, and a GDS is read back first. Before any view of a slice is written, its drawn shapes
+must connect every net of its solution and join no two, and its GDS, LEF and report are then replaced
+together. A command given bad input (a schematic, the cell table,
 a truncated solution or result file, a missing kit) ends with a non-zero status and one line on stderr that
 starts with `elvane:` and names the file or item at fault, and the files it would have written are left
 as they were. The Makefile deletes the target of a rule that fails.
