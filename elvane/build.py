@@ -132,6 +132,9 @@ def draw(name, solution, root=".", rules=None, template=None):
     rules = rules or kit_rules.load()
     template = template or templates.sg13g2_core(rules)
     schematic = schematics.parse(root / "cells" / f"{name}.spice", name, rules)
+    fault = solution_fault(name, solution, schematic, template)
+    if fault:
+        raise BuildError(f"{name}: the solution's {fault}; solve the slice again")
     placement = place.from_record(solution["placement"], schematic, template)
     frame = devices.build_frame(placement, template, rules)
     model = route.RoutingModel(schematic, placement, frame, template, rules)
@@ -152,6 +155,43 @@ def generate(name, root=".", rules=None, template=None, trace=None):
     rules = rules or kit_rules.load()
     solution = solve(name, root, rules, template, trace=trace)
     return draw(name, solution, root, rules, template), solution
+
+
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def solution_fault(name, solution, schematic, template):
+    """What keeps a solution read from a file from fitting the schematic, or None."""
+    record = solution["placement"]
+    fingers = {finger.name: finger for finger in place.fingers_of(schematic, template)[0]}
+    columns, xs, flips, gaps = record["columns"], record["xs"], record["flips"], record["gaps"]
+    used, wire_length = solution["used"], solution["wire_length"]
+
+    if record["cell"] != name:
+        return f"placement is of {record['cell']!r}"
+    if not (whole(record["width"]) and whole(record["gate_length"])):
+        return "placement width and gate length are not whole numbers of nm"
+    if not (isinstance(columns, list) and all(isinstance(pair, list) and len(pair) == 2 for pair in columns)
+            and sorted(map(str, (finger for pair in columns for finger in pair if finger is not None))) == sorted(fingers)):
+        return f"placement columns do not hold each finger of {schematic.path} once"
+    if not (isinstance(xs, list) and len(xs) == len(columns) and all(map(whole, xs))):
+        return "placement xs are not one whole number for each column"
+    if not (isinstance(flips, dict) and sorted(flips) == sorted(fingers)
+            and all(isinstance(sides, list) and sorted(map(str, sides)) == sorted((fingers[finger].source, fingers[finger].drain))
+                    for finger, sides in flips.items())):
+        return "placement flips do not give each finger its source and drain"
+    if not (isinstance(gaps, list) and all(isinstance(gap, list) and len(gap) == 4 and gap[0] in ("n", "p") and whole(gap[1])
+                                           and isinstance(gap[2], str) and gap[3] in (True, False, None) for gap in gaps)):
+        return "placement gaps are not [row, column, kind, contacted]"
+    if not (isinstance(record["spread"], list) and all(isinstance(flag, bool) for flag in record["spread"])):
+        return "placement spread is not a list of flags"
+    if not (isinstance(used, list) and all(isinstance(entry, list) and len(entry) == 2 and isinstance(entry[0], list)
+                                           and entry[1] in schematic.nets for entry in used)):
+        return f"used elements are not [key, net] with a net of {schematic.path}"
+    if not (isinstance(wire_length, dict) and all(map(whole, wire_length.values()))):
+        return "wire lengths are not whole numbers of nm"
+    return None
 
 
 def layout_signature(placement, schematic):

@@ -376,19 +376,42 @@ def built_solution(name="elv_inv_1"):
     return json.loads(built_solution_text(name))
 
 
+def spoilt_solution(where, key, value):
+    """The inverter's solution with the entry at where and key set to value."""
+    solution = built_solution()
+    entry = solution
+    for step in where:
+        entry = entry[step]
+    entry[key] = value
+    return solution
+
+
 @pytest.mark.parametrize("where, key, message", [
     ((), "route", r"build/solution/elv_inv_1.json has the unknown key route; solve the slice"),
     (("placement",), "flip", r"build/solution/elv_inv_1.json has the unknown placement key flip; solve the slice"),
 ])
 def test_solution_with_an_unknown_key_is_refused(project, capsys, where, key, message):
-    solution = built_solution()
-    entry = solution
-    for step in where:
-        entry = entry[step]
-    entry[key] = []
-    put(project, "build/solution/elv_inv_1.json", json.dumps(solution))
+    put(project, "build/solution/elv_inv_1.json", json.dumps(spoilt_solution(where, key, [])))
     put(project, "build/gds/elv_inv_1.gds", "old")
     assert re.fullmatch(f"elvane: {message}", refused(capsys, project, "draw", "elv_inv_1"))
+
+
+@pytest.mark.parametrize("where, key, value, message", [
+    ((), "used", [1], "used elements are not [key, net] with a net of cells/elv_inv_1.spice"),
+    (("used", 0), 1, "Q", "used elements are not [key, net] with a net of cells/elv_inv_1.spice"),
+    ((), "wire_length", [], "wire lengths are not whole numbers of nm"),
+    (("placement",), "cell", "elv_mux2_1", "placement is of 'elv_mux2_1'"),
+    (("placement",), "width", "1440", "placement width and gate length are not whole numbers of nm"),
+    (("placement",), "columns", [["XMN"]], "placement columns do not hold each finger of cells/elv_inv_1.spice once"),
+    (("placement",), "xs", [720, 1200], "placement xs are not one whole number for each column"),
+    (("placement", "flips"), "XMN", ["VDD", "Y"], "placement flips do not give each finger its source and drain"),
+    (("placement",), "gaps", [["n", 0]], "placement gaps are not [row, column, kind, contacted]"),
+    (("placement",), "spread", [1], "placement spread is not a list of flags"),
+])
+def test_solution_that_does_not_fit_the_schematic_is_refused(project, capsys, where, key, value, message):
+    put(project, "build/solution/elv_inv_1.json", json.dumps(spoilt_solution(where, key, value)))
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    assert refused(capsys, project, "draw", "elv_inv_1") == f"elvane: elv_inv_1: the solution's {message}; solve the slice again"
 
 
 @pytest.mark.parametrize("case, message", [
