@@ -2,6 +2,7 @@ import json
 import re
 import time
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 from . import devices, files, layout, lef, place, route
@@ -80,6 +81,7 @@ def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trac
     rules = rules or kit_rules.load()
     template = template or templates.sg13g2_core(rules)
     schematic = schematics.parse(root / "cells" / f"{name}.spice", name, rules)
+    check_fingers(schematic, template, rules)
     tried = []
     seen = {}
     least = None
@@ -124,6 +126,21 @@ def solve(name, root=".", rules=None, template=None, candidates=CANDIDATES, trac
                        for t in tried if "routing" in t)
     count = sum(1 for entry in tried if "candidate" in entry)
     raise BuildError(f"{name}: no placement of the {count} tried could be routed ({groups})")
+
+
+def check_fingers(schematic, template, rules):
+    """Every finger must hold a row of diffusion contacts, which the kit's least width does not ensure."""
+    for finger in place.fingers_of(schematic, template)[0]:
+        def holds(width):
+            low, high = devices.finger_span(replace(finger, width=width), template)
+            return bool(devices.contact_rows_in(low, high, template, rules))
+
+        if holds(finger.width):
+            continue
+        row = "NMOS" if finger.kind == "n" else "PMOS"
+        least = next((width for width in range(finger.width, template.finger_max(finger.kind) + 5, 5) if holds(width)), None)
+        reason = f"narrower than the {least} nm that hold" if least else "and no finger holds"
+        raise PlacementError(f"{schematic.name}: {finger.device} has fingers of {finger.width} nm, {reason} a contact row in the {row} row")
 
 
 def draw(name, solution, root=".", rules=None, template=None):

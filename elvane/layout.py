@@ -84,21 +84,20 @@ def assemble(schematic, frame, routing):
 CUTS = (("Cont", ("diffusion", "GatPoly", "Metal1")), ("Via1", ("Metal1", "Metal2")))
 
 
+def centre(rect):
+    return (rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2
+
+
 def terminals(cell, frame, schematic):
-    """Where each net must be reached: (net, what, layer, point)."""
-    found = []
-    for finger, rect in frame.gates:
-        found.append((finger.gate, f"the gate of {finger.name}", "GatPoly", ((rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2)))
+    """Where each net must be reached: (net, what, layer, point), with no point for a pin that is not drawn."""
+    found = [(finger.gate, f"the gate of {finger.name}", "GatPoly", centre(rect)) for finger, rect in frame.gates]
     for site in frame.sites:
         found.append((site.net, f"the {site.kind.upper()}MOS diffusion at x = {site.x} nm", "diffusion", (site.x, site.rows[0])))
     for net, rect in frame.rails.items():
-        found.append((net, f"the {net} rail", "Metal1", ((rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2)))
+        found.append((net, f"the {net} rail", "Metal1", centre(rect)))
     for net in schematic.signal_ports():
         rect = cell.pins.get(net)
-        if rect is None:
-            found.append((net, f"pin {net}", "Metal1", None))
-        else:
-            found.append((net, f"pin {net}", "Metal1", ((rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2)))
+        found.append((net, f"pin {net}", "Metal1", rect and centre(rect)))
     return found
 
 

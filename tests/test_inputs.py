@@ -254,6 +254,7 @@ def test_chain_refuses_a_bad_output(tmp_path, arguments, status, message):
     ("narrow_finger", r"cells/elv_bad_1.spice:4: XMP has fingers of 145 nm, under the kit's least width"),
     ("dangling_net", r"cells/elv_bad_1.spice:5: the source of XMN1 is on N1, which no other terminal"),
     ("port_twice", r"cells/elv_bad_1.spice:1: port A of elv_bad_1 is named twice"),
+    ("uncontacted_finger", r"elv_bad_1: XMN has fingers of 150 nm, narrower than the 300 nm that hold a contact row in the NMOS row"),
 ])
 def test_schematic_fault_is_refused_before_solving(project, capsys, case, message):
     put(project, "cells/cells.toml", BAD_CELL)

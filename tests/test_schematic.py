@@ -1,6 +1,6 @@
 import pytest
 
-from elvane import place
+from elvane import build, place
 from elvane import schematic as schematics
 from elvane import template as templates
 from elvane.place import PlacementError
@@ -106,3 +106,18 @@ def test_port_or_supply_may_reach_one_terminal():
 def test_port_named_twice_fails():
     with pytest.raises(SchematicError, match=r"port_twice.spice:1: port A of elv_bad_1 is named twice"):
         schematics.parse(CASES / "port_twice.spice")
+
+
+def test_finger_must_hold_a_contact_row(rules, tmp_path):
+    template = templates.sg13g2_core(rules)
+    narrow = schematics.parse(CASES / "uncontacted_finger.spice")
+    with pytest.raises(PlacementError, match="XMN has fingers of 150 nm, narrower than the 300 nm that hold a contact row in the NMOS row"):
+        build.check_fingers(narrow, template, rules)
+    path = tmp_path / "elv_bad_1.spice"
+    for width, fails in (("0.295u", True), ("0.3u", False)):
+        path.write_text((CASES / "uncontacted_finger.spice").read_text().replace("w=0.15u", f"w={width}"))
+        if fails:
+            with pytest.raises(PlacementError, match="fingers of 295 nm, narrower than the 300 nm"):
+                build.check_fingers(schematics.parse(path), template, rules)
+        else:
+            build.check_fingers(schematics.parse(path), template, rules)
