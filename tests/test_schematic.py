@@ -108,16 +108,14 @@ def test_port_named_twice_fails():
         schematics.parse(CASES / "port_twice.spice")
 
 
-def test_finger_must_hold_a_contact_row(rules, tmp_path):
+@pytest.mark.parametrize("width, fault", [("0.15u", "150"), ("0.295u", "295"), ("0.3u", None)])
+def test_finger_must_hold_a_contact_row(rules, tmp_path, width, fault):
     template = templates.sg13g2_core(rules)
-    narrow = schematics.parse(CASES / "uncontacted_finger.spice")
-    with pytest.raises(PlacementError, match="XMN has fingers of 150 nm, narrower than the 300 nm that hold a contact row in the NMOS row"):
-        build.check_fingers(narrow, template, rules)
     path = tmp_path / "elv_bad_1.spice"
-    for width, fails in (("0.295u", True), ("0.3u", False)):
-        path.write_text((CASES / "uncontacted_finger.spice").read_text().replace("w=0.15u", f"w={width}"))
-        if fails:
-            with pytest.raises(PlacementError, match="fingers of 295 nm, narrower than the 300 nm"):
-                build.check_fingers(schematics.parse(path), template, rules)
-        else:
-            build.check_fingers(schematics.parse(path), template, rules)
+    path.write_text((CASES / "uncontacted_finger.spice").read_text().replace("w=0.15u", f"w={width}"))
+    schematic = schematics.parse(path)
+    if fault is None:
+        build.check_fingers(schematic, template, rules)
+        return
+    with pytest.raises(PlacementError, match=f"XMN has fingers of {fault} nm, narrower than the 300 nm that hold a contact row in the NMOS row"):
+        build.check_fingers(schematic, template, rules)

@@ -1,4 +1,4 @@
-.subckt elv_crossing_1 G VDD VSS
+.subckt elv_crossing_1 G DP VDD VSS
 * EIGHT DRAIN NETS, EACH JOINING ONE X AND ONE Y DEVICE; A TEST CASE FOR THE DENSITY LIMIT
 XMX1 D1 G VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMX2 D2 G VSS VSS sg13_lv_nmos w=0.5u l=0.13u
