@@ -153,11 +153,14 @@ def test_clean_and_venv_need_no_cell_list(tmp_path, goal):
 
 
 # KLAYOUT WRITES AND READS
+UNWRITABLE = "(Permission denied|Read-only file system)"        # /sys, for root as for anyone
+
+
 def test_gds_in_a_folder_that_cannot_be_written_is_one_line(project, capsys):
     put(project, "build/solution/elv_inv_1.json", built_solution_text())
     (project / "build" / "gds").symlink_to("/sys", target_is_directory=True)
     message = refused(capsys, project, "draw", "elv_inv_1")
-    assert message == "elvane: cannot write build/gds/elv_inv_1.gds: Permission denied"
+    assert re.fullmatch(f"elvane: cannot write build/gds/elv_inv_1.gds: {UNWRITABLE}", message), message
     assert list((project / "build" / "lef").iterdir()) == list((project / "build" / "report").iterdir()) == []
 
 
@@ -176,16 +179,16 @@ def test_lef_that_fails_leaves_no_new_gds(project, rules):
 
 
 def test_picture_in_a_folder_that_cannot_be_written_is_one_line(project, capsys):
-    put(project, "build/gds/elv_inv_1.gds", "")
-    (project / "build" / "gds" / "elv_inv_1.gds").write_bytes((ROOT / "build" / "gds" / "elv_inv_1.gds").read_bytes())
+    (project / "build" / "gds").mkdir(parents=True)
+    shutil.copy(ROOT / "build" / "gds" / "elv_inv_1.gds", project / "build" / "gds")
     (project / "build" / "png").symlink_to("/sys", target_is_directory=True)
     message = refused(capsys, project, "pictures", "elv_inv_1")
-    assert message == "elvane: cannot write build/png/elv_inv_1.png: Permission denied"
+    assert re.fullmatch(f"elvane: cannot write build/png/elv_inv_1.png: {UNWRITABLE}", message), message
 
 
 def test_picture_of_a_garbled_gds_is_one_line(project, capsys):
     (project / "build" / "gds").mkdir(parents=True)
-    (project / "build" / "gds" / "elv_inv_1.gds").write_bytes((CASES / "garbled.gds").read_bytes())
+    shutil.copy(CASES / "garbled.gds", project / "build" / "gds" / "elv_inv_1.gds")
     message = refused(capsys, project, "pictures", "elv_inv_1")
     assert re.fullmatch(r"elvane: build/gds/elv_inv_1.gds cannot be read: .*; run make cells", message), message
 
