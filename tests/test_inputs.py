@@ -1,8 +1,10 @@
+import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import time
 from contextlib import chdir
 
 import pytest
@@ -56,13 +58,24 @@ def limited(command, cwd, kilobytes=4):
 
 
 # FILE-SIZE LIMIT
+def make_project(root):
+    """The Makefile, the cells and the package, with the virtual environment taken as made."""
+    shutil.copy(ROOT / "Makefile", root)
+    shutil.copytree(ROOT / "cells", root / "cells")
+    shutil.copytree(ROOT / "elvane", root / "elvane", ignore=shutil.ignore_patterns("__pycache__"))
+    put(root, ".venv/installed", "")
+
+
+def make(root, *arguments):
+    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+    return subprocess.run(["make", f"PYTHON={sys.executable}", *arguments], cwd=root, env=environment,
+                          capture_output=True, text=True)
+
+
 def test_gds_cut_short_by_the_file_size_limit_is_no_target(tmp_path):
     solution = ROOT / "build" / "solution" / "elv_inv_1.json"
     assert solution.is_file(), "make cells first"
-    shutil.copy(ROOT / "Makefile", tmp_path)
-    shutil.copytree(ROOT / "cells", tmp_path / "cells")
-    shutil.copytree(ROOT / "elvane", tmp_path / "elvane", ignore=shutil.ignore_patterns("__pycache__"))
-    put(tmp_path, ".venv/installed", "")
+    make_project(tmp_path)
     put(tmp_path, "build/solution/elv_inv_1.json", solution.read_text())
     result = limited(f"make PYTHON={sys.executable} build/gds/elv_inv_1.gds", tmp_path)
     assert result.returncode != 0
@@ -72,15 +85,12 @@ def test_gds_cut_short_by_the_file_size_limit_is_no_target(tmp_path):
 
 
 def test_chain_cut_short_by_the_file_size_limit_is_no_target(tmp_path):
-    shutil.copy(ROOT / "Makefile", tmp_path)
-    put(tmp_path, "cells/cells.toml", INVERTER)
+    make_project(tmp_path)
     put(tmp_path, "block/chain.py", (ROOT / "block" / "chain.py").read_text())
-    for name in ("__init__.py", "files.py"):
-        put(tmp_path, f"elvane/{name}", (ROOT / "elvane" / name).read_text())
-    result = limited("make build/chain.v", tmp_path)
+    result = limited(f"make PYTHON={sys.executable} build/chain.v", tmp_path)
     assert result.returncode != 0
     assert "elvane: cannot write build/chain.v: File too large" in result.stderr.splitlines()
-    assert list((tmp_path / "build").iterdir()) == []
+    assert [path.name for path in (tmp_path / "build").iterdir()] == ["cells.mk"]
     assert subprocess.run(["make", "-q", "build/chain.v"], cwd=tmp_path).returncode != 0
 
 
@@ -102,6 +112,116 @@ def test_a_write_cut_short_keeps_the_old_file(tmp_path, view):
     assert f"WriteError: cannot write {target}" in result.stderr
     assert [path.name for path in tmp_path.iterdir()] == [target.name]
     assert target.read_text() == "old"
+
+
+# CELL LIST
+def test_make_builds_every_cell_of_the_table(tmp_path):
+    make_project(tmp_path)
+    result = make(tmp_path, "-n", "cells")
+    assert result.returncode == 0, result.stderr
+    solved = re.findall(r"-m elvane solve (\S+)", result.stdout)
+    assert solved == ["elv_inv_1", "elv_einvn_1", "elv_ebufn_1", "elv_mux2_1", "elv_muxi2_1"]
+    assert (tmp_path / "build" / "cells.mk").read_text() == f"CELLS := {' '.join(solved)}\n"
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda root: (root / "cells" / "elv_mux2_1.spice").unlink(),
+     "elvane: cells/cells.toml: elv_mux2_1 has no schematic cells/elv_mux2_1.spice"),
+    (lambda root: put(root, "cells/cells.toml", (root / "cells" / "cells.toml").read_text() + BAD_CELL.replace("elv_bad_1", "elv-bad-1")),
+     "elvane: cells/cells.toml: 'elv-bad-1' is no slice name (elv_ and then lower-case letters, digits and underscores)"),
+])
+def test_make_refuses_a_cell_that_it_cannot_build(tmp_path, spoil, message):
+    make_project(tmp_path)
+    assert make(tmp_path, "build/cells.mk").returncode == 0
+    time.sleep(0.01)
+    spoil(tmp_path)
+    result = make(tmp_path, "-n", "cells")
+    assert result.returncode != 0
+    assert message in result.stderr.splitlines()
+    assert "elvane solve" not in result.stdout
+
+
+@pytest.mark.parametrize("goal", ["clean", "venv"])
+def test_clean_and_venv_need_no_cell_list(tmp_path, goal):
+    make_project(tmp_path)
+    shutil.copy(ROOT / "pyproject.toml", tmp_path)
+    (tmp_path / ".venv" / "installed").unlink()
+    (tmp_path / "cells" / "cells.toml").unlink()
+    result = make(tmp_path, "-n", goal)
+    assert result.returncode == 0, result.stderr
+    assert "cell-list" not in result.stdout and not (tmp_path / "build").exists()
+
+
+# KLAYOUT WRITES AND READS
+UNWRITABLE = "(Permission denied|Read-only file system)"        # /sys, for root as for anyone
+
+
+def test_gds_in_a_folder_that_cannot_be_written_is_one_line(project, capsys):
+    put(project, "build/solution/elv_inv_1.json", built_solution_text())
+    (project / "build" / "gds").symlink_to("/sys", target_is_directory=True)
+    message = refused(capsys, project, "draw", "elv_inv_1")
+    assert re.fullmatch(f"elvane: cannot write build/gds/elv_inv_1.gds: {UNWRITABLE}", message), message
+    assert list((project / "build" / "lef").iterdir()) == list((project / "build" / "report").iterdir()) == []
+
+
+def test_lef_that_fails_leaves_no_new_gds(project, rules):
+    from elvane import build, lef
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    put(project, "build/lef/elv_inv_1.lef", "old")
+    cell = build.draw("elv_inv_1", built_solution(), ROOT, rules)
+    for shape in cell.shapes:
+        if shape.layer == "GatPoly.drawing" and shape.net == "A":
+            shape.net = "B"
+    before = files_of(project)
+    with pytest.raises(lef.AntennaError, match="elv_inv_1: input A reaches no drawn gate"):
+        build.write_views("elv_inv_1", cell, built_solution(), rules, root=ROOT, out=project / "build")
+    assert files_of(project) == before
+
+
+def test_picture_in_a_folder_that_cannot_be_written_is_one_line(project, capsys):
+    (project / "build" / "gds").mkdir(parents=True)
+    shutil.copy(ROOT / "build" / "gds" / "elv_inv_1.gds", project / "build" / "gds")
+    (project / "build" / "png").symlink_to("/sys", target_is_directory=True)
+    message = refused(capsys, project, "pictures", "elv_inv_1")
+    assert re.fullmatch(f"elvane: cannot write build/png/elv_inv_1.png: {UNWRITABLE}", message), message
+
+
+def test_picture_of_a_garbled_gds_is_one_line(project, capsys):
+    (project / "build" / "gds").mkdir(parents=True)
+    shutil.copy(CASES / "garbled.gds", project / "build" / "gds" / "elv_inv_1.gds")
+    message = refused(capsys, project, "pictures", "elv_inv_1")
+    assert re.fullmatch(r"elvane: build/gds/elv_inv_1.gds cannot be read: .*; run make cells", message), message
+
+
+# ENCODING
+@pytest.mark.parametrize("kit_file", ["TECH_LEF", "CELL_LEF"])
+def test_kit_lef_that_is_not_utf8_is_one_line(project, capsys, monkeypatch, kit_file):
+    from elvane import rules as kit_rules
+    kit = project / "pdk" / kit_rules.KIT
+    for name in ("RULE_FILE", "LAYER_MAP", "TECH_LEF", "CELL_LEF"):
+        relative = getattr(kit_rules, name)
+        (kit / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit_rules.kit_root() / relative, kit / relative)
+    spoilt = kit / getattr(kit_rules, kit_file)
+    spoilt.write_bytes(spoilt.read_bytes() + (CASES / "latin1_comment.lef").read_bytes())
+    monkeypatch.setenv("PDK_ROOT", str(project / "pdk"))
+    assert refused(capsys, project, "solve", "elv_inv_1") == f"elvane: {spoilt} is not UTF-8 text"
+
+
+def test_cell_lef_that_is_not_utf8_is_one_line_of_the_access_table(tmp_path, capsys):
+    from elvane import access
+    lef = tmp_path / "elv_inv_1.lef"
+    lef.write_bytes((ROOT / "lef" / "elv_inv_1.lef").read_bytes() + (CASES / "latin1_comment.lef").read_bytes())
+    assert access.main([str(lef)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"elvane.access: {lef} is not UTF-8 text"]
+    assert access.main([str(ROOT / "lef" / "elv_inv_1.lef"), "--tracks", str(lef)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"elvane.access: {lef} is not UTF-8 text"]
+
+
+def test_schematic_that_is_not_utf8_is_one_line(project, capsys):
+    path = project / "cells" / "elv_inv_1.spice"
+    path.write_bytes((CASES / "latin1_comment.lef").read_bytes().replace(b"#", b"*") + path.read_bytes())
+    assert refused(capsys, project, "solve", "elv_inv_1") == "elvane: schematic cells/elv_inv_1.spice is not text"
 
 
 # BLOCK NETLIST
@@ -133,6 +253,11 @@ def test_chain_refuses_a_bad_output(tmp_path, arguments, status, message):
 @pytest.mark.parametrize("case, message", [
     ("drain_is_source", r"cells/elv_bad_1.spice:4: XMP has its drain and source both on Y"),
     ("body_only_port", r"cells/elv_bad_1.spice: port VDD of elv_bad_1 is used by no device"),
+    ("short_gate", r"cells/elv_bad_1.spice:3: XMN has l=125 nm, under the kit's least gate length"),
+    ("narrow_finger", r"cells/elv_bad_1.spice:4: XMP has fingers of 145 nm, under the kit's least width"),
+    ("dangling_net", r"cells/elv_bad_1.spice:5: the source of XMN1 is on N1, which no other terminal"),
+    ("port_twice", r"cells/elv_bad_1.spice:1: port A of elv_bad_1 is named twice"),
+    ("uncontacted_finger", r"elv_bad_1: XMN has fingers of 150 nm, narrower than the 300 nm that hold a contact row in the NMOS row"),
 ])
 def test_schematic_fault_is_refused_before_solving(project, capsys, case, message):
     put(project, "cells/cells.toml", BAD_CELL)
@@ -153,11 +278,23 @@ def test_schematic_that_is_not_text_is_refused(project, capsys):
     (INVERTER + 'three_state = { Z = "TE_B" }\n', r"gives a three_state for Z, which has no function"),
     ('elv_inv_1 = 3\n', r"cells/cells.toml: elv_inv_1 is not a table"),
     ('', r"cells/cells.toml names no cell"),
+    (INVERTER + 'drive = 2\n', r"cells/cells.toml: elv_inv_1 has the unknown key drive"),
+    (INVERTER.replace("elv_inv_1", "inv_1"), r"cells/cells.toml: 'inv_1' is no slice name"),
+    (INVERTER.replace("elv_inv_1", "elv_Inv_1"), r"cells/cells.toml: 'elv_Inv_1' is no slice name"),
+    (INVERTER + BAD_CELL, r"cells/cells.toml: elv_bad_1 has no schematic cells/elv_bad_1.spice"),
 ])
 @pytest.mark.parametrize("command", ["solve", "liberty", "budget"])
 def test_cell_table_fault_is_refused(project, capsys, text, message, command):
     put(project, "cells/cells.toml", text)
     assert re.search(message, refused(capsys, project, command))
+
+
+@pytest.mark.parametrize("command", ["liberty", "characterise", "solve"])
+def test_misspelt_cell_key_is_refused(project, capsys, command):
+    put(project, "cells/cells.toml", (CASES / "misspelt_key.toml").read_text())
+    put(project, "build/verilog/elv_einvn_1.v", "old")
+    message = refused(capsys, project, command)
+    assert message == "elvane: cells/cells.toml: elv_einvn_1 has the unknown key three_sate (known: neighbour, function, three_state, footprint, max_load)"
 
 
 def test_missing_cell_table_is_refused(project, capsys):
@@ -233,6 +370,66 @@ def test_broken_solution_is_refused_before_drawing(project, capsys, text, messag
     assert re.search(message, refused(capsys, project, "draw", "elv_inv_1"))
 
 
+def built_solution_text(name="elv_inv_1"):
+    path = ROOT / "build" / "solution" / f"{name}.json"
+    assert path.is_file(), "make cells first"
+    return path.read_text()
+
+
+def built_solution(name="elv_inv_1"):
+    return json.loads(built_solution_text(name))
+
+
+def spoilt_solution(where, key, value):
+    """The inverter's solution with the entry at where and key set to value."""
+    solution = built_solution()
+    entry = solution
+    for step in where:
+        entry = entry[step]
+    entry[key] = value
+    return solution
+
+
+@pytest.mark.parametrize("where, key, message", [
+    ((), "route", r"build/solution/elv_inv_1.json has the unknown key route; solve the slice"),
+    (("placement",), "flip", r"build/solution/elv_inv_1.json has the unknown placement key flip; solve the slice"),
+])
+def test_solution_with_an_unknown_key_is_refused(project, capsys, where, key, message):
+    put(project, "build/solution/elv_inv_1.json", json.dumps(spoilt_solution(where, key, [])))
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    assert re.fullmatch(f"elvane: {message}", refused(capsys, project, "draw", "elv_inv_1"))
+
+
+@pytest.mark.parametrize("where, key, value, message", [
+    ((), "used", [1], "used elements are not [key, net] with a net of cells/elv_inv_1.spice"),
+    (("used", 0), 1, "Q", "used elements are not [key, net] with a net of cells/elv_inv_1.spice"),
+    ((), "wire_length", [], "wire lengths are not whole numbers of nm"),
+    (("placement",), "cell", "elv_mux2_1", "placement is of 'elv_mux2_1'"),
+    (("placement",), "width", "1440", "placement width and gate length are not whole numbers of nm"),
+    (("placement",), "columns", [["XMN"]], "placement columns do not hold each finger of cells/elv_inv_1.spice once"),
+    (("placement",), "xs", [720, 1200], "placement xs are not one whole number for each column"),
+    (("placement", "flips"), "XMN", ["VDD", "Y"], "placement flips do not give each finger its source and drain"),
+    (("placement",), "gaps", [["n", 0]], "placement gaps are not [row, column, kind, contacted]"),
+    (("placement",), "spread", [1], "placement spread is not a list of flags"),
+])
+def test_solution_that_does_not_fit_the_schematic_is_refused(project, capsys, where, key, value, message):
+    put(project, "build/solution/elv_inv_1.json", json.dumps(spoilt_solution(where, key, value)))
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    assert refused(capsys, project, "draw", "elv_inv_1") == f"elvane: elv_inv_1: the solution's {message}; solve the slice again"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("open_net", "elv_inv_1: net Y is drawn open, the NMOS diffusion at x = 975 nm and the PMOS diffusion at x = 975 nm "
+                 "do not connect; solve the slice again"),
+    ("shorted_nets", "elv_inv_1: nets A and Y are drawn shorted, the gate of XMN and the NMOS diffusion at x = 975 nm "
+                     "connect; solve the slice again"),
+])
+def test_solution_drawn_open_or_shorted_is_refused(project, capsys, case, message):
+    put(project, "build/solution/elv_inv_1.json", (CASES / f"{case}.json").read_text())
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    assert refused(capsys, project, "draw", "elv_inv_1") == f"elvane: {message}"
+
+
 # PAGES AND PICTURES
 def test_study_refuses_a_truncated_report_and_kit_run(project, capsys):
     put(project, "build/signoff/slices/report.json", '{"checks": {"spec": ')
@@ -273,6 +470,19 @@ def test_antenna_fault_is_one_line(project, capsys, monkeypatch):
     put(project, "build/solution/elv_inv_1.json", (ROOT / "build/solution/elv_inv_1.json").read_text())
     message = refused(capsys, project, "draw", "elv_inv_1")
     assert message == "elvane: elv_inv_1: input A reaches no drawn gate"
+
+
+def test_cover_fault_is_one_line(project, capsys, monkeypatch):
+    from elvane import lef
+
+    def unproved(*arguments, **keywords):
+        raise lef.CoverError("the cover of 12 rectangles of metal is FEASIBLE, not proved least")
+
+    monkeypatch.setattr(lef, "obstruction_cover", unproved)
+    put(project, "build/solution/elv_inv_1.json", built_solution_text())
+    put(project, "build/gds/elv_inv_1.gds", "old")
+    message = refused(capsys, project, "draw", "elv_inv_1")
+    assert message == "elvane: elv_inv_1: Metal1: the cover of 12 rectangles of metal is FEASIBLE, not proved least"
 
 
 @pytest.mark.parametrize("arguments", [("report", "--output", "doc/cells.md"), ("budget",)])
