@@ -12,7 +12,7 @@ module elv_muxi2_1 (Y, A0, A1, S);
   specify
     (A0 => Y) = (0.145, 0.112);
     (A1 => Y) = (0.144, 0.112);
-    (S => Y) = (0.194, 0.172);
+    (S => Y) = (0.195, 0.173);
   endspecify
 
 endmodule
