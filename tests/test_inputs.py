@@ -10,6 +10,7 @@ from contextlib import chdir
 import pytest
 
 from elvane.__main__ import main
+from elvane import files
 
 from .conftest import CASES, ROOT
 
@@ -112,6 +113,14 @@ def test_a_write_cut_short_keeps_the_old_file(tmp_path, view):
     assert f"WriteError: cannot write {target}" in result.stderr
     assert [path.name for path in tmp_path.iterdir()] == [target.name]
     assert target.read_text() == "old"
+
+
+def test_a_file_under_a_file_is_one_error(tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("a file, not a folder")
+    with pytest.raises(files.WriteError, match=f"^cannot write {blocker}/cells.md: Not a directory$"):
+        files.write_text(blocker / "cells.md", "page")
+    assert [path.name for path in tmp_path.iterdir()] == ["blocker"]
 
 
 # CELL LIST

@@ -194,7 +194,7 @@ buffers afresh, so the instances on the path differ.
 | commit 2e1cac5 | sel[0] | bus_out | +0.719 | bus_buf_23 (elv_ebufn_1), TE_B rising to Z, a disable arc: 4.42 ns at 0.41 pF |
 | commit 102b2c4 | view | bus_out | +3.072 | bus_buf_28 (elv_ebufn_1), A rising to Z: 1.40 ns at 0.42 pF |
 | CI run of commit 2511429 | sel[1] | bus_out | +3.43 | bus_inv_21 (elv_einvn_1), TE_B falling to Z rising, an enable arc: 1.30 ns at 0.42 pF |
-| commit 8706f8c, `make CORES=2 block` | sel[0] | bus_out | +3.42 | bus_buf_25 (elv_ebufn_1), TE_B falling to Z rising, an enable arc: 1.27 ns at 0.42 pF |
+| commit 29a6616, `make test` | sel[0] | bus_out | +3.46 | bus_buf_28 (elv_ebufn_1), TE_B falling to Z rising, an enable arc: 1.27 ns at 0.42 pF |
 
 The third row is the block of the CI run named in doc/ci_budget.md, with the abstracts of the pin-access
 changes. Before the change the disable arc set the worst path. The bus carries 0.41 pF, past the last load of
