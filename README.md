@@ -28,10 +28,15 @@ before anything is built.
 Every view, page and result file is written beside its target under a temporary name and renamed over
 it once complete, and a GDS is read back first. Before any view of a slice is written, its drawn shapes
 must connect every net of its solution and join no two, and its GDS, LEF and report are then replaced
-together. A command given bad input (a schematic, the cell table,
-a truncated solution or result file, a missing kit) ends with a non-zero status and one line on stderr that
-starts with `elvane:` and names the file or item at fault, and the files it would have written are left
-as they were. The Makefile deletes the target of a rule that fails.
+together. A command given bad input ends with a non-zero status and one line on stderr that starts
+with `elvane:` and names the file or item at fault, and the files it would have written are left as
+they were. Bad input includes a schematic under the kit's least gate length or width, an inner net
+that one terminal alone uses, a port named twice, an unknown key in the cell table or in any JSON
+file that elvane wrote, a result file with a value of the wrong type, NaN, infinity, a short table
+row or a negative delay, a file that is not UTF-8, and a missing kit. An enable arc may hold a
+negative delay, because at a slow input and a light load the output crosses half the supply before
+TE_B does (down to -0.43 ns in elv_einvn_1 at ff). The Makefile deletes the target of a rule that
+fails.
 
 ## Characterisation
 

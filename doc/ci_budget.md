@@ -30,6 +30,18 @@ below, those of the characterisation the ngspice CPU time that `make lib` printe
 those of the block the sum of the CPU times in its flow's logs (487 s). The run as a whole took 79.0
 CPU-minutes by `time`.
 
+The CI run of commit 29a6616, on cores 0 and 1 of a faster machine, ended rc 0 in 25.6 minutes and
+44.5 CPU-minutes by `time`, with SIGNOFF PASS for the slices and for the rings. The slices took 253.6
+CPU-s (elv_muxi2_1 the most, 95.5 s), the characterisation 279.6 s of ngspice CPU time, the block's
+flow 263.9 s and the nine ring flows 252.3 s by their logs, and pytest reported 407 s. The last GDS
+was written at 180 s, the Liberty at 328 s, the block's final database at 818 s, the last ring GDS at
+825 s and the two sign-off reports at 1200 s and 1534 s. The machine made the difference, not the
+code. The generator of b3dfc70, run on that machine four slices at a time before the run, took 97.1 s
+for elv_muxi2_1 and 56.6 s for elv_mux2_1, against 245.9 s and 157.0 s in the CI run of b3dfc70, so
+the budget rows of signoff/pending keep the figures of b3dfc70. During the first ten minutes of the
+run another `make test` used six other cores of the machine, and a second CI run used two others from
+minute 13.
+
 The nine ring flows logged 655 CPU-s in their steps. In the CI run of c4834c4, the same flows logged
 655 s, of which detailed routing took 238 s, global routing 226 s (most of it pin access), CTS 53 s
 with no clock to build, the GDS merge 37 s and the final report 23 s. The steps do not log the
