@@ -1,9 +1,9 @@
-import argparse
 import sys
 from pathlib import Path
 
 # the Makefile runs this on the system Python, where the project's package is not installed
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from elvane.command import Parser  # noqa: E402
 from elvane.files import WriteError, write_text  # noqa: E402
 
 BITS = 32
@@ -95,11 +95,6 @@ def netlist():
     lines.append("")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, f"elvane: {self.prog}: {message} (see {self.prog} --help)\n")
 
 
 def main(argv=None):

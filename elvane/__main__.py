@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import build, compare, files, liberty, picture, quantizer, results
 from .characterise import CharacteriseError, characterise
+from .command import Parser
 from .extraction import ExtractionError
 from .lef import AntennaError, CoverError
 from .picture import PictureError
@@ -21,11 +22,6 @@ from .schematic import SchematicError
 REFUSED = (AntennaError, build.BuildError, CharacteriseError, CoverError, compare.CompareError, ExtractionError,
            files.WriteError, PictureError, PlacementError, quantizer.QuantizerError, ReportError, RoutingError, RuleError,
            SchematicError)
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, f"elvane: {message} (see {self.prog} --help)\n")
 
 
 def count(text):

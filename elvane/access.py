@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import constraints as rule
 from . import rules as kit_rules
+from .files import read_text
 from .lef import LefError, read_lef
 from .rules import RuleError
 
@@ -22,7 +23,7 @@ def metal2_tracks(path):
     path = Path(path)
     if not path.is_file():
         raise AccessError(f"{path} is missing")
-    match = re.search(r"make_tracks\s+Metal2\s+-x_offset\s+([\d.]+)\s+-x_pitch\s+([\d.]+)", kit_rules.read_text(path, AccessError))
+    match = re.search(r"make_tracks\s+Metal2\s+-x_offset\s+([\d.]+)\s+-x_pitch\s+([\d.]+)", read_text(path, AccessError))
     if not match:
         raise AccessError(f"{path} gives no Metal2 x offset and pitch")
     offset, pitch = (round(float(value) * 1000) for value in match.groups())
@@ -132,7 +133,7 @@ def main(argv=None):
         offset, pitch = metal2_tracks(arguments.tracks)
         offsets = offsets_on_sites(offset, pitch, rules.site_width)
         for path in arguments.lefs:
-            table = track_table(read_lef(kit_rules.read_text(path, AccessError)), offsets, pitch, rules)
+            table = track_table(read_lef(read_text(path, AccessError)), offsets, pitch, rules)
             print(f"{Path(path).stem}: usable and all Metal2 tracks over each input pin, by the x of the first track in nm")
             print("  pin  " + " ".join(f"{first:>5}" for first in offsets) + "  blocked")
             for pin, counts in table.items():

@@ -83,7 +83,7 @@ def kit_schematic(cell, out):
     path = kit_root() / KIT_CDL
     if not path.is_file():
         raise CompareError(f"the kit's netlist {path} is missing")
-    match = re.search(rf"^\.SUBCKT {re.escape(cell)} .*?^\.ENDS\b", results.read_text(path, CompareError), re.S | re.M | re.I)
+    match = re.search(rf"^\.SUBCKT {re.escape(cell)} .*?^\.ENDS\b", files.read_text(path, CompareError), re.S | re.M | re.I)
     if not match:
         raise CompareError(f"{path} has no subcircuit {cell}")
     target = Path(out) / "schematic" / f"{cell}.spice"

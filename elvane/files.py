@@ -11,14 +11,41 @@ class WriteError(Exception):
     pass
 
 
+def read_text(path, error, hint=""):
+    """A text file that another step or tool wrote; missing, unreadable or not UTF-8, it raises error
+    naming the file."""
+    path = Path(path)
+    tail = f"; {hint}" if hint else ""
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise error(f"{path} is missing{tail}") from None
+    except OSError as fault:
+        raise error(f"cannot read {path}: {fault.strerror or fault}{tail}") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as fault:
+        line = data[:fault.start].count(b"\n") + 1
+        raise error(f"{path} holds a byte that is not UTF-8 (line {line}, byte {fault.start}){tail}") from None
+
+
+class Constant(ValueError):
+    pass
+
+
+def refuse_constant(text):
+    raise Constant(text)
+
+
 def read_json(path, error, hint, keys=()):
     """The JSON object that an earlier step wrote to path, with every key named; a fault raises error."""
     path = Path(path)
-    if not path.is_file():
-        raise error(f"{path} is missing; {hint}")
+    text = read_text(path, error, hint)
     try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError):
+        data = json.loads(text, parse_constant=refuse_constant)
+    except Constant as fault:
+        raise error(f"{path} holds {fault}, which is no finite number; {hint}") from None
+    except ValueError:
         raise error(f"{path} is not valid JSON; {hint}") from None
     if not isinstance(data, dict):
         raise error(f"{path} holds no JSON object; {hint}")

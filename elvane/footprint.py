@@ -5,7 +5,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .functions import CharacteriseError, evaluate, expression
-from .results import read_text
+from .files import read_text
 from .rules import kit_root
 from .views import CORNERS
 

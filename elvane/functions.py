@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from .place import input_nets
-from .results import read_text
+from .files import read_text
 from .rules import kit_root
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"

@@ -297,8 +297,9 @@ def run_kit(root=".", workers=None):
 
 
 # REPORT
-SPEC = results.Record({"items": results.Many(results.Record({key: results.Text() for key in ("name", "text", "status")},
-                                                            closed=False))}, closed=False)
+TEXTS = {key: results.Text() for key in ("name", "text", "status")}
+SPEC = results.Record({"checks": results.Record({"spec": results.Record({
+    "items": results.Many(results.Record(TEXTS, closed=False))}, closed=False)}, closed=False)}, closed=False)
 
 
 def printed():
@@ -315,20 +316,8 @@ def kit_shape():
 
 def spec_rows(report_path):
     """The verdict of each spec row in signoff's report.json."""
-    path = Path(report_path)
-    report = results.read(path, results.Record({"checks": results.Mapping(results.Record({}, closed=False))}, closed=False),
-                          QuantizerError, "run make signoff")
-    spec = report["checks"].get("spec")
-    if spec is None:
-        raise QuantizerError(f"{path} has no spec section")
-    items = spec.get("items")
-    if isinstance(items, list) and not all(isinstance(item, dict) and isinstance(item.get("name"), str) for item in items):
-        raise QuantizerError(f"{path} has a spec item without a name")
-    try:
-        results.check(spec, SPEC, "checks.spec")
-    except results.Refused as error:
-        raise QuantizerError(f"{path}: {error}; run make signoff") from None
-    return {item["name"]: item for item in spec["items"] if not item["name"].startswith("pending")}
+    report = results.read(report_path, SPEC, QuantizerError, "run make signoff")
+    return {item["name"]: item for item in report["checks"]["spec"]["items"] if not item["name"].startswith("pending")}
 
 
 def signoff_runs(folder, key):
@@ -338,7 +327,7 @@ def signoff_runs(folder, key):
         log = Path(folder) / f"quantizer_{key}" / corner / "run.log"
         if not log.is_file():
             raise QuantizerError(f"{log} is missing: the sign-off ran no bench quantizer_{key} at {corner}")
-        runs[corner] = required(figures(results.read_text(log, QuantizerError), log), log, FIGURES + SHOWN)
+        runs[corner] = required(figures(files.read_text(log, QuantizerError), log), log, FIGURES + SHOWN)
     return runs
 
 
@@ -488,7 +477,7 @@ def plots(root="."):
 
 def read_columns(path):
     columns = ([], [], [])
-    for line in results.read_text(path, QuantizerError, "run make signoff").splitlines():
+    for line in files.read_text(path, QuantizerError, "run make signoff").splitlines():
         words = line.split()
         if len(words) != 3:
             continue

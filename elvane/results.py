@@ -1,8 +1,8 @@
-import json
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from .files import read_json
 
 
 # SHAPES
@@ -130,29 +130,9 @@ def check(value, shape, where=""):
 
 
 # READING
-class Constant(ValueError):
-    pass
-
-
-def refuse_constant(text):
-    raise Constant(text)
-
-
 def read(path, shape, error, hint):
     """A JSON file that an earlier step wrote, held to shape; a fault raises error naming the file."""
-    path = Path(path)
-    if not path.is_file():
-        raise error(f"{path} is missing; {hint}")
-    try:
-        data = json.loads(path.read_bytes().decode("utf-8"), parse_constant=refuse_constant)
-    except UnicodeDecodeError as fault:
-        raise error(f"{path} holds a byte that is not UTF-8 (at byte {fault.start}); {hint}") from None
-    except Constant as fault:
-        raise error(f"{path} holds {fault}, which is no finite number; {hint}") from None
-    except ValueError:
-        raise error(f"{path} is not valid JSON; {hint}") from None
-    if not isinstance(data, dict):
-        raise error(f"{path} holds no JSON object; {hint}")
+    data = read_json(path, error, hint)
     try:
         return check(data, shape(data) if callable(shape) else shape)
     except Refused as fault:
@@ -218,15 +198,3 @@ BUILD_REPORT = Record({
 })
 
 
-# TEXT OF OTHER TOOLS
-def read_text(path, error, hint=""):
-    """A log or listing that another tool wrote; a byte that is not UTF-8 raises error naming the file."""
-    path = Path(path)
-    try:
-        return path.read_bytes().decode("utf-8")
-    except FileNotFoundError:
-        raise error(f"{path} is missing" + (f"; {hint}" if hint else "")) from None
-    except UnicodeDecodeError as fault:
-        raise error(f"{path} holds a byte that is not UTF-8 (at byte {fault.start})") from None
-    except OSError as fault:
-        raise error(f"cannot read {path}: {fault.strerror or fault}") from None

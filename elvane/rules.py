@@ -5,6 +5,8 @@ from xml.etree import ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .files import read_text
+
 KIT = "ihp-sg13g2"
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.lyp"
@@ -67,13 +69,6 @@ def to_nm(value, name):
     return int(round(value * 1000))
 
 
-def read_text(path, error=RuleError):
-    try:
-        return Path(path).read_text(encoding="utf-8")
-    except UnicodeDecodeError:
-        raise error(f"{path} is not UTF-8 text") from None
-
-
 def read_rule_values(path):
     path = Path(path)
     if not path.is_file():
@@ -115,8 +110,8 @@ def read_lef_values(tech_lef, cell_lef):
     for path in (tech_lef, cell_lef):
         if not path.is_file():
             raise RuleError(f"LEF {path} is missing")
-    tech = read_text(tech_lef)
-    cells = read_text(cell_lef)
+    tech = read_text(tech_lef, RuleError)
+    cells = read_text(cell_lef, RuleError)
 
     site = re.search(r"SITE\s+CoreSite\b(.*?)END\s+CoreSite", cells, re.S)
     size = site and re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", site.group(1))
@@ -192,7 +187,7 @@ def kit_cell_size(name, cell_lef=None):
     path = Path(cell_lef or kit_root() / CELL_LEF)
     if not path.is_file():
         raise RuleError(f"LEF {path} is missing")
-    macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", read_text(path), re.S | re.M)
+    macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", read_text(path, RuleError), re.S | re.M)
     if not macro:
         raise RuleError(f"LEF {path} has no macro {name}")
     size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)

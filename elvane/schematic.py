@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import rules as kit_rules
+from .files import read_text
 
 DEVICE_KINDS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 SUPPLIES = ("VDD", "VSS")
@@ -78,10 +79,7 @@ def parse(path, name=None, rules=None):
     path = Path(path)
     if not path.is_file():
         raise SchematicError(f"schematic {path} is missing")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except UnicodeDecodeError:
-        raise SchematicError(f"schematic {path} is not text") from None
+    text = read_text(path, SchematicError)
     lines = logical_lines(text, path)
     subckt = None
     ports = ()

@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "rings"))
-from elvane.files import WriteError, read_json, read_printed, write_text  # noqa: E402
+from elvane.command import Parser  # noqa: E402
+from elvane.files import WriteError, read_json, read_printed, read_text, write_text  # noqa: E402
 import ring  # noqa: E402
 
 COMMAND = "make ring-page"
@@ -33,7 +34,7 @@ def short_name(name):
 def supplies(root=ROOT):
     path = Path(root) / "signoff" / "rings.limits.toml"
     try:
-        limits = tomllib.loads(ring.read_text(path, PageError))
+        limits = tomllib.loads(read_text(path, PageError))
     except tomllib.TOMLDecodeError as error:
         raise PageError(f"{path} is not valid TOML: {error}") from None
     corners = limits.get("corner")
@@ -87,7 +88,7 @@ def runs(folder, benches):
             log = folder / "spec" / ring.bench_name(ring.RINGS[name]).removesuffix(".sp") / corner / "run.log"
             if not log.is_file():
                 raise PageError(f"{log} is missing: the sign-off ran no testbench of {name} at {corner}")
-            found[name, corner] = printed(ring.read_text(log, PageError), log)
+            found[name, corner] = printed(read_text(log, PageError), log)
     return report, found
 
 
@@ -181,7 +182,7 @@ def switched_fj(netlist, nets, supply_v):
 # PLOT
 def read_wave(path):
     rows = []
-    for number, line in enumerate(ring.read_text(path, PageError).splitlines(), 1):
+    for number, line in enumerate(read_text(path, PageError).splitlines(), 1):
         fields = line.split()
         try:
             row = (float(fields[0]), float(fields[1]))
@@ -347,7 +348,7 @@ def page(root):
 
 
 def main(argv=None):
-    parser = ring.Parser(prog="page.py")
+    parser = Parser(prog="page.py")
     parser.add_argument("--run", type=Path, default=ROOT, help="the checkout whose sign-off of the rings is read")
     parser.add_argument("-o", "--output", type=Path)
     arguments = parser.parse_args(argv)

@@ -1,4 +1,3 @@
-import argparse
 import re
 import sys
 from dataclasses import dataclass, field
@@ -7,7 +6,8 @@ from pathlib import Path
 # the Makefile runs this on the system Python, where the project's package is not installed
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from elvane.files import WriteError, make_folder, write_text  # noqa: E402
+from elvane.command import Parser  # noqa: E402
+from elvane.files import WriteError, make_folder, read_text, write_text  # noqa: E402
 from elvane.rules import RuleError, kit_root  # noqa: E402
 
 DIVIDER_STAGES = 6                # divide by 64
@@ -19,26 +19,6 @@ FIRST_STAGE = "q0"
 
 class RingError(Exception):
     pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, f"elvane: {message} (see {self.prog} --help)\n")
-
-
-def read_text(path, error=RingError):
-    path = Path(path)
-    if not path.is_file():
-        raise error(f"{path} is missing")
-    try:
-        data = path.read_bytes()
-    except OSError as fault:
-        raise error(f"cannot read {path}: {fault.strerror or fault}") from None
-    try:
-        return data.decode()
-    except UnicodeDecodeError as fault:
-        line = data[:fault.start].count(b"\n") + 1
-        raise error(f"{path}:{line}: the text is not UTF-8") from None
 
 
 @dataclass(frozen=True)
@@ -299,13 +279,13 @@ def sources(cells, kit):
     for cell in sorted(cells):
         if cell.startswith("elv_"):
             path = ROOT / "cells" / f"{cell}.spice"
-            found[cell] = (read_text(path), str(path))
+            found[cell] = (read_text(path, RingError), str(path))
         else:
             if cdl is None:
                 path = Path(kit) / KIT_CDL
                 if not path.is_file():
                     raise RingError(f"the kit's netlist {path} is missing")
-                cdl = (read_text(path), str(path))
+                cdl = (read_text(path, RingError), str(path))
             found[cell] = cdl
     return found
 
@@ -339,7 +319,7 @@ TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal
 def read_nodes(path):
     """The nets to label, each with its layer and a point on its metal in database units."""
     nodes = {}
-    for number, line in enumerate(read_text(path).splitlines(), 1):
+    for number, line in enumerate(read_text(path, RingError).splitlines(), 1):
         fields = line.split()
         if len(fields) != 4 or fields[1] not in TEXT_LAYERS or not all(re.fullmatch(r"-?\d+", field) for field in fields[2:]):
             raise RingError(f"{path}:{number}: expected a net, a metal and two coordinates, found {line!r}")

@@ -14,6 +14,8 @@ from elvane import files
 
 from .conftest import CASES, ROOT
 
+NOT_UTF8 = r"holds a byte that is not UTF-8 \(line \d+, byte \d+\)"
+
 INVERTER = '[elv_inv_1]\nneighbour = "sg13g2_inv_1"\nfunction = { Y = "!A" }\n'
 BAD_CELL = '[elv_bad_1]\nneighbour = "sg13g2_inv_1"\nfunction = { Y = "!A" }\n'
 
@@ -123,6 +125,39 @@ def test_a_file_under_a_file_is_one_error(tmp_path):
     assert [path.name for path in tmp_path.iterdir()] == ["blocker"]
 
 
+class ReadFault(Exception):
+    pass
+
+
+def test_text_reader_names_the_line_and_byte_of_a_bad_byte(tmp_path):
+    path = tmp_path / "run.out"
+    path.write_bytes(b"ok\nnot \xff\n")
+    with pytest.raises(ReadFault, match=rf"^{re.escape(str(path))} holds a byte that is not UTF-8 \(line 2, byte 7\); rerun$"):
+        files.read_text(path, ReadFault, "rerun")
+    path.write_bytes(b"ok\nnot ascii \xc3\xa9\n")
+    assert files.read_text(path, ReadFault) == "ok\nnot ascii \u00e9\n"
+
+
+def test_text_reader_refuses_a_missing_file_and_a_folder(tmp_path):
+    with pytest.raises(ReadFault, match=rf"^{re.escape(str(tmp_path))}/none is missing$"):
+        files.read_text(tmp_path / "none", ReadFault)
+    with pytest.raises(ReadFault, match=rf"^cannot read {re.escape(str(tmp_path))}: Is a directory; rerun$"):
+        files.read_text(tmp_path, ReadFault, "rerun")
+
+
+def test_json_reader_refuses_nan_and_a_list(tmp_path):
+    path = tmp_path / "result.json"
+    for text, message in (('{"a": NaN}', "holds NaN, which is no finite number"), ("[1]", "holds no JSON object"),
+                          ('{"a": 1', "is not valid JSON")):
+        path.write_text(text)
+        with pytest.raises(ReadFault, match=f"result.json {message}; rerun$"):
+            files.read_json(path, ReadFault, "rerun")
+    path.write_text('{"a": 1}')
+    with pytest.raises(ReadFault, match="result.json has no b; rerun$"):
+        files.read_json(path, ReadFault, "rerun", keys=("a", "b"))
+    assert files.read_json(path, ReadFault, "rerun", keys=("a",)) == {"a": 1}
+
+
 # CELL LIST
 def test_make_builds_every_cell_of_the_table(tmp_path):
     make_project(tmp_path)
@@ -214,7 +249,7 @@ def test_kit_lef_that_is_not_utf8_is_one_line(project, capsys, monkeypatch, kit_
     spoilt = kit / getattr(kit_rules, kit_file)
     spoilt.write_bytes(spoilt.read_bytes() + (CASES / "latin1_comment.lef").read_bytes())
     monkeypatch.setenv("PDK_ROOT", str(project / "pdk"))
-    assert refused(capsys, project, "solve", "elv_inv_1") == f"elvane: {spoilt} is not UTF-8 text"
+    assert re.fullmatch(rf"elvane: {re.escape(str(spoilt))} {NOT_UTF8}", refused(capsys, project, "solve", "elv_inv_1"))
 
 
 def test_cell_lef_that_is_not_utf8_is_one_line_of_the_access_table(tmp_path, capsys):
@@ -222,15 +257,16 @@ def test_cell_lef_that_is_not_utf8_is_one_line_of_the_access_table(tmp_path, cap
     lef = tmp_path / "elv_inv_1.lef"
     lef.write_bytes((ROOT / "lef" / "elv_inv_1.lef").read_bytes() + (CASES / "latin1_comment.lef").read_bytes())
     assert access.main([str(lef)]) == 1
-    assert capsys.readouterr().err.splitlines() == [f"elvane.access: {lef} is not UTF-8 text"]
+    expected = rf"elvane.access: {re.escape(str(lef))} {NOT_UTF8}"
+    assert re.fullmatch(expected, "\n".join(capsys.readouterr().err.splitlines()))
     assert access.main([str(ROOT / "lef" / "elv_inv_1.lef"), "--tracks", str(lef)]) == 1
-    assert capsys.readouterr().err.splitlines() == [f"elvane.access: {lef} is not UTF-8 text"]
+    assert re.fullmatch(expected, "\n".join(capsys.readouterr().err.splitlines()))
 
 
 def test_schematic_that_is_not_utf8_is_one_line(project, capsys):
     path = project / "cells" / "elv_inv_1.spice"
     path.write_bytes((CASES / "latin1_comment.lef").read_bytes().replace(b"#", b"*") + path.read_bytes())
-    assert refused(capsys, project, "solve", "elv_inv_1") == "elvane: schematic cells/elv_inv_1.spice is not text"
+    assert re.fullmatch(rf"elvane: cells/elv_inv_1.spice {NOT_UTF8}", refused(capsys, project, "solve", "elv_inv_1"))
 
 
 # BLOCK NETLIST
@@ -276,7 +312,8 @@ def test_schematic_fault_is_refused_before_solving(project, capsys, case, messag
 
 def test_schematic_that_is_not_text_is_refused(project, capsys):
     (project / "cells" / "elv_inv_1.spice").write_bytes(b"\xff\xfe.subckt")
-    assert "schematic cells/elv_inv_1.spice is not text" in refused(capsys, project, "solve", "elv_inv_1")
+    assert refused(capsys, project, "solve", "elv_inv_1") == ("elvane: cells/elv_inv_1.spice holds a byte that is not UTF-8 "
+                                                              "(line 1, byte 0)")
 
 
 # CELL TABLE
@@ -466,7 +503,7 @@ def test_compare_refuses_a_missing_or_truncated_kit_run(project, capsys):
 def test_study_refuses_a_spec_item_without_a_name(project, capsys):
     put(project, "build/signoff/slices/report.json", '{"checks": {"spec": {"items": [{"verdict": "pass"}]}}}')
     message = refused(capsys, project, "study", "--output", "doc/quantizer.md")
-    assert message == "elvane: build/signoff/slices/report.json has a spec item without a name"
+    assert message == "elvane: build/signoff/slices/report.json: checks.spec.items[0]: has no name; run make signoff"
 
 
 def test_antenna_fault_is_one_line(project, capsys, monkeypatch):

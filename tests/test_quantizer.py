@@ -42,7 +42,7 @@ def test_missing_figure_names_it():
 def test_report_without_a_spec_section_fails(tmp_path):
     path = tmp_path / "report.json"
     path.write_text(json.dumps({"checks": {"drc": {"items": []}}}))
-    with pytest.raises(q.QuantizerError, match="has no spec section"):
+    with pytest.raises(q.QuantizerError, match=r"report.json: checks: has no spec; run make signoff"):
         q.spec_rows(path)
 
 

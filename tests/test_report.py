@@ -138,7 +138,7 @@ def test_an_unknown_key_in_a_stage_is_refused(tmp_path):
 def test_a_report_of_non_utf8_bytes_is_refused(tmp_path):
     write_reports(tmp_path, {"elv_a": 10})
     (tmp_path / "build" / "report" / "elv_a.json").write_bytes(b'{"cell": "elv_\xe9"}')
-    with pytest.raises(report.ReportError, match=r"elv_a.json holds a byte that is not UTF-8 \(at byte 14\)"):
+    with pytest.raises(report.ReportError, match=r"elv_a.json holds a byte that is not UTF-8 \(line 1, byte 14\)"):
         report.read_report(tmp_path, "elv_a")
 
 

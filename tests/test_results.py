@@ -217,7 +217,7 @@ def test_a_signoff_log_that_is_not_utf8_names_the_file(tmp_path):
     log = tmp_path / "quantizer_inv" / "tt" / "run.log"
     log.parent.mkdir(parents=True)
     shutil.copy(CASES / "run_log_latin1.out", log)
-    with pytest.raises(q.QuantizerError, match=r"quantizer_inv/tt/run.log holds a byte that is not UTF-8 \(at byte 41\)"):
+    with pytest.raises(q.QuantizerError, match=r"quantizer_inv/tt/run.log holds a byte that is not UTF-8 \(line \d+, byte 41\)"):
         q.signoff_runs(tmp_path, "inv")
 
 
@@ -296,7 +296,7 @@ def test_an_arc_kind_of_the_wrong_type_is_refused(tmp_path):
 
 
 def test_a_kit_liberty_that_is_not_utf8_names_the_file():
-    with pytest.raises(ch.CharacteriseError, match=r"liberty_latin1.lib holds a byte that is not UTF-8 \(at byte 26\)"):
+    with pytest.raises(ch.CharacteriseError, match=r"liberty_latin1.lib holds a byte that is not UTF-8 \(line \d+, byte 26\)"):
         ch.kit_index(CASES / "liberty_latin1.lib")
-    with pytest.raises(cmp.CompareError, match=r"liberty_latin1.lib holds a byte that is not UTF-8 \(at byte 26\)"):
+    with pytest.raises(cmp.CompareError, match=r"liberty_latin1.lib holds a byte that is not UTF-8 \(line \d+, byte 26\)"):
         cmp.library(str(CASES / "liberty_latin1.lib"))

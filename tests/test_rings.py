@@ -164,7 +164,7 @@ def test_a_kit_netlist_that_is_not_utf8_is_refused(tmp_path):
     cdl = tmp_path / ring.KIT_CDL
     cdl.parent.mkdir(parents=True)
     shutil.copy(CASES / "ring_kit_latin1.cdl", cdl)
-    with pytest.raises(ring.RingError, match=rf"{re.escape(str(cdl))}:1: the text is not UTF-8"):
+    with pytest.raises(ring.RingError, match=rf"{re.escape(str(cdl))} holds a byte that is not UTF-8 \(line 1, byte \d+\)"):
         ring.schematic(ring.RINGS["elv_ring_kit_inv"], tmp_path)
 
 
@@ -242,7 +242,7 @@ def test_labels_go_on_the_top_cell(tmp_path):
     ("ring_nodes_off_metal.nodes", r"point of q0 at \(300, 400\) is on no Metal3"),
     ("ring_nodes_twice.nodes", "ring is named twice"),
     ("ring_nodes_unknown_net.nodes", "clock is not a probed net"),
-    ("ring_nodes_latin1.nodes", ":2: the text is not UTF-8"),
+    ("ring_nodes_latin1.nodes", r"holds a byte that is not UTF-8 \(line 2, byte \d+\)"),
     ("ring_nodes_empty.nodes", "gives no point on ring"),
 ])
 def test_a_bad_nodes_file_writes_no_layout(tmp_path, capsys, case, message):
@@ -384,7 +384,7 @@ def test_a_run_gives_every_ring_at_every_corner(tmp_path):
 
 def test_a_run_log_that_is_not_utf8_is_refused(tmp_path):
     folder = signed_off_run(tmp_path, CASES / "ring_run_latin1.out")
-    with pytest.raises(page.PageError, match=r"spec/ring_inv/tt/run.log:1: the text is not UTF-8"):
+    with pytest.raises(page.PageError, match=r"spec/ring_inv/tt/run.log holds a byte that is not UTF-8 \(line 1, byte \d+\)"):
         page.runs(folder, ROOT / "benches")
 
 
@@ -421,7 +421,7 @@ def test_the_supplies_come_from_the_limits(tmp_path):
     ("ring_limits_text_vdd.toml", "a corner has no name and supply"),
     ("ring_limits_zero_vdd.toml", "a corner has no name and supply"),
     ("ring_limits_no_ss.toml", "gives no supply at ss"),
-    ("ring_limits_latin1.toml", ":1: the text is not UTF-8"),
+    ("ring_limits_latin1.toml", " holds a byte that is not UTF-8 (line 1, byte 16)"),
 ])
 def test_bad_limits_are_refused(tmp_path, case, message):
     (tmp_path / "signoff").mkdir()

@@ -35,8 +35,8 @@ that one terminal alone uses, a port named twice, an unknown key in the cell tab
 file that elvane wrote, a result file with a value of the wrong type, NaN, infinity, a short table
 row or a negative delay, a file that is not UTF-8, and a missing kit. An enable arc may hold a
 negative delay, because at a slow input and a light load the output crosses half the supply before
-TE_B does (down to -0.43 ns in elv_einvn_1 at ff). The Makefile deletes the target of a rule that
-fails.
+TE_B does (down to -0.43 ns in elv_einvn_1 at ff, in the Liberty that `make lib` wrote at commit
+29a6616). The Makefile deletes the target of a rule that fails.
 
 ## Characterisation
 
@@ -58,9 +58,10 @@ Verilog models take their specify delays from the typical tables at 0.0966 ns an
 
 The bus drivers (elv_einvn_1 and elv_ebufn_1) are also simulated at the max_load of their entry in
 cells/cells.toml (0.6 pF), because the routed block's bus carries more than the index's last load.
-Their tables have 8 loads and templates of their own (delay_7x8_600ff and energy_7x8_600ff). In two
-characterisation runs the extra load cost the two drivers 11.5 and 13.2 s of ngspice CPU time over the
-three corners, against 60.2 s on the kit's index alone, so about a fifth more. Every output's
+Their tables have 8 loads and templates of their own (delay_7x8_600ff and energy_7x8_600ff). Run side
+by side at commit 1a16cdf (`python -m elvane characterise -j 2 elv_einvn_1 elv_ebufn_1`, two cores
+each), the two drivers took 85.6 s of ngspice CPU time over the three corners, against 71.2 s with
+max_load left out of their entries, so the extra load costs about a fifth more. Every output's
 max_capacitance is the last load of its tables, so that a timer repairs a larger load instead of
 extrapolating.
 
