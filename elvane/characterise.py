@@ -22,7 +22,11 @@ OSDI = ("libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/ngspice/osdi/psp103_nqs
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 START = 100e-12                   # s, input edge start
 OPTIONS = "noinit klu method=gear reltol=1e-5 trtol=1"
-STEPS = 5                         # time steps in the input ramp, at most
+# s, the longest time step of a transition run; a load under LIGHT_LOAD (pF) gives the output its fastest
+# edges and takes the shorter step. Halving both moves no delay or transition by more than a tenth of the
+# 5 % or 2 ps, and no energy by more than a tenth of the factor of 1.35, that the specification allows a
+# re-simulation (README, Characterisation).
+STEP, LIGHT_STEP, LIGHT_LOAD = 10e-12, 2.5e-12, 0.01
 FLOATING = 0.01                   # share of its on current that a disabled driver may still carry at the end
 OFF_WINDOW = 2e-9                 # s, simulated after the enable ramp of a disable arc
 
@@ -171,7 +175,7 @@ def transition_run(cell, ports, corner, netlist, folder, pin, output, state, edg
                 ramp = slew * 1e-9 / 0.6
                 stop = START + ramp + (OFF_WINDOW if disable else 5e-9 + 100e-9 * load / vdd)
                 settled = 0.95 if after else 0.05
-                step = ramp / STEPS
+                step = LIGHT_STEP if load < LIGHT_LOAD else STEP
                 lines += [f"alterparam slew = {slew * 1e-9:.6e}", f"alterparam load = {load * 1e-12:.6e}",
                           f"alterparam v0 = {v0}", f"alterparam v1 = {v1}",
                           f"alterparam preset = {vdd if before else 0}",
@@ -374,13 +378,21 @@ def edges_of(arc, function, enable, state):
     return ((rising, driven, 1 - driven),)
 
 
+def every_state(pins):
+    return [dict(zip(pins, values)) for values in itertools.product((0, 1), repeat=len(pins))]
+
+
+def label(state):
+    return "".join(str(value) for _, value in sorted(state.items())) or "x"
+
+
 @dataclass
 class Plan:
     cell: str
     corner: Corner
     arcs: list
     runs: dict                    # (pin, kind, state) -> Run
-    capacitance: dict             # pin -> Run
+    capacitance: dict             # pin -> a Run for each state of the other pins
     leakage: Run
     inputs: list
     outputs: dict
@@ -405,24 +417,20 @@ def plan(name, entry, corner, root, out, slews, loads, schematic=None):
             key = (arc.output, arc.pin, arc.kind, tuple(sorted(state.items())))
             if key in runs:
                 continue
-            label = f"{arc.pin.lower()}_{arc.kind.split('_')[-1]}_" + ("".join(str(v) for _, v in sorted(state.items())) or "x")
-            runs[key] = transition_run(name, ports, corner, netlist, folder / label, arc.pin, arc.output, state,
+            runs[key] = transition_run(name, ports, corner, netlist,
+                                       folder / f"{arc.pin.lower()}_{arc.kind.split('_')[-1]}_{label(state)}",
+                                       arc.pin, arc.output, state,
                                        edges_of(arc, function, enable, state), slews,
                                        loads[:1] if arc.kind == "three_state_disable" else loads, arc.kind)
-    capacitance = {}
-    for pin in inputs:
-        arc = next(arc for arc in arcs if arc.pin == pin)
-        capacitance[pin] = capacitance_run(name, ports, corner, netlist, folder / f"cap_{pin.lower()}", pin,
-                                           arc.states[0], slews[1])
+    # an input in every state of the other inputs, and a three-state output in every state that turns it off
+    held = {pin: every_state([other for other in inputs if other != pin]) for pin in inputs}
     for output, enable in enables.items():
-        pins = sorted({node.id for node in ast.walk(enable) if isinstance(node, ast.Name)})
-        for values in itertools.product((0, 1), repeat=len(pins)):
-            off = dict(zip(pins, values))
-            if evaluate(enable, off):
-                break
-        state = {pin: off.get(pin, 0) for pin in inputs}
-        capacitance[output] = capacitance_run(name, ports, corner, netlist, folder / f"cap_{output.lower()}",
-                                              output, state, slews[1])
+        held[output] = [state for state in every_state(inputs) if evaluate(enable, state)]
+        if not held[output]:
+            raise CharacteriseError(f"{name}: no input state turns {output} off")
+    capacitance = {pin: [capacitance_run(name, ports, corner, netlist, folder / f"cap_{pin.lower()}_{label(state)}",
+                                         pin, state, slews[1]) for state in states]
+                   for pin, states in held.items()}
     leakage = leakage_run(name, ports, corner, netlist, folder / "leakage", inputs)
     return Plan(name, corner, arcs, runs, capacitance, leakage, inputs, outputs)
 
@@ -496,16 +504,18 @@ def assemble(plan_, results, slews, loads):
                                             f"is {least:.4g} pJ, below zero")
             power.append({"output": arc.output, "pin": arc.pin, "when": arc.when, **energies})
     pins = {}
-    for pin, run in plan_.capacitance.items():
-        charge = results[run.folder]
-        rise, fall = abs(charge["rise"]) / vdd * 1e12, abs(charge["fall"]) / vdd * 1e12
+    for pin, runs in plan_.capacitance.items():
+        # the largest charge over the states of the other pins, each edge on its own
+        charges = [results[run.folder] for run in runs]
+        rise = max(abs(charge["rise"]) for charge in charges) / vdd * 1e12
+        fall = max(abs(charge["fall"]) for charge in charges) / vdd * 1e12
         pins[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
     states = results[plan_.leakage.folder]["states"]
     leakage = []
     for key, current in sorted(states.items()):
         when = "&".join(pin if bit == "1" else f"!{pin}" for pin, bit in zip(plan_.inputs, key))
         leakage.append({"when": when, "value": -vdd * current * 1e12})
-    runs = [*plan_.runs.values(), *plan_.capacitance.values(), plan_.leakage]
+    runs = [*plan_.runs.values(), *itertools.chain(*plan_.capacitance.values()), plan_.leakage]
     return {"cpu_seconds": round(sum(results[run.folder]["cpu_seconds"] for run in runs), 1),
             "cell": plan_.cell, "corner": plan_.corner.name, "vdd": vdd, "temperature": plan_.corner.temperature,
             "index_1": slews, "index_2": loads, "timing": timing, "internal_power": power, "pins": pins,
@@ -531,7 +541,8 @@ def characterise(table, names, corner_names, root=".", out=None, workers=None, s
     chosen = [corner for corner in corners() if corner.name in corner_names]
     plans = [plan(name, table[name], corner, root, out, *indexes[name], schematics[name])
              for corner in chosen for name in names]
-    runs = [run for item in plans for run in (*item.runs.values(), *item.capacitance.values(), item.leakage)]
+    runs = [run for item in plans for run in (*item.runs.values(), *itertools.chain(*item.capacitance.values()),
+                                              item.leakage)]
     results = run_all(runs, workers or os.cpu_count())
     written = []
     for item in plans:

@@ -1,3 +1,4 @@
+import itertools
 import json
 import os
 import subprocess
@@ -6,6 +7,7 @@ import numpy
 import pytest
 from liberty.parser import parse_liberty
 
+from elvane import build
 from elvane import characterise as ch
 from elvane import liberty
 from elvane.rules import kit_root
@@ -130,9 +132,9 @@ def test_charge_returned_to_the_supply_is_shared_with_ground():
 SLEWS, LOADS = [0.0186, 2.5074], [0.001, 0.3]
 
 
-def synthetic(tmp_path, entry, inputs, charge=lambda rising, slew, load: (2e-15, 1e-15)):
+def synthetic(tmp_path, entry, inputs, charge=lambda rising, slew, load: (2e-15, 1e-15), pin_charges=None):
     """A plan and its ngspice results for a cell, every figure made up; charge gives each point's internal
-    charge from VDD and into VSS."""
+    charge from VDD and into VSS, and pin_charges each pin's rising and falling charge in each of its states."""
     outputs = {output: ch.expression(text) for output, text in entry["function"].items()}
     enables = {output: ch.expression(text) for output, text in entry.get("three_state", {}).items()}
     arcs = ch.arcs_of(entry, inputs)
@@ -152,10 +154,12 @@ def synthetic(tmp_path, entry, inputs, charge=lambda rising, slew, load: (2e-15,
                         points[int(rising), slew, load] = point | {"delay": slew * 1e-10, "transition": slew * 2e-10}
             results[folder] = {"points": points, "cpu_seconds": 1.0}
     capacitance = {}
-    for pin in inputs:
-        folder = tmp_path / f"cap_{pin}"
-        capacitance[pin] = ch.Run(folder.name, folder, "", "capacitance")
-        results[folder] = {"rise": 2e-15, "fall": -2e-15, "cpu_seconds": 1.0}
+    for pin, charges in (pin_charges or {pin: [(2e-15, -2e-15)] for pin in inputs}).items():
+        capacitance[pin] = []
+        for state, (rise, fall) in enumerate(charges):
+            folder = tmp_path / f"cap_{pin}_{state}"
+            capacitance[pin].append(ch.Run(folder.name, folder, "", "capacitance"))
+            results[folder] = {"rise": rise, "fall": fall, "cpu_seconds": 1.0}
     folder = tmp_path / "leakage"
     leakage = ch.Run(folder.name, folder, "", "leakage", {"inputs": inputs})
     results[folder] = {"states": {format(code, f"0{len(inputs)}b"): -1e-11 for code in range(2 ** len(inputs))},
@@ -182,6 +186,46 @@ def test_disable_tables_take_their_one_load_across_the_row(tmp_path):
     off = next(arc for arc in figures["timing"] if arc["kind"] == "three_state_disable")
     assert off["cell_rise"] == off["rise_transition"] == [[pytest.approx(slew * 0.1)] * 2 for slew in SLEWS]
     assert [power["pin"] for power in figures["internal_power"]] == ["A", "TE_B"]
+
+
+# PIN CAPACITANCE
+@pytest.mark.parametrize("order", [1, -1])
+def test_pin_capacitance_is_the_largest_state_of_each_edge_in_either_order(tmp_path, order):
+    charges = [(2.4e-15, -3.6e-15), (4.8e-15, -1.2e-15)][::order]
+    figures = synthetic(tmp_path, {"function": {"Y": "!A"}}, ["A"], pin_charges={"A": charges})
+    assert figures["pins"]["A"] == {"rise_capacitance": pytest.approx(0.004), "fall_capacitance": pytest.approx(0.003),
+                                    "capacitance": pytest.approx(0.0035)}
+
+
+def plan_of(tmp_path, cell, entry):
+    netlist = tmp_path / "build" / "extracted" / f"{cell}.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* no simulation reads this\n")
+    return ch.plan(cell, entry, ch.corners()[0], tmp_path, tmp_path / "char", [0.0186, 0.0966], [0.001, 0.3],
+                   ROOT / "cells" / f"{cell}.spice")
+
+
+def held_states(plan, pin):
+    return sorted(run.deck.count(f"0 {plan.corner.vdd}\n") for run in plan.capacitance[pin]), \
+        sorted(run.name for run in plan.capacitance[pin])
+
+
+def test_each_input_is_measured_in_every_state_of_the_other_inputs(tmp_path):
+    plan = plan_of(tmp_path, "elv_mux2_1", {"function": {"X": "(A0&!S)|(A1&S)"}})
+    assert held_states(plan, "S") == ([0, 1, 1, 2], ["cap_s_00", "cap_s_01", "cap_s_10", "cap_s_11"])
+    assert held_states(plan, "A0") == ([0, 1, 1, 2], ["cap_a0_00", "cap_a0_01", "cap_a0_10", "cap_a0_11"])
+    assert set(plan.capacitance) == {"A0", "A1", "S"}
+
+
+def test_three_state_output_is_measured_in_every_state_that_turns_it_off(tmp_path):
+    plan = plan_of(tmp_path, "elv_einvn_1", {"function": {"Z": "!A"}, "three_state": {"Z": "TE_B"}})
+    assert held_states(plan, "Z") == ([1, 2], ["cap_z_01", "cap_z_11"])
+    assert held_states(plan, "TE_B")[1] == ["cap_te_b_0", "cap_te_b_1"]
+
+
+def test_three_state_output_that_no_state_turns_off_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="elv_einvn_1: no input state turns Z off"):
+        plan_of(tmp_path, "elv_einvn_1", {"function": {"Z": "!A"}, "three_state": {"Z": "TE_B&!TE_B"}})
 
 
 # SIDE STATES AND INDEX
@@ -348,3 +392,157 @@ def test_specify_delays_are_the_typical_table_points():
     text = (ROOT / "verilog" / "elv_inv_1.v").read_text()
     i, j = ch.SPECIFY_POINT
     assert f"(A => Y) = ({arc['cell_rise'][i][j]:.3f}, {arc['cell_fall'][i][j]:.3f});" in text
+
+
+# THE LIBERTY AGAINST A FINER SIMULATION
+# Each corner's models, supply, temperature and Liberty file, written out here and not taken from elvane.
+LIBRARIES = {"tt": ("mos_tt", 1.2, 25, "elvane_typ_1p20V_25C.lib"),
+             "ss": ("mos_ss", 1.08, 125, "elvane_slow_1p08V_125C.lib"),
+             "ff": ("mos_ff", 1.32, -40, "elvane_fast_1p32V_m40C.lib")}
+# the level of A, and the edge of Z and its table, when a falling TE_B enables Z
+ENABLED = {"elv_einvn_1": ((0, "cell_rise"), (1, "cell_fall")),
+           "elv_ebufn_1": ((1, "cell_rise"), (0, "cell_fall"))}
+# every signal input of the five slices, and the three-state outputs with the level of TE_B that turns them off
+INPUTS = {"elv_inv_1": ("A",), "elv_einvn_1": ("A", "TE_B"), "elv_ebufn_1": ("A", "TE_B"),
+          "elv_mux2_1": ("A0", "A1", "S"), "elv_muxi2_1": ("A0", "A1", "S")}
+RELEASED = {"elv_einvn_1": ("Z", "TE_B", 1), "elv_ebufn_1": ("Z", "TE_B", 1)}
+
+
+def allowed(listed):
+    """The specification's re-simulation limit for a Liberty delay in ns: 5 % of it or 2 ps, whichever is larger."""
+    return max(0.05 * abs(listed), 0.002)
+
+
+def test_allowed_error_is_the_larger_of_the_two_limits():
+    assert allowed(0.0399) == 0.002 and allowed(0.041) == pytest.approx(0.00205)
+    assert allowed(-0.1) == pytest.approx(0.005)
+
+
+def first_crossing(time, wave, level, rising):
+    """The first time that a sampled wave crosses a level the given way, by straight interpolation."""
+    above = wave > level
+    found = numpy.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    if not len(found):
+        raise AssertionError(f"the wave never crosses {level} {'rising' if rising else 'falling'}")
+    i = found[0]
+    return time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i])
+
+
+def test_first_crossing_either_way_and_none():
+    time, wave = numpy.array([0.0, 1.0, 2.0, 3.0]), numpy.array([0.0, 1.0, 0.0, 1.0])
+    assert first_crossing(time, wave, 0.25, True) == 0.25
+    assert first_crossing(time, wave, 0.25, False) == 1.75
+    with pytest.raises(AssertionError, match="never crosses 2"):
+        first_crossing(time, wave, 2.0, True)
+
+
+def library_of(corner):
+    return parse_liberty((ROOT / "build" / "lib" / LIBRARIES[corner][3]).read_text())
+
+
+def ports_of(cell):
+    """The port order of the extracted netlist's own subcircuit line."""
+    for line in (ROOT / "build" / "extracted" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return " ".join(word.lower() for word in words[2:])
+    raise AssertionError(f"the extracted {cell} has no subcircuit line")
+
+
+@pytest.mark.parametrize("corner", LIBRARIES)
+@pytest.mark.parametrize("cell", ENABLED)
+def test_enable_delay_at_the_slowest_slew_and_lightest_load(tmp_path, cell, corner):
+    """The corner of the enable tables that a coarse time step misses: TE_B at the index's slowest slew, Z
+    at its lightest load, where Z follows the slow ramp and nothing else forces a small step."""
+    section, vdd, temperature, _ = LIBRARIES[corner]
+    library = library_of(corner)
+    for data, table in ENABLED[cell]:
+        timing = next(group for group in library.get_group("cell", cell).get_group("pin", "Z").get_groups("timing")
+                      if str(group["timing_type"]) == "three_state_enable")
+        template = library.get_group("lu_table_template", str(timing.get_group(table).args[0]))
+        slew, load = template.get_array("index_1")[0][-1], template.get_array("index_2")[0][0]
+        listed = float(timing.get_group(table).get_array("values")[-1][0])
+        rising = table == "cell_rise"
+        time, enable, output = second_deck(
+            tmp_path / table, "enable_slow_ramp.sp", cell, CELL=cell, PORTS=ports_of(cell), SECTION=section,
+            TEMP=temperature, VDD=vdd, DATA=vdd * data, END=f"{0.1 + slew / 0.6:.6g}n", LOAD=f"{load}p",
+            PRESET=0 if rising else vdd, STOP=f"{0.1 + slew / 0.6 + 2:.6g}n")
+        delay = (first_crossing(time, output, vdd / 2, rising) - first_crossing(time, enable, vdd / 2, False)) * 1e9
+        assert abs(listed - delay) <= allowed(listed), \
+            f"{cell} {table} at {corner}, {slew} ns, {load} pF: Liberty {listed:.5f} ns, simulated {delay:.5f} ns"
+
+
+def pin_charges(tmp_path, cell, corner, pin, held):
+    """Charge over swing into one pin, rising and falling, in pF, with the other pins held at the given levels."""
+    section, vdd, temperature, _ = LIBRARIES[corner]
+    folder = tmp_path / f"{pin}_{''.join(str(level) for level in held.values())}"
+    time, current = second_deck(
+        folder, "pin_charge.sp", cell, CELL=cell, PORTS=ports_of(cell), SECTION=section, TEMP=temperature,
+        VDD=vdd, PIN=pin, NODE=pin.lower(),
+        HELD="\n".join(f"vheld_{other.lower()} {other.lower()} 0 {vdd * level}" for other, level in held.items()))
+    rising, falling = time <= 2.2e-9, time >= 2.2e-9
+    return (abs(numpy.trapezoid(current[rising], time[rising])) / vdd * 1e12,
+            abs(numpy.trapezoid(current[falling], time[falling])) / vdd * 1e12)
+
+
+@pytest.mark.parametrize("corner", LIBRARIES)
+@pytest.mark.parametrize("cell", INPUTS)
+def test_pin_capacitance_is_the_largest_over_the_other_inputs(tmp_path, cell, corner):
+    """Every input in every state of the other inputs, and a three-state output in every state with its driver
+    off: no state may take more charge than the Liberty gives, and the largest must be the Liberty's figure,
+    each within 5 %."""
+    library = library_of(corner)
+    pins = {pin: [{other: level for other, level in zip([p for p in INPUTS[cell] if p != pin], levels)}
+                  for levels in itertools.product((0, 1), repeat=len(INPUTS[cell]) - 1)] for pin in INPUTS[cell]}
+    if cell in RELEASED:
+        output, enable, off = RELEASED[cell]
+        pins[output] = [{**{other: level for other, level in zip([p for p in INPUTS[cell] if p != enable], levels)},
+                         enable: off} for levels in itertools.product((0, 1), repeat=len(INPUTS[cell]) - 1)]
+    misses = []
+    for pin, states in pins.items():
+        group = library.get_group("cell", cell).get_group("pin", pin)
+        charges = {tuple(state.items()): pin_charges(tmp_path, cell, corner, pin, state) for state in states}
+        for way, key in ((0, "rise_capacitance"), (1, "fall_capacitance")):
+            listed = float(group[key])
+            largest = max(charge[way] for charge in charges.values())
+            if not abs(listed - largest) <= 0.05 * largest:
+                misses.append(f"{pin} {key} {listed:.5f} pF, simulated "
+                              + ", ".join(f"{dict(state)} {charge[way]:.5f}" for state, charge in charges.items()))
+    assert not misses, f"{cell} at {corner}: " + "; ".join(misses)
+
+
+@pytest.mark.parametrize("cell", INPUTS)
+def test_halving_the_time_step_moves_no_value_at_the_two_lightest_loads(tmp_path, monkeypatch, cell):
+    """Every arc at tt and at the index's first two loads, one on each side of LIGHT_LOAD, where the output's
+    edges are fastest and move most with the step, at the characteriser's steps and at half of them: no delay
+    or transition may move by a tenth of the allowed error, and no run's energy over its edges (a rise plus
+    a fall where it has both) by a tenth of the factor of 1.35 that the specification allows it."""
+    entry = build.cell_table()[cell]
+    slews, loads = ch.kit_index()
+    assert loads[0] < ch.LIGHT_LOAD <= loads[1]
+    corner = next(corner for corner in ch.corners() if corner.name == "tt")
+    points = {}
+    for share in (1, 0.5):
+        monkeypatch.setattr(ch, "STEP", ch.STEP * share)
+        monkeypatch.setattr(ch, "LIGHT_STEP", ch.LIGHT_STEP * share)
+        plan = ch.plan(cell, entry, corner, ROOT, tmp_path / str(share), slews, loads[:2])
+        results = ch.run_all(list(plan.runs.values()), 2)
+        points[share] = {(key, where): point for key, run in plan.runs.items()
+                         for where, point in results[run.folder]["points"].items()}
+    coarse, fine = points.values()
+    assert coarse.keys() == fine.keys() and coarse
+    misses, energies = [], {}
+    for (key, (rising, slew, load)), point in coarse.items():
+        other = fine[key, (rising, slew, load)]
+        where = f"{key[1]} {key[2]} {dict(key[3])} at {slew} ns and {load} pF"
+        for figure in ("delay", "transition"):
+            if abs(point[figure] - other[figure]) * 1e9 > 0.1 * allowed(point[figure] * 1e9):
+                misses.append(f"{where}, {figure} {point[figure] * 1e12:.3f} ps, then {other[figure] * 1e12:.3f} ps")
+        if key[2] != "three_state_disable":
+            both = energies.setdefault(where, [0.0, 0.0])
+            for n, one in enumerate((point, other)):
+                both[n] += ch.internal_energy(one, corner.vdd, load)
+    for where, (energy, again) in energies.items():
+        if abs(energy - again) > 0.1 * 0.35 * abs(energy):
+            misses.append(f"{where}, energy {energy:.5g} pJ, then {again:.5g} pJ")
+    assert energies and not misses, f"{cell}: " + "; ".join(misses)
