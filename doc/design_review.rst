@@ -80,9 +80,9 @@ First review
      - The 1.41 sizing cannot match the kit inverter's rising delay at equal area.
      - medium
      - Delay, area and power are reported as ratios to the kit neighbour, with no pass bar.
-     - doc/kit_comparison.md, from ``make compare`` at d98acff. At equal area (ratio 1.000),
+     - doc/kit_comparison.md, from ``make compare`` at e9a7fab. At equal area (ratio 1.000),
        elv_inv_1's rising delay at tt is 1.043 times sg13g2_inv_1's at the middle point (1.034 to
-       1.148 over the index), on both cells' extracted netlists.
+       1.144 over the index), on both cells' extracted netlists.
    * - R11
      - The hand relation for the decision time is off by up to 2 at 20 mV.
      - medium
@@ -213,7 +213,7 @@ The severities are our own reading of each failing case.
      - high
      - Each stage has a budget in wall minutes on two cores beside its core-minutes, and the whole is
        held to 50 minutes. The comparison with the kit runs outside CI as ``make compare``.
-     - doc/ci_budget.md, from the CI run that it names. ``make compare`` at d98acff took 422 s of
+     - doc/ci_budget.md, from the CI run that it names. ``make compare`` at e9a7fab took 354 s of
        ngspice CPU time for the kit neighbours (doc/kit_comparison.md).
    * - R18
      - A ring's divider built from elv_dfxtp_1 cannot be preset with .ic, because Q lies outside the
@@ -322,3 +322,22 @@ of each failing case.
      - Each ring has a row of its own that allows one edge at most. The swing row is left as locked.
        The reviewer measured the mux2 ring's inner nodes at 1.04 to 1.06 of the supply.
      - The rows ``*_one_output_edge`` of signoff/rings.toml.
+
+Liberty against a finer simulation
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - A ramp/5 step read enable delays 2.3 ps short (2.5 ns, 1 fF); S of elv_mux2_1 took its least
+       state.
+     - high
+     - Steps of 2.5 and 10 ps, bounded by halving; each pin's largest state.
+     - tests/test_characterise.py, three tests from e9a7fab.

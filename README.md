@@ -36,7 +36,7 @@ file that elvane wrote, a result file with a value of the wrong type, NaN, infin
 row or a negative delay, a file that is not UTF-8, and a missing kit. An enable arc may hold a
 negative delay, because at a slow input and a light load the output crosses half the supply before
 TE_B does (down to -0.43 ns in elv_einvn_1 at ff, in the Liberty that `make lib` wrote at commit
-29a6616). The Makefile deletes the target of a rule that fails.
+e9a7fab). The Makefile deletes the target of a rule that fails.
 
 ## Characterisation
 
@@ -47,8 +47,25 @@ kit's typical Liberty) with alterparam, for a straight input ramp, and stops eac
 has settled. Delays are timed at half the supply and transitions from 20 to 80 %. A table whose arc
 has several side states holds the slowest of them at each point. Three-state outputs get enable and
 disable arcs, and an enabled output starts at its level before the edge. Pin capacitance is charge over
-swing (a three-state output's with its driver off), and leakage is given for every input state. The
-Verilog models take their specify delays from the typical tables at 0.0966 ns and 0.0234 pF.
+swing, taken in every state of the other inputs, and the Liberty gives the largest, the rising and the
+falling edge each on its own; a three-state output's is taken in every state that turns its driver off.
+Leakage is given for every input state. The Verilog models take their specify delays from the typical
+tables at 0.0966 ns and 0.0234 pF.
+
+The time step of a point is at most 2.5 ps under 0.01 pF of load, where the output's edges are
+fastest, and at most 10 ps above it. The bound is set by halving it: halving both steps must move no
+delay or transition by more than a tenth of the error that the specification allows a re-simulation
+(5 % or 2 ps), and no energy of an arc, rise plus fall, by more than a tenth of its factor of 1.35.
+test_halving_the_time_step_moves_no_value_at_the_two_lightest_loads holds every arc of the five
+slices to this at tt, at 0.001 and 0.0234 pF. The runs that chose the steps, every table at the three
+corners at steps from 20 down to 1.25 ps, are given in the message of commit e9a7fab; there halving
+moved no delay or transition by more than 0.094 of the allowed error, and no arc's energy by more
+than 1.8 %.
+
+Two tests re-simulate the committed figures with decks of their own (tests/cases): every enable edge
+of the two drivers at the slowest slew and the lightest load with a 0.5 ps step, at each corner,
+within 5 % of the Liberty's figure or 2 ps, and the capacitance of every input of the five slices in
+every state of the other inputs, whose largest must be the Liberty's within 5 %.
 
 | corner | models | supply (V) | temperature (C) | Liberty file |
 |---|---|---|---|---|
@@ -59,9 +76,9 @@ Verilog models take their specify delays from the typical tables at 0.0966 ns an
 The bus drivers (elv_einvn_1 and elv_ebufn_1) are also simulated at the max_load of their entry in
 cells/cells.toml (0.6 pF), because the routed block's bus carries more than the index's last load.
 Their tables have 8 loads and templates of their own (delay_7x8_600ff and energy_7x8_600ff). Run side
-by side at commit 1a16cdf (`python -m elvane characterise -j 2 elv_einvn_1 elv_ebufn_1`, two cores
-each), the two drivers took 85.6 s of ngspice CPU time over the three corners, against 71.2 s with
-max_load left out of their entries, so the extra load costs about a fifth more. Every output's
+by side at commit e9a7fab (`python -m elvane characterise -j 2 elv_einvn_1 elv_ebufn_1`, two cores
+each), the two drivers took 175.2 s of ngspice CPU time over the three corners, against 163.5 s with
+max_load left out of their entries, so the extra load costs 7 % more. Every output's
 max_capacitance is the last load of its tables, so that a timer repairs a larger load instead of
 extrapolating.
 
@@ -95,7 +112,7 @@ charge in the same window, so it does not depend on how near its rail the output
 We take the mean of the rails because a rising input pushes part of its gate charge back into VDD. By
 VDD alone, less C V^2 on a rising output, a falling output comes out below zero. For elv_inv_1 at tt,
 0.174 ns and 0.3 pF, a second deck run 20 ns past the edge gives the falling output -0.00018 pJ by VDD
-alone and 0.00201 pJ by the mean of the rails, against 0.00192 pJ in the Liberty of commit 102b2c4. A
+alone and 0.00201 pJ by the mean of the rails, against 0.00192 pJ in the Liberty of commit e9a7fab. A
 rise and a fall add up to the same energy either way (VDD's charge over the pair, less C V^2). The
 characteriser fails on an energy below zero.
 
@@ -164,15 +181,16 @@ sign-off, with a transfer curve and the decision steps of each slice in build/qu
 
 `make compare` extracts the kit neighbours with `signoff extract`, takes each one's function from the
 kit's Liberty and its schematic from the kit's CDL, and runs our characteriser on them at tt, ss and ff
-(about 7 core-minutes) into build/compare/char. It then writes doc/kit_comparison.md from those runs,
-build/char and the kit's Liberty files. Both sides of every ratio come from the same characteriser on
-netlists extracted the same way, because the kit's Liberty does not agree with its own extracted
-netlists. The page also gives each figure at equal input capacitance, and sets the kit's Liberty beside
-the simulation of its extracted cells as a second source. A unit test holds the page's middle point for
-elv_inv_1 against sg13g2_inv_1 at tt to a second simulation of both extracted netlists, within 2 %.
+(354 s of ngspice CPU time at e9a7fab) into build/compare/char. It then writes doc/kit_comparison.md
+from those runs, build/char and the kit's Liberty files. Both sides of every ratio come from the same
+characteriser on netlists extracted the same way, because the kit's Liberty does not agree with its own
+extracted netlists. The page also gives each figure at equal input capacitance, and sets the kit's
+Liberty beside the simulation of its extracted cells as a second source. A unit test holds the page's
+middle point for elv_inv_1 against sg13g2_inv_1 at tt to a second simulation of both extracted netlists,
+within 2 %.
 
-In the run of d98acff the median delay ratio at tt (elvane over kit, the median over each slice's arcs)
-was 1.024 for elv_inv_1, 0.993 for elv_einvn_1, 1.079 for elv_ebufn_1, 1.005 for elv_mux2_1 and 0.947
+In the run of e9a7fab the median delay ratio at tt (elvane over kit, the median over each slice's arcs)
+was 1.024 for elv_inv_1, 0.992 for elv_einvn_1, 1.079 for elv_ebufn_1, 0.998 for elv_mux2_1 and 0.947
 for elv_muxi2_1. At the middle point the kit's Liberty gives sg13g2_inv_1 a fall delay 1.137 times
 that of its extracted netlist, and leakage 1.377 times, so the same ratios read from the two Liberty
 files would favour our slices by about that much.
@@ -201,6 +219,7 @@ buffers afresh, so the instances on the path differ.
 | commit 102b2c4 | view | bus_out | +3.072 | bus_buf_28 (elv_ebufn_1), A rising to Z: 1.40 ns at 0.42 pF |
 | CI run of commit 2511429 | sel[1] | bus_out | +3.43 | bus_inv_21 (elv_einvn_1), TE_B falling to Z rising, an enable arc: 1.30 ns at 0.42 pF |
 | commit 29a6616, `make test` | sel[0] | bus_out | +3.46 | bus_buf_28 (elv_ebufn_1), TE_B falling to Z rising, an enable arc: 1.27 ns at 0.42 pF |
+| commit e9a7fab, `make block` | view | bus_out | +3.47 | bus_buf_10 (elv_ebufn_1), A rising to Z: 1.34 ns at 0.42 pF |
 
 The third row is the block of the CI run named in doc/ci_budget.md, with the abstracts of the pin-access
 changes. Before the change the disable arc set the worst path. The bus carries 0.41 pF, past the last load of
@@ -208,11 +227,16 @@ the index (0.3 pF), so the timer extrapolated the pull's R C beyond the table. A
 through the data input of a bus driver, behind the input buffer of `view`, which drives 32 select pins
 (0.80 ns).
 
-The last row is the first block timed with the bus drivers characterised to 0.6 pF, so the bus (0.42 pF)
+The fourth row is the first block timed with the bus drivers characterised to 0.6 pF, so the bus (0.42 pF)
 lies inside their tables and under their max_capacitance. The flow's final report of that run gives no
 max capacitance, slew or fanout violation. Note that our Liberty states no max_transition, so the slew
 check covers the kit's pins only, and the bus reaches the input of bus_read (elv_inv_1) with a 1.85 ns
 slew. The resizer ran with the slices' footprints and kept every slice of the netlist.
+
+The last row is the first block timed with each pin's capacitance taken in its largest state, which
+raised S of elv_mux2_1 from 3.93 to 5.74 fF at tt. Its final report again gives no max capacitance,
+slew or fanout violation, the bus reaches bus_read with a 1.86 ns slew, and every slice of the netlist
+was kept.
 
 ## Ring oscillators
 
