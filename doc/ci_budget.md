@@ -42,6 +42,18 @@ the budget rows of signoff/pending keep the figures of b3dfc70. During the first
 run another `make test` used six other cores of the machine, and a second CI run used two others from
 minute 13.
 
+The CI run of commit 1f9ddbf, on cores 0 and 1 of a machine that ran the generator about as fast
+(elv_muxi2_1 in 98.0 s against 95.5 s in the run of 29a6616), ended rc 0 in 31.4 minutes and 55.2
+CPU-minutes by `time` (user and system), with SIGNOFF PASS for the slices and for the rings. Its
+characteriser steps at most 2.5 ps under 0.01 pF of load and 10 ps above, and measures each pin in
+every state of the other inputs, so the characterisation took 484.5 s of ngspice CPU time (8.1
+core-minutes, 243.8 s wall), against 279.6 s in the run of 29a6616, and pytest, with the tests that
+re-simulate the Liberty, reported 591 s against 407 s. The slices took 278.4 CPU-s, the block's flow
+246.5 s and the nine ring flows 287.7 s by their logs. Counted from the start of the run, the last GDS
+was written at 200 s, the Liberty at 452 s, the block's final database at 958 s and the two sign-off
+reports at 1546 s and 1885 s. During its first six minutes a sign-off of the slices ran on six other
+cores of the machine.
+
 The nine ring flows logged 655 CPU-s in their steps. In the CI run of c4834c4, the same flows logged
 655 s, of which detailed routing took 238 s, global routing 226 s (most of it pin access), CTS 53 s
 with no clock to build, the GDS merge 37 s and the final report 23 s. The steps do not log the
