@@ -37,6 +37,11 @@ def condition(state):
     return "&".join(pin if value else f"!{pin}" for pin, value in sorted(state.items()))
 
 
+def every_state(pins):
+    """Every assignment of 0 and 1 to the pins, the last pin changing fastest."""
+    return [dict(zip(pins, values)) for values in itertools.product((0, 1), repeat=len(pins))]
+
+
 @dataclass
 class Arc:
     output: str
@@ -59,8 +64,7 @@ def arcs_of(entry, inputs):
         for pin in data:
             groups = {}
             sides = [other for other in inputs if other != pin]
-            for values in itertools.product((0, 1), repeat=len(sides)):
-                state = dict(zip(sides, values))
+            for state in every_state(sides):
                 if enable and evaluate(enable, {**state, pin: 0}):
                     continue
                 low, high = evaluate(function, {**state, pin: 0}), evaluate(function, {**state, pin: 1})
@@ -77,7 +81,7 @@ def arcs_of(entry, inputs):
                                 [state for states in groups.values() for state in states]))
         for pin in sorted(enable_pins):
             sides = [other for other in inputs if other != pin]
-            states = [dict(zip(sides, values)) for values in itertools.product((0, 1), repeat=len(sides))]
+            states = every_state(sides)
             on = [state for state in states if not evaluate(enable, {**state, pin: 0}) and evaluate(enable, {**state, pin: 1})]
             off = [state for state in states if evaluate(enable, {**state, pin: 0}) and not evaluate(enable, {**state, pin: 1})]
             if on:
@@ -376,10 +380,6 @@ def edges_of(arc, function, enable, state):
     if arc.kind == "three_state_enable":
         return ((rising, 1 - driven, driven),)
     return ((rising, driven, 1 - driven),)
-
-
-def every_state(pins):
-    return [dict(zip(pins, values)) for values in itertools.product((0, 1), repeat=len(pins))]
 
 
 def label(state):

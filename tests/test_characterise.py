@@ -491,13 +491,14 @@ def test_pin_capacitance_is_the_largest_over_the_other_inputs(tmp_path, cell, co
     """Every input in every state of the other inputs, and a three-state output in every state with its driver
     off: no state may take more charge than the Liberty gives, and the largest must be the Liberty's figure,
     each within 5 %."""
+    def held(pins):
+        return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+
     library = library_of(corner)
-    pins = {pin: [{other: level for other, level in zip([p for p in INPUTS[cell] if p != pin], levels)}
-                  for levels in itertools.product((0, 1), repeat=len(INPUTS[cell]) - 1)] for pin in INPUTS[cell]}
+    pins = {pin: held([other for other in INPUTS[cell] if other != pin]) for pin in INPUTS[cell]}
     if cell in RELEASED:
         output, enable, off = RELEASED[cell]
-        pins[output] = [{**{other: level for other, level in zip([p for p in INPUTS[cell] if p != enable], levels)},
-                         enable: off} for levels in itertools.product((0, 1), repeat=len(INPUTS[cell]) - 1)]
+        pins[output] = [{**state, enable: off} for state in held([other for other in INPUTS[cell] if other != enable])]
     misses = []
     for pin, states in pins.items():
         group = library.get_group("cell", cell).get_group("pin", pin)
