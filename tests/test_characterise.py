@@ -472,8 +472,9 @@ def test_enable_delay_at_the_slowest_slew_and_lightest_load(tmp_path, cell, corn
             f"{cell} {table} at {corner}, {slew} ns, {load} pF: Liberty {listed:.5f} ns, simulated {delay:.5f} ns"
 
 
-def pin_charges(tmp_path, cell, corner, pin, held):
-    """Charge over swing into one pin, rising and falling, in pF, with the other pins held at the given levels."""
+def capacitance_over_swing(tmp_path, cell, corner, pin, held):
+    """Charge over swing into one pin, rising and falling, as capacitances in pF, with the other pins held at the
+    given levels."""
     section, vdd, temperature, _ = LIBRARIES[corner]
     folder = tmp_path / f"{pin}_{''.join(str(level) for level in held.values())}"
     time, current = second_deck(
@@ -502,7 +503,7 @@ def test_pin_capacitance_is_the_largest_over_the_other_inputs(tmp_path, cell, co
     misses = []
     for pin, states in pins.items():
         group = library.get_group("cell", cell).get_group("pin", pin)
-        charges = {tuple(state.items()): pin_charges(tmp_path, cell, corner, pin, state) for state in states}
+        charges = {tuple(state.items()): capacitance_over_swing(tmp_path, cell, corner, pin, state) for state in states}
         for way, key in ((0, "rise_capacitance"), (1, "fall_capacitance")):
             listed = float(group[key])
             largest = max(charge[way] for charge in charges.values())
